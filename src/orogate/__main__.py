@@ -1,0 +1,3 @@
+from orogate.cli import main
+
+raise SystemExit(main())
