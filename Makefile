@@ -6,6 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := bitcell bitcell_2x2 header predischarge
 GDS := $(CELLS:%=build/gds/%.gds)
+JOBS ?= 2
 
 .PHONY: all venv cells study test unit signoff clean
 
@@ -28,6 +29,9 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl
 	test -s $@
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
+
+study: venv
+	$(BIN)/python -m orogate.study --jobs $(JOBS)
 
 unit: venv
 	$(BIN)/pytest -q
