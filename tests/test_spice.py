@@ -1,0 +1,59 @@
+import pytest
+
+from orogate.kit import KitError
+from orogate.spice import SpiceError, parse_figures, run_deck
+
+GOOD = """
+Circuit: bitcell hold
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+qb_hold = 1.25e-02
+qb_hold = 2.50e-02
+t_write = 1.2e-09
+"""
+
+
+def test_last_value_of_each_name():
+    figures = parse_figures(GOOD, ["qb_hold", "t_write"])
+    assert figures == {"qb_hold": 2.5e-02, "t_write": 1.2e-09}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(SpiceError, match="no value for t_read"):
+        parse_figures(GOOD, ["t_write", "t_read"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(SpiceError, match="not a number"):
+        parse_figures("t_write = failed\n", ["t_write"])
+    with pytest.raises(SpiceError, match="not a number"):
+        parse_figures("t_write = 1.2e-0x9\n", ["t_write"])
+
+
+def test_error_line_fails_even_with_figures():
+    text = GOOD + "Error: measure  t_read  :  out of interval\n"
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        parse_figures(text, ["t_write"])
+
+
+def test_empty_output_fails():
+    with pytest.raises(SpiceError):
+        parse_figures("", ["t_write"])
+
+
+def test_run_without_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(KitError, match="ngspice is not on PATH"):
+        run_deck("* title\n.end\n", tmp_path / "run", ["x"])
+
+
+def test_run_of_a_tiny_deck(tmp_path):
+    deck = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
+    figures = run_deck(deck, tmp_path / "run", ["vb"])
+    assert figures["vb"] == pytest.approx(1.2, rel=1e-6)
+    assert (tmp_path / "run" / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_run_of_a_broken_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1.8\nr1 a b 1k\n.control\nop\necho \"vb = $&v(nonexistent)\"\n.endc\n.end\n"
+    with pytest.raises(SpiceError):
+        run_deck(deck, tmp_path / "run", ["vb"])
