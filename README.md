@@ -1,12 +1,37 @@
 # orogate
 
-orogate sizes, compiles and trims a single-ended 6T SRAM column with word-line-gated supply selection on the sky130A process. The cell and the column scheme follow "Ultra Low Power Single-ended 6T SRAM Using 40 nm CMOS Technology" (section II).
+orogate sizes, compiles and trims a single-ended 6T SRAM column with word-line-gated supply selection on the sky130A process. The cell and the column scheme follow "Ultra Low Power Single-ended 6T SRAM Using 40 nm CMOS Technology" (sections II.A to II.C). Every idle column holds its cells at a reduced rail set by a diode-connected PMOS keeper, and a high-threshold header lifts the accessed column to full VDD.
 
 ## Set-up
 
-On a fresh machine with the tools listed below, two commands are needed:
+On a fresh machine with the tools below, two commands are needed:
 
     make
     make test
 
-`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending.
+`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 or newer, with klayout and numpy from PyPI | the package |
+| ngspice | every simulation, one thread per run |
+| Magic | drawing the leaf cells from cells/CELL.tcl |
+| netgen and KLayout | called by signoff for LVS and DRC |
+| signoff | the project's sign-off |
+| the sky130A kit under PDK_ROOT | models, Magic technology and DRC decks |
+
+signoff is a tool that the project needs and does not provide. It judges DRC, LVS, extraction and every row of the specification on what the project has built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/orogate/ | the package |
+| cells/ | Magic drawing scripts and hand-written schematics of the leaf cells |
+| benches/ | ngspice decks |
+| signoff/ | sram.toml, the locked sram.limits.toml and the pending list |
+| design/ | generated sizing tables |
+| doc/ | the reference manual, the bitcell study and the design review |
+| tests/ | unit tests, with inputs written here in tests/cases and files from elsewhere in tests/fixtures |
