@@ -45,3 +45,95 @@ proc finish_cell {name} {
     gds write ../../gds/$name.gds
     quit -noprompt
 }
+
+# periphery devices
+
+# contact rows are drawn as one area each, and Magic places the cuts in them
+set licon_gate 0.055
+set licon_size 0.17
+set diff_end 0.29
+
+# a MOS device whose fingers are stacked upwards from y0, with its channel
+# width across x; returns the centre y of each source or drain row,
+# bottom first, and the gate rows as {bottom top} pairs
+proc mos_stack {x0 y0 width length fingers device diffusion contact {poly_left 0.13} {poly_right 0.13}} {
+    global licon_gate licon_size diff_end
+    set inner [expr {2 * $licon_gate + $licon_size}]
+    set x1 [expr {$x0 + $width}]
+    set cx0 [expr {$x0 + 0.06}]
+    set cx1 [expr {$x1 - 0.06}]
+    if {$cx1 - $cx0 < $licon_size} {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set cx0 [expr {$middle - $licon_size / 2.0}]
+        set cx1 [expr {$middle + $licon_size / 2.0}]
+    }
+    set rows {}
+    set gates {}
+    set y $y0
+    for {set row 0} {$row <= $fingers} {incr row} {
+        if {$row == 0 || $row == $fingers} {
+            set height $diff_end
+        } else {
+            set height $inner
+        }
+        rect $diffusion $x0 $y $x1 [expr {$y + $height}]
+        if {$row == 0} {
+            set cy [expr {$y + $height - $licon_gate - $licon_size}]
+        } else {
+            set cy [expr {$y + $licon_gate}]
+        }
+        rect $contact $cx0 $cy $cx1 [expr {$cy + $licon_size}]
+        rect li [expr {$cx0 - 0.08}] $cy [expr {$cx1 + 0.08}] [expr {$cy + $licon_size}]
+        lappend rows [expr {$cy + $licon_size / 2.0}]
+        set y [expr {$y + $height}]
+        if {$row < $fingers} {
+            set top [expr {$y + $length}]
+            rect $device $x0 $y $x1 $top
+            rect poly [expr {$x0 - $poly_left}] $y $x0 $top
+            rect poly $x1 $y [expr {$x1 + $poly_right}] $top
+            lappend gates [list $y $top]
+            set y $top
+        }
+    }
+    return [list $rows $gates]
+}
+
+# metal 1 over the contact row of a device, from x0 to x1 at centre y
+proc row_strap {x0 x1 y} {
+    rect mcon [expr {$x0 + 0.06}] [expr {$y - 0.085}] [expr {$x1 - 0.06}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+}
+
+# a poly contact centred at x y with its local interconnect
+proc poly_contact {x y} {
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# contacts stacked from local interconnect up to metal 1 or metal 2 at x y
+proc contact_stack {x y top} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+    if {$top eq "m2"} {
+        via1_at $x $y
+    }
+}
+
+# one via between metal 1 and metal 2 centred at x y, with its landing pads
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# a contacted tap strip under a metal 1 rail; kind is nsd or psd
+proc tap_row {kind x0 y0 x1 y1} {
+    set cut [expr {$kind eq "nsd" ? "nsc" : "psc"}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    rect $kind $x0 $y0 $x1 $y1
+    rect $cut [expr {$x0 + 0.12}] [expr {$cy - 0.085}] [expr {$x1 - 0.12}] [expr {$cy + 0.085}]
+    rect li [expr {$x0 + 0.04}] [expr {$cy - 0.085}] [expr {$x1 - 0.04}] [expr {$cy + 0.085}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$cy - 0.085}] [expr {$x1 - 0.12}] [expr {$cy + 0.085}]
+}

@@ -1,0 +1,108 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# column pitch and rail tracks
+set pitch 3.5
+set rail 0.48
+set vc_x 1.45
+set vc_width 0.5
+set csb_x 2.90
+
+# header, sized by the hand estimate below
+set header_width 2.0
+set header_fingers 3
+set header_length 0.15
+
+# keeper
+set keeper_device pfethvt
+set keeper_width 0.42
+set keeper_length 2.0
+
+# The header must carry I_D = I_act + 31 I_idl with at most 80 mV across it.
+# Taking the upper ends, I_act = 50 uA and I_idl = 1 uA, gives I_D = 81 uA.
+# One hvt finger of 2.0 um carries 14.07 uA/um at Vsd = 80 mV and Vsg = 1.62 V
+# at ss -40 C (14.48 at ss 85 C), from benches/study/periphery_dc.sp, so the
+# header needs 5.76 um and gets 3 fingers of 2.0 um (84 uA at 80 mV).
+
+# The keeper is an hvt PMOS of 0.42/2.0. An idle column of 32 provisional cells
+# then sits at 1.19 V at tt_1v80_85 with a leakage reduction of 1.53, from
+# benches/study/idle_rail.sp. Shorter keepers hold the rail higher and miss the
+# 1.5 reduction (0.42/1.0 gives 1.22 V and 1.49), and a standard-threshold
+# keeper needs 4 um of length for the same rail.
+
+begin_cell header
+
+set x0 0.58
+set x1 [expr {$x0 + $header_width}]
+set strap0 [expr {$x0 - 0.02}]
+set strap1 [expr {$x1 + 0.02}]
+set spine0 0.10
+set spine1 0.40
+
+# bottom rail and tap
+rect m1 0 0 $pitch $rail
+tap_row nsd 0.30 0.18 [expr {$pitch - 0.30}] 0.45
+
+# header fingers
+set header_y0 0.72
+set stack [mos_stack $x0 $header_y0 $header_width $header_length $header_fingers \
+    pfethvt pdiff pdc 0.13 0.49]
+set rows [lindex $stack 0]
+set gates [lindex $stack 1]
+set index 0
+foreach y $rows {
+    row_strap $strap0 $strap1 $y
+    if {$index % 2 == 0} {
+        rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
+    } else {
+        via1_at $vc_x $y
+    }
+    incr index
+}
+
+# gate comb and CSB track
+set comb0 [lindex $gates 0 0]
+set comb1 [lindex $gates end 1]
+rect poly [expr {$csb_x - 0.14}] $comb0 [expr {$csb_x + 0.14}] $comb1
+set gate_y [expr {[lindex $rows 1]}]
+poly_contact $csb_x $gate_y
+contact_stack $csb_x $gate_y m2
+rect m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] [expr {$gate_y + 0.16}]
+set header_top [expr {[lindex $rows end] + 0.085 + 0.055 + 0.04}]
+
+# keeper, gate tied to its drain through the VC track
+set keeper_y0 [expr {$header_top + 0.27}]
+set keeper_x1 [expr {$x0 + $keeper_width}]
+set keeper_gate_x $vc_x
+set stack [mos_stack $x0 $keeper_y0 $keeper_width $keeper_length 1 \
+    $keeper_device pdiff pdc 0.13 [expr {$keeper_gate_x + 0.135 - $keeper_x1}]]
+set krows [lindex $stack 0]
+set kgate [lindex $stack 1 0]
+set source_y [lindex $krows 0]
+set drain_y [lindex $krows 1]
+row_strap $strap0 [expr {$keeper_x1 + 0.02}] $source_y
+rect m1 $spine0 [expr {$source_y - 0.115}] $strap0 [expr {$source_y + 0.115}]
+row_strap $strap0 [expr {$keeper_x1 + 0.02}] $drain_y
+rect m1 [expr {$keeper_x1 + 0.02}] [expr {$drain_y - 0.115}] [expr {$vc_x + 0.16}] [expr {$drain_y + 0.115}]
+via1_at $vc_x $drain_y
+set keeper_gate_y [expr {([lindex $kgate 0] + [lindex $kgate 1]) / 2.0}]
+poly_contact $keeper_gate_x $keeper_gate_y
+contact_stack $keeper_gate_x $keeper_gate_y m2
+
+# top rail and tap
+set height [expr {$drain_y + 0.085 + 0.055 + 0.04 + 0.27 + 0.45}]
+set height [expr {ceil($height * 100.0) / 100.0}]
+rect m1 0 [expr {$height - $rail}] $pitch $height
+tap_row nsd 0.30 [expr {$height - 0.45}] [expr {$pitch - 0.30}] [expr {$height - 0.18}]
+
+# source spine and VC track
+rect m1 $spine0 0 $spine1 $height
+rect m2 [expr {$vc_x - $vc_width / 2.0}] 0 [expr {$vc_x + $vc_width / 2.0}] $height
+
+# well over the whole cell, shared with the bitcell well above
+rect nwell 0 0 $pitch $height
+
+pin VDDA m1 0 0 $pitch $rail inout power
+pin VC m2 [expr {$vc_x - $vc_width / 2.0}] 0 [expr {$vc_x + $vc_width / 2.0}] $height
+pin CSB m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] 0.3 input
+boundary 0 0 $pitch $height
+finish_cell header

@@ -1,0 +1,76 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# column pitch and tracks
+set pitch 3.5
+set rail 0.48
+set blb_x 2.20
+set blb_width 0.3
+
+# pre-discharge device, sized by the hand estimate below
+set predischarge_width 2.0
+set predischarge_fingers 1
+set predischarge_length 0.15
+
+# Holding BLB during a write, the device is linear. It carries 38.5 uA/um at
+# Vds = 50 mV and Vgs = 1.62 V at ss 85 C (57.0 at ss -40 C), from
+# benches/study/periphery_dc.sp, which is 1.30 kohm um. At 2.0 um it has
+# 650 ohm, so a 50 uA write current lifts BLB by about 33 mV.
+# Discharging 30 fF from a 1.6 V read level takes 48 fC. Saturated, the
+# device carries 292 uA/um at ss 85 C, or 584 uA at 2.0 um, which removes
+# that charge in about 82 ps, and the linear tail (650 ohm x 30 fF = 20 ps)
+# adds about 0.07 ns more down to 20 mV, well inside the 0.5 ns allowed.
+
+begin_cell predischarge
+
+set x0 0.58
+set x1 [expr {$x0 + $predischarge_width}]
+set strap0 [expr {$x0 - 0.02}]
+set strap1 [expr {$x1 + 0.02}]
+set spine0 0.10
+set spine1 0.40
+set gate_x [expr {$x1 + 0.37}]
+
+# bottom rail and tap
+rect m1 0 0 $pitch $rail
+tap_row psd 0.30 0.13 [expr {$pitch - 0.30}] 0.40
+
+# device fingers, sources on even rows
+set stack [mos_stack $x0 0.68 $predischarge_width $predischarge_length $predischarge_fingers \
+    nfet ndiff ndc 0.13 [expr {$gate_x + 0.14 - $x1}]]
+set rows [lindex $stack 0]
+set gates [lindex $stack 1]
+set index 0
+foreach y $rows {
+    row_strap $strap0 $strap1 $y
+    if {$index % 2 == 0} {
+        rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
+    } else {
+        via1_at $blb_x $y
+    }
+    incr index
+}
+set source_top [lindex $rows [expr {2 * ($predischarge_fingers / 2)}]]
+
+# gate comb, contacted on the top finger
+set comb0 [lindex $gates 0 0]
+set comb1 [lindex $gates end 1]
+rect poly [expr {$gate_x - 0.14}] $comb0 [expr {$gate_x + 0.14}] $comb1
+set gate_y [expr {([lindex $gates end 0] + [lindex $gates end 1]) / 2.0}]
+poly_contact $gate_x $gate_y
+contact_stack $gate_x $gate_y m1
+
+# top rail for PD
+set height [expr {[lindex $rows end] + 0.13 + 0.14 + $rail}]
+set height [expr {ceil($height * 100.0) / 100.0}]
+rect m1 0 [expr {$height - $rail}] $pitch $height
+rect m1 [expr {$gate_x - 0.145}] $gate_y [expr {$gate_x + 0.145}] $height
+
+# source spine and BLB track
+rect m1 $spine0 0 $spine1 [expr {$source_top + 0.115}]
+rect m2 [expr {$blb_x - $blb_width / 2.0}] 0 [expr {$blb_x + $blb_width / 2.0}] $height
+
+pin VSS m1 0 0 $pitch $rail inout ground
+pin PD m1 0 [expr {$height - $rail}] $pitch $height input
+pin BLB m2 [expr {$blb_x - $blb_width / 2.0}] 0 [expr {$blb_x + $blb_width / 2.0}] $height
+boundary 0 0 $pitch $height
+finish_cell predischarge
