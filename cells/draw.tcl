@@ -55,7 +55,7 @@ set diff_end 0.29
 
 # a MOS device whose fingers are stacked upwards from y0, with its channel
 # width across x; returns the centre y of each source or drain row,
-# bottom first, and the gate rows as {bottom top} pairs
+# bottom first, the gate rows as {bottom top} pairs and the top of the diffusion
 proc mos_stack {x0 y0 width length fingers device diffusion contact {poly_left 0.13} {poly_right 0.13}} {
     global licon_gate licon_size diff_end
     set inner [expr {2 * $licon_gate + $licon_size}]
@@ -95,7 +95,7 @@ proc mos_stack {x0 y0 width length fingers device diffusion contact {poly_left 0
             set y $top
         }
     }
-    return [list $rows $gates]
+    return [list $rows $gates $y]
 }
 
 # metal 1 over the contact row of a device, from x0 to x1 at centre y

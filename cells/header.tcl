@@ -17,17 +17,19 @@ set keeper_device pfethvt
 set keeper_width 0.42
 set keeper_length 2.0
 
-# The header must carry I_D = I_act + 31 I_idl with at most 80 mV across it.
-# Taking the upper ends, I_act = 50 uA and I_idl = 1 uA, gives I_D = 81 uA.
-# One hvt finger of 2.0 um carries 14.07 uA/um at Vsd = 80 mV and Vsg = 1.62 V
-# at ss -40 C (14.48 at ss 85 C), from benches/study/periphery_dc.sp, so the
-# header needs 5.76 um and gets 3 fingers of 2.0 um (84 uA at 80 mV).
+# the header width comes from a hand estimate of I_D = I_act + 31 I_idl, to be
+# replaced by orogate size. I_act = 50 uA is the upper end for a write, and
+# I_idl = 0.25 uA lies far above the 8.5 pA per idle cell that
+# benches/study/idle_rail.sp shows at full VDD, so I_D = 57.8 uA. one hvt
+# finger of 2.0 um carries 14.07 uA/um at Vsd = 80 mV and Vsg = 1.62 V at
+# ss -40 C (benches/study/periphery_dc.sp). the header needs 4.1 um and gets
+# 3 fingers, good for 84 uA at 80 mV, which still covers I_idl = 1 uA.
 
-# The keeper is an hvt PMOS of 0.42/2.0. An idle column of 32 provisional cells
-# then sits at 1.19 V at tt_1v80_85 with a leakage reduction of 1.53, from
-# benches/study/idle_rail.sp. Shorter keepers hold the rail higher and miss the
-# 1.5 reduction (0.42/1.0 gives 1.22 V and 1.49), and a standard-threshold
-# keeper needs 4 um of length for the same rail.
+# the keeper is an hvt PMOS of 0.42/2.0 um, which puts the idle column of
+# benches/study/idle_rail.sp at 1.19 V with a leakage reduction of 1.53 at
+# tt_1v80_85. shorter keepers hold the rail higher and miss the reduction of
+# 1.5 (0.42/1.0 gives 1.22 V and 1.49), and a standard-threshold keeper stays
+# below 1.47 up to a length of 4 um.
 
 begin_cell header
 
@@ -67,7 +69,7 @@ set gate_y [expr {[lindex $rows 1]}]
 poly_contact $csb_x $gate_y
 contact_stack $csb_x $gate_y m2
 rect m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] [expr {$gate_y + 0.16}]
-set header_top [expr {[lindex $rows end] + 0.085 + 0.055 + 0.04}]
+set header_top [lindex $stack 2]
 
 # keeper, gate tied to its drain through the VC track
 set keeper_y0 [expr {$header_top + 0.27}]
@@ -77,6 +79,7 @@ set stack [mos_stack $x0 $keeper_y0 $keeper_width $keeper_length 1 \
     $keeper_device pdiff pdc 0.13 [expr {$keeper_gate_x + 0.135 - $keeper_x1}]]
 set krows [lindex $stack 0]
 set kgate [lindex $stack 1 0]
+set keeper_top [lindex $stack 2]
 set source_y [lindex $krows 0]
 set drain_y [lindex $krows 1]
 row_strap $strap0 [expr {$keeper_x1 + 0.02}] $source_y
@@ -89,7 +92,7 @@ poly_contact $keeper_gate_x $keeper_gate_y
 contact_stack $keeper_gate_x $keeper_gate_y m2
 
 # top rail and tap
-set height [expr {$drain_y + 0.085 + 0.055 + 0.04 + 0.27 + 0.45}]
+set height [expr {$keeper_top + 0.27 + 0.45}]
 set height [expr {ceil($height * 100.0) / 100.0}]
 rect m1 0 [expr {$height - $rail}] $pitch $height
 tap_row nsd 0.30 [expr {$height - 0.45}] [expr {$pitch - 0.30}] [expr {$height - 0.18}]

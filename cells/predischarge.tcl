@@ -11,14 +11,13 @@ set predischarge_width 2.0
 set predischarge_fingers 1
 set predischarge_length 0.15
 
-# Holding BLB during a write, the device is linear. It carries 38.5 uA/um at
-# Vds = 50 mV and Vgs = 1.62 V at ss 85 C (57.0 at ss -40 C), from
-# benches/study/periphery_dc.sp, which is 1.30 kohm um. At 2.0 um it has
-# 650 ohm, so a 50 uA write current lifts BLB by about 33 mV.
-# Discharging 30 fF from a 1.6 V read level takes 48 fC. Saturated, the
-# device carries 292 uA/um at ss 85 C, or 584 uA at 2.0 um, which removes
-# that charge in about 82 ps, and the linear tail (650 ohm x 30 fF = 20 ps)
-# adds about 0.07 ns more down to 20 mV, well inside the 0.5 ns allowed.
+# holding BLB during a write, the device is linear. it carries 38.5 uA/um at
+# Vds = 50 mV and Vgs = 1.62 V at ss 85 C (benches/study/periphery_dc.sp),
+# which is 1.30 kohm um, so 2.0 um has 650 ohm and a 50 uA write current
+# lifts BLB by about 33 mV.
+# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 292 uA/um
+# at ss 85 C, 2.0 um removes it in about 82 ps, and the linear tail down to
+# 20 mV (650 ohm x 30 fF x ln 25) adds 63 ps, so BLB is at 0 within 0.15 ns.
 
 begin_cell predischarge
 

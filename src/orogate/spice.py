@@ -33,13 +33,15 @@ def parse_figures(text, wanted):
     return found
 
 
-def run_deck(deck, folder, wanted):
-    """Run one deck in its own folder with one thread and return the wanted figures."""
+def run_log(deck, folder, files=None):
+    """Run one deck in its own folder with one thread and return what ngspice printed."""
     require_tools("ngspice")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                             capture_output=True, text=True)
@@ -47,7 +49,15 @@ def run_deck(deck, folder, wanted):
     (folder / "ngspice.out").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with status {result.returncode} in {folder.name}")
-    return parse_figures(log, wanted)
+    for line in log.splitlines():
+        if FATAL.match(line.strip()):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+    return log
 
 
-__all__ = ["KitError", "SpiceError", "parse_figures", "run_deck"]
+def run_deck(deck, folder, wanted, files=None):
+    """Run one deck in its own folder with one thread and return the wanted figures."""
+    return parse_figures(run_log(deck, folder, files), wanted)
+
+
+__all__ = ["KitError", "SpiceError", "parse_figures", "run_deck", "run_log"]
