@@ -5,7 +5,6 @@ set pitch 3.5
 set rail 0.48
 set vc_x 1.45
 set vc_width 0.5
-set csb_x 2.90
 
 # header, sized by the hand estimate below
 set header_width 2.0
@@ -39,6 +38,14 @@ set strap0 [expr {$x0 - 0.02}]
 set strap1 [expr {$x1 + 0.02}]
 set spine0 0.10
 set spine1 0.40
+set csb_x [expr {$x1 + 0.32}]
+set keeper_x1 [expr {$x0 + $keeper_width}]
+if {$csb_x + 0.145 > $pitch - 0.07} {
+    error "the header fingers leave no room for the CSB contact in the pitch"
+}
+if {$vc_x - 0.16 < $keeper_x1 + 0.235 || $vc_x + 0.16 > $x1} {
+    error "the VC track must lie over the header drains and clear of the keeper"
+}
 
 # bottom rail and tap
 rect m1 0 0 $pitch $rail
@@ -47,7 +54,7 @@ tap_row nsd 0.30 0.18 [expr {$pitch - 0.30}] 0.45
 # header fingers
 set header_y0 0.72
 set stack [mos_stack $x0 $header_y0 $header_width $header_length $header_fingers \
-    pfethvt pdiff pdc 0.13 0.49]
+    pfethvt pdiff pdc 0.13 [expr {$csb_x + 0.14 - $x1}]]
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
 set index 0
@@ -65,7 +72,7 @@ foreach y $rows {
 set comb0 [lindex $gates 0 0]
 set comb1 [lindex $gates end 1]
 rect poly [expr {$csb_x - 0.14}] $comb0 [expr {$csb_x + 0.14}] $comb1
-set gate_y [expr {[lindex $rows 1]}]
+set gate_y [lindex $rows 1]
 poly_contact $csb_x $gate_y
 contact_stack $csb_x $gate_y m2
 rect m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] [expr {$gate_y + 0.16}]
@@ -73,7 +80,6 @@ set header_top [lindex $stack 2]
 
 # keeper, gate tied to its drain through the VC track
 set keeper_y0 [expr {$header_top + 0.27}]
-set keeper_x1 [expr {$x0 + $keeper_width}]
 set keeper_gate_x $vc_x
 set stack [mos_stack $x0 $keeper_y0 $keeper_width $keeper_length 1 \
     $keeper_device pdiff pdc 0.13 [expr {$keeper_gate_x + 0.135 - $keeper_x1}]]

@@ -11,13 +11,13 @@ set predischarge_width 2.0
 set predischarge_fingers 1
 set predischarge_length 0.15
 
-# holding BLB during a write, the device is linear. it carries 38.5 uA/um at
+# holding BLB during a write, the device is linear. it carries 41.7 uA/um at
 # Vds = 50 mV and Vgs = 1.62 V at ss 85 C (benches/study/periphery_dc.sp),
-# which is 1.30 kohm um, so 2.0 um has 650 ohm and a 50 uA write current
-# lifts BLB by about 33 mV.
-# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 292 uA/um
-# at ss 85 C, 2.0 um removes it in about 82 ps, and the linear tail down to
-# 20 mV (650 ohm x 30 fF x ln 25) adds 63 ps, so BLB is at 0 within 0.15 ns.
+# which is 1.20 kohm um, so 2.0 um has 600 ohm and a 50 uA write current
+# lifts BLB by about 30 mV.
+# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 316 uA/um
+# at ss 85 C, 2.0 um removes it in about 76 ps, and the linear tail down to
+# 20 mV (600 ohm x 30 fF x ln 25) adds 58 ps, so BLB is at 0 within 0.14 ns.
 
 begin_cell predischarge
 
@@ -28,6 +28,12 @@ set strap1 [expr {$x1 + 0.02}]
 set spine0 0.10
 set spine1 0.40
 set gate_x [expr {$x1 + 0.37}]
+if {$gate_x + 0.145 > $pitch - 0.07} {
+    error "the pre-discharge fingers leave no room for the PD contact in the pitch"
+}
+if {$blb_x - 0.16 < $x0 || $blb_x + 0.16 > $x1} {
+    error "the BLB track must lie over the drains"
+}
 
 # bottom rail and tap
 rect m1 0 0 $pitch $rail

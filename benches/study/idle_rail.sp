@@ -90,7 +90,7 @@ xr31 blb wl wa wab vc vdda vss bitcell
 .nodeset v(xr31.q)=0 v(xr31.qb)={high}
 .ends
 
-* four columns: keeper type by header on or off
+* one column for each keeper type and header state
 vwl wl 0 0
 vwa wa 0 0
 vwab wab 0 0

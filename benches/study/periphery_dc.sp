@@ -1,7 +1,7 @@
 * header and pre-discharge currents per micrometre at ss_1v62
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ss
 
-.param vdd=1.62 hw=2.0 pw=1.0
+.param vdd=1.62 hw=2.0 pw=2.0
 .csparam hw={hw}
 .csparam pw={pw}
 
