@@ -27,6 +27,8 @@ def test_garbled_figure_fails():
         parse_figures("t_write = failed\n", ["t_write"])
     with pytest.raises(SpiceError, match="not a number"):
         parse_figures("t_write = 1.2e-0x9\n", ["t_write"])
+    with pytest.raises(SpiceError, match="not finite"):
+        parse_figures("t_write = nan\n", ["t_write"])
 
 
 def test_error_line_fails_even_with_figures():

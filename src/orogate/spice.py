@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -24,9 +25,12 @@ def parse_figures(text, wanted):
         if not match or match.group(1) not in wanted:
             continue
         try:
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise SpiceError(f"{match.group(1)} is not a number: {match.group(2)}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{match.group(1)} is not finite: {match.group(2)}")
+        found[match.group(1)] = value
     missing = [name for name in wanted if name not in found]
     if missing:
         raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
