@@ -8,7 +8,7 @@ CELLS := bitcell bitcell_2x2 header predischarge
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= 2
 
-.PHONY: all venv cells study test unit signoff clean
+.PHONY: all venv cells study test unit signoff clean bitcell-trial
 
 all: venv cells
 
@@ -25,10 +25,29 @@ cells: $(GDS)
 build/gds/%.gds: cells/%.tcl cells/draw.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
 	mkdir -p build/gds build/magic/$*
+	rm -f $@
 	cd build/magic/$* && $(MAGIC) ../../../cells/$*.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
-	test -s $@
+	test -s $@ || { tail -n 30 build/magic/$*/magic.log; exit 1; }
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
+
+# DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
+# make bitcell-trial SIZES="wp 3.0 lp 0.5 ln 0.25 wf 0.84"
+TRIAL := build/trial
+bitcell-trial:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
+	@test -n "$(SIZES)" || { echo "SIZES is not set"; exit 2; }
+	rm -rf $(TRIAL)
+	mkdir -p $(TRIAL)/magic/bitcell $(TRIAL)/magic/bitcell_2x2
+	cd $(TRIAL)/magic/bitcell && OROGATE_BITCELL_SIZES="$(SIZES)" $(MAGIC) ../../../../cells/bitcell.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $(TRIAL)/gds/bitcell.gds || { tail -n 30 $(TRIAL)/magic/bitcell/magic.log; exit 1; }
+	cd $(TRIAL)/magic/bitcell_2x2 && $(MAGIC) ../../../../cells/bitcell_2x2.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $(TRIAL)/gds/bitcell_2x2.gds || { tail -n 30 $(TRIAL)/magic/bitcell_2x2/magic.log; exit 1; }
+	printf '%s\n' 'include = "signoff/sram.limits.toml"' 'name = "trial"' '' '[library]' \
+	  'cells = ["bitcell", "bitcell_2x2"]' 'layout = "$(TRIAL)/gds/{cell}.gds"' '' \
+	  '[[cell]]' 'name = "bitcell"' 'schematic = "$(TRIAL)/magic/bitcell/sized.spice"' '' \
+	  '[[cell]]' 'name = "bitcell_2x2"' 'schematic = "cells/bitcell_2x2.spice"' 'joined = ["VDDA"]' > $(TRIAL)/trial.toml
+	signoff run $(TRIAL)/trial.toml --only drc,lvs -v
 
 study: venv
 	$(BIN)/python -m orogate.study --jobs $(JOBS)
