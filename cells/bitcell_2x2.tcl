@@ -72,4 +72,8 @@ foreach row {0 1} {
 }
 
 boundary 0 0 [expr {2 * $pitch_x}] [expr {2 * $pitch_y}]
+
+# Magic adds no shapes where the bitcells meet, as the array tiler adds none.
+cif *hier write disable
+cif *array write disable
 finish_cell bitcell_2x2

@@ -53,10 +53,6 @@ proc finish_cell {name} {
     select top cell
     writeall force
     file mkdir ../../gds
-    # Subcells are written as drawn, with no shapes added where they meet,
-    # because the array tiler places them in the same way.
-    cif *hier write disable
-    cif *array write disable
     gds write ../../gds/$name.gds
     quit -noprompt
 }
