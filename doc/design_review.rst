@@ -77,3 +77,28 @@ Findings
      - medium
      - Droop runs at ss, fs and sf at 1.62 V, read Monte Carlo at sf and write Monte Carlo at fs.
      - bitcell sizing study (read at sf, write at fs); droop, read_upsets_mc and write_time_mc (step 4)
+   * - C1
+     - A column that alternates write 0 of one row with a read of another pumps charge into the idle cells that store 1. Write 0 charges X of each idle cell from Q through MN3, and the read then shares it onto QB through MN4. At tt_1v80_27 with the provisional 1.5/0.35 cell, QB of an idle stored 1 went from 0.20 V to 0.52 V after five pairs and to 1.8 V after ten, so the 1 was lost.
+     - high
+     - After every write, with WA and WAB low and PD high, every word line is pulsed so that each X is emptied onto the grounded bitline. With a 1 ns clear pulse QB stayed at 0.13 V over the same ten pairs. The write-disturb bench repeats write 0 and read until the idle QB settles.
+     - ``python -m orogate.review`` (benches/review/x_pumping.sp, both runs); the clear phase in the WL timing and write_disturb_corners (steps 3 and 4)
+   * - C2
+     - The tiler labelled Q and QB of four rows only, so hold, read and write benches could neither set nor count the other 28 cells of sram_32x1, and a flipped middle row would go unseen.
+     - high
+     - Q and QB of all 32 rows are labelled, and the hold, leakage, read and write benches set and count every cell.
+     - tiler and benches (steps 3 and 4)
+   * - C3
+     - A trim code chosen per corner lets ss at -40 C and at 85 C use different codes, which one part cannot do. The device-threshold detector moves about 220 mV over temperature against a window of 230 mV.
+     - high
+     - trim chooses one code per process section that meets both windows at every temperature and supply of that section, and the detector reference is compensated for temperature where that is needed.
+     - orogate trim, boost_step and detector_trip (step 5)
+   * - C4
+     - No read or write figure stated the level of BS, so benches run unboosted would miss a read upset under a boosted word line, and benches run boosted would miss a slow write with BS at 0.
+     - high
+     - BS = 0 is boost off. The read, write and droop benches run with BS at 0 and at 1 and report the worse. The sizing study reads a stored 0 with WL at VDD and at VDD + 0.19 V, and writes with WL at VDD.
+     - bitcell sizing study (doc/bitcell.rst); read, write and droop benches (steps 4 and 5)
+   * - C5
+     - compile put no limit on columns, while the word-line driver and the boost timing are fixed for 16 columns, so a 128-column array would be delivered with its step and its write pulse unchecked.
+     - medium
+     - compile refuses more than 16 columns with status 2 until a wider array has its own driver size, timing and sign-off run.
+     - argument test of orogate compile (step 3)
