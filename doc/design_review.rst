@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a case that was worked through the plan and shown to fail. The plan was fixed as stated before the first cell was drawn, and no limit was eased. A second reading of the plan added the cases C1 to C5, which were checked by the shortest simulation that shows them where the part exists.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a case that was worked through the plan and shown to fail. The plan was fixed as stated before the first cell was drawn, and no limit was eased. A second reading of the plan added the cases C1 to C5, which were checked by the shortest simulation that shows them where the part exists. The changes made for them and the choice of the header pair were then reviewed by one reviewer new to the design, who added D1 to D9. The D cases were run at schematic level, or on the drawn cells as extracted with capacitance only, with ideal sources in place of the drivers that are not built yet, so their numbers are estimates.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -102,3 +102,48 @@ Findings
      - medium
      - compile refuses more than 16 columns with status 2 until a wider array has its own driver size, timing and sign-off run.
      - argument test of orogate compile (step 3)
+   * - D1
+     - The keeper was chosen for the leakage reduction at tt_1v80_85 alone. At sf_1v62_m40 the weak PMOS keeper and the strong NMOS leakage meet, and with the drawn cell and a 0.42/2.0 keeper the idle rail sat at 0.88 V against a retention voltage of 0.78 V, a hold margin of 103 mV under the 120 mV limit.
+     - high
+     - The keeper is chosen against hold margin at every corner and the leakage reduction together. A shorter keeper (0.42/1.0 gave 135 mV and a reduction of 1.65 on the drawn cell) meets both.
+     - keeper choice in doc/periphery.rst; hold_margin_corners and leak_reduction (step 4)
+   * - D2
+     - The idle-rail deck took its static state from a DC point that ngspice reached only through gmin stepping at the cold corners, and that point held all 32 cells in one state, so 16 false flips were counted.
+     - medium
+     - A DC point reached through gmin or source stepping counts as undecided and fails the run. Nodesets put the high node at the expected rail, and one state is confirmed by a transient.
+     - the stepping check of ``python -m orogate.periphery``; hold and leakage benches (step 4)
+   * - D3
+     - The clear of C1 had no stated gap after the fall of WA and WAB. At ff_1v98_m40 an overlap of 100 ps rewrote every idle stored 1 of the accessed column, and 150 ps every stored 0.
+     - medium
+     - The clear starts at least 0.3 ns after WA and WAB are below 10% of VDD, and after ACC has fallen. The write-disturb run prints the highest idle QB during the clear.
+     - benches/timing.inc and write_disturb_corners (steps 3 and 4)
+   * - D4
+     - The clear draws about 133 fC from VDDB on a 32-row column, with a 4.1 mA peak against 0.13 mA for one row, and the access energy window ended before it.
+     - medium
+     - The energy window includes the clear, and the VDDB hold device of the boost cell carries every row at once.
+     - energy bench and boost cell (step 5)
+   * - D5
+     - Ten write and read pairs on a 32-row column took 22 s, so running them inside every write run, twice for BS, would bring CI to about 134 core-minutes.
+     - high
+     - The pairs run in a write-disturb run of their own with a fixed count of ten, at the twelve corners only, apart from the single writes of the write-time runs.
+     - write_disturb_corners and the CI time of its issue (step 4)
+   * - D6
+     - C5 limits the columns, but the clear load and the VDDB load grow with rows times columns, and a 32 by 16 array has twice the load of any signed-off array.
+     - medium
+     - compile also refuses any array that no signed-off array bounds in rows and in columns.
+     - argument test of orogate compile (step 3)
+   * - D7
+     - Labelling Q and QB of all 32 rows would give the LEF 64 extra pins per column, and Q of the drawn cell runs on local interconnect only.
+     - low
+     - Q is brought to metal 1 in the bitcell, and probe labels are kept apart from pins in the LEF writer and in LVS.
+     - tiler, LEF writer and signoff lvs of sram_32x1 (step 3)
+   * - D8
+     - The clear rule was worded differently in different places (after every write, after each write 0), and the pin table calls row select one-hot although the clear asserts every row.
+     - low
+     - One wording, after every write, in timing.inc, with the clear stated as the exception to one-hot row select in the Verilog model.
+     - timing.inc and the Verilog model (steps 3 and 6)
+   * - D9
+     - A detector threshold resting on a skewed inverter moved its trip by 356 mV at ss from -40 C to 85 C, against a window of 230 mV, so no single code per section could meet detector_trip.
+     - high
+     - The trip may move over temperature within a section by at most the window less one tap step, checked on the detector alone at both temperatures before the ladder is drawn.
+     - detector bench and orogate trim (step 5)

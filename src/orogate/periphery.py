@@ -1,9 +1,11 @@
 import argparse
+import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from orogate.kit import ROOT, KitError, pdk_root
+from orogate.kit import ROOT, KitError, locked_corners, model_lib, pdk_root
 from orogate.spice import SpiceError, run_deck, run_log
 
 STUDY = ROOT / "benches" / "study"
@@ -39,13 +41,14 @@ def stored(row):
     return row % 2 == 0
 
 
-def pattern_errors(cells, rows=ROWS):
-    """Count cells whose Q and QB disagree with the checkerboard; a tie is an error."""
+def pattern_errors(cells, rows=ROWS, separation=0.0):
+    """Count cells whose Q and QB disagree with the checkerboard by more than the
+    separation; a tie is an error."""
     errors = 0
     for row in range(rows):
         q, qb = cells[row]
-        holds_one = q > qb
-        holds_zero = qb > q
+        holds_one = q - qb > separation
+        holds_zero = qb - q > separation
         if not (holds_one if stored(row) else holds_zero):
             errors += 1
     return errors
@@ -142,6 +145,201 @@ def run_currents(folder):
     return run_deck((STUDY / "periphery_dc.sp").read_text(), folder, CURRENTS)
 
 
+KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
+LEAK_CORNER = "tt_1v80_85"
+MARGIN_LIMIT = 0.120
+REDUCTION_LIMIT = 1.5
+SWEEP_STOP = 0.3
+SWEEP_STEP = 0.005
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """A forced-VC sweep of the column: one row per step, VDD first."""
+    rail: list
+    column: list
+    column_body: list
+    pairs: dict
+    errors: list
+
+
+@dataclass(frozen=True)
+class KeeperPoint:
+    corner: str
+    length: float
+    idle_rail: float
+    retention: float
+    margin: float
+    errors: int
+    reduction: float
+
+
+def keeper_deck(corner, lengths, header_width, header_fingers, keeper_width, rows=ROWS):
+    cells = []
+    for row in range(rows):
+        high, low = ("q", "qb") if stored(row) else ("qb", "q")
+        cells.append(f"xr{row} 0 0 0 0 vcc vdda_col 0 bitcell")
+        cells.append(f".nodeset v(xr{row}.{high})={{vdd}} v(xr{row}.{low})=0")
+    header = [f"xmh{finger + 1} vc csb vdda vdda sky130_fd_pr__pfet_01v8_hvt "
+              f"w={header_width:g} l=0.15" for finger in range(header_fingers)]
+    pairs = []
+    for index, length in enumerate(lengths):
+        pairs.append(f"vp{index} vc vp{index} 0")
+        pairs.append(f"xh{index} vp{index} vdda_pair vdda_pair pair lk={length:g}")
+    vectors = ["i(vcol)", "i(vdda_col)"] + [f"i(vp{index})" for index in range(len(lengths))]
+    vectors += [f"v(xr{row}.q) v(xr{row}.qb)" for row in range(rows)]
+    deck = (STUDY / "keeper.sp").read_text()
+    for key, value in (("LIB", str(model_lib())), ("SECTION", corner.process),
+                       ("TEMP", f"{corner.temp:g}"), ("VDD", f"{corner.vdd:g}"),
+                       ("STOP", f"{SWEEP_STOP:g}"), ("STEP", f"{SWEEP_STEP:g}"),
+                       ("HEADER", "\n".join(header)), ("KEEPER_WIDTH", f"{keeper_width:g}"),
+                       ("CELLS", "\n".join(cells)), ("PAIRS", "\n".join(pairs)),
+                       ("VECTORS", " ".join(vectors))):
+        deck = deck.replace(f"@{key}@", value)
+    return deck
+
+
+def parse_sweep(text, pairs, rows=ROWS):
+    """Read the wrdata file of benches/study/keeper.sp; x and y alternate in each row."""
+    columns = 2 * (2 + pairs + 2 * rows)
+    steps = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise SpiceError(f"sweep line has {len(fields)} fields, not {columns}")
+        values = [_number(field, line) for field in fields]
+        if not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"sweep line is not finite: {line.strip()[:60]}")
+        steps.append((values[0], values[1::2]))
+    if len(steps) < 2:
+        raise SpiceError("the keeper sweep wrote fewer than two steps")
+    rails = [rail for rail, _ in steps]
+    if any(later >= earlier for earlier, later in zip(rails, rails[1:])):
+        raise SpiceError("the keeper sweep does not run down from VDD")
+    errors = []
+    for rail, values in steps:
+        cells = {row: (values[2 + pairs + 2 * row], values[3 + pairs + 2 * row])
+                 for row in range(rows)}
+        errors.append(pattern_errors(cells, rows, rail / 2))
+    return Sweep(rails, [values[0] for _, values in steps],
+                 [-values[1] for _, values in steps],
+                 {index: [-values[2 + index] for _, values in steps] for index in range(pairs)},
+                 errors)
+
+
+def retention(sweep):
+    """Highest VC at which a cell has lost its state, VDD when lost at the start."""
+    for rail, errors in zip(sweep.rail, sweep.errors):
+        if errors:
+            return rail
+    raise SpiceError(f"every cell held down to {sweep.rail[-1]:g} V, so the retention "
+                     "voltage lies below the sweep")
+
+
+def _between(sweep, index, values, rail):
+    upper, lower = sweep.rail[index], sweep.rail[index + 1]
+    share = (upper - rail) / (upper - lower)
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def idle_rail(sweep, pair):
+    """VC where the pair's current first meets the column's, going down from VDD."""
+    pair_current = sweep.pairs[pair]
+    excess = [column - keeper for column, keeper in zip(sweep.column, pair_current)]
+    if excess[0] <= 0:
+        raise SpiceError("the header pair already supplies the column at VDD")
+    for index in range(len(excess) - 1):
+        if excess[index + 1] <= 0:
+            share = excess[index] / (excess[index] - excess[index + 1])
+            upper, lower = sweep.rail[index], sweep.rail[index + 1]
+            rail = upper - share * (upper - lower)
+            return rail, index
+    raise SpiceError(f"the pair's current never met the column's above {sweep.rail[-1]:g} V")
+
+
+def keeper_points(corner, sweep, lengths):
+    held = retention(sweep)
+    points = []
+    for pair, length in enumerate(lengths):
+        rail, index = idle_rail(sweep, pair)
+        errors = max(sweep.errors[index], sweep.errors[index + 1])
+        current_on = sweep.column[0] + sweep.column_body[0]
+        current_off = (_between(sweep, index, sweep.pairs[pair], rail)
+                       + _between(sweep, index, sweep.column_body, rail))
+        points.append(KeeperPoint(corner, length, rail, held, rail - held, errors,
+                                  reduction(current_on, current_off, 0, errors)))
+    return points
+
+
+def keeper_choice(points, corners):
+    """Shortest keeper whose margin holds at every corner and whose reduction holds at
+    the leakage corner; None when there is none."""
+    lengths = sorted({point.length for point in points})
+    passing = []
+    for length in lengths:
+        chosen = [point for point in points if point.length == length]
+        if {point.corner for point in chosen} != set(corners):
+            raise SpiceError(f"keeper {length:g} um lacks a corner")
+        margin_ok = all(point.margin >= MARGIN_LIMIT and not point.errors for point in chosen)
+        leak = [point for point in chosen if point.corner == LEAK_CORNER]
+        leak_ok = bool(leak) and leak[0].reduction >= REDUCTION_LIMIT
+        if margin_ok and leak_ok:
+            passing.append(length)
+    return min(passing) if passing else None
+
+
+def worst_margin(points):
+    """The point of least margin; a point with broken cells comes first."""
+    return min(points, key=lambda point: (not point.errors, point.margin))
+
+
+def _keeper_corner(job):
+    corner, bitcell, folder, lengths, header_width, header_fingers, keeper_width = job
+    deck = keeper_deck(corner, lengths, header_width, header_fingers, keeper_width)
+    folder = Path(folder) / corner.name
+    run_log(deck, folder, {"bitcell.inc": bitcell})
+    try:
+        text = (folder / "sweep.txt").read_text()
+    except FileNotFoundError:
+        raise SpiceError(f"the keeper sweep at {corner.name} wrote no sweep.txt") from None
+    return keeper_points(corner.name, parse_sweep(text, len(lengths)), lengths)
+
+
+def run_keeper(bitcell, folder, jobs, header_width, header_fingers, keeper_width,
+               lengths=KEEPER_LENGTHS):
+    pdk_root()
+    try:
+        cell = Path(bitcell).read_text()
+    except FileNotFoundError:
+        raise KitError(f"no bitcell netlist at {bitcell}") from None
+    corners = locked_corners()
+    work = [(corner, cell, folder, lengths, header_width, header_fingers, keeper_width)
+            for corner in corners]
+    points = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for done, result in enumerate(pool.map(_keeper_corner, work), start=1):
+            points.extend(result)
+            print(f"keeper sweep {done}/{len(work)}", file=sys.stderr)
+    return points, [corner.name for corner in corners]
+
+
+def format_keeper(points, choice):
+    lines = ["corner       L (um)  idle VC (V)  retention (V)  margin (mV)  errors  reduction"]
+    for point in points:
+        lines.append(f"{point.corner:12} {point.length:6.2f}  {point.idle_rail:11.3f}  "
+                     f"{point.retention:13.3f}  {point.margin * 1e3:11.0f}  "
+                     f"{point.errors:6d}  {point.reduction:9.3f}")
+    for length in sorted({point.length for point in points}):
+        worst = worst_margin([point for point in points if point.length == length])
+        lines.append(f"keeper {length:g} um: least margin {worst.margin * 1e3:.0f} mV "
+                     f"at {worst.corner}")
+    lines.append("chosen keeper: " + (f"{choice:g} um" if choice else
+                                      "none meets the margin and the reduction"))
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m orogate.periphery")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -150,10 +348,23 @@ def main(argv=None):
     idle.add_argument("--folder", default="build/study/idle_rail")
     currents = commands.add_parser("currents", help="header and pre-discharge currents at ss")
     currents.add_argument("--folder", default="build/study/periphery_dc")
+    keeper = commands.add_parser("keeper", help="idle rail and hold margin against the "
+                                 "keeper length at every corner")
+    keeper.add_argument("--bitcell", default="build/extracted/bitcell.spice")
+    keeper.add_argument("--folder", default="build/study/keeper")
+    keeper.add_argument("--jobs", type=int, default=2)
+    keeper.add_argument("--header-width", type=float, default=2.0)
+    keeper.add_argument("--header-fingers", type=int, default=3)
+    keeper.add_argument("--keeper-width", type=float, default=0.42)
     args = parser.parse_args(argv)
     try:
         if args.command == "idle":
             print(format_table(run_idle(args.bitcell, args.folder)))
+        elif args.command == "keeper":
+            points, corners = run_keeper(args.bitcell, args.folder, args.jobs,
+                                         args.header_width, args.header_fingers,
+                                         args.keeper_width)
+            print(format_keeper(points, keeper_choice(points, corners)))
         else:
             for name, value in run_currents(args.folder).items():
                 print(f"{name} = {value:.2f}")
