@@ -8,7 +8,7 @@ CELLS := bitcell bitcell_2x2 header predischarge
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= 2
 
-.PHONY: all venv cells study test unit signoff clean bitcell-trial
+.PHONY: all venv cells study size test unit signoff clean bitcell-trial
 
 all: venv cells
 
@@ -20,7 +20,7 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(GDS)
+cells: $(GDS) cells/header.spice
 
 build/gds/%.gds: cells/%.tcl cells/draw.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
@@ -30,6 +30,12 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl
 	test -s $@ || { tail -n 30 build/magic/$*/magic.log; exit 1; }
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
+build/gds/header.gds: design/sizing.toml
+
+# the header schematic follows the finger count of design/sizing.toml
+cells/header.spice: design/sizing.toml cells/header.tcl src/orogate/netlist.py $(VENV)/.installed
+	$(BIN)/python -m orogate.netlist header > $@.new
+	mv $@.new $@
 
 # DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
 # make bitcell-trial SIZES="wp 3.0 lp 0.5 ln 0.25 wf 0.84"
@@ -51,6 +57,10 @@ bitcell-trial:
 
 study: venv
 	$(BIN)/python -m orogate.study --jobs $(JOBS)
+
+ROWS ?= 32
+size: venv
+	$(BIN)/orogate size --rows $(ROWS) --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs $(JOBS)
 
 unit: venv
 	$(BIN)/pytest -q

@@ -6,9 +6,8 @@ set rail 0.48
 set vc_x 1.45
 set vc_width 0.5
 
-# header, sized by the hand estimate below
+# header fingers; the finger count comes from design/sizing.toml
 set header_width 2.0
-set header_fingers 3
 set header_length 0.15
 
 # keeper
@@ -16,19 +15,48 @@ set keeper_device pfethvt
 set keeper_width 0.42
 set keeper_length 2.0
 
-# the header width comes from a hand estimate of I_D = I_act + 31 I_idl, to be
-# replaced by orogate size. I_act = 50 uA is the upper end for a write, and
-# I_idl = 0.25 uA lies far above the 8.5 pA per idle cell that
-# benches/study/idle_rail.sp shows at full VDD, so I_D = 57.8 uA. one hvt
-# finger of 2.0 um carries 14.07 uA/um at Vsd = 80 mV and Vsg = 1.62 V at
-# ss -40 C (benches/study/periphery_dc.sp). the header needs 4.1 um and gets
-# 3 fingers, good for 84 uA at 80 mV, which still covers I_idl = 1 uA.
-
 # the keeper is an hvt PMOS of 0.42/2.0 um, which puts the idle column of
 # benches/study/idle_rail.sp at 1.19 V with a leakage reduction of 1.53 at
 # tt_1v80_85. shorter keepers hold the rail higher and miss the reduction of
 # 1.5 (0.42/1.0 gives 1.22 V and 1.49), and a standard-threshold keeper stays
 # below 1.47 up to a length of 4 um.
+
+# a key of one table of the sizing file, which orogate size writes
+proc sizing_value {file table key} {
+    if {![file readable $file]} {
+        error "no sizing table at $file; run orogate size"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set section ""
+    foreach line $lines {
+        if {[regexp {^\s*\[\[} $line]} {
+            set section ""
+        } elseif {[regexp {^\s*\[(\w+)\]\s*$} $line -> name]} {
+            set section $name
+        } elseif {$section eq $table && [regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {$name eq $key} {
+                return $value
+            }
+        }
+    }
+    error "$file has no $key in its \[$table\] table"
+}
+
+# OROGATE_SIZING lets orogate size draw a trial header from its own table
+set sizing [file join [file dirname [info script]] .. design sizing.toml]
+if {[info exists ::env(OROGATE_SIZING)]} {
+    set sizing $::env(OROGATE_SIZING)
+}
+set header_fingers [sizing_value $sizing header fingers]
+if {abs([sizing_value $sizing header finger_width_um] - $header_width) > 1e-6 ||
+        abs([sizing_value $sizing header length_um] - $header_length) > 1e-6} {
+    error "$sizing was made for another header finger than $header_width/$header_length; run orogate size"
+}
+if {![string is integer -strict $header_fingers] || $header_fingers < 1} {
+    error "$sizing gives $header_fingers header fingers"
+}
 
 begin_cell header
 

@@ -4,8 +4,10 @@ Column periphery
 Every column ends in a header pair on its rail VC and a pre-discharge device on
 its bitline BLB. Both cells are exactly one column pitch wide, so a row of them
 tiles under the bitcell columns. The drawing scripts are cells/header.tcl and
-cells/predischarge.tcl, and the schematics are cells/header.spice and
-cells/predischarge.spice, which are hand-written.
+cells/predischarge.tcl. The schematic cells/predischarge.spice is
+hand-written, and cells/header.spice is written by
+``python -m orogate.netlist header`` from design/sizing.toml and the sizes in
+cells/header.tcl.
 
 Header pair
 -----------
@@ -25,25 +27,24 @@ VDDA   supply    array supply, header and keeper sources, n-well
 =========== ============================ ======== ======== ======= =======
 Device      Type                         Drain    Gate     W (um)  L (um)
 =========== ============================ ======== ======== ======= =======
-MH1 to MH3  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      2.0     0.15
+MH1 to MH6  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      2.0     0.15
 MK          sky130_fd_pr__pfet_01v8_hvt  VC       VC       0.42    2.0
 =========== ============================ ======== ======== ======= =======
 
 Each header finger is a separate instance in the schematic. Sources and bodies
-are on VDDA.
+are on VDDA. The finger count is that of design/sizing.toml.
 
 Header width
 ~~~~~~~~~~~~
 
 The header must carry I_D = I_act + (n - 1) I_idl with at most 80 mV across
-itself, for n = 32. Until ``orogate size`` measures both currents, the width
-comes from a hand estimate. I_act is taken as 50 uA, the upper end for one cell
-during a write. I_idl is taken as 0.25 uA, which is far above the 8.5 pA per cell
-that the idle-rail run below shows at full VDD. This gives I_D = 57.8 uA.
+itself, for n = 32. ``orogate size`` measures both currents and the header
+current per micrometre at every corner and sets the finger count, as
+doc/size.rst describes. Its run gives 6 fingers of 2.0 um.
 
-The current of one hvt finger at Vsd = 80 mV and Vsg = 1.62 V comes from
-``python -m orogate.periphery currents``, which runs
-benches/study/periphery_dc.sp in build/study/periphery_dc.
+The table below comes from ``python -m orogate.periphery currents``, which runs
+benches/study/periphery_dc.sp in build/study/periphery_dc. Its header figure
+at -40 C equals the 14.07 uA/um that ``orogate size`` finds at ss_1v62_m40.
 
 =================================== ============== ==============
 Figure (2.0 um finger, ss, 1.62 V)  -40 C (uA/um)  85 C (uA/um)
@@ -52,9 +53,6 @@ header, Vsd = 80 mV                 14.07          14.48
 pre-discharge, Vds = 50 mV          61.36          41.74
 pre-discharge, Vds = 1.5 V          380.13         315.53
 =================================== ============== ==============
-
-At the lower figure the header needs 4.1 um, so it is drawn as 3 fingers of
-2.0 um. These carry 84 uA at 80 mV, which would still cover I_idl = 1 uA.
 
 Keeper and idle rail
 ~~~~~~~~~~~~~~~~~~~~
@@ -151,7 +149,7 @@ writes to GDS as layer 235/4.
 ============= ======== ======== ============ ================================
 Cell          Width    Height   Area (um2)   Rails and tracks
 ============= ======== ======== ============ ================================
-header        3.5 um   5.88 um  20.58        VDDA rails at both edges,
+header        3.5 um   7.17 um  25.095       VDDA rails at both edges,
                                              VC (metal 2, x = 1.45 um, 0.5 um
                                              wide), CSB (metal 2, x = 2.90 um,
                                              from the bottom edge to the gate)
@@ -182,5 +180,5 @@ signoff/sram.toml lists both cells with the layout build/gds/CELL.gds and the
 schematic cells/CELL.spice. The layouts are built by
 ``make build/gds/header.gds build/gds/predischarge.gds``. In
 ``signoff run signoff/sram.toml`` both cells pass drc with no violation in the
-kit's KLayout deck and in Magic's full rules, lvs (4 devices for the header and
-1 for the pre-discharge cell, with all ports matched) and pex.
+kit's KLayout deck and in Magic's full rules, lvs (7 devices for the header at
+6 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.

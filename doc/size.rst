@@ -1,0 +1,264 @@
+Header sizing
+=============
+
+The header PMOS of a column must carry the current of the accessed cell and of
+every idle cell on the same rail with at most 80 mV across itself. ``orogate
+size`` measures these currents on the extracted bitcell, sizes the header in
+whole fingers at the worst process, supply and temperature, and confirms the
+rail droop on the netlisted column with that header. The result is
+design/sizing.toml, from which cells/header.tcl takes its finger count and
+``python -m orogate.netlist header`` writes cells/header.spice.
+
+Command
+-------
+
+::
+
+    orogate size --rows N --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 [--temp -40,85] [--jobs J]
+
+========== ================================================================
+Option     Meaning
+========== ================================================================
+--rows     rows of the column, 1 to 32
+--corners  process sections of the kit (tt, ss, ff, sf, fs)
+--vdd      supplies in volts, 1.0 to 2.0
+--temp     temperatures in C, default -40, 27 and 85
+--jobs     ngspice processes at once, default 2
+--out      sizing table, default design/sizing.toml
+--folder   run folder, default build/size
+========== ================================================================
+
+Each process and supply pair is run at every temperature, and each pair and
+temperature is a point. Every ngspice run has its own folder under
+build/size and one thread. A text bar on stderr counts the points of the
+measurement and of the confirmation.
+
+The arguments, PDK_ROOT and the tools (ngspice, Magic, signoff and make) are
+checked before anything is simulated. Rows of 0 or above 32, an unknown
+process, an empty list, a value that is not a number, a missing tool and any
+ngspice output that cannot be read stop the command with one line that names
+the problem and exit status 2. design/sizing.toml is then left as it was,
+because the table is written only at the end, to a temporary file that is
+renamed into place. A droop above 100 mV ends the command with status 1 after
+the table has been printed and written, with ``passed = false``.
+
+The command uses build/extracted/bitcell.spice and
+build/extracted/predischarge.spice. It first runs ``make`` for both GDS files
+and then ``signoff extract signoff/sram.toml`` for each cell whose netlist is
+missing or older than its drawing script, cells/draw.tcl, its schematic or its
+GDS. ``make size`` runs the full command with ``JOBS`` processes.
+
+Method
+------
+
+Access current
+~~~~~~~~~~~~~~
+
+I_act is the largest current that one accessed cell draws from VC during a
+read and during a write. benches/size/access.sp holds VC of the accessed cell
+on a source at VDD and reads the current of that source. Its bitline carries
+the other N - 1 rows as extracted bitcells, with their rail on a separate
+source, and the extracted pre-discharge cell. The load is therefore the
+extracted BLB wiring of N cells (1.10 fF each, 35 fF for 32 rows), the drains
+of N MN5 devices and the BLB track and drain of the pre-discharge device. The
+sense inverter and the column driver are not built yet and are not part of
+the load.
+
+Each operation is a separate run that starts from the stored state it needs,
+so no access disturbs the next. The read is of a stored 0, which is the only
+read that draws from VC. The writes are a write 1 over a stored 0 and a write
+0 over a stored 1, with BLB held at 0 by the pre-discharge device. The low node
+of every cell is held at 0 V while the starting point is solved and released
+at time 0, so the pattern exists at every corner whether or not the cell holds
+it at DC.
+
+The largest current is the instantaneous peak of the VC source current from
+the start of the WL rise to the start of its fall, with 50 ps input edges. No
+averaging window is used, because no current in that window is shorter than
+the time constant of the rail. The header's linear resistance at the sized
+width is 0.3 to 0.5 kohm. The rail holds about 0.2 pF when it is lifted, since
+each cell adds about 4.5 fF of gate of its conducting latch PMOS and 1.5 fF of
+extracted wiring, so the time constant is 60 to 100 ps. At tt_1v80_85 the read
+and write 1 currents stay above half their peak for 0.46 and 0.52 ns, and a
+write 0 at full VDD is a ratioed fight that holds its peak for 2.5 ns of the
+3 ns word line pulse. The coupling spike of the
+WL edge is a few microamperes and is included.
+
+Idle current
+~~~~~~~~~~~~
+
+I_idl is the DC current from VC of one cell in hold (WL, WA, WAB and BLB at
+0) at full VDD, in the worse of its two stored states. benches/size/dc.sp runs
+one cell per run, with gmin and abstol at 1e-18 and the stored state, Q, QB
+and X, as nodeset. X must be set as well, because without it the solver can
+settle on the unstable middle of the latch at -40 C. A state lost at the DC
+point, or whose low node sits above VDD / 4, is noted in the table.
+
+Header width
+~~~~~~~~~~~~
+
+The header current per micrometre comes from a DC run of one
+sky130_fd_pr__pfet_01v8_hvt finger of the width and length of
+cells/header.tcl (``header_width`` 2.0 um, ``header_length`` 0.15 um) at
+Vsd = 80 mV and Vsg = VDD, at every point. At every point
+
+    I_D = I_act + (N - 1) I_idl
+
+and the width needed is I_D divided by the current per micrometre. The header
+takes the widest of these, rounded up to whole fingers.
+
+Confirmation
+~~~~~~~~~~~~
+
+The header is drawn at the chosen fingers by cells/header.tcl in
+build/size/header and extracted there by signoff. The netlister then writes
+the N-row column over the extracted bitcell, header and pre-discharge cells.
+For this bench only, VC between the header and row 0 and between each pair of
+rows is a resistor of one row of the drawn VC track. It is met2 of 0.125 ohm
+per square from the kit's Magic technology file, 0.30 um wide over a 4.73 um
+row, so 1.97 ohm per row and 63 ohm over 32 rows. The extracted leaves hold no
+wire resistance, and the netlist that layout versus schematic sees has no
+resistors.
+
+benches/size/column.sp starts the column idle, with CSB high and the rail at
+its keeper level, rows 0 to N - 2 storing a checkerboard (even rows store 1),
+and row N - 1 in the state its operation needs. Each of the read, the write 1
+and the write 0 of row N - 1 is a separate run. The droop is VDD minus the
+lowest VC at the row N - 1 end of the rail from the start of the WL rise to the
+start of its fall. The limit is 100 mV.
+
+The stimuli are sources with 50 ps edges, because the word line and column
+drivers are not built yet. The timing is that of benches/timing.inc.
+
+=========================== ================================================
+Time from cycle start       Event
+=========================== ================================================
+0                           CSB falls, PD falls for a read, WA or WAB rises
+1 ns                        WL of row N - 1 rises
+4 ns (write), 6 ns (read)   WL falls
+0.5 ns after WL falls       CSB, PD, WA and WAB return
+10 ns                       end of the cycle
+=========================== ================================================
+
+Every run also prints Q and QB of the far row before WL rises and at the end of
+the cycle, and of every idle row at the end. An access bench or column run in
+which the far row did not start in its state, was not written or was upset, or
+an idle cell flipped, is noted in the table.
+
+Sizing table
+------------
+
+design/sizing.toml is generated, and its first line says so with the command.
+It holds the rows, the temperatures, the rail resistance per row, a
+``[header]`` table, a ``[confirmation]`` table, the SHA-256 of the cell and
+timing sources, and one ``[[point]]`` per point.
+
+==================== ==========================================================
+Key                  Meaning
+==================== ==========================================================
+fingers              header fingers, read by cells/header.tcl
+finger_width_um      finger width, which must equal header_width of the script
+length_um            finger length, which must equal header_length of the script
+width_um             fingers times finger width
+required_width_um    I_D over the current per micrometre at the worst point
+worst_point          the point that sets the width
+i_act_read_ua        peak VC current of a read of a stored 0
+i_act_write1_ua      the same for a write 1
+i_act_write0_ua      the same for a write 0
+i_act_ua             the largest of the three
+i_idl_pa             DC current of the worse idle state
+i_idl_state          the stored value of that state
+i_d_ua               I_act + (N - 1) I_idl
+header_ua_per_um     header current per micrometre at 80 mV
+droop_read_mv        droop of the read, and likewise of both writes
+droop_mv             the largest of the three
+notes                states that differed from those expected
+==================== ==========================================================
+
+``make`` redraws the header when design/sizing.toml changes and writes
+cells/header.spice from the same figures. A unit test compares the committed
+schematic with the generator, and another compares the recorded source hashes
+with the sources, so a changed bitcell calls for a new run.
+
+Result
+------
+
+The run below took 4 minutes 4 seconds of wall time with ``--jobs 3`` on a
+machine shared with other work.
+
+::
+
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
+
+==================== ===========================================================
+Figure               Value
+==================== ===========================================================
+worst point          tt_1v98_m40: I_act 151.3 uA, I_idl 2.26 uA, I_D 221.3 uA,
+                     21.39 uA/um, 10.35 um needed
+header               6 fingers of 2.0/0.15 um, 12.0 um
+worst droop          46.1 mV at sf_1v98_85, write 1
+droop at ss, fs, sf  24.8 to 30.4 mV at 1.62 V
+largest I_act        178.7 uA at ff_1v98_m40, write 0
+==================== ===========================================================
+
+The width is set by the idle current at -40 C, not by the access. With the
+bitcell of this run, a stored 1 at -40 C, and at some ss and fs points at
+27 C, settles at DC with QB at 0.47 to 0.79 V, where the footer conducts and
+the cell draws up to 2.3 uA. Without that state the worst point would be
+ff_1v98_27 at 7.55 um, or 4 fingers. The access bench also finds the write 0
+unfinished within the 3 ns pulse at full VDD at 15 of the 45 points
+(tt_1v98_85 and 14 ss and fs points), and the write 1 at ss_1v98_85 and
+fs_1v98_85. On the column, where the droop weakens the latch PMOS, every write
+completes except the write 1 at fs_1v98_85. A stored 1 is lost at DC at ss and
+fs at 85 C and at fs_1v98_m40. These are properties of the present bitcell, which is being resized, and
+the command is to be run again with the new cell. The per-point table is in
+design/sizing.toml.
+
+The header grows to 7.17 um high (header.area_um2 of 25.095 um2). With it,
+``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
+bitcell_2x2, header and predischarge.
+
+Checks
+------
+
+tests/test_size.py runs ``orogate size`` at tt_1v80_85 on 32 rows and compares
+each kind of figure once with a second simulation or a hand calculation.
+
+=============================== ======================================== ==============
+Figure                          Compared with                            Result
+=============================== ======================================== ==============
+header current per micrometre   square law through the saturated current 18.79 against
+                                and threshold of the same finger,        20.85 uA/um
+                                2 I_sat (Vov - Vsd/2) Vsd / Vov^2
+I_idl                           DC current of a 32-cell column in hold,  16 against
+                                every cell in the worse state, over 32   16 pA
+I_act of each operation         the same bench with the 31 other rows    within 4 %
+                                as a capacitor of 31 times the extracted
+                                BLB wiring
+droop of write 1                I_act of write 1 times the header's      49.7 against
+                                linear resistance plus the whole rail    69.6 mV
+I_D                             the worked example of the source design  39.095 uA
+=============================== ======================================== ==============
+
+The quasi-static droop lies above the simulated one because the rail
+capacitance carries the start of the pulse and the droop lowers the cell
+current. The test accepts a ratio of 0.6 to 1.05. The worked example
+(n = 32, I_act = 31.5 uA, I_idl = 245 nA) gives 31 x 245 nA = 7.595 uA and
+I_D = 39.095 uA, which is printed beside the 39.5 uA stated in the source for
+comparison only.
+
+The rail resistance per row is checked against the hand figure of 1.971 ohm,
+the rounding of the width against finger boundaries, the worst-point choice
+with unequal values in both orders, and every error of the command against
+its status and message. The simulating tests run one point and take about a
+minute.
+
+Not covered here
+----------------
+
+The droop is read on a column of C-only extracted leaves with the estimated
+rail resistance above, not on sram_32x1 extracted with resistance, which waits
+for the tiler. The VC track is not widened. At the largest I_act of 178.7 uA
+the 63 ohm rail drops 11 mV, inside the 20 mV left beside the header's 80 mV.
+The header_quarter fault and the droop bench of signoff come with the column
+benches.

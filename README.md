@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands are needed:
     make
     make test
 
-`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (doc/size.rst). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
