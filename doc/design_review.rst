@@ -71,7 +71,7 @@ Findings
      - A header sized for exactly 100 mV leaves nothing for the rail resistance and the access transient.
      - medium
      - The header is sized for 80 mV, droop is read at row 31 on the rc-extracted column, and VC is widened.
-     - orogate size (issue of step 2) and the droop row with fault header_quarter (step 4)
+     - ``orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98``, which sizes the header for 80 mV and reads the droop at the row 31 end of VC with 1.97 ohm of estimated rail per row (doc/size.rst); the droop row on the rc-extracted column with fault header_quarter (step 4)
    * - R12
      - The kit's sf section is fast NMOS with slow PMOS, the reverse of the source design's naming, so rows chosen by name miss the worst case.
      - medium
