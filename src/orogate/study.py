@@ -1,0 +1,627 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, replace
+from itertools import product
+from pathlib import Path
+
+from orogate.kit import ROOT, KitError, corner, locked_corners, model_lib, require_tools
+from orogate.spice import FATAL, SPICEINIT, SpiceError, parse_figures
+
+STUDY = ROOT / "benches" / "study"
+CELL = STUDY / "bitcell_study.spice"
+SWEEP_CSV = ROOT / "design" / "bitcell_sweep.csv"
+ROWS = 32
+CWIRE_FF = 1.10
+
+WP = (0.84, 1.0, 1.2, 1.5, 2.0, 3.0)
+LP = (0.15, 0.25, 0.3, 0.35, 0.4, 0.5)
+LSW = (0.15, 0.2, 0.225, 0.25)
+FOOTER = (0.42, 0.15)
+FOOTERS = tuple(product((0.42, 0.84), (0.15, 0.2, 0.25)))
+
+READ_CORNERS = ("sf_1v62_m40", "tt_1v80_27")
+WRITE_CORNERS = ("fs_1v62_m40", "fs_1v62_85")
+BOOST = 0.19
+
+WRITE_LIMIT_NS = 3.0
+WINDOW_NS = 10.0
+WL_HALF_NS = 0.525
+SETTLED = 0.1
+HOLD_MARGIN_MV = 200.0
+CHUNK = 20
+
+CHARGE_TOLERANCE = 0.05
+WRITE_TOLERANCE_NS = 0.02
+HOLD_TOLERANCE_V = 0.01
+SETTLE_V = 0.002
+
+SIZE_KEYS = ("wp", "lp", "lsw", "wf", "lf")
+POINT_KEYS = {
+    "read": ("boost", "qpeak", "qbmin", "qend", "blb"),
+    "write": ("value", "rail", "last", "qstart", "qbstart", "qend", "qbend"),
+    "hold": ("rail", "state", "held", "q", "qb", "vth"),
+}
+VARIANTS = {"read": ("boost",), "write": ("value",), "hold": ("rail", "state")}
+COUNTS = {"read": 2, "write": 2, "hold": 4}
+TOKEN = re.compile(r"@([A-Z]+)@")
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
+
+
+@dataclass(frozen=True, order=True)
+class Size:
+    wp: float
+    lp: float
+    lsw: float
+    wf: float = FOOTER[0]
+    lf: float = FOOTER[1]
+
+    @property
+    def width(self):
+        return max(1.95, 1.21 + 2 * self.lp)
+
+    @property
+    def height(self):
+        return 3.23 + self.wp + 2 * (self.lsw - 0.15) + (self.lf - 0.15)
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+    def key(self):
+        return tuple(round(value, 3) for value in (self.wp, self.lp, self.lsw, self.wf, self.lf))
+
+    def label(self):
+        return f"wp {self.wp:g} lp {self.lp:g} ln {self.lsw:g} wf {self.wf:g} lf {self.lf:g}"
+
+
+@dataclass(frozen=True)
+class Figure:
+    value: float
+    where: str
+
+
+@dataclass(frozen=True)
+class Row:
+    size: Size
+    read_upsets: int
+    read_margin: Figure
+    read_qbmin: Figure
+    read_blb: Figure
+    write_time: Figure
+    hold_flips: int
+    hold_margin: Figure
+    undecided: int = 0
+
+    @property
+    def read_ok(self):
+        return self.read_upsets == 0
+
+    @property
+    def write_ok(self):
+        return write_ok(self.write_time.value)
+
+    @property
+    def hold_ok(self):
+        return self.hold_flips == 0 and hold_margin_ok(self.hold_margin.value)
+
+    @property
+    def passed(self):
+        return self.read_ok and self.write_ok and self.hold_ok and not self.undecided
+
+    def failures(self):
+        checks = (("read", self.read_ok), ("write", self.write_ok), ("hold", self.hold_ok),
+                  ("undecided", not self.undecided))
+        return [name for name, ok in checks if not ok]
+
+
+def sweep():
+    return [Size(wp, lp, lsw) for wp, lp, lsw in product(WP, LP, LSW)]
+
+
+def footer_pass(rows):
+    """Footer variants of every size that reads, writes and keeps both states in the first pass."""
+    return [replace(row.size, wf=wf, lf=lf) for row in rows
+            if row.read_ok and row.write_ok and row.hold_flips == 0 and not row.undecided
+            for wf, lf in FOOTERS if (wf, lf) != (row.size.wf, row.size.lf)]
+
+
+# criteria
+
+def read_upset(qend, vdd):
+    """A read of a stored 0 upsets the cell when Q settles above VDD/2 after WL falls."""
+    return qend > vdd / 2
+
+
+def read_margin(qpeak, vdd):
+    return vdd / 2 - qpeak
+
+
+def write_time_ns(point):
+    """WL at VDD/2 to both nodes within 10 % of their rails, 10 ns when that is never seen."""
+    rail = point["rail"]
+    if point["value"] == 1:
+        started = point["qstart"] < point["qbstart"]
+        done = point["qend"] >= (1 - SETTLED) * rail and point["qbend"] <= SETTLED * rail
+    else:
+        started = point["qstart"] > point["qbstart"]
+        done = point["qend"] <= SETTLED * rail and point["qbend"] >= (1 - SETTLED) * rail
+    if not started or not done:
+        return WINDOW_NS
+    return min(WINDOW_NS, max(0.0, point["last"] * 1e9 - WL_HALF_NS))
+
+
+def write_ok(t_write_ns):
+    return t_write_ns <= WRITE_LIMIT_NS
+
+
+def hold_kept(point):
+    """A state is kept when its hold point was found with the high node within 10 % of the rail."""
+    high = (1 - SETTLED) * point["rail"]
+    if not point["held"]:
+        return False
+    if point["state"] == 1:
+        return point["q"] >= high and point["q"] > point["qb"]
+    return point["qb"] >= high and point["qb"] > point["q"]
+
+
+def hold_margin_mv(point):
+    """Footer threshold minus QB in the stored 1 state; a lost state counts with QB at the rail."""
+    qb = point["qb"] if hold_kept(point) else point["rail"]
+    return (point["vth"] - qb) * 1e3
+
+
+def hold_margin_ok(margin_mv):
+    return margin_mv >= HOLD_MARGIN_MV
+
+
+def worst(figures, larger_is_worse):
+    """The worst of a list of figures; the first one wins a tie."""
+    if not figures:
+        raise SpiceError("no figure to pick the worst from")
+    pick = figures[0]
+    for figure in figures[1:]:
+        if (figure.value > pick.value) if larger_is_worse else (figure.value < pick.value):
+            pick = figure
+    return pick
+
+
+def choose(rows):
+    """The smallest passing cell; on equal area the larger hold margin, then the higher QB in a read."""
+    passing = [row for row in rows if row.passed]
+    if not passing:
+        return None
+    return min(passing, key=lambda row: (round(row.size.area, 6), -row.hold_margin.value,
+                                         -row.read_qbmin.value, row.size))
+
+
+def slack(row):
+    """The smaller of the hold margin and the write time slack, each relative to its limit."""
+    hold = (row.hold_margin.value - HOLD_MARGIN_MV) / HOLD_MARGIN_MV
+    write = (WRITE_LIMIT_NS - row.write_time.value) / WRITE_LIMIT_NS
+    return min(hold, write)
+
+
+def best(rows):
+    """Where no size passes: of the sizes that read without upset, keep both states at every
+    corner and write in time, the one with the largest slack, then the smaller area."""
+    usable = [row for row in rows if row.read_ok and row.write_ok and row.hold_flips == 0
+              and not row.undecided]
+    if not usable:
+        return None
+    return min(usable, key=lambda row: (-slack(row), round(row.size.area, 6), row.size))
+
+
+# decks
+
+def render(template, values):
+    used = set(TOKEN.findall(template))
+    if used != set(values):
+        raise KitError(f"deck tokens {sorted(used)} do not match the values {sorted(values)}")
+    return TOKEN.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def size_vectors(sizes):
+    """Control lines that set the size vectors and their count."""
+    if not sizes:
+        raise KitError("no size to simulate")
+    lines = []
+    for name in SIZE_KEYS:
+        # ngspice can't index a vector of one value, so the last value is repeated
+        values = [f"{getattr(size, name):g}" for size in sizes]
+        lines.append(f"compose {name}s values {' '.join(values + values[-1:])}")
+    lines.append(f"let count = {len(sizes)}")
+    return "\n".join(lines)
+
+
+def bitline_load(rows=ROWS):
+    """Subcircuit of the bitline seen by the accessed cell, written into each run folder."""
+    lines = [f"* bitline of a {rows}-row column, written by orogate.study",
+             "* wiring, the pre-discharge NMOS, a sense inverter estimate and the MN5 drains of the",
+             "* idle cells, whose X sits at QB = 0 through MN4 (idle cells store 1)",
+             ".subckt bitline BLB PD VDD VSS",
+             f"cwire BLB VSS {{{rows}*cwire}}",
+             "xpd BLB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xsn SO BLB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xsp SO BLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "
+             "pd=1.42 ps=1.42"]
+    for row in range(1, rows):
+        lines.append(f"xidle{row} BLB VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l={{lsw}} "
+                     "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    lines.append(".ends bitline")
+    return "\n".join(lines) + "\n"
+
+
+def corner_values(where):
+    return {"LIB": model_lib(), "SECTION": where.lib_section(), "TEMP": f"{where.temp:g}",
+            "VDD": f"{where.vdd:g}"}
+
+
+def deck(bench, where, sizes, cwire_ff=CWIRE_FF):
+    template = (STUDY / f"{bench}.sp").read_text()
+    values = dict(corner_values(where), SIZES=size_vectors(sizes))
+    if "@CWIRE@" in template:
+        values["CWIRE"] = f"{cwire_ff:g}f"
+    return render(template, values)
+
+
+# ngspice output
+
+def _number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"not a number in: {line.strip()}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"not finite in: {line.strip()}")
+    return value
+
+
+def parse_points(text, bench):
+    """Read the point lines that a study deck echoes, one dict of numbers per line.
+
+    Each point also counts the solver fallbacks that ngspice noted since the point before
+    it, which needs the log in the order ngspice wrote it (see run_ordered).
+    """
+    expected = set(SIZE_KEYS + POINT_KEYS[bench])
+    points = []
+    fallbacks = 0
+    for line in text.splitlines():
+        if FALLBACK.search(line):
+            fallbacks += 1
+            continue
+        fields = line.split()
+        if not fields or fields[0] != bench:
+            continue
+        values = {}
+        for field in fields[1:]:
+            name, sign, text_value = field.partition("=")
+            if not sign or name in values:
+                raise SpiceError(f"garbled {bench} line: {line.strip()}")
+            values[name] = _number(text_value, line)
+        if set(values) != expected:
+            raise SpiceError(f"garbled {bench} line: {line.strip()}")
+        values["fallback"] = fallbacks
+        fallbacks = 0
+        points.append(values)
+    if not points:
+        raise SpiceError(f"the {bench} run printed no point")
+    if fallbacks:
+        raise SpiceError(f"the {bench} run needed a solver fallback after its last point")
+    return points
+
+
+def by_size(points, bench, sizes):
+    """Group points by size and check that each size has exactly its variants, once each."""
+    grouped = {size.key(): [] for size in sizes}
+    for point in points:
+        key = tuple(round(point[name], 3) for name in SIZE_KEYS)
+        if key not in grouped:
+            raise SpiceError(f"the {bench} run printed a size that was not asked for: {key}")
+        grouped[key].append(point)
+    for size in sizes:
+        group = grouped[size.key()]
+        variants = {tuple(round(point[name], 3) for name in VARIANTS[bench]) for point in group}
+        if len(group) != COUNTS[bench] or len(variants) != COUNTS[bench]:
+            raise SpiceError(f"the {bench} run printed {len(group)} points for {size.label()}, "
+                             f"expected {COUNTS[bench]} different ones")
+    return grouped
+
+
+# figures
+
+def read_label(where, point):
+    return f"{where.name} {'WL+0.19' if point['boost'] else 'WL=VDD'}"
+
+
+def write_label(where, point):
+    return f"{where.name} write {int(point['value'])}"
+
+
+def hold_label(where, point):
+    return f"{where.name} VC={point['rail']:.2f}"
+
+
+def summarize(sizes, results):
+    """Fold the points of every corner into one row per size with the worst figure of each criterion."""
+    rows = []
+    for size in sizes:
+        margins, qbmins, blbs, times, holds = [], [], [], [], []
+        upsets = flips = undecided = 0
+        for (bench, name), grouped in results.items():
+            where = corner(name)
+            for point in grouped[size.key()]:
+                undecided += point["fallback"] > 0
+                if bench == "read":
+                    label = read_label(where, point)
+                    margins.append(Figure(read_margin(point["qpeak"], where.vdd), label))
+                    qbmins.append(Figure(point["qbmin"], label))
+                    blbs.append(Figure(point["blb"], label))
+                    upsets += read_upset(point["qend"], where.vdd)
+                elif bench == "write":
+                    times.append(Figure(write_time_ns(point), write_label(where, point)))
+                else:
+                    flips += not hold_kept(point)
+                    if point["state"] == 1:
+                        holds.append(Figure(hold_margin_mv(point), hold_label(where, point)))
+        rows.append(Row(size, upsets, worst(margins, False), worst(qbmins, False),
+                        worst(blbs, False), worst(times, True), flips, worst(holds, False),
+                        undecided))
+    return rows
+
+
+CSV_HEADER = ("wp_um,lp_um,ln_um,wf_um,lf_um,width_um,height_um,area_um2,"
+              "read_upsets,read_margin_mv,read_qbmin_v,read_qbmin_where,read_blb_v,read_blb_where,"
+              "write_ns,write_where,hold_flips,hold_margin_mv,hold_margin_where,undecided,passed")
+
+
+def csv_text(rows, command):
+    lines = [f"# generated by {command}; do not edit", CSV_HEADER]
+    for row in rows:
+        size = row.size
+        lines.append(",".join([
+            f"{size.wp:g}", f"{size.lp:g}", f"{size.lsw:g}", f"{size.wf:g}", f"{size.lf:g}",
+            f"{size.width:.2f}", f"{size.height:.2f}", f"{size.area:.3f}",
+            str(row.read_upsets), f"{row.read_margin.value * 1e3:.1f}",
+            f"{row.read_qbmin.value:.3f}", row.read_qbmin.where,
+            f"{row.read_blb.value:.3f}", row.read_blb.where,
+            f"{row.write_time.value:.3f}", row.write_time.where,
+            str(row.hold_flips), f"{row.hold_margin.value:.1f}", row.hold_margin.where,
+            str(row.undecided), "yes" if row.passed else "no"]))
+    return "\n".join(lines) + "\n"
+
+
+TABLE_HEADER = "  wp   lp   ln   wf   lf  area um2  upsets  QB min V  t_w ns  flips  hold mV  result"
+
+
+def format_row(row):
+    size = row.size
+    result = "pass" if row.passed else "fail " + ",".join(row.failures())
+    return (f"{size.wp:4g} {size.lp:4g} {size.lsw:4g} {size.wf:4g} {size.lf:4g}  {size.area:8.3f}  "
+            f"{row.read_upsets:6d}  {row.read_qbmin.value:8.3f}  {row.write_time.value:6.3f}  "
+            f"{row.hold_flips:5d}  {row.hold_margin.value:7.1f}  {result}")
+
+
+# runs
+
+def run_ordered(text, folder, files):
+    """Run one deck in its own folder with one thread, with stdout unbuffered and stderr
+    merged into it, so every note of ngspice stays beside the point it belongs to."""
+    require_tools("ngspice", "stdbuf")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    for name, content in files.items():
+        (folder / name).write_text(content)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", "deck.sp"], cwd=folder,
+                            env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "ngspice.out").write_text(result.stdout)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with status {result.returncode} in {folder.name}")
+    for line in result.stdout.splitlines():
+        if FATAL.match(line.strip()):
+            raise SpiceError(f"ngspice reported in {folder.name}: {line.strip()}")
+    return result.stdout
+
+
+def study_files():
+    return {"bitcell_study.spice": CELL.read_text(), "bitline.inc": bitline_load()}
+
+
+def run_job(bench, name, index, chunk, folder, cwire_ff):
+    text = deck(bench, corner(name), chunk, cwire_ff)
+    log = run_ordered(text, Path(folder) / f"{bench}_{name}_{index}", study_files())
+    return parse_points(log, bench)
+
+
+def jobs(sizes, corners_by_bench):
+    chunks = [sizes[start:start + CHUNK] for start in range(0, len(sizes), CHUNK)]
+    return [(bench, name, index, chunk)
+            for bench, names in corners_by_bench.items() for name in names
+            for index, chunk in enumerate(chunks)]
+
+
+def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF, progress=sys.stderr):
+    benches = {"read": READ_CORNERS, "write": WRITE_CORNERS,
+               "hold": tuple(entry.name for entry in locked_corners())}
+    work = jobs(sizes, benches)
+    points = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, *job, folder, cwire_ff): job for job in work}
+        for done, future in enumerate(as_completed(futures), 1):
+            bench, name, index, _ = futures[future]
+            points.setdefault((bench, name), []).extend(future.result())
+            print(f"[{done}/{len(work)}] {bench} {name} part {index}", file=progress, flush=True)
+    results = {key: by_size(found, key[0], sizes) for key, found in sorted(points.items())}
+    return summarize(sizes, results), results
+
+
+# second simulations
+
+def size_values(size):
+    return {"WP": f"{size.wp:g}", "LP": f"{size.lp:g}", "LSW": f"{size.lsw:g}",
+            "WF": f"{size.wf:g}", "LF": f"{size.lf:g}"}
+
+
+def run_check(name, values, folder, wanted):
+    text = render((STUDY / f"{name}.sp").read_text(), values)
+    log = run_ordered(text, Path(folder) / name, study_files())
+    fallback = FALLBACK.search(log)
+    if fallback:
+        raise SpiceError(f"the {name} check needed {fallback.group(0).lower()}")
+    return parse_figures(log, wanted)
+
+
+def charge_error(figures):
+    """Relative difference of the BLB level and the cell charge over the bitline capacitance."""
+    return abs(figures["estimate_v"] - figures["blb_v"]) / figures["blb_v"]
+
+
+def write_difference(row, figures):
+    """The worst write of the sweep against the same write measured again."""
+    value = "write1_ns" if row.write_time.where.endswith("write 1") else "write0_ns"
+    return abs(figures[value] - row.write_time.value)
+
+
+def hold_agrees(qb_sweep, kept_sweep, figures, rail):
+    """The transient ends in the state the sweep found, settled, and at the same QB when kept."""
+    settled = abs(figures["qb_100s"] - figures["qb_10s"]) <= SETTLE_V
+    kept = figures["q_100s"] >= (1 - SETTLED) * rail and figures["q_100s"] > figures["qb_100s"]
+    if not settled or kept != kept_sweep:
+        return False
+    return not kept or abs(figures["qb_100s"] - qb_sweep) <= HOLD_TOLERANCE_V
+
+
+def hold_cases(size, results):
+    """The worst hold point of a size, and the first stored 1 that the sweep found lost at 85 C."""
+    kept_case = lost_case = None
+    for (bench, name), grouped in results.items():
+        if bench != "hold":
+            continue
+        where = corner(name)
+        for key, points in grouped.items():
+            for point in points:
+                if point["state"] != 1:
+                    continue
+                if key == size.key() and hold_kept(point):
+                    if kept_case is None or hold_margin_mv(point) < hold_margin_mv(kept_case[1]):
+                        kept_case = (where, point)
+                if lost_case is None and where.temp == 85 and not hold_kept(point) \
+                        and not point["fallback"]:
+                    lost_case = (where, point)
+    return kept_case, lost_case
+
+
+def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
+    """Compare one point of each figure kind with a second simulation; return the report lines."""
+    size = row.size
+    lines = []
+    ok = True
+    read_where = corner(READ_CORNERS[0])
+    values = corner_values(read_where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
+    figures = run_check("read_charge", values, folder,
+                        ("blb_v", "cell_charge_fc", "bitline_ff", "estimate_v"))
+    error = charge_error(figures)
+    ok &= error <= CHARGE_TOLERANCE
+    lines.append(f"read charge at {read_where.name} WL=VDD: BLB {figures['blb_v']:.3f} V, cell charge "
+                 f"{figures['cell_charge_fc']:.2f} fC over {figures['bitline_ff']:.2f} fF gives "
+                 f"{figures['estimate_v']:.3f} V, {error * 100:.1f} % apart")
+    write_where = corner(row.write_time.where.split()[0])
+    values = corner_values(write_where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
+    figures = run_check("write_timestep", values, folder,
+                        ("wl_half_ns", "write1_ns", "write0_ns"))
+    difference = write_difference(row, figures)
+    ok &= difference <= WRITE_TOLERANCE_NS
+    lines.append(f"t_write at {row.write_time.where}: sweep {row.write_time.value:.3f} ns, "
+                 f"1 ps steps with interpolated crossings {figures['write1_ns']:.3f} ns (write 1) "
+                 f"and {figures['write0_ns']:.3f} ns (write 0), WL at VDD/2 at "
+                 f"{figures['wl_half_ns'] * 1e9:.3f} ns")
+    kept_case, lost_case = hold_cases(size, results)
+    for case, label in ((kept_case, "kept"), (lost_case, "lost")):
+        if case is None:
+            lines.append(f"hold transient: no {label} stored 1 to compare")
+            ok = False
+            continue
+        where, point = case
+        case_size = Size(*(point[name] for name in SIZE_KEYS))
+        values = corner_values(where) | size_values(case_size) | {"RAIL": f"{point['rail']:g}"}
+        figures = run_check("hold_transient", values, Path(folder) / label,
+                            ("qb_10s", "qb_100s", "q_100s"))
+        agrees = hold_agrees(point["qb"], hold_kept(point), figures, point["rail"])
+        ok &= agrees
+        lines.append(f"hold {label} at {hold_label(where, point)} ({case_size.label()}): "
+                     f"sweep QB {point['qb']:.3f} V, transient QB {figures['qb_10s']:.4f} V at 10 s "
+                     f"and {figures['qb_100s']:.4f} V at 100 s, Q {figures['q_100s']:.3f} V, "
+                     f"{'agrees' if agrees else 'DISAGREES'}")
+    return ok, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m orogate.study")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--folder", default="build/study")
+    parser.add_argument("--cwire", type=float, default=CWIRE_FF,
+                        help="BLB wiring capacitance per cell in fF")
+    parser.add_argument("--csv", default=str(SWEEP_CSV))
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print("orogate: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    folder = Path(args.folder)
+    try:
+        rows, results = run_sweep(sweep(), folder / "pass1", args.jobs, args.cwire)
+        second = footer_pass(rows)
+        if second:
+            more, more_results = run_sweep(second, folder / "pass2", args.jobs, args.cwire)
+            rows += more
+            for key, grouped in more_results.items():
+                results.setdefault(key, {}).update(grouped)
+        print(TABLE_HEADER)
+        for row in rows:
+            print(format_row(row))
+        command = f"make study (python -m orogate.study --jobs {args.jobs} --cwire {args.cwire:g})"
+        Path(args.csv).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.csv).write_text(csv_text(rows, command))
+        print(f"{len(rows)} sizes ({len(second)} in the footer pass), "
+              f"sweep wall time {time.monotonic() - start:.0f} s on {args.jobs} jobs")
+        chosen = choose(rows)
+        status = 0
+        if chosen is None:
+            chosen = best(rows)
+            status = 1
+            if chosen is None:
+                print("no size meets every criterion, and none reads, writes and keeps both states")
+                return 1
+            print(f"no size meets every criterion; best: {chosen.size.label()}, fails "
+                  f"{', '.join(chosen.failures())}")
+        else:
+            print(f"chosen: {chosen.size.label()}")
+        print(f"  cell {chosen.size.width:.2f} x {chosen.size.height:.2f} um, {chosen.size.area:.3f} um2")
+        print(f"  read: {chosen.read_upsets} upsets, lowest QB {chosen.read_qbmin.value:.3f} V at "
+              f"{chosen.read_qbmin.where}, lowest BLB {chosen.read_blb.value:.3f} V at {chosen.read_blb.where}")
+        print(f"  write: {chosen.write_time.value:.3f} ns at {chosen.write_time.where}")
+        print(f"  hold: {chosen.hold_flips} states lost, margin {chosen.hold_margin.value:.1f} mV at "
+              f"{chosen.hold_margin.where}")
+        agree, lines = run_checks(chosen, results, folder / "checks", args.cwire)
+    except (KitError, SpiceError) as error:
+        print(f"orogate: {error}", file=sys.stderr)
+        return 2
+    for line in lines:
+        print(line)
+    print(f"total wall time {time.monotonic() - start:.0f} s on {args.jobs} jobs")
+    if not agree:
+        print("a second simulation disagrees")
+        return 2
+    return status
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
