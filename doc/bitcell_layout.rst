@@ -8,8 +8,9 @@ cells/bitcell.spice and cells/bitcell_2x2.spice are hand-written, and the device
 names are those of the architecture (MP1, MP2, MN3 to MN6). Ordinary logic rules
 apply throughout, with no SRAM marker layers or SRAM device types.
 
-At the default sizes the cell is 1.95 um wide and 4.73 um high, so it takes
-9.22 um2 of array. The VSS edge is at y = 0 and the n-well edge at y = 4.73.
+At the default sizes, which are those chosen by the sizing study (see the
+bitcell reference page), the cell is 1.95 um wide and 4.43 um high, so it takes
+8.64 um2 of array. The VSS edge is at y = 0 and the n-well edge at y = 4.43.
 
 Floorplan
 ---------
@@ -46,11 +47,11 @@ build/magic/bitcell/shapes.tcl with the boundary and every pin shape.
 Port   Layer  Shape (um)                       Use
 ====== ====== ================================ =============================
 BLB    met2   x 0.49 to 0.63, full height      bitline
-WL     met3   y 0.85 to 1.18, full width       word line, MN5 gate
+WL     met3   y 0.95 to 1.28, full width       word line, MN5 gate
 WA     met2   x 1.68 to 1.82, full height      MN4 gate
 WAB    met2   x 1.33 to 1.47, full height      MN3 gate
 VC     met2   x 0.83 to 1.13, full height      column rail, MP1 and MP2 sources
-VDDA   met1   y 4.57 to 4.89, full width       array supply, n-well tap
+VDDA   met1   y 4.27 to 4.59, full width       array supply, n-well tap
 VSS    met1   y -0.16 to 0.16, full width      ground, footer source, P+ tap
 ====== ====== ================================ =============================
 
@@ -83,8 +84,8 @@ Note that bitcell_2x2 holds a shared VSS edge and a column boundary, but no
 shared VDDA edge.
 
 signoff reports bitcell.area_um2 over the whole GDS extent, which takes in the
-shapes past the boundary, and it reads 11.008 um2 against the 9.22 um2 of the
-boundary.
+shapes past the boundary, and ``signoff run signoff/sram.toml`` reads 10.583 um2
+against the 8.64 um2 of the boundary.
 
 Sizes
 -----
@@ -95,11 +96,11 @@ sizes of cells/bitcell.spice as defaults. A unit test compares the two.
 ========= ============== ======== ================
 Parameter Devices        Default  Drawn range (um)
 ========= ============== ======== ================
-wp        MP1, MP2 W     1.5      0.84 to 3.0
+wp        MP1, MP2 W     1.0      0.84 to 3.0
 lp        MP1, MP2 L     0.35     0.15 to 0.5
 wn        MN3 to MN5 W   0.42     0.42
-ln        MN3 to MN5 L   0.15     0.15 to 0.25
-wf        MN6 W          0.42     0.42 to 0.84
+ln        MN3 to MN5 L   0.25     0.15 to 0.25
+wf        MN6 W          0.84     0.42 to 0.84
 lf        MN6 L          0.15     0.15 to 0.25
 ========= ============== ======== ================
 
@@ -140,10 +141,14 @@ Run                                                           Result
                                                               deck or Magic's full rules
 ``make bitcell-trial SIZES="wp 3.0 lp 0.5 ln 0.25 wf 0.84"``  drc and lvs pass, cell 2.21 x 6.43 um
 ``make bitcell-trial SIZES="wp 1.0 lp 0.15 ln 0.15 wf 0.42"`` drc and lvs pass, cell 1.95 x 4.23 um
-``signoff extract signoff/sram.toml bitcell``                 wiring capacitance on BLB 1.10 fF per cell, the
+``signoff extract signoff/sram.toml bitcell``                 wiring capacitance on BLB 1.05 fF per cell, the
                                                               sum of the BLB capacitors in
                                                               build/extracted/bitcell.spice
 ============================================================= ===============================================
 
+The first and the last row were run at the defaults of the table under Sizes.
 The BLB figure holds wiring only. The junction and overlap capacitance of the
-MN5 drain come from the device model in simulation.
+MN5 drain come from the device model in simulation. At the former defaults
+(wp 1.5, ln 0.15, wf 0.42) the same extraction gave 1.10 fF, which is the figure
+the sizing study used. The new figure is 5 % lower, within the 10 % that would
+call for a new read run.

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = Path(__file__).parent / "cases"
-DEFAULTS = "{wp 1.5 lp 0.35 wn 0.42 ln 0.15 wf 0.42 lf 0.15}"
+DEFAULTS = "{wp 1.0 lp 0.35 wn 0.42 ln 0.25 wf 0.84 lf 0.15}"
 
 # the device table of the architecture: drain, gate, source, body, model
 DEVICES = {
@@ -44,12 +44,12 @@ def read_sizes(tmp_path, sizes=None):
 
 
 def test_sizes_without_override_are_the_defaults(tmp_path):
-    assert read_sizes(tmp_path) == {"wp": 1.5, "lp": 0.35, "wn": 0.42, "ln": 0.15, "wf": 0.42, "lf": 0.15}
+    assert read_sizes(tmp_path) == {"wp": 1.0, "lp": 0.35, "wn": 0.42, "ln": 0.25, "wf": 0.84, "lf": 0.15}
 
 
 def test_override_changes_only_the_sizes_named(tmp_path):
     sizes = read_sizes(tmp_path, "wp 3.0 lp 0.5")
-    assert (sizes["wp"], sizes["lp"], sizes["ln"]) == (3.0, 0.5, 0.15)
+    assert (sizes["wp"], sizes["lp"], sizes["ln"]) == (3.0, 0.5, 0.25)
 
 
 @pytest.mark.parametrize("garbled", ["wp", "wp 1.5 lp", "wz 1.0", "wp 1.5um", "wp {}"])
