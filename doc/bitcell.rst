@@ -175,16 +175,17 @@ benches/study/read_charge.sp, write_timestep.sp and hold_transient.sp.
 ============================================= ================================================ ===========
 Figure                                        Comparison                                       Tolerance
 ============================================= ================================================ ===========
-BLB at WL fall, sf_1v62_m40, WL = VDD         0.910 V simulated; the cell delivers 43.48 fC    5 %
-                                              into 47.77 fF (10 uA ramp), which gives 0.910 V
+BLB at WL fall, sf_1v62_m40, WL = VDD         0.910 V simulated, and 0.910 V from the 43.48 fC 5 %
+                                              that the cell delivers into 47.77 fF (10 uA
+                                              ramp)
 t_write, write 0 at fs_1v62_85                2.883 ns in the sweep (5 ps steps, last sample   20 ps
-                                              outside the band); 2.887 ns with 1 ps steps and
-                                              interpolated crossings from WL at VDD/2, which
-                                              is measured at 0.525 ns
-hold point, stored 1 at ff_1v98_m40,          0.634 V in the sweep; 0.6335 V after 10 s and     10 mV
-VC = 1.98 V                                   100 s of transient from Q = VC, QB = 0
-lost stored 1, ff_1v98_85, VC = 1.98 V        sweep finds no hold point; the transient ends    state
-(wp 0.84, lp 0.15, ln 0.15)                   with QB at 1.98 V and Q at 0
+                                              outside the band), and 2.887 ns with 1 ps steps
+                                              and interpolated crossings from WL at VDD/2,
+                                              which is measured at 0.525 ns
+hold point, stored 1 at ff_1v98_m40,          0.634 V in the sweep, and 0.6335 V after 10 s    10 mV
+VC = 1.98 V                                   and 100 s of transient from Q = VC, QB = 0
+lost stored 1, ff_1v98_85, VC = 1.98 V        no hold point in the sweep, and the transient    state
+(wp 0.84, lp 0.15, ln 0.15)                   ends with QB at 1.98 V and Q at 0
 ============================================= ================================================ ===========
 
 The hand estimate of the bitline capacitance under Bitline load (47.6 fF)
@@ -196,10 +197,10 @@ Reproduction
 =================================================== ===========================================
 Command                                             Result
 =================================================== ===========================================
-``make study JOBS=4``                               design/bitcell_sweep.csv, the table and the
-                                                    second simulations on the terminal, status 1
-                                                    because no size meets every criterion;
-                                                    7 min 42 s on 4 jobs
+``make study JOBS=4``                               design/bitcell_sweep.csv, and the table and
+                                                    the second simulations on the terminal, in
+                                                    7 min 42 s on 4 jobs, with status 1 because
+                                                    no size meets every criterion
 ``python -m orogate.study --cwire 1.05 --jobs 4``   the same sweep with the BLB wiring of the
                                                     redrawn cell (not run)
 =================================================== ===========================================
