@@ -88,11 +88,17 @@ Idle current
 ~~~~~~~~~~~~
 
 I_idl is the DC current from VC of one cell in hold (WL, WA, WAB and BLB at
-0) at full VDD, in the worse of its two stored states. benches/size/dc.sp runs
-one cell per run, with gmin and abstol at 1e-18 and the stored state, Q, QB
-and X, as nodeset. X must be set as well, because without it the solver can
-settle on the unstable middle of the latch at -40 C. A state lost at the DC
-point, or whose low node sits above VDD / 4, is noted in the table.
+0) at full VDD, in the worse of its two stored states. benches/size/dc.sp
+starts one cell from the stored levels of Q, QB and X and runs a transient of
+1000 s with gmin and abstol at 1e-18, and I_idl is the current at its end. An
+operating point is not used, because at the cold corners the leakage that
+holds the low node is below what Newton resolves, and the operating point then
+lands on a wrong state. It reported the idle 0 of ff_1v98_27 as lost and gave
+9.5 uA, while the transient keeps that state at 0.7 pA. The long transient is
+the state that the cell reaches from its stored levels, and at the warm corners
+it agrees with the operating point of a whole column (see Tests). A state lost
+by the end of the transient, or whose low node sits above VDD / 4, is noted in
+the table.
 
 Header width
 ~~~~~~~~~~~~

@@ -1,111 +1,115 @@
 import pytest
 
-from orogate.periphery import (KeeperPoint, idle_rail, keeper_choice, keeper_points,
-                               parse_sweep, retention, worst_margin)
+from orogate.periphery import (KeeperPoint, keeper_choice, keeper_points, parse_keeper,
+                               parse_ramp, worst_margin)
 from orogate.spice import SpiceError
 
 ROWS = 2
 
 
-def sweep_text(steps, pairs=1, rows=ROWS):
-    """One wrdata line per step: rail, column current, column VDDA current, pair
-    currents, then Q and QB of each row, each value after its x column."""
+def keeper_log(lengths=(1.0,), rail=0.9, off=2e-10, on=3e-10, cells=None):
+    cells = cells or [(rail, 0.0), (0.0, rail)]
     lines = []
-    for rail, column, body, pair_currents, cells in steps:
-        values = [column, -body] + [-current for current in pair_currents]
-        for q, qb in cells:
-            values += [q, qb]
-        assert len(values) == 2 + pairs + 2 * rows
-        lines.append(" ".join(f"{rail:g} {value:g}" for value in values))
+    for length in lengths:
+        lines.append(f"rail {length:g} {rail:g} {off:g} {on:g}")
+        for row, (q, qb) in enumerate(cells):
+            lines.append(f"cell {length:g} {row} {q:g} {qb:g}")
     return "\n".join(lines) + "\n"
 
 
-def held(rail, lost=False):
-    one = (0.0, rail) if lost else (rail, 0.0)
-    return [one, (0.0, rail)]
+def ramp_text(lost_at=None, start=1.62, floor=0.3, steps=14):
+    lines = []
+    for step in range(steps):
+        rail = start - (start - floor) * step / (steps - 1)
+        gone = lost_at is not None and rail <= lost_at + 1e-9
+        one = (0.0, rail) if gone else (rail, 0.0)
+        zero = (0.0, rail)
+        values = [rail, *one, *zero]
+        lines.append(" ".join(f"{step:g} {value:g}" for value in values))
+    return "\n".join(lines) + "\n"
 
 
-def plain_sweep(lost_below=0.85):
-    steps = []
-    for rail in (1.2, 1.1, 1.0, 0.9, 0.8, 0.7):
-        column = 100e-12 * rail
-        pair = 200e-12 * (1.2 - rail)
-        steps.append((rail, column, 10e-12, [pair], held(rail, rail < lost_below)))
-    return steps
+def test_log_parses():
+    found = parse_keeper(keeper_log(lengths=(1.0, 2.0)), (1.0, 2.0), ROWS)
+    assert found[2.0]["rail"] == pytest.approx(0.9)
+    assert found[1.0]["cells"][1] == (0.0, 0.9)
 
 
-def test_idle_rail_where_pair_meets_column():
-    sweep = parse_sweep(sweep_text(plain_sweep()), 1, ROWS)
-    rail, index = idle_rail(sweep, 0)
-    assert rail == pytest.approx(0.8)
-    assert index == 3
-
-
-def test_retention_is_first_lost_step():
-    sweep = parse_sweep(sweep_text(plain_sweep(lost_below=0.95)), 1, ROWS)
-    assert retention(sweep) == pytest.approx(0.9)
-
-
-def test_lost_at_the_start_gives_vdd():
-    sweep = parse_sweep(sweep_text(plain_sweep(lost_below=2.0)), 1, ROWS)
-    assert retention(sweep) == pytest.approx(1.2)
-
-
-def test_nothing_lost_fails():
-    sweep = parse_sweep(sweep_text(plain_sweep(lost_below=0.0)), 1, ROWS)
-    with pytest.raises(SpiceError):
-        retention(sweep)
-
-
-def test_reduction_and_margin():
-    points = keeper_points("tt_1v80_85", parse_sweep(sweep_text(plain_sweep(0.75)), 1, ROWS),
-                           [1.0])
-    point = points[0]
-    assert point.idle_rail == pytest.approx(0.8)
-    assert point.retention == pytest.approx(0.7)
-    assert point.margin == pytest.approx(0.1)
+def test_margin_and_reduction():
+    found = parse_keeper(keeper_log(), (1.0,), ROWS)
+    point = keeper_points("tt_1v80_85", found, 0.7, (1.0,), ROWS)[0]
+    assert point.margin == pytest.approx(0.2)
     assert point.errors == 0
-    on = 100e-12 * 1.2 + 10e-12
-    off = 200e-12 * 0.4 + 10e-12
-    assert point.reduction == pytest.approx(on / off)
+    assert point.reduction == pytest.approx(1.5)
 
 
-def test_no_crossing_fails():
-    steps = [(rail, 100e-12, 0.0, [1e-12], held(rail)) for rail in (1.2, 1.1, 1.0)]
-    with pytest.raises(SpiceError):
-        idle_rail(parse_sweep(sweep_text(steps), 1, ROWS), 0)
-
-
-def test_cell_without_full_separation_is_lost():
-    steps = plain_sweep(lost_below=0.0)
-    rail, column, body, pairs, cells = steps[1]
-    steps[1] = (rail, column, body, pairs, [(0.8, 0.3), cells[1]])
-    sweep = parse_sweep(sweep_text(steps), 1, ROWS)
-    assert sweep.errors[1] == 1
-    assert retention(sweep) == pytest.approx(1.1)
+def test_cell_without_full_separation_is_an_error():
+    found = parse_keeper(keeper_log(cells=[(0.8, 0.4), (0.0, 0.9)]), (1.0,), ROWS)
+    point = keeper_points("tt_1v80_85", found, 0.7, (1.0,), ROWS)[0]
+    assert point.errors == 1
+    assert point.reduction == 0.0
 
 
 def test_garbled_value_fails():
-    text = sweep_text(plain_sweep()).replace("1.2 0", "1.2 O", 1)
+    text = keeper_log().replace("0.9 2e-10", "0.9 2e-1O")
     with pytest.raises(SpiceError):
-        parse_sweep(text, 1, ROWS)
+        parse_keeper(text, (1.0,), ROWS)
 
 
 def test_short_line_fails():
-    text = sweep_text(plain_sweep()) + "0.7 1e-12\n"
     with pytest.raises(SpiceError):
-        parse_sweep(text, 1, ROWS)
+        parse_keeper(keeper_log() + "cell 1 0 0.9\n", (1.0,), ROWS)
 
 
-def test_empty_sweep_fails():
+def test_missing_length_fails():
     with pytest.raises(SpiceError):
-        parse_sweep("", 1, ROWS)
+        parse_keeper(keeper_log(lengths=(1.0,)), (1.0, 2.0), ROWS)
 
 
-def test_sweep_running_up_fails():
-    text = sweep_text(list(reversed(plain_sweep())))
+def test_missing_row_fails():
+    text = "\n".join(line for line in keeper_log().splitlines() if not line.startswith("cell 1 1"))
     with pytest.raises(SpiceError):
-        parse_sweep(text, 1, ROWS)
+        parse_keeper(text, (1.0,), ROWS)
+
+
+def test_non_finite_value_fails():
+    with pytest.raises(SpiceError):
+        parse_keeper(keeper_log().replace("3e-10", "nan"), (1.0,), ROWS)
+
+
+def test_retention_is_the_first_lost_rail():
+    assert parse_ramp(ramp_text(lost_at=0.7)) == pytest.approx(0.7, abs=0.11)
+    assert parse_ramp(ramp_text(lost_at=0.7)) <= 0.7 + 1e-9
+
+
+def test_lost_at_the_start_gives_vdd():
+    assert parse_ramp(ramp_text(lost_at=2.0)) == pytest.approx(1.62)
+
+
+def test_never_lost_gives_the_floor():
+    assert parse_ramp(ramp_text()) == pytest.approx(0.3)
+
+
+def test_separation_at_half_the_rail_is_lost():
+    held = "1 0.9 0 0.9 0 0 0 0 0 0.9\n"
+    assert parse_ramp("0 1.0 0 0.75 0 0.25 0 0 0 1.0\n" + held) == pytest.approx(1.0)
+    assert parse_ramp("0 1.0 0 0.751 0 0.25 0 0 0 1.0\n" + held) == pytest.approx(0.9)
+
+
+def test_garbled_ramp_fails():
+    with pytest.raises(SpiceError):
+        parse_ramp(ramp_text().replace("1.62", "1.6Z", 1))
+
+
+def test_empty_ramp_fails():
+    with pytest.raises(SpiceError):
+        parse_ramp("")
+
+
+def test_rising_ramp_fails():
+    lines = ramp_text().splitlines()
+    with pytest.raises(SpiceError):
+        parse_ramp("\n".join(reversed(lines)))
 
 
 def point(corner, length, margin, reduction=2.0, errors=0):
@@ -154,10 +158,3 @@ def test_worst_margin_in_either_order(order):
 def test_broken_point_is_worst():
     points = [point("tt_1v80_85", 1.0, 0.30, errors=1), point("sf_1v62_m40", 1.0, 0.13)]
     assert worst_margin(points).corner == "tt_1v80_85"
-
-
-def test_broken_pattern_at_the_rail_gives_zero_reduction():
-    points = keeper_points("tt_1v80_85", parse_sweep(sweep_text(plain_sweep(0.85)), 1, ROWS),
-                           [1.0])
-    assert points[0].errors == 1
-    assert points[0].reduction == 0.0

@@ -257,3 +257,20 @@ def test_hold_transient_agreement():
     lost = {"qb_10s": 1.62, "qb_100s": 1.62, "q_100s": 0.0}
     assert hold_agrees(0.75, False, lost, 1.62)
     assert not hold_agrees(0.75, True, lost, 1.62)
+
+
+def test_fallback_marks_hold_undecided_but_not_a_write():
+    size = Size(*KEY)
+    reads = parse_points(read_line(0) + "\n" + read_line(1), "read")
+    writes = [dict(write_point(value=1), **dict(zip(study.SIZE_KEYS, KEY)), fallback=2),
+              dict(write_point(value=0, qstart=1.51, qbstart=0.0, qend=0.0, qbend=1.52,
+                               last=1.525e-9), **dict(zip(study.SIZE_KEYS, KEY)), fallback=0)]
+    holds = [dict(point, fallback=0) for point in
+             parse_points((CASES / "study_hold_sample.txt").read_text(), "hold")]
+    results = {("read", "sf_1v62_m40"): {KEY: reads}, ("write", "fs_1v62_85"): {KEY: writes},
+               ("hold", "ff_1v98_m40"): {KEY: holds}}
+    (summary,) = summarize([size], results)
+    assert summary.undecided == 0
+    holds[0] = dict(holds[0], fallback=1)
+    (summary,) = summarize([size], results)
+    assert summary.undecided == 1

@@ -9,8 +9,10 @@ vdda vdda 0 {vdd}
 vvc vc 0 {vdd}
 xidle 0 0 0 0 vc vdda 0 bitcell
 
-* X is set too; without it the solver can settle on the unstable middle of the latch at -40 C
-.nodeset v(xidle.q)={stored * vdd} v(xidle.qb)={(1 - stored) * vdd} v(xidle.x)=0
+* The state is taken at the end of a 1000 s transient from the stored levels, not
+* from an operating point: at the cold corners the leakage that holds the low node
+* is below what Newton resolves, and the operating point lands on a wrong state.
+.ic v(xidle.q)={stored * vdd} v(xidle.qb)={(1 - stored) * vdd} v(xidle.x)=0
 
 * one header finger at 80 mV source to drain
 .param finger=@FINGER_WIDTH@
@@ -21,11 +23,12 @@ vhd hd 0 {vdd - 0.08}
 .control
 foreach celsius @TEMPS@
   option temp = $celsius
-  op
-  let idle = -i(vvc)
-  let q = v(xidle.q)
-  let qb = v(xidle.qb)
-  let header = i(vhd) / finger
+  tran 1n 1000 0 5
+  let last = length(time) - 1
+  let idle = -i(vvc)[last]
+  let q = v(xidle.q)[last]
+  let qb = v(xidle.qb)[last]
+  let header = i(vhd)[last] / finger
   echo idle $celsius $&idle $&q $&qb
   echo header $celsius $&header
 end

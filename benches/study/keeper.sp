@@ -3,25 +3,46 @@
 .include bitcell.inc
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18
-.param vdd=@VDD@
+.param vdd=@VDD@ lk=1.0
 
-* header pair with the header held off
-.subckt pair vc csb vdda lk=1.0
+* Every state is the end of a 1000 s transient from the stored levels. At the cold
+* corners the leakage that holds a low node is below what Newton resolves, and an
+* operating point or a DC sweep lands on wrong states there.
+.subckt pair vc csb vdda
 @HEADER@
 xmk vc vc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=@KEEPER_WIDTH@ l={lk}
 .ends
 
-* VC is forced and swept down from VDD, so each cell keeps its state from the
-* step before; the idle rail is where the pair's current meets the column's
-vvc vc 0 {vdd}
-vcol vc vcc 0
-vdda_col vdda_col 0 {vdd}
-vdda_pair vdda_pair 0 {vdd}
-@CELLS@
-@PAIRS@
+* idle column with the header off, and the same column with it on
+vdda_off vdda_off 0 {vdd}
+xpoff vc_off vdda_off vdda_off pair
+@OFF@
+vdda_on vdda_on 0 {vdd}
+von csb_on 0 0
+xpon vc_on csb_on vdda_on pair
+@ON@
+
+* retention: one cell of each state on a rail ramped down over the same 1000 s
+vdda_ramp vdda_ramp 0 {vdd}
+vramp vramp 0 pwl(0 {vdd} 1000 @FLOOR@)
+xone 0 0 0 0 vramp vdda_ramp 0 bitcell
+xzero 0 0 0 0 vramp vdda_ramp 0 bitcell
+
+.ic v(vc_off)={vdd} v(vc_on)={vdd} @IC@
+.ic v(xone.q)={vdd} v(xone.qb)=0 v(xone.x)=0 v(xzero.q)=0 v(xzero.qb)={vdd} v(xzero.x)=0
 
 .control
-dc vvc @VDD@ @STOP@ -@STEP@
-wrdata sweep.txt @VECTORS@
+foreach length @LENGTHS@
+  alterparam lk = $length
+  reset
+  tran 1n 1000 0 5
+  let last = length(time) - 1
+  let rail = v(vc_off)[last]
+  let off = -i(vdda_off)[last]
+  let on = -i(vdda_on)[last]
+  echo rail $length $&rail $&off $&on
+@ROWS@
+  wrdata ramp.txt v(vramp) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
+end
 .endc
 .end

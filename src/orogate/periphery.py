@@ -149,18 +149,7 @@ KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
 LEAK_CORNER = "tt_1v80_85"
 MARGIN_LIMIT = 0.120
 REDUCTION_LIMIT = 1.5
-SWEEP_STOP = 0.3
-SWEEP_STEP = 0.005
-
-
-@dataclass(frozen=True)
-class Sweep:
-    """A forced-VC sweep of the column: one row per step, VDD first."""
-    rail: list
-    column: list
-    column_body: list
-    pairs: dict
-    errors: list
+RAMP_FLOOR = 0.3
 
 
 @dataclass(frozen=True)
@@ -175,107 +164,113 @@ class KeeperPoint:
 
 
 def keeper_deck(corner, lengths, header_width, header_fingers, keeper_width, rows=ROWS):
-    cells = []
+    columns = {"OFF": [], "ON": []}
+    initial = []
+    for name, rail in (("OFF", "vc_off"), ("ON", "vc_on")):
+        supply = rail.replace("vc_", "vdda_")
+        for row in range(rows):
+            columns[name].append(f"x{name.lower()}{row} 0 0 0 0 {rail} {supply} 0 bitcell")
     for row in range(rows):
         high, low = ("q", "qb") if stored(row) else ("qb", "q")
-        cells.append(f"xr{row} 0 0 0 0 vcc vdda_col 0 bitcell")
-        cells.append(f".nodeset v(xr{row}.{high})={{vdd}} v(xr{row}.{low})=0")
+        for name in ("off", "on"):
+            initial.append(f"v(x{name}{row}.{high})={{vdd}} v(x{name}{row}.{low})=0 "
+                           f"v(x{name}{row}.x)=0")
     header = [f"xmh{finger + 1} vc csb vdda vdda sky130_fd_pr__pfet_01v8_hvt "
               f"w={header_width:g} l=0.15" for finger in range(header_fingers)]
-    pairs = []
-    for index, length in enumerate(lengths):
-        pairs.append(f"vp{index} vc vp{index} 0")
-        pairs.append(f"xh{index} vp{index} vdda_pair vdda_pair pair lk={length:g}")
-    vectors = ["i(vcol)", "i(vdda_col)"] + [f"i(vp{index})" for index in range(len(lengths))]
-    vectors += [f"v(xr{row}.q) v(xr{row}.qb)" for row in range(rows)]
+    printed = []
+    for row in range(rows):
+        printed.append(f"  let q = v(xoff{row}.q)[last]")
+        printed.append(f"  let qb = v(xoff{row}.qb)[last]")
+        printed.append(f"  echo cell $length {row} $&q $&qb")
     deck = (STUDY / "keeper.sp").read_text()
     for key, value in (("LIB", str(model_lib())), ("SECTION", corner.process),
                        ("TEMP", f"{corner.temp:g}"), ("VDD", f"{corner.vdd:g}"),
-                       ("STOP", f"{SWEEP_STOP:g}"), ("STEP", f"{SWEEP_STEP:g}"),
                        ("HEADER", "\n".join(header)), ("KEEPER_WIDTH", f"{keeper_width:g}"),
-                       ("CELLS", "\n".join(cells)), ("PAIRS", "\n".join(pairs)),
-                       ("VECTORS", " ".join(vectors))):
+                       ("OFF", "\n".join(columns["OFF"])), ("ON", "\n".join(columns["ON"])),
+                       ("IC", " ".join(initial)), ("FLOOR", f"{RAMP_FLOOR:g}"),
+                       ("LENGTHS", " ".join(f"{length:g}" for length in lengths)),
+                       ("ROWS", "\n".join(printed))):
         deck = deck.replace(f"@{key}@", value)
     return deck
 
 
-def parse_sweep(text, pairs, rows=ROWS):
-    """Read the wrdata file of benches/study/keeper.sp; x and y alternate in each row."""
-    columns = 2 * (2 + pairs + 2 * rows)
-    steps = []
+def parse_keeper(text, lengths, rows=ROWS):
+    """Read the rail and cell lines of benches/study/keeper.sp: for each keeper length
+    the idle rail, the VDDA current with the header off and on, and Q and QB of each row."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("rail", "cell"):
+            continue
+        if fields[0] == "rail":
+            if len(fields) != 5:
+                raise SpiceError(f"garbled rail line: {line.strip()}")
+            length = _number(fields[1], line)
+            entry = found.setdefault(length, {"cells": {}})
+            entry["rail"], entry["off"], entry["on"] = (_number(field, line) for field in fields[2:])
+        else:
+            if len(fields) != 5:
+                raise SpiceError(f"garbled cell line: {line.strip()}")
+            length = _number(fields[1], line)
+            row = int(_number(fields[2], line))
+            entry = found.setdefault(length, {"cells": {}})
+            entry["cells"][row] = (_number(fields[3], line), _number(fields[4], line))
+    for length in lengths:
+        entry = found.get(length)
+        if entry is None or "rail" not in entry:
+            raise SpiceError(f"no rail line for the keeper of {length:g} um")
+        missing = [row for row in range(rows) if row not in entry["cells"]]
+        if missing:
+            raise SpiceError(f"the keeper of {length:g} um has no value for row {missing[0]}")
+        values = [entry["rail"], entry["off"], entry["on"]]
+        values += [value for pair in entry["cells"].values() for value in pair]
+        if not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"a value of the keeper of {length:g} um is not finite")
+    return found
+
+
+def parse_ramp(text):
+    """Retention from the ramp: the highest rail at which either cell has lost its state,
+    that is, at which its high node no longer leads its low node by half the rail. A cell
+    lost at the first point gives VDD, and one never lost gives the floor of the ramp."""
+    points = []
     for line in text.splitlines():
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != columns:
-            raise SpiceError(f"sweep line has {len(fields)} fields, not {columns}")
+        if len(fields) != 10:
+            raise SpiceError(f"ramp line has {len(fields)} fields, not 10")
         values = [_number(field, line) for field in fields]
         if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"sweep line is not finite: {line.strip()[:60]}")
-        steps.append((values[0], values[1::2]))
-    if len(steps) < 2:
-        raise SpiceError("the keeper sweep wrote fewer than two steps")
-    rails = [rail for rail, _ in steps]
-    if any(later >= earlier for earlier, later in zip(rails, rails[1:])):
-        raise SpiceError("the keeper sweep does not run down from VDD")
-    errors = []
-    for rail, values in steps:
-        cells = {row: (values[2 + pairs + 2 * row], values[3 + pairs + 2 * row])
-                 for row in range(rows)}
-        errors.append(pattern_errors(cells, rows, rail / 2))
-    return Sweep(rails, [values[0] for _, values in steps],
-                 [-values[1] for _, values in steps],
-                 {index: [-values[2 + index] for _, values in steps] for index in range(pairs)},
-                 errors)
-
-
-def retention(sweep):
-    """Highest VC at which a cell has lost its state, VDD when lost at the start."""
-    for rail, errors in zip(sweep.rail, sweep.errors):
-        if errors:
+            raise SpiceError(f"ramp line is not finite: {line.strip()[:60]}")
+        points.append((values[1], values[3], values[5], values[7], values[9]))
+    if len(points) < 2:
+        raise SpiceError("the retention ramp wrote fewer than two points")
+    if points[-1][0] >= points[0][0]:
+        raise SpiceError("the retention ramp does not run down")
+    for rail, q_one, qb_one, q_zero, qb_zero in points:
+        if q_one - qb_one <= rail / 2 or qb_zero - q_zero <= rail / 2:
             return rail
-    raise SpiceError(f"every cell held down to {sweep.rail[-1]:g} V, so the retention "
-                     "voltage lies below the sweep")
+    return points[-1][0]
 
 
-def _between(sweep, index, values, rail):
-    upper, lower = sweep.rail[index], sweep.rail[index + 1]
-    share = (upper - rail) / (upper - lower)
-    return values[index] + share * (values[index + 1] - values[index])
-
-
-def idle_rail(sweep, pair):
-    """VC where the pair's current first meets the column's, going down from VDD."""
-    pair_current = sweep.pairs[pair]
-    excess = [column - keeper for column, keeper in zip(sweep.column, pair_current)]
-    if excess[0] <= 0:
-        raise SpiceError("the header pair already supplies the column at VDD")
-    for index in range(len(excess) - 1):
-        if excess[index + 1] <= 0:
-            share = excess[index] / (excess[index] - excess[index + 1])
-            upper, lower = sweep.rail[index], sweep.rail[index + 1]
-            rail = upper - share * (upper - lower)
-            return rail, index
-    raise SpiceError(f"the pair's current never met the column's above {sweep.rail[-1]:g} V")
-
-
-def keeper_points(corner, sweep, lengths):
-    held = retention(sweep)
+def keeper_points(corner, found, retention, lengths, rows=ROWS):
     points = []
-    for pair, length in enumerate(lengths):
-        rail, index = idle_rail(sweep, pair)
-        errors = max(sweep.errors[index], sweep.errors[index + 1])
-        current_on = sweep.column[0] + sweep.column_body[0]
-        current_off = (_between(sweep, index, sweep.pairs[pair], rail)
-                       + _between(sweep, index, sweep.column_body, rail))
-        points.append(KeeperPoint(corner, length, rail, held, rail - held, errors,
-                                  reduction(current_on, current_off, 0, errors)))
+    for length in lengths:
+        entry = found[length]
+        errors = pattern_errors(entry["cells"], rows, entry["rail"] / 2)
+        # the reduction is a figure of the leakage corner only; elsewhere the currents
+        # can be femtoamperes of either sign
+        ratio = (reduction(entry["on"], entry["off"], 0, errors) if corner == LEAK_CORNER
+                 else math.nan)
+        points.append(KeeperPoint(corner, length, entry["rail"], retention,
+                                  entry["rail"] - retention, errors, ratio))
     return points
 
 
 def keeper_choice(points, corners):
-    """Shortest keeper whose margin holds at every corner and whose reduction holds at
-    the leakage corner; None when there is none."""
+    """Shortest keeper whose margin holds with the pattern intact at every corner and whose
+    reduction holds at the leakage corner; None when there is none."""
     lengths = sorted({point.length for point in points})
     passing = []
     for length in lengths:
@@ -299,12 +294,14 @@ def _keeper_corner(job):
     corner, bitcell, folder, lengths, header_width, header_fingers, keeper_width = job
     deck = keeper_deck(corner, lengths, header_width, header_fingers, keeper_width)
     folder = Path(folder) / corner.name
-    run_log(deck, folder, {"bitcell.inc": bitcell})
+    (folder / "ramp.txt").unlink(missing_ok=True)
+    log = run_log(deck, folder, {"bitcell.inc": bitcell})
+    found = parse_keeper(log, lengths)
     try:
-        text = (folder / "sweep.txt").read_text()
+        ramp = (folder / "ramp.txt").read_text()
     except FileNotFoundError:
-        raise SpiceError(f"the keeper sweep at {corner.name} wrote no sweep.txt") from None
-    return keeper_points(corner.name, parse_sweep(text, len(lengths)), lengths)
+        raise SpiceError(f"the keeper run at {corner.name} wrote no retention ramp") from None
+    return keeper_points(corner.name, found, parse_ramp(ramp), lengths)
 
 
 def run_keeper(bitcell, folder, jobs, header_width, header_fingers, keeper_width,
@@ -321,7 +318,7 @@ def run_keeper(bitcell, folder, jobs, header_width, header_fingers, keeper_width
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for done, result in enumerate(pool.map(_keeper_corner, work), start=1):
             points.extend(result)
-            print(f"keeper sweep {done}/{len(work)}", file=sys.stderr)
+            print(f"keeper run {done}/{len(work)}", file=sys.stderr)
     return points, [corner.name for corner in corners]
 
 

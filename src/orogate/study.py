@@ -26,7 +26,6 @@ FOOTER = (0.42, 0.15)
 FOOTERS = tuple(product((0.42, 0.84), (0.15, 0.2, 0.25)))
 
 READ_CORNERS = ("sf_1v62_m40", "tt_1v80_27")
-WRITE_CORNERS = ("fs_1v62_m40", "fs_1v62_85")
 BOOST = 0.19
 
 WRITE_LIMIT_NS = 3.0
@@ -356,7 +355,10 @@ def summarize(sizes, results):
         for (bench, name), grouped in results.items():
             where = corner(name)
             for point in grouped[size.key()]:
-                undecided += point["fallback"] > 0
+                # only hold takes its result from an operating point; a read or write
+                # whose start was solved by a fallback is judged by its start levels, and
+                # a wrong start reads as an upset or as a write of 10 ns
+                undecided += bench == "hold" and point["fallback"] > 0
                 if bench == "read":
                     label = read_label(where, point)
                     margins.append(Figure(read_margin(point["qpeak"], where.vdd), label))
@@ -449,8 +451,8 @@ def jobs(sizes, corners_by_bench):
 
 
 def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF, progress=sys.stderr):
-    benches = {"read": READ_CORNERS, "write": WRITE_CORNERS,
-               "hold": tuple(entry.name for entry in locked_corners())}
+    every = tuple(entry.name for entry in locked_corners())
+    benches = {"read": READ_CORNERS, "write": every, "hold": every}
     work = jobs(sizes, benches)
     points = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
