@@ -1,9 +1,10 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# sizes in um: MP1 and MP2 (wp, lp), MN3 to MN5 (wn, ln), MN6 (wf, lf)
-set sizes [read_sizes {wp 1.0 lp 0.35 wn 0.42 ln 0.25 wf 0.84 lf 0.15} OROGATE_BITCELL_SIZES]
+# sizes in um: MP1 and MP2 (wp, lp1, lp2), MN3 to MN5 (wn, ln), MN6 (wf, lf)
+set sizes [read_sizes {wp 1.0 lp1 0.5 lp2 0.3 wn 0.42 ln 0.15 wf 0.42 lf 0.15} OROGATE_BITCELL_SIZES]
 check_range $sizes wp 0.84 3.0
-check_range $sizes lp 0.15 0.5
+check_range $sizes lp1 0.15 0.5
+check_range $sizes lp2 0.15 0.5
 check_range $sizes wn 0.42 0.42
 check_range $sizes ln 0.15 0.25
 check_range $sizes wf 0.42 0.84
@@ -29,11 +30,11 @@ proc via_pad {x y} {
 
 # The link from a PMOS gate down to its contact stays clear of the diffusion edge,
 # so it joins the gate through a bridge below the endcap.
-proc gate_link {xg c bottom} {
-    global lp yp0 poly_diff
+proc gate_link {xg length c bottom} {
+    global yp0 poly_diff
     set top [expr {$yp0 - $poly_diff}]
     rect poly [expr {$c - 0.135}] $bottom [expr {$c + 0.135}] $top
-    rect poly [expr {min($xg, $c - 0.135)}] [expr {$top - 0.15}] [expr {max($xg + $lp, $c + 0.135)}] $top
+    rect poly [expr {min($xg, $c - 0.135)}] [expr {$top - 0.15}] [expr {max($xg + $length, $c + 0.135)}] $top
 }
 
 # rules in um
@@ -104,17 +105,17 @@ set yp1 [expr {$yp0 + $wp}]
 set well_y0 [expr {$yn1 + $ndiff_well}]
 
 # PMOS strip, left to right: QB | MP2 | VC | MP1 | Q
-set length_p [expr {2 * ($end_cut + $cut + $gate_cut) + 2 * $lp + 2 * $gate_cut + $cut}]
+set length_p [expr {2 * ($end_cut + $cut + $gate_cut) + $lp1 + $lp2 + 2 * $gate_cut + $cut}]
 set width [expr {max($wa_x + $via_half + 0.07, $xs1 + $pc_ndiff + $cut + $pc_narrow + $poly_space / 2,
                      $length_p + 2 * $well_pdiff)}]
 set vc_mid [expr {($vc_x0 + $vc_x1) / 2}]
-set xp0 [expr {min(max($vc_mid - 0.285 - $lp - 0.14, $well_pdiff), $width - $well_pdiff - $length_p,
+set xp0 [expr {min(max($vc_mid - 0.285 - $lp2 - 0.14, $well_pdiff), $width - $well_pdiff - $length_p,
                    $xq0 - $li_space - $end_cut - $cut)}]
 set xp1 [expr {$xp0 + $length_p}]
 set xg2 [expr {$xp0 + 0.285}]
-set xvc [expr {$xg2 + $lp}]
+set xvc [expr {$xg2 + $lp2}]
 set xg1 [expr {$xvc + 0.28}]
-set xqp [expr {$xg1 + $lp}]
+set xqp [expr {$xg1 + $lp1}]
 set height [expr {$yp1 + $tap_gap + $tap_half}]
 
 begin_cell bitcell
@@ -208,21 +209,21 @@ rect mcon $xblb [expr {$yb_mid - 0.085}] [expr {$xblb + $cut}] [expr {$yb_mid + 
 
 # PMOS strip with its gates
 rect pdiff $xp0 $yp0 $xp1 $yp1
-foreach xg [list $xg2 $xg1] {
-    rect poly $xg [expr {$yp0 - $endcap}] [expr {$xg + $lp}] [expr {$yp1 + $endcap}]
-    rect pfethvt $xg $yp0 [expr {$xg + $lp}] $yp1
+foreach {xg length} [list $xg2 $lp2 $xg1 $lp1] {
+    rect poly $xg [expr {$yp0 - $endcap}] [expr {$xg + $length}] [expr {$yp1 + $endcap}]
+    rect pfethvt $xg $yp0 [expr {$xg + $length}] $yp1
 }
 
 # MP2 gate Q, contacted left of the NMOS strip
-set c2 [expr {min($xg2 + $lp / 2, $xs - $pc_ndiff - 0.085)}]
+set c2 [expr {min($xg2 + $lp2 / 2, $xs - $pc_ndiff - 0.085)}]
 set pc2_y0 [expr {$g4t + $poly_space + $pc_wide}]
 set pc2_y1 [expr {$pc2_y0 + $cut}]
-gate_link $xg2 $c2 [expr {$pc2_y0 - $pc_wide}]
+gate_link $xg2 $lp2 $c2 [expr {$pc2_y0 - $pc_wide}]
 rect pc [expr {$c2 - 0.085}] $pc2_y0 [expr {$c2 + 0.085}] $pc2_y1
 
 # MP1 gate QB, contacted in the lower row above the NMOS QB contact
-set c1 [expr {max($xg1 + $lp / 2, $xcut + $cut / 2 + 0.08 + 0.085)}]
-gate_link $xg1 $c1 [expr {$row_l - $pc_wide}]
+set c1 [expr {max($xg1 + $lp1 / 2, $xcut + $cut / 2 + 0.08 + 0.085)}]
+gate_link $xg1 $lp1 $c1 [expr {$row_l - $pc_wide}]
 rect pc [expr {$c1 - 0.085}] $row_l [expr {$c1 + 0.085}] [expr {$row_l + $cut}]
 
 # Q on local interconnect: NMOS Q, MP2 gate, upper row, MP1 drain
@@ -299,8 +300,8 @@ boundary 0 0 $width $height
 set out [open sized.spice w]
 puts $out "* bitcell at the sizes drawn, written by cells/bitcell.tcl"
 puts $out ".subckt bitcell BLB WL WA WAB VC VDDA VSS"
-puts $out "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp"
-puts $out "XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp"
+puts $out "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp1"
+puts $out "XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp2"
 puts $out "XMN3 X WAB Q VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"
 puts $out "XMN4 X WA QB VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"
 puts $out "XMN5 BLB WL X VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"

@@ -8,9 +8,12 @@ cells/bitcell.spice and cells/bitcell_2x2.spice are hand-written, and the device
 names are those of the architecture (MP1, MP2, MN3 to MN6). Ordinary logic rules
 apply throughout, with no SRAM marker layers or SRAM device types.
 
-At the default sizes, which are those chosen by the sizing study (see the
-bitcell reference page), the cell is 1.95 um wide and 4.43 um high, so it takes
-8.64 um2 of array. The VSS edge is at y = 0 and the n-well edge at y = 4.43.
+The default sizes are those of the asymmetric latch from the sizing study (see
+the bitcell reference page). MP1 is drawn longer than MP2, because a weak MP1
+helps both the write of 0 and the read of a stored 0, while MP2 must stay strong
+to hold QB up during that read. At these sizes the cell is 2.01 um wide and
+4.23 um high, so it takes 8.50 um2 of array. The VSS edge is at y = 0 and the
+n-well edge at y = 4.23.
 
 Floorplan
 ---------
@@ -24,8 +27,10 @@ MN4 are contacted on the right of the strip, those of MN6 and MN5 on the left.
 
 The latch PMOS devices share one horizontal strip of p-diffusion in the n-well,
 ordered QB, MP2, VC, MP1, Q from the left. The gates are vertical, so wp sets
-the height of the strip and lp its length. The n-well reaches past the top
-edge, where an N+ tap strip under the VDDA rail is shared with the row above.
+the height of the strip, and lp2 and lp1 set the lengths of MP2 and MP1 along
+it. Both devices have the same width, so the strip keeps one height. The n-well
+reaches past the top edge, where an N+ tap strip under the VDDA rail is shared
+with the row above.
 
 Between the two strips lie the gate contacts of the PMOS devices. MP2 (gate Q)
 is contacted left of the NMOS strip, where its contact joins the Q
@@ -47,11 +52,11 @@ build/magic/bitcell/shapes.tcl with the boundary and every pin shape.
 Port   Layer  Shape (um)                       Use
 ====== ====== ================================ =============================
 BLB    met2   x 0.49 to 0.63, full height      bitline
-WL     met3   y 0.95 to 1.28, full width       word line, MN5 gate
+WL     met3   y 0.85 to 1.18, full width       word line, MN5 gate
 WA     met2   x 1.68 to 1.82, full height      MN4 gate
 WAB    met2   x 1.33 to 1.47, full height      MN3 gate
 VC     met2   x 0.83 to 1.13, full height      column rail, MP1 and MP2 sources
-VDDA   met1   y 4.27 to 4.59, full width       array supply, n-well tap
+VDDA   met1   y 4.07 to 4.39, full width       array supply, n-well tap
 VSS    met1   y -0.16 to 0.16, full width      ground, footer source, P+ tap
 ====== ====== ================================ =============================
 
@@ -84,8 +89,8 @@ Note that bitcell_2x2 holds a shared VSS edge and a column boundary, but no
 shared VDDA edge.
 
 signoff reports bitcell.area_um2 over the whole GDS extent, which takes in the
-shapes past the boundary, and ``signoff run signoff/sram.toml`` reads 10.583 um2
-against the 8.64 um2 of the boundary.
+shapes past the boundary, and ``signoff run signoff/sram.toml`` reads 10.341 um2
+against the 8.50 um2 of the boundary.
 
 Sizes
 -----
@@ -97,24 +102,26 @@ sizes of cells/bitcell.spice as defaults. A unit test compares the two.
 Parameter Devices        Default  Drawn range (um)
 ========= ============== ======== ================
 wp        MP1, MP2 W     1.0      0.84 to 3.0
-lp        MP1, MP2 L     0.35     0.15 to 0.5
+lp1       MP1 L          0.5      0.15 to 0.5
+lp2       MP2 L          0.3      0.15 to 0.5
 wn        MN3 to MN5 W   0.42     0.42
-ln        MN3 to MN5 L   0.25     0.15 to 0.25
-wf        MN6 W          0.84     0.42 to 0.84
+ln        MN3 to MN5 L   0.15     0.15 to 0.25
+wf        MN6 W          0.42     0.42 to 0.84
 lf        MN6 L          0.15     0.15 to 0.25
 ========= ============== ======== ================
 
 The environment variable OROGATE_BITCELL_SIZES overrides the defaults for a
-trial, for example ``OROGATE_BITCELL_SIZES="wp 3.0 lp 0.5"``. A size that is
-unknown, not a number, off the 5 nm grid or outside its range stops the script
-with one line that names it. The script writes the schematic of the sizes it drew
+trial, for example ``OROGATE_BITCELL_SIZES="wp 3.0 lp1 0.5 lp2 0.15"``. A size
+that is unknown, not a number, off the 5 nm grid or outside its range stops the
+script with one line that names it. The shared length lp of the former drawing
+is such an unknown name. The script writes the schematic of the sizes it drew
 to build/magic/bitcell/sized.spice. ``make bitcell-trial SIZES="..."`` builds the
 bitcell and bitcell_2x2 at those sizes in build/trial and runs
 ``signoff run build/trial/trial.toml --only drc,lvs`` against that schematic.
 
 With x and y in um, the sizes move the shapes as follows.
 
-* The width is the larger of 1.95 and 1.21 + 2 lp.
+* The width is the larger of 1.95 and 1.21 + lp1 + lp2.
 * The height is 3.23 + wp + 2 (ln - 0.15) + (lf - 0.15), with VDDA on the top edge.
 * The WL line is centred at y = 1.015 + (ln - 0.15) + (lf - 0.15).
 
@@ -122,33 +129,55 @@ The access switches MN3 to MN5 stay at the minimum width of nfet_01v8_lvt,
 because they are not sizing variables. A wider switch would need a wider
 branch for MN5, which is not drawn.
 
+The PMOS strip sets the width once lp1 + lp2 exceeds 0.74 um. At the defaults
+(lp1 + lp2 = 0.8 um) the cell is therefore 0.06 um wider than the 1.95 um that
+the NMOS side and the metal 2 tracks need. The drawn widths follow the formula
+at every size set run under Verification (1.95, 2.01 and 2.21 um).
+
 The latch PMOS is drawn as one finger. In this floorplan wp sets only the height
-of the PMOS strip, while the width of the cell is set by the NMOS strip, its
-gate contacts and the metal 2 tracks. Two fingers would halve the strip height
-but lengthen the strip from 0.85 + 2 lp to 1.41 + 4 lp. An estimate from the
-formulas above, taking the folded strip as wp / 2 high, gives a saving only for
-lp below 0.2 um with wp above about 1.8 um, and at most 8 % (wp = 3.0 um,
-lp = 0.15 um). A second finger is therefore not drawn.
+of the PMOS strip, while the width of the cell is set by the NMOS side and the
+metal 2 tracks, or by lp1 + lp2 as above. Two fingers would halve the strip height
+but lengthen the strip from 0.85 + lp1 + lp2 to 1.41 + 2 (lp1 + lp2). An
+estimate from the formulas above, taking the folded strip as wp / 2 high, gives
+a saving only for lp1 + lp2 below 0.4 um with wp above about 1.8 um, and at most
+8 % (wp = 3.0 um, lp1 = lp2 = 0.15 um). At the default lengths the second
+finger gives no saving, so it is not drawn.
 
 Verification
 ------------
 
-============================================================= ===============================================
-Run                                                           Result
-============================================================= ===============================================
-``signoff run signoff/sram.toml``                             drc, lvs and pex pass for bitcell and
-                                                              bitcell_2x2, with no violation in the KLayout
-                                                              deck or Magic's full rules
-``make bitcell-trial SIZES="wp 3.0 lp 0.5 ln 0.25 wf 0.84"``  drc and lvs pass, cell 2.21 x 6.43 um
-``make bitcell-trial SIZES="wp 1.0 lp 0.15 ln 0.15 wf 0.42"`` drc and lvs pass, cell 1.95 x 4.23 um
-``signoff extract signoff/sram.toml bitcell``                 wiring capacitance on BLB 1.05 fF per cell, the
-                                                              sum of the BLB capacitors in
-                                                              build/extracted/bitcell.spice
-============================================================= ===============================================
+=============================================================================== =================================================
+Run                                                                             Result
+=============================================================================== =================================================
+``signoff run signoff/sram.toml``                                               drc, lvs and pex pass for bitcell, bitcell_2x2,
+                                                                                header and predischarge, with no violation in the
+                                                                                KLayout deck or Magic's full rules, and only spec
+                                                                                is open
+``make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.15 ln 0.25 wf 0.84 lf 0.25"``  drc and lvs pass, cell 1.95 x 6.53 um
+``make bitcell-trial SIZES="wp 0.84 lp1 0.15 lp2 0.5 ln 0.15 wf 0.42 lf 0.15"`` drc and lvs pass, cell 1.95 x 4.07 um
+``make bitcell-trial SIZES="wp 0.84 lp1 0.5 lp2 0.5 ln 0.25 wf 0.84 lf 0.25"``  drc and lvs pass, cell 2.21 x 4.37 um
+``signoff run --only drc`` on a 4 x 3 tile placed by boundary                   drc passes with no violation
+``signoff extract signoff/sram.toml bitcell``                                   wiring capacitance on BLB 1.02 fF per cell, the
+                                                                                sum of the BLB capacitors in
+                                                                                build/extracted/bitcell.spice
+=============================================================================== =================================================
 
-The first and the last row were run at the defaults of the table under Sizes.
+The signoff run, the tile and the extraction used the defaults of the table
+under Sizes, drawn by ``make all``. The first two trials take every size to a
+limit of its range, with the long and the short PMOS in both orders, and the
+third gives the widest cell.
+
+The 4 x 3 tile was placed from build/gds/bitcell.gds with klayout.db by a script
+that is not kept in the repository. Its rows alternate in orientation, so it
+holds the shared VDDA edge that bitcell_2x2 lacks as well as shared VSS edges
+and column boundaries. The same tile at a column pitch 0.1 um wider fails drc
+on the n-well, implant, local interconnect and metal spacing rules, which shows
+that the check sees the joints.
+
 The BLB figure holds wiring only. The junction and overlap capacitance of the
-MN5 drain come from the device model in simulation. At the former defaults
-(wp 1.5, ln 0.15, wf 0.42) the same extraction gave 1.10 fF, which is the figure
-the sizing study used. The new figure is 5 % lower, within the 10 % that would
-call for a new read run.
+MN5 drain come from the device model in simulation. The largest term is the
+coupling to the VC track beside BLB (0.44 fF), which runs the full height of
+the cell. Scaled by the height alone, the 1.05 fF extracted from the former
+4.43 um cell gives 1.00 fF at 4.23 um, against the 1.02 fF extracted now. The
+sizing study used 1.10 fF, from the drawing before that. The new figure is 7 %
+lower, within the 10 % that would call for a new read run.

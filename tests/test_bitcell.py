@@ -8,7 +8,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = Path(__file__).parent / "cases"
-DEFAULTS = "{wp 1.0 lp 0.35 wn 0.42 ln 0.25 wf 0.84 lf 0.15}"
 
 # the device table of the architecture: drain, gate, source, body, model
 DEVICES = {
@@ -19,7 +18,7 @@ DEVICES = {
     "XMN5": ("BLB", "WL", "X", "VSS", "sky130_fd_pr__nfet_01v8_lvt"),
     "XMN6": ("Q", "QB", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"),
 }
-SIZE_NAMES = {"XMP1": ("wp", "lp"), "XMP2": ("wp", "lp"), "XMN3": ("wn", "ln"),
+SIZE_NAMES = {"XMP1": ("wp", "lp1"), "XMP2": ("wp", "lp2"), "XMN3": ("wn", "ln"),
               "XMN4": ("wn", "ln"), "XMN5": ("wn", "ln"), "XMN6": ("wf", "lf")}
 
 
@@ -31,25 +30,48 @@ def tcl(tmp_path, body, sizes=None):
     env.pop("OROGATE_BITCELL_SIZES", None)
     if sizes is not None:
         env["OROGATE_BITCELL_SIZES"] = sizes
-    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env)
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env, cwd=tmp_path)
     if result.returncode != 0:
         raise RuntimeError(result.stderr.strip())
     return result.stdout.strip()
 
 
+def sizing_lines():
+    """The lines of cells/bitcell.tcl that read and check the sizes."""
+    lines = (CELLS / "bitcell.tcl").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("set sizes [read_sizes"))
+    return "\n".join(lines[start:lines.index("dict with sizes {}")])
+
+
 def read_sizes(tmp_path, sizes=None):
-    text = tcl(tmp_path, f"puts [read_sizes {DEFAULTS} OROGATE_BITCELL_SIZES]", sizes)
+    text = tcl(tmp_path, f"{sizing_lines()}\nputs $sizes", sizes)
     words = text.split()
     return dict(zip(words[0::2], map(float, words[1::2])))
 
 
 def test_sizes_without_override_are_the_defaults(tmp_path):
-    assert read_sizes(tmp_path) == {"wp": 1.0, "lp": 0.35, "wn": 0.42, "ln": 0.25, "wf": 0.84, "lf": 0.15}
+    assert read_sizes(tmp_path) == {"wp": 1.0, "lp1": 0.5, "lp2": 0.3, "wn": 0.42, "ln": 0.15,
+                                    "wf": 0.42, "lf": 0.15}
 
 
-def test_override_changes_only_the_sizes_named(tmp_path):
-    sizes = read_sizes(tmp_path, "wp 3.0 lp 0.5")
-    assert (sizes["wp"], sizes["lp"], sizes["ln"]) == (3.0, 0.5, 0.25)
+@pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.5", (0.15, 0.5)),
+                                               ("lp2 0.15 lp1 0.5", (0.5, 0.15))])
+def test_override_changes_only_the_sizes_named(tmp_path, override, lengths):
+    sizes = read_sizes(tmp_path, f"wp 3.0 {override}")
+    assert (sizes["lp1"], sizes["lp2"]) == lengths
+    assert (sizes["wp"], sizes["ln"], sizes["wf"]) == (3.0, 0.15, 0.42)
+
+
+def test_shared_length_of_the_former_drawing_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="names no size lp "):
+        read_sizes(tmp_path, "wp 1.0 lp 0.35")
+
+
+@pytest.mark.parametrize("override", ["lp1 0.145", "lp1 0.505", "lp2 0.145", "lp2 0.505", "lp2 0.3025"])
+def test_pmos_length_past_a_limit_or_off_grid_fails(tmp_path, override):
+    name = override.split()[0]
+    with pytest.raises(RuntimeError, match=f"^{name} = "):
+        read_sizes(tmp_path, override)
 
 
 @pytest.mark.parametrize("garbled", ["wp", "wp 1.5 lp", "wz 1.0", "wp 1.5um", "wp {}"])
@@ -104,6 +126,17 @@ def test_hand_written_schematic_has_the_drawing_defaults():
     for name, (_, params) in schematic_devices(CELLS / "bitcell.spice").items():
         width, length = SIZE_NAMES[name]
         assert (float(params["w"]), float(params["l"])) == (defaults[width], defaults[length]), name
+
+
+def test_sized_schematic_carries_both_pmos_lengths(tmp_path):
+    lines = (CELLS / "bitcell.tcl").read_text().splitlines()
+    start = lines.index("set out [open sized.spice w]")
+    writer = "\n".join(lines[start:lines.index("close $out", start) + 1])
+    tcl(tmp_path, f"{sizing_lines()}\ndict with sizes {{}}\n{writer}", "lp1 0.45 lp2 0.2")
+    devices = schematic_devices(tmp_path / "sized.spice")
+    assert {name: terminals for name, (terminals, _) in devices.items()} == DEVICES
+    assert (devices["XMP1"][1]["l"], devices["XMP2"][1]["l"]) == ("0.45", "0.2")
+    assert (devices["XMP1"][1]["w"], devices["XMP2"][1]["w"]) == ("1.0", "1.0")
 
 
 def test_tile_schematic_repeats_the_bitcell():
