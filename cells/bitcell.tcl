@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # sizes in um: MP1 and MP2 (wp, lp1, lp2), MN3 to MN5 (wn, ln), MN6 (wf, lf)
-set sizes [read_sizes {wp 1.0 lp1 0.5 lp2 0.3 wn 0.42 ln 0.15 wf 0.42 lf 0.15} OROGATE_BITCELL_SIZES]
+set sizes [read_sizes {wp 1.0 lp1 0.5 lp2 0.35 wn 0.42 ln 0.15 wf 0.42 lf 0.15} OROGATE_BITCELL_SIZES]
 check_range $sizes wp 0.84 3.0
 check_range $sizes lp1 0.15 0.5
 check_range $sizes lp2 0.15 0.5

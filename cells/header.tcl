@@ -13,13 +13,13 @@ set header_length 0.15
 # keeper
 set keeper_device pfethvt
 set keeper_width 0.42
-set keeper_length 2.0
+set keeper_length 1.0
 
-# the keeper is an hvt PMOS of 0.42/2.0 um, which puts the idle column of
-# benches/study/idle_rail.sp at 1.19 V with a leakage reduction of 1.53 at
-# tt_1v80_85. shorter keepers hold the rail higher and miss the reduction of
-# 1.5 (0.42/1.0 gives 1.22 V and 1.49), and a standard-threshold keeper stays
-# below 1.47 up to a length of 4 um.
+# the keeper is the shortest hvt PMOS whose idle column keeps a leakage reduction
+# of 1.5 at tt_1v80_85 (python -m orogate.periphery keeper). a shorter keeper
+# would raise the idle rail where the hold margin is least, at sf_1v62_m40, but
+# 0.42/0.75 misses the reduction, 0.42/0.5 has no valid model bin at ss, and a
+# wider keeper lowers the rail there.
 
 # a key of one table of the sizing file, which orogate size writes
 proc sizing_value {file table key} {

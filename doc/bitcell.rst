@@ -5,32 +5,37 @@ The bitcell holds one bit in a latch of two high-threshold PMOS devices, with
 three low-threshold NMOS switches between the storage nodes and the bitline BLB
 and a standard-threshold footer that holds Q low while QB is high. Its layout is
 described on the bitcell layout page. The sizes below come from the schematic
-sizing study on this page, and they are the defaults of cells/bitcell.tcl and
-cells/bitcell.spice.
+sizing study on this page and the hold check of the extracted cell under
+Choice, and they are the defaults of cells/bitcell.tcl and cells/bitcell.spice.
 
 ====== ============================ ======== ======= ======== ======= =======
 Device Type                         Drain    Gate    Source   W (um)  L (um)
 ====== ============================ ======== ======= ======== ======= =======
-MP1    sky130_fd_pr__pfet_01v8_hvt  Q        QB      VC       1.0     0.35
+MP1    sky130_fd_pr__pfet_01v8_hvt  Q        QB      VC       1.0     0.5
 MP2    sky130_fd_pr__pfet_01v8_hvt  QB       Q       VC       1.0     0.35
-MN3    sky130_fd_pr__nfet_01v8_lvt  X        WAB     Q        0.42    0.25
-MN4    sky130_fd_pr__nfet_01v8_lvt  X        WA      QB       0.42    0.25
-MN5    sky130_fd_pr__nfet_01v8_lvt  BLB      WL      X        0.42    0.25
-MN6    sky130_fd_pr__nfet_01v8      Q        QB      VSS      0.84    0.15
+MN3    sky130_fd_pr__nfet_01v8_lvt  X        WAB     Q        0.42    0.15
+MN4    sky130_fd_pr__nfet_01v8_lvt  X        WA      QB       0.42    0.15
+MN5    sky130_fd_pr__nfet_01v8_lvt  BLB      WL      X        0.42    0.15
+MN6    sky130_fd_pr__nfet_01v8      Q        QB      VSS      0.42    0.15
 ====== ============================ ======== ======= ======== ======= =======
 
-The cell is 1.95 um wide and 4.43 um high (8.64 um2). No size of the study meets
-every criterion. These sizes read and write at every point asked and keep both
-states at every corner, but the stored 1 at ff_1v98_m40 with VC at VDD sits
-158 mV below the footer threshold, against the 200 mV that the study asks for.
-They are kept as the best size by the rule given under Choice.
+The cell is 2.06 um wide and 4.23 um high (8.71 um2). The latch is asymmetric.
+MP1 fights MN3 and MN5 in a write 0 and turns on when QB dips in a read of a
+stored 0, so a long MP1 helps both. MP2 holds QB up in that read and must stay
+strong. No latch with equal PMOS devices meets the three criteria below.
+
+These sizes meet every criterion of the study. On the extracted cell they keep
+every stored state at every corner of the locked list, with the header on and
+off, but the hold margin at sf_1v62_m40 is 100 mV against the 120 mV of the
+specification, and the stored 1 is lost under mismatch at the ss corners. Both
+are listed under Known misses and stand on signoff/pending.
 
 Criteria
 --------
 
 Every bench simulates one cell of benches/study/bitcell_study.spice, a copy of
-the schematic in which wp, lp, the length ln of MN3 to MN5, wf and lf are
-parameters and the drain and source areas are estimated as W x 0.29 um. Sources
+the schematic in which wp, lp1 (MP1), lp2 (MP2), the length ln of MN3 to MN5,
+wf and lf are parameters and the drain and source areas are estimated as W x 0.29 um. Sources
 are ideal and have 50 ps edges. Each bench loops over the sizes inside one
 ngspice run per corner.
 
@@ -40,9 +45,10 @@ Criterion    Condition                                     Corners              
 read         stored 0 (Q = 0, QB = VC = VDD), BLB released sf_1v62_m40,           Q after WL falls (12 ns) below
              from 0, WA high, WAB low, WL 5 ns wide at     tt_1v80_27             VDD/2 at both WL levels
              VDD and at VDD + 0.19 V (design review C4)
-write        write 1 and write 0 from the opposite state,  fs_1v62_m40,           t_write at most 3 ns
-             BLB held at 0 by the pre-discharge NMOS,      fs_1v62_85
+write        write 1 and write 0 from the opposite state,  the 12 locked          t_write at most 3 ns
+             BLB held at 0 by the pre-discharge NMOS,      corners
              WL 3 ns wide at VDD, VC = VDD - 100 mV
+             for write 1 and VC = VDD for write 0
 hold         both states at VC = VDD and VC = 1.25 V,      the 12 locked          both states kept, and QB of the
              WL = WA = WAB = BLB = 0, VDDA = VDD,          corners                stored 1 at least 200 mV below
              gmin = 1e-18 S                                                       the threshold of MN6
@@ -51,7 +57,8 @@ hold         both states at VC = VDD and VC = 1.25 V,      the 12 locked        
 In the read, PD falls at 0.3 ns and WL crosses VDD/2 at 0.525 ns and 5.525 ns.
 The bench records the peak Q (the margin VDD/2 minus peak Q), the lowest QB while
 WL is high and the BLB level at WL fall. The 100 mV below VDD on VC in the write
-is the droop budget of the header. t_write runs from WL rising through VDD/2 to
+1 is the droop budget of the header, which weakens MP1 as it pulls Q up. The
+droop helps a write 0, so write 0 runs at VC = VDD, where MP1 fights hardest. t_write runs from WL rising through VDD/2 to
 the last time either storage node is outside 10 % of VC from its written rail,
 within a window of 10 ns, and a write that does not end there counts as 10 ns.
 The write starts from states set by ``.ic``, so it is judged apart from hold.
@@ -73,13 +80,14 @@ pre-discharge NMOS               nfet_01v8 2.0/0.15, as cells/predischarge.spice
 sense inverter input (estimate)  nfet_01v8 1.0/0.15 and pfet_01v8 0.42/0.15 on VDD, output open
 ================================ =============================================================
 
-At the chosen size this is 47.8 fF between 0 and 0.91 V at sf_1v62_m40, from a
-10 uA ramp on a copy of the bitline. A hand estimate from the model's junction
-and overlap parameters at the sf junction capacitance gives 47.6 fF: 35.2 fF of
-wiring, 8.1 fF for the 31 idle drains (0.26 fF each), 1.3 fF for the
-pre-discharge drain, 2.3 fF of sense inverter gate and 0.7 fF for the accessed
-MN5. The redrawn cell has 1.05 fF of BLB wiring (bitcell layout page), 5 % below
-the figure used, so the read was not run again.
+At the size that the study picks (lp2 0.3 um) this is 47.7 fF between 0 and
+0.94 V at sf_1v62_m40, from a 10 uA ramp on a copy of the bitline. A hand
+estimate from the model's junction and overlap parameters, made for an earlier
+cell with ln of 0.25 um, gave 47.6 fF: 35.2 fF of wiring, 8.1 fF for the 31
+idle drains (0.26 fF each), 1.3 fF for the pre-discharge drain, 2.3 fF of sense
+inverter gate and 0.7 fF for the accessed MN5. The drawn cell has 1.02 fF of
+BLB wiring (bitcell layout page), 7 % below the figure used, so the read was
+not run again.
 
 Hold method
 ~~~~~~~~~~~
@@ -101,109 +109,125 @@ the footer holds Q.
 
 ngspice runs with its output unbuffered and merged with its notes, so every
 fallback to gmin stepping, source stepping or a transient operating point is
-counted against the point it belongs to. A size with such a point is marked
-undecided and does not pass. The sweep has 62 undecided sizes, all of which
-also fail another criterion, most of them by losing a state.
+counted against the point it belongs to. A size with such a point in hold is
+marked undecided and does not pass. Read and write take their start from an
+operating point too, but a wrong start shows as an upset or as a write of
+10 ns, so a fallback there can only fail a size. The sweep has 65 undecided
+sizes, 63 of which also fail another criterion.
 
 Sweep
 -----
 
-``make study JOBS=4`` runs ``python -m orogate.study --jobs 4``. The first pass
-sweeps wp 0.84, 1.0, 1.2, 1.5, 2.0 and 3.0 um, lp 0.15, 0.25, 0.3, 0.35, 0.4
-and 0.5 um and ln 0.15, 0.2, 0.225 and 0.25 um with the footer at 0.42/0.15,
-144 sizes. The hold criterion needed the second pass, which repeats every size
-that reads, writes and keeps both states with wf 0.42 and 0.84 and lf 0.15, 0.2
-and 0.25, 50 sizes. design/bitcell_sweep.csv holds one row per size with the
-worst figure of each criterion and its corner.
+``make study JOBS=7`` runs ``python -m orogate.study --jobs 7``. The first pass
+sweeps latches with equal PMOS lengths, wp 0.84, 1.0, 1.2, 1.5, 2.0 and 3.0 um,
+lp1 = lp2 of 0.15, 0.25, 0.3, 0.35, 0.4 and 0.5 um and ln 0.15, 0.2, 0.225 and
+0.25 um, and latches with a longer MP1, wp 0.84, 1.0 and 1.2 um, lp2 0.25,
+0.3, 0.35 and 0.4 um, ln 0.15 and 0.2 um and lp1 0.5 and 0.75 um, all with the
+footer at 0.42/0.15 um. The second pass repeats every size that reads, writes
+and keeps both states with wf 0.42 and 0.84 um and lf 0.15, 0.2 and 0.25 um.
+design/bitcell_sweep.csv holds one row per size with the worst figure of each
+criterion and its corner.
 
-=============================================== ================ ================
-Sizes                                           first pass       both passes
-=============================================== ================ ================
-swept                                           144              194
-read without upset                              110              160
-write within 3 ns                               46               96
-both states kept at every corner                34               55
-hold margin at least 200 mV                     4                4
-read, write and both states kept                10               30
-every criterion                                 0                0
-=============================================== ================ ================
+=============================================== =========== =========== ========
+Sizes (both passes)                             equal PMOS  longer MP1  all
+=============================================== =========== =========== ========
+swept                                           164         128         292
+read without upset                              130         124         254
+write within 3 ns                               44          120         164
+both states kept at every corner                34          29          63
+read, write and both states kept, decided       4           26          30
+every criterion                                 0           4           4
+=============================================== =========== =========== ========
 
-The worst hold point is ff_1v98_m40 at VC = 1.98 V for 53 of the 55 sizes that
-keep both states, and the worst write is write 0 at fs_1v62_85 for 132 of the
-194 sizes. The criteria pull lp and ln apart. Only four sizes keep the stored 1
-at least 200 mV below the footer threshold at every corner, all at wp 1.0 um:
-lp 0.3 um with ln 0.15, 0.225 and 0.25 um (255, 223 and 237 mV) and lp 0.35 um
-with ln 0.15 um (201 mV). With ln 0.15 um the read of a stored 0 upsets the cell
-at sf_1v62_m40, which needs ln of 0.225 um or more at this wp. With lp 0.3 um and
-the longer ln, write 0 at fs_1v62_85 does not complete, where lp 0.35 um writes
-in 1.5 to 2.9 ns. A longer footer lowers the model's threshold of MN6 (0.792 V at
-lf 0.15 um and 0.727 V at lf 0.25 um, wf 0.84 um, ff_1v98_m40) while QB stays
-near 0.64 V, so it costs margin.
+With equal PMOS devices the criteria pull apart. A strong latch reads a stored 0
+safely but does not finish write 0 at fs_1v62_85 with VC at VDD, and a weak one
+writes but upsets in the read or lets QB of a stored 1 rise towards the footer
+threshold. A long MP1 weakens only the device that the write 0 and the read
+disturb act through. The four passing sizes all have wp 1.0 um and ln 0.15 um,
+with lp1 0.5 or 0.75 um and lp2 0.3 or 0.35 um.
 
 Choice
 ~~~~~~
 
-A size that meets every criterion would be chosen by the smallest area. Where
-none does, the best is taken from the sizes that read without upset, keep both
-states at every corner, write within 3 ns and have no undecided point, as the
-one with the largest slack, which is the smaller of (margin - 200 mV) / 200 mV
-and (3 ns - t_write) / 3 ns, and then the smaller area.
+The study picks the smallest passing cell, wp 1.0, lp1 0.5, lp2 0.3, ln 0.15,
+wf 0.42 and lf 0.15 um (8.50 um2). The study's cell estimates its junctions,
+so the drawn cell was extracted and its hold checked by
+``python -m orogate.periphery keeper`` (see the column periphery page), which
+takes the states of a 32-cell column with the header off and held on from a
+1000 s transient at every locked corner. With lp2 0.3 um every stored 1 of the
+header-on column is lost at fs_1v98_85, where the study's cell keeps QB at
+0.58 V, 258 mV below the footer threshold. A single extracted cell at VC =
+VDD shows the same, with QB passing 0.28 V after 10 ms and the cell flipping
+before 100 ms. With lp2 0.35 um the extracted cell keeps QB at 0.66 V there and
+keeps every state at every corner, so the next passing size by area was chosen.
+It costs 0.05 um of width.
 
 ============================ ========================================== ======================
 Criterion                    Worst case at the chosen size              Corner
 ============================ ========================================== ======================
 read, upsets                 0 of 4 reads                               every read point
-read, peak Q                 22.5 mV (margin 787.5 mV)                  sf_1v62_m40, WL + 0.19
-read, lowest QB              0.364 V, in a 0.4 ns dip after WL rises    sf_1v62_m40, WL + 0.19
-read, BLB at WL fall         0.910 V                                    sf_1v62_m40, WL = VDD
-write, t_write               2.883 ns for write 0, 0.683 for write 1    fs_1v62_85
+read, margin (VDD/2 - peak Q) 761.6 mV                                  sf_1v62_m40, WL + 0.19
+read, lowest QB              0.303 V                                    sf_1v62_m40, WL + 0.19
+read, BLB at WL fall         0.937 V                                    sf_1v62_m40, WL = VDD
+write, t_write               0.787 ns, write 1                          ss_1v62_m40
 hold, states lost            0 of 48                                    every corner
-hold, margin                 158 mV (QB 0.634 V, MN6 vth 0.792 V)       ff_1v98_m40, VC = 1.98
+hold, margin                 201.2 mV                                   ff_1v98_m40, VC = 1.98
 ============================ ========================================== ======================
-
-The write of 0 at fs_1v62_85 ends 117 ps inside its limit, and with lp 0.3 um
-instead of 0.35 um it would not complete at all. The write at fs_1v62_m40 takes
-0.70 ns. Monte Carlo was not run in this study.
 
 Second simulations
 ------------------
 
 ``make study`` compares one point of each figure kind with a second simulation
-at the chosen size and exits with status 2 if one disagrees. The decks are
-benches/study/read_charge.sp, write_timestep.sp and hold_transient.sp.
+at the size it picks and exits with status 2 if one disagrees. The decks are
+benches/study/read_charge.sp, write_timestep.sp and hold_transient.sp. The run
+below is that of ``make study JOBS=7`` at lp2 0.3 um, and it was not repeated
+at 0.35 um.
 
 ============================================= ================================================ ===========
 Figure                                        Comparison                                       Tolerance
 ============================================= ================================================ ===========
-BLB at WL fall, sf_1v62_m40, WL = VDD         0.910 V simulated, and 0.910 V from the 43.48 fC 5 %
-                                              that the cell delivers into 47.77 fF (10 uA
-                                              ramp)
-t_write, write 0 at fs_1v62_85                2.883 ns in the sweep (5 ps steps, last sample   20 ps
-                                              outside the band), and 2.887 ns with 1 ps steps
-                                              and interpolated crossings from WL at VDD/2,
-                                              which is measured at 0.525 ns
-hold point, stored 1 at ff_1v98_m40,          0.634 V in the sweep, and 0.6335 V after 10 s    10 mV
-VC = 1.98 V                                   and 100 s of transient from Q = VC, QB = 0
+BLB at WL fall, sf_1v62_m40, WL = VDD         0.940 V simulated, and 0.940 V from the 44.83 fC 5 %
+                                              that the cell delivers into 47.68 fF
+t_write, write 1 at ss_1v62_m40               0.828 ns in the sweep (5 ps steps), and 0.831 ns 20 ps
+                                              with 1 ps steps and interpolated crossings
+hold point, stored 1 at fs_1v98_85,           0.582 V in the sweep, and 0.5818 V after 10 s    10 mV
+VC = 1.98 V                                   and 100 s of transient
 lost stored 1, ff_1v98_85, VC = 1.98 V        no hold point in the sweep, and the transient    state
-(wp 0.84, lp 0.15, ln 0.15)                   ends with QB at 1.98 V and Q at 0
+(wp 0.84, lp1 = lp2 = 0.15, ln 0.15)          ends with QB at 1.98 V and Q at 0
 ============================================= ================================================ ===========
 
-The hand estimate of the bitline capacitance under Bitline load (47.6 fF)
-checks the ramp figure.
+The hold comparison agrees on the study's own cell. It does not cover the
+difference between that cell and the extracted one, which is why the choice
+above rests on the extracted check.
+
+Known misses
+------------
+
+======================================== ============================================ =====================================
+Case                                     Figure                                       Run
+======================================== ============================================ =====================================
+hold margin at sf_1v62_m40               100 mV with the 0.42/1.0 keeper (limit 120), ``python -m orogate.periphery keeper``
+                                         best 111 mV with 0.42/0.75, which misses
+                                         the leakage reduction
+stored 1 under mismatch at ss_mm 85 C    7 to 14 of 40 cells lost at VC = 1.62 V,     review runs of design review E1, not
+                                         also at 1.25 V and 1.0 V                     in the repository
+stored 1 at VC = VDD, ss_1v98_m40 and    lost in a 1000 s transient (corners outside  ``orogate size``
+fs_1v98_m40                              the locked list)
+retention at tt_1v80_27                  about 0.68 V against the 400 mV stretch      review runs of design review E3
+======================================== ============================================ =====================================
+
+The margin at sf_1v62_m40 is set by the retention of the stored 1, 0.817 V,
+where the long MP1 can no longer hold Q up against the leakage of the fast
+NMOS devices at -40 C. The mismatch loss comes from the stored 1, whose QB is
+held low by a net current of tens of femtoamperes. Widening MN4 and MN5 to
+0.84 um kept every cell in the review's samples, which would need a wider MN5
+branch than the layout draws and a new sweep with mismatch in the hold
+criterion. Monte Carlo is not part of this study.
 
 Reproduction
 ------------
 
-=================================================== ===========================================
-Command                                             Result
-=================================================== ===========================================
-``make study JOBS=4``                               design/bitcell_sweep.csv, and the table and
-                                                    the second simulations on the terminal, in
-                                                    7 min 42 s on 4 jobs, with status 1 because
-                                                    no size meets every criterion
-``python -m orogate.study --cwire 1.05 --jobs 4``   the same sweep with the BLB wiring of the
-                                                    redrawn cell (not run)
-=================================================== ===========================================
-
+``make study JOBS=7`` writes design/bitcell_sweep.csv and prints the table, the
+pick and the second simulations. It took 12 min 47 s on 7 jobs with status 0.
 Every ngspice run uses one thread and its own folder under build/study (pass1,
 pass2 and checks).

@@ -11,8 +11,8 @@ apply throughout, with no SRAM marker layers or SRAM device types.
 The default sizes are those of the asymmetric latch from the sizing study (see
 the bitcell reference page). MP1 is drawn longer than MP2, because a weak MP1
 helps both the write of 0 and the read of a stored 0, while MP2 must stay strong
-to hold QB up during that read. At these sizes the cell is 2.01 um wide and
-4.23 um high, so it takes 8.50 um2 of array. The VSS edge is at y = 0 and the
+to hold QB up during that read. At these sizes the cell is 2.06 um wide and
+4.23 um high, so it takes 8.71 um2 of array. The VSS edge is at y = 0 and the
 n-well edge at y = 4.23.
 
 Floorplan
@@ -89,8 +89,8 @@ Note that bitcell_2x2 holds a shared VSS edge and a column boundary, but no
 shared VDDA edge.
 
 signoff reports bitcell.area_um2 over the whole GDS extent, which takes in the
-shapes past the boundary, and ``signoff run signoff/sram.toml`` reads 10.341 um2
-against the 8.50 um2 of the boundary.
+shapes past the boundary, and ``signoff run signoff/sram.toml`` reads 10.599 um2
+against the 8.71 um2 of the boundary.
 
 Sizes
 -----
@@ -103,7 +103,7 @@ Parameter Devices        Default  Drawn range (um)
 ========= ============== ======== ================
 wp        MP1, MP2 W     1.0      0.84 to 3.0
 lp1       MP1 L          0.5      0.15 to 0.5
-lp2       MP2 L          0.3      0.15 to 0.5
+lp2       MP2 L          0.35     0.15 to 0.5
 wn        MN3 to MN5 W   0.42     0.42
 ln        MN3 to MN5 L   0.15     0.15 to 0.25
 wf        MN6 W          0.42     0.42 to 0.84
@@ -130,7 +130,7 @@ because they are not sizing variables. A wider switch would need a wider
 branch for MN5, which is not drawn.
 
 The PMOS strip sets the width once lp1 + lp2 exceeds 0.74 um. At the defaults
-(lp1 + lp2 = 0.8 um) the cell is therefore 0.06 um wider than the 1.95 um that
+(lp1 + lp2 = 0.85 um) the cell is therefore 0.11 um wider than the 1.95 um that
 the NMOS side and the metal 2 tracks need. The drawn widths follow the formula
 at every size set run under Verification (1.95, 2.01 and 2.21 um).
 
@@ -162,8 +162,10 @@ Run                                                                             
                                                                                 build/extracted/bitcell.spice
 =============================================================================== =================================================
 
-The signoff run, the tile and the extraction used the defaults of the table
-under Sizes, drawn by ``make all``. The first two trials take every size to a
+The signoff run and the extraction used the defaults of the table under Sizes,
+drawn by ``make all``. The tile was run at lp2 = 0.3 um, the default before the
+hold check of the bitcell reference page moved it to 0.35 um, and it was not
+repeated. The first two trials take every size to a
 limit of its range, with the long and the short PMOS in both orders, and the
 third gives the widest cell.
 

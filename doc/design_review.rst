@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a case that was worked through the plan and shown to fail. The plan was fixed as stated before the first cell was drawn, and no limit was eased. A second reading of the plan added the cases C1 to C5, which were checked by the shortest simulation that shows them where the part exists. The changes made for them and the choice of the header pair were then reviewed by one reviewer new to the design, who added D1 to D9. The D cases were run at schematic level, or on the drawn cells as extracted with capacitance only, with ideal sources in place of the drivers that are not built yet, so their numbers are estimates.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a case that was worked through the plan and shown to fail. The plan was fixed as stated before the first cell was drawn, and no limit was eased. A second reading of the plan added the cases C1 to C5, which were checked by the shortest simulation that shows them where the part exists. The changes made for them and the choice of the header pair were then reviewed by one reviewer new to the design, who added D1 to D9. The D cases were run at schematic level, or on the drawn cells as extracted with capacitance only, with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. The asymmetric latch that the sizing study then chose was reviewed the same way by one more reviewer, who added E1 to E3. P1 and P2 were found by the project's own runs.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -78,9 +78,9 @@ Findings
      - Droop runs at ss, fs and sf at 1.62 V, read Monte Carlo at sf and write Monte Carlo at fs.
      - bitcell sizing study (read at sf, write at fs); droop, read_upsets_mc and write_time_mc (step 4)
    * - C1
-     - A column that alternates write 0 of one row with a read of another pumps charge into the idle cells that store 1. Write 0 charges X of each idle cell from Q through MN3, and the read then shares it onto QB through MN4. At tt_1v80_27 with the provisional 1.5/0.35 cell, QB of an idle stored 1 went from 0.20 V to 0.52 V after five pairs and to 1.8 V after ten, so the 1 was lost.
+     - A column that alternates write 0 of one row with a read of another pumps charge into the idle cells that store 1. Write 0 charges X of each idle cell from Q through MN3, and the read then shares it onto QB through MN4. At tt_1v80_27 with the chosen cell (MP1 1.0/0.5, MP2 1.0/0.35), QB of an idle stored 1 went from 0.19 V to 0.53 V after five pairs and to 1.8 V after ten, so the 1 was lost. The provisional 1.5/0.35 cell lost it the same way.
      - high
-     - After every write, with WA and WAB low and PD high, every word line is pulsed so that each X is emptied onto the grounded bitline. With a 1 ns clear pulse QB stayed at 0.13 V over the same ten pairs. The write-disturb bench repeats write 0 and read until the idle QB settles.
+     - After every write, with WA and WAB low and PD high, every word line is pulsed so that each X is emptied onto the grounded bitline. With a 1 ns clear pulse QB fell to 0.12 V over the same ten pairs. The write-disturb bench repeats write 0 and read until the idle QB settles.
      - ``python -m orogate.review`` (benches/review/x_pumping.sp, both runs); the clear phase in the WL timing and write_disturb_corners (steps 3 and 4)
    * - C2
      - The tiler labelled Q and QB of four rows only, so hold, read and write benches could neither set nor count the other 28 cells of sram_32x1, and a flipped middle row would go unseen.
@@ -105,13 +105,13 @@ Findings
    * - D1
      - The keeper was chosen for the leakage reduction at tt_1v80_85 alone. At sf_1v62_m40 the weak PMOS keeper and the strong NMOS leakage meet, and with the drawn cell and a 0.42/2.0 keeper the idle rail sat at 0.88 V against a retention voltage of 0.78 V, a hold margin of 103 mV under the 120 mV limit.
      - high
-     - The keeper is chosen against hold margin at every corner and the leakage reduction together. A shorter keeper (0.42/1.0 gave 135 mV and a reduction of 1.65 on the drawn cell) meets both.
-     - keeper choice in doc/periphery.rst; hold_margin_corners and leak_reduction (step 4)
+     - The keeper is chosen against the hold margin at every corner and the reduction together. On the final cell no hvt keeper meets both: 0.42/1.0 gives a reduction of 1.519 and 100 mV at sf_1v62_m40, 0.42/0.75 gives 111 mV and misses the reduction, and wider keepers lower the rail. The keeper is 0.42/1.0, and the margin stays open (see E2).
+     - ``python -m orogate.periphery keeper`` (column periphery page, Keeper and idle rail); hold_margin_corners and leak_reduction (step 4)
    * - D2
      - The idle-rail deck took its static state from a DC point that ngspice reached only through gmin stepping at the cold corners, and that point held all 32 cells in one state, so 16 false flips were counted.
      - medium
-     - A DC point reached through gmin or source stepping counts as undecided and fails the run. Nodesets put the high node at the expected rail, and one state is confirmed by a transient.
-     - the stepping check of ``python -m orogate.periphery``; hold and leakage benches (step 4)
+     - Static states of columns and idle cells are taken from a 1000 s transient from the stored levels, not from an operating point. The sizing study opens the loop at the low node instead, and marks a hold point that needed a solver fallback undecided.
+     - ``python -m orogate.periphery keeper``, benches/size/dc.sp in ``orogate size``, the undecided count of ``make study``; hold and leakage benches (step 4)
    * - D3
      - The clear of C1 had no stated gap after the fall of WA and WAB. At ff_1v98_m40 an overlap of 100 ps rewrote every idle stored 1 of the accessed column, and 150 ps every stored 0.
      - medium
@@ -147,3 +147,28 @@ Findings
      - high
      - The trip may move over temperature within a section by at most the window less one tap step, checked on the detector alone at both temperatures before the ladder is drawn.
      - detector bench and orogate trim (step 5)
+   * - E1
+     - Under the kit's mismatch at ss_mm 85 C, 7 to 14 of 40 cells lost their stored 1 at VC = 1.62 V (seeds 1 to 5), and as many at 1.25 V and 1.0 V. QB of a stored 1 is held low by a net current of tens of femtoamperes, and the lost cells had a weak MN4. A latch with MP1 at 0.3 um lost 6 of 40, so the asymmetry is not the cause.
+     - high
+     - None yet. Widening MN4 and MN5 to 0.84 um kept all 40 cells at every corner tried. It needs a wider MN5 branch in the layout and a sweep with mismatch in its hold criterion.
+     - listed on signoff/pending under hold_flips_mc and hold_margin_mc; the hold Monte Carlo (step 4)
+   * - E2
+     - The long MP1 raises the retention voltage of the stored 1 at sf_1v62_m40 to 0.82 V, where it can no longer hold Q up against the fast NMOS leakage, so the hold margin falls to 100 mV with the 0.42/1.0 keeper. The study judged hold at fixed rails and missed it.
+     - high
+     - None yet. MP1 at 0.35 um would give 120 to 133 mV but brings the read and the write 0 back to their limits. A keeper or a cell whose margin holds at slow PMOS and -40 C is needed.
+     - ``python -m orogate.periphery keeper``; listed on signoff/pending under hold_margin_corners
+   * - E3
+     - The retention voltage at tt_1v80_27 is about 0.68 V against the 400 mV stretch row.
+     - low
+     - None. The row is a stretch row.
+     - retention_voltage (step 4)
+   * - P1
+     - No latch with equal PMOS devices reads a stored 0 without upset, writes 0 within 3 ns with VC at VDD at every corner and keeps the stored 1 at least 200 mV below the footer threshold. The first study wrote 0 at VC = VDD - 100 mV, which hides the worst case, since the header's droop helps a write 0.
+     - high
+     - Write 0 runs at VC = VDD. MP1 is drawn longer than MP2 (1.0/0.5 against 1.0/0.35), which weakens only the device that the write 0 and the read disturb act through.
+     - ``make study`` (bitcell reference page)
+   * - P2
+     - The smallest size that met every criterion of the study (MP2 at 0.3 um) lost its stored 1 on the extracted cell at fs_1v98_85 at VC = VDD, where the study's cell with estimated junctions kept QB at 0.58 V.
+     - high
+     - The hold of the extracted cell is checked at every corner before a size is drawn, and MP2 is 0.35 um, the next passing size.
+     - ``python -m orogate.periphery keeper`` and benches/size/dc.sp in ``orogate size``

@@ -27,8 +27,8 @@ VDDA   supply    array supply, header and keeper sources, n-well
 =========== ============================ ======== ======== ======= =======
 Device      Type                         Drain    Gate     W (um)  L (um)
 =========== ============================ ======== ======== ======= =======
-MH1 to MH6  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      2.0     0.15
-MK          sky130_fd_pr__pfet_01v8_hvt  VC       VC       0.42    2.0
+MH1 to MH4  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      2.0     0.15
+MK          sky130_fd_pr__pfet_01v8_hvt  VC       VC       0.42    1.0
 =========== ============================ ======== ======== ======= =======
 
 Each header finger is a separate instance in the schematic. Sources and bodies
@@ -39,8 +39,9 @@ Header width
 
 The header must carry I_D = I_act + (n - 1) I_idl with at most 80 mV across
 itself, for n = 32. ``orogate size`` measures both currents and the header
-current per micrometre at every corner and sets the finger count, as
-doc/size.rst describes. Its run gives 6 fingers of 2.0 um.
+current per micrometre at every corner and sets the finger count, as the
+header sizing page describes. Its run on the drawn bitcell gives 4 fingers of
+2.0 um.
 
 The table below comes from ``python -m orogate.periphery currents``, which runs
 benches/study/periphery_dc.sp in build/study/periphery_dc. Its header figure
@@ -58,53 +59,52 @@ Keeper and idle rail
 ~~~~~~~~~~~~~~~~~~~~
 
 An idle column settles where the keeper current and the off current of the
-header equal the leakage of its cells. The level was found by a DC operating
-point of a 32-cell column at tt_1v80_85, made by
-``python -m orogate.periphery idle``. It runs benches/study/idle_rail.sp in
-build/study/idle_rail with one thread, and takes the bitcell from
-benches/study/bitcell_provisional.spice (MP1 and MP2 hvt 1.5/0.35, MN3 to MN5
-lvt 0.42/0.15, MN6 0.42/0.15). The column stores a checkerboard (even rows
-store 1), set by nodesets, with WL, WA, WAB and BLB at 0, and gmin and abstol at
-1e-18. The header in the run is that of the cell. The header is held off
-(CSB = VDD) for the idle rail and on (CSB = 0) for the reference current.
-The reduction is the DC current into VDDA with the header on over the same with
-it off, and it is printed as 0 when a cell in either state differs from the
-checkerboard.
+header equal the leakage of its cells. The rail must be low enough at
+tt_1v80_85 for the leakage reduction of 1.5, and high enough above the
+retention voltage of the cell at every corner for the hold margin of 120 mV.
+The two pull the keeper length apart, and the weak PMOS keeper meets the
+strong NMOS leakage at sf_1v62_m40, where the rail is lowest.
 
-====== ======= =========== ========== =========== ======= =========
-Keeper L (um)  Idle VC (V) I on (pA)  I off (pA)  Errors  Reduction
-====== ======= =========== ========== =========== ======= =========
-hvt    0.15    1.510       272.5      217.4       0       1.253
-hvt    0.50    1.293       272.5      190.0       0       1.434
-hvt    1.00    1.225       272.5      182.4       0       1.494
-hvt    1.50    1.205       272.5      180.2       0       1.512
-hvt    2.00    1.190       272.5      178.7       0       1.525
-hvt    3.00    1.168       272.5      176.3       0       1.546
-hvt    4.00    1.149       272.5      174.3       0       1.563
-std    0.15    1.743       272.5      258.4       0       1.055
-std    0.50    1.429       272.5      206.5       0       1.320
-std    1.00    1.364       272.5      198.3       0       1.374
-std    1.50    1.317       272.5      192.8       0       1.414
-std    2.00    1.288       272.5      189.4       0       1.438
-std    3.00    1.269       272.5      187.3       0       1.455
-std    4.00    1.255       272.5      185.7       0       1.467
-====== ======= =========== ========== =========== ======= =========
+``python -m orogate.periphery keeper --jobs 6 --header-fingers 4`` runs
+benches/study/keeper.sp on the extracted bitcell (build/extracted/bitcell.spice)
+at every corner of the locked list, in build/study/keeper. Each run holds a
+32-cell column storing a checkerboard with the header off, the same column with
+the header held on, and two cells on a rail ramped from VDD to 0.3 V over
+1000 s. The states are the ends of 1000 s transients from the stored levels,
+with gmin and abstol at 1e-18. An operating point or a DC sweep is not used,
+because at the cold corners the leakage that holds a low node is below what
+Newton resolves, and they reported every cell lost at ss_1v62_m40 where the
+transient keeps them. A cell counts as lost when its high node leads its low
+node by no more than half its rail, and the retention voltage is the ramp's rail
+where either ramped cell is first lost. The margin is the idle rail less that
+voltage. The reduction is the current into VDDA of the header-on column over
+that of the idle column.
 
-Every keeper is 0.42 um wide. The hvt rows use sky130_fd_pr__pfet_01v8_hvt and
-the std rows sky130_fd_pr__pfet_01v8.
+============= ============ ============ ============ ============ ===========
+Keeper        idle VC      margin at    margin at    least margin reduction
+(0.42 um W)   sf_1v62_m40  sf_1v62_m40  sf_1v62_85   elsewhere    tt_1v80_85
+============= ============ ============ ============ ============ ===========
+L = 0.75 um   0.928 V      111 mV       158 mV       440 mV       1.498
+L = 1.0 um    0.917 V      100 mV       139 mV       428 mV       1.519
+L = 1.5 um    0.898 V      81 mV        123 mV       411 mV       1.537
+L = 2.0 um    0.885 V      68 mV        lost         398 mV       1.550
+============= ============ ============ ============ ============ ===========
 
-The reduction follows the idle rail closely, whatever the keeper type. With the
-provisional cell it reaches 1.5 only below about 1.21 V, because part of the
-cell leakage does not fall with VC. A rail at 1.25 V and a reduction of 1.5
-cannot both be had with this cell, and the keeper is chosen for the reduction.
-The hvt keeper of 0.42/2.0 um holds the rail at 1.19 V with a reduction of 1.53.
-A standard-threshold keeper needs 4 um of length to bring the rail to 1.25 V and
-still stays below 1.5.
+The retention voltage at sf_1v62_m40 is 0.817 V. At L = 2.0 um the idle column
+at sf_1v62_85 sits at 0.838 V and loses its stored 1s. Every other column keeps
+its checkerboard at every corner with the header on and off. The keeper is
+0.42/1.0 um, the shortest that meets the reduction, and the hold margin at
+sf_1v62_m40 stays a miss at 100 mV. Other keepers do not help. A width of 0.84
+or 1.5 um lowers the rail at sf_1v62_m40 (83 mV at best), and the kit has no
+valid model of the 0.42 um hvt device at L = 0.5 or 0.6 um in the ss section,
+where ngspice stops on its parameter check. The margin needs a lower retention
+voltage at slow PMOS and -40 C, or a keeper whose drop falls at that corner.
 
-The run is repeated with the sized cell by
-``python -m orogate.periphery idle --bitcell cells/bitcell.spice``. The include
-must define the subcircuit bitcell with the ports BLB, WL, WA, WAB, VC, VDDA and
-VSS in that order and the internal nets Q and QB.
+As a second simulation, ``python -m orogate.periphery idle --bitcell
+build/extracted/bitcell.spice`` takes the idle rail at tt_1v80_85 from
+operating points of benches/study/idle_rail.sp, with 3 header fingers and the
+checkerboard as nodeset. For the 0.42/1.0 keeper it gives 1.224 V and a
+reduction of 1.519, the same as the keeper run to the last digit shown.
 
 Pre-discharge device
 --------------------
@@ -149,7 +149,7 @@ writes to GDS as layer 235/4.
 ============= ======== ======== ============ ================================
 Cell          Width    Height   Area (um2)   Rails and tracks
 ============= ======== ======== ============ ================================
-header        3.5 um   7.17 um  25.095       VDDA rails at both edges,
+header        3.5 um   5.31 um  18.585       VDDA rails at both edges,
                                              VC (metal 2, x = 1.45 um, 0.5 um
                                              wide), CSB (metal 2, x = 2.90 um,
                                              from the bottom edge to the gate)
@@ -181,4 +181,4 @@ schematic cells/CELL.spice. The layouts are built by
 ``make build/gds/header.gds build/gds/predischarge.gds``. In
 ``signoff run signoff/sram.toml`` both cells pass drc with no violation in the
 kit's KLayout deck and in Magic's full rules, lvs (7 devices for the header at
-6 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.
+4 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.

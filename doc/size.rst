@@ -189,46 +189,44 @@ with the sources, so a changed bitcell calls for a new run.
 Result
 ------
 
-The run below took 4 minutes 4 seconds of wall time with ``--jobs 3`` on a
-machine shared with other work.
+The run below is that of the drawn bitcell (MP1 1.0/0.5, MP2 1.0/0.35) and the
+0.42/1.0 keeper. It took 1 minute 49 seconds of wall time with ``--jobs 7``.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 7
 
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
-worst point          tt_1v98_m40: I_act 151.3 uA, I_idl 2.26 uA, I_D 221.3 uA,
-                     21.39 uA/um, 10.35 um needed
-header               6 fingers of 2.0/0.15 um, 12.0 um
-worst droop          46.1 mV at sf_1v98_85, write 1
-droop at ss, fs, sf  24.8 to 30.4 mV at 1.62 V
-largest I_act        178.7 uA at ff_1v98_m40, write 0
+worst point          tt_1v98_m40: I_act 111.0 uA, I_idl 1.46 uA, I_D 156.2 uA,
+                     21.39 uA/um, 7.30 um needed
+header               4 fingers of 2.0/0.15 um, 8.0 um
+worst droop          49.3 mV at sf_1v98_85, write 1
+droop at ss, fs, sf  11.0 to 40.3 mV at 1.62 V
+largest I_act        130.3 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
-The width is set by the idle current at -40 C, not by the access. With the
-bitcell of this run, a stored 1 at -40 C, and at some ss and fs points at
-27 C, settles at DC with QB at 0.47 to 0.79 V, where the footer conducts and
-the cell draws up to 2.3 uA. Without that state the worst point would be
-ff_1v98_27 at 7.55 um, or 4 fingers. The access bench also finds the write 0
-unfinished within the 3 ns pulse at full VDD at 15 of the 45 points
-(tt_1v98_85 and 14 ss and fs points), and the write 1 at ss_1v98_85 and
-fs_1v98_85. On the column, where the droop weakens the latch PMOS, every write
-completes except the write 1 at fs_1v98_85. A stored 1 is lost at DC at ss and
-fs at 85 C and at fs_1v98_m40. These are properties of the present bitcell, which is being resized, and
-the command is to be run again with the new cell. The per-point table is in
-design/sizing.toml.
+The width is set by the idle current at -40 C, not by the access. At -40 C, and
+at some ss and fs points at 27 and 85 C, a stored 1 at full VDD settles with QB
+at 0.46 to 0.76 V, where the footer conducts and the cell draws up to 1.5 uA.
+Without that state the worst point would be ff_1v98_27 at 5.51 um, which is
+3 fingers. The stored 1 is lost at ss_1v98_m40 and fs_1v98_m40, two points
+outside the locked corners. Every access completes and no idle cell of the
+column flips. The per-point table is in design/sizing.toml.
 
-The header grows to 7.17 um high (header.area_um2 of 25.095 um2). With it,
-``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
+The header is 5.31 um high at 4 fingers (header.area_um2 of 18.585 um2). With
+it, ``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
 bitcell_2x2, header and predischarge.
 
 Checks
 ------
 
 tests/test_size.py runs ``orogate size`` at tt_1v80_85 on 32 rows and compares
-each kind of figure once with a second simulation or a hand calculation.
+each kind of figure once with a second simulation or a hand calculation. The
+figures below are from ``pytest -s tests/test_size.py`` on the drawn bitcell.
+The test's header is sized for its one point, so its droop differs from the
+Result table.
 
 =============================== ======================================== ==============
 Figure                          Compared with                            Result
@@ -236,13 +234,14 @@ Figure                          Compared with                            Result
 header current per micrometre   square law through the saturated current 18.79 against
                                 and threshold of the same finger,        20.85 uA/um
                                 2 I_sat (Vov - Vsd/2) Vsd / Vov^2
-I_idl                           DC current of a 32-cell column in hold,  16 against
-                                every cell in the worse state, over 32   16 pA
-I_act of each operation         the same bench with the 31 other rows    within 4 %
-                                as a capacitor of 31 times the extracted
-                                BLB wiring
-droop of write 1                I_act of write 1 times the header's      49.7 against
-                                linear resistance plus the whole rail    69.6 mV
+I_idl                           DC current of a 32-cell column in hold,  12.9 against
+                                every cell in the worse state, over 32   12.9 pA
+I_act of each operation         the same bench with the 31 other rows    read 64.13
+                                as a capacitor of 31 times the extracted against 61.64,
+                                BLB wiring                               writes within
+                                                                         0.1 %
+droop of write 1                I_act of write 1 times the header's      38.3 against
+                                linear resistance plus the whole rail    57.9 mV
 I_D                             the worked example of the source design  39.095 uA
 =============================== ======================================== ==============
 

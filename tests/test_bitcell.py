@@ -50,7 +50,7 @@ def read_sizes(tmp_path, sizes=None):
 
 
 def test_sizes_without_override_are_the_defaults(tmp_path):
-    assert read_sizes(tmp_path) == {"wp": 1.0, "lp1": 0.5, "lp2": 0.3, "wn": 0.42, "ln": 0.15,
+    assert read_sizes(tmp_path) == {"wp": 1.0, "lp1": 0.5, "lp2": 0.35, "wn": 0.42, "ln": 0.15,
                                     "wf": 0.42, "lf": 0.15}
 
 

@@ -7,13 +7,15 @@ from orogate.spice import SpiceError
 ROWS = 2
 
 
-def keeper_log(lengths=(1.0,), rail=0.9, off=2e-10, on=3e-10, cells=None):
+def keeper_log(lengths=(1.0,), rail=0.9, off=2e-10, on=3e-10, cells=None, cells_on=None):
     cells = cells or [(rail, 0.0), (0.0, rail)]
+    cells_on = cells_on or [(1.8, 0.0), (0.0, 1.8)]
     lines = []
     for length in lengths:
-        lines.append(f"rail {length:g} {rail:g} {off:g} {on:g}")
-        for row, (q, qb) in enumerate(cells):
-            lines.append(f"cell {length:g} {row} {q:g} {qb:g}")
+        lines.append(f"rail {length:g} {rail:g} {off:g} {on:g} 1.8")
+        for name, column in (("off", cells), ("on", cells_on)):
+            for row, (q, qb) in enumerate(column):
+                lines.append(f"cell {name} {length:g} {row} {q:g} {qb:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -54,11 +56,14 @@ def test_garbled_value_fails():
     text = keeper_log().replace("0.9 2e-10", "0.9 2e-1O")
     with pytest.raises(SpiceError):
         parse_keeper(text, (1.0,), ROWS)
+    text = keeper_log().replace("cell on", "cell up")
+    with pytest.raises(SpiceError):
+        parse_keeper(text, (1.0,), ROWS)
 
 
 def test_short_line_fails():
     with pytest.raises(SpiceError):
-        parse_keeper(keeper_log() + "cell 1 0 0.9\n", (1.0,), ROWS)
+        parse_keeper(keeper_log() + "cell off 1 0 0.9\n", (1.0,), ROWS)
 
 
 def test_missing_length_fails():
@@ -67,7 +72,8 @@ def test_missing_length_fails():
 
 
 def test_missing_row_fails():
-    text = "\n".join(line for line in keeper_log().splitlines() if not line.startswith("cell 1 1"))
+    text = "\n".join(line for line in keeper_log().splitlines()
+                     if not line.startswith("cell on 1 1"))
     with pytest.raises(SpiceError):
         parse_keeper(text, (1.0,), ROWS)
 
@@ -158,3 +164,9 @@ def test_worst_margin_in_either_order(order):
 def test_broken_point_is_worst():
     points = [point("tt_1v80_85", 1.0, 0.30, errors=1), point("sf_1v62_m40", 1.0, 0.13)]
     assert worst_margin(points).corner == "tt_1v80_85"
+
+
+def test_flip_in_the_header_on_column_is_an_error():
+    found = parse_keeper(keeper_log(cells_on=[(0.0, 1.8), (0.0, 1.8)]), (1.0,), ROWS)
+    point = keeper_points("sf_1v62_m40", found, 0.7, (1.0,), ROWS)[0]
+    assert point.errors == 1

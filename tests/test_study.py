@@ -11,8 +11,9 @@ from orogate.study import (Figure, Row, Size, best, bitline_load, by_size, charg
                            write_difference, write_ok, write_time_ns)
 
 CASES = Path(__file__).parent / "cases"
-SIZE = "wp=1 lp=0.35 lsw=0.25 wf=0.84 lf=0.15"
+SIZE = "wp=1 lp1=0.35 lp2=0.35 lsw=0.25 wf=0.84 lf=0.15"
 KEY = (1.0, 0.35, 0.25, 0.84, 0.15)
+GROUP = Size(*KEY).key()
 
 
 def read_line(boost=0, qend="1e-09", qpeak="0.005"):
@@ -73,7 +74,7 @@ def test_fallback_after_the_last_point_fails():
 def test_sizes_and_variants_are_checked():
     sizes = [Size(*KEY)]
     both = parse_points(read_line(0) + "\n" + read_line(1), "read")
-    assert len(by_size(both, "read", sizes)[KEY]) == 2
+    assert len(by_size(both, "read", sizes)[GROUP]) == 2
     with pytest.raises(SpiceError):
         by_size(both[:1], "read", sizes)
     with pytest.raises(SpiceError):
@@ -211,12 +212,12 @@ def test_bitline_holds_the_idle_drains_of_the_other_rows():
 def test_summary_and_table():
     size = Size(*KEY)
     reads = parse_points(read_line(0) + "\n" + read_line(1, qend="1.62", qpeak="1.62"), "read")
-    writes = [dict(write_point(value=1), **dict(zip(study.SIZE_KEYS, KEY)), fallback=0),
+    writes = [dict(write_point(value=1), **dict(zip(study.SIZE_KEYS, GROUP)), fallback=0),
               dict(write_point(value=0, qstart=1.51, qbstart=0.0, qend=0.0, qbend=1.52,
-                               last=1.525e-9), **dict(zip(study.SIZE_KEYS, KEY)), fallback=0)]
+                               last=1.525e-9), **dict(zip(study.SIZE_KEYS, GROUP)), fallback=0)]
     holds = parse_points((CASES / "study_hold_sample.txt").read_text(), "hold")
-    results = {("read", "sf_1v62_m40"): {KEY: reads}, ("write", "fs_1v62_85"): {KEY: writes},
-               ("hold", "ff_1v98_m40"): {KEY: holds}}
+    results = {("read", "sf_1v62_m40"): {GROUP: reads}, ("write", "fs_1v62_85"): {GROUP: writes},
+               ("hold", "ff_1v98_m40"): {GROUP: holds}}
     (summary,) = summarize([size], results)
     assert summary.read_upsets == 1
     assert summary.read_margin.where == "sf_1v62_m40 WL+0.19"
@@ -262,15 +263,32 @@ def test_hold_transient_agreement():
 def test_fallback_marks_hold_undecided_but_not_a_write():
     size = Size(*KEY)
     reads = parse_points(read_line(0) + "\n" + read_line(1), "read")
-    writes = [dict(write_point(value=1), **dict(zip(study.SIZE_KEYS, KEY)), fallback=2),
+    writes = [dict(write_point(value=1), **dict(zip(study.SIZE_KEYS, GROUP)), fallback=2),
               dict(write_point(value=0, qstart=1.51, qbstart=0.0, qend=0.0, qbend=1.52,
-                               last=1.525e-9), **dict(zip(study.SIZE_KEYS, KEY)), fallback=0)]
+                               last=1.525e-9), **dict(zip(study.SIZE_KEYS, GROUP)), fallback=0)]
     holds = [dict(point, fallback=0) for point in
              parse_points((CASES / "study_hold_sample.txt").read_text(), "hold")]
-    results = {("read", "sf_1v62_m40"): {KEY: reads}, ("write", "fs_1v62_85"): {KEY: writes},
-               ("hold", "ff_1v98_m40"): {KEY: holds}}
+    results = {("read", "sf_1v62_m40"): {GROUP: reads}, ("write", "fs_1v62_85"): {GROUP: writes},
+               ("hold", "ff_1v98_m40"): {GROUP: holds}}
     (summary,) = summarize([size], results)
     assert summary.undecided == 0
     holds[0] = dict(holds[0], fallback=1)
     (summary,) = summarize([size], results)
     assert summary.undecided == 1
+
+
+def test_longer_mp1_widens_the_cell():
+    symmetric = Size(1.0, 0.3, 0.15)
+    longer = Size(1.0, 0.3, 0.15, lp1=0.5)
+    assert symmetric.lp1 == 0.3
+    assert symmetric.width == pytest.approx(1.95)
+    assert longer.width == pytest.approx(2.01)
+    assert longer.key() != symmetric.key()
+    assert "lp1 0.5 lp2 0.3" in longer.label()
+
+
+def test_point_names_its_size_with_both_pmos_lengths():
+    point = {"wp": 1.0, "lp1": 0.5, "lp2": 0.35, "lsw": 0.15, "wf": 0.42, "lf": 0.15}
+    size = study.point_size(point)
+    assert (size.lp1, size.lp2, size.wf, size.lf) == (0.5, 0.35, 0.42, 0.15)
+    assert size.key() == (1.0, 0.5, 0.35, 0.15, 0.42, 0.15)

@@ -2,7 +2,7 @@
 @LIB@
 .include bitcell.spice
 .param vdd=@VDD@ stored=@STORED@
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-18 method=gear
 
 * idle cell in hold on a full-VDD rail
 vdda vdda 0 {vdd}
@@ -23,7 +23,7 @@ vhd hd 0 {vdd - 0.08}
 .control
 foreach celsius @TEMPS@
   option temp = $celsius
-  tran 1n 1000 0 5
+  tran 10n 1000 0 5
   let last = length(time) - 1
   let idle = -i(vvc)[last]
   let q = v(xidle.q)[last]

@@ -3,7 +3,7 @@
 .include bitcell_study.spice
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18 itl1=5000 itl2=5000 gminsteps=0 srcsteps=0
-.param vdd=@VDD@ wp=1.5 lp=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param vdd=@VDD@ wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
 
 * WL, WA, WAB and BLB at 0, VDDA at VDD
 vvdd vdd 0 {vdd}
@@ -24,12 +24,14 @@ vq xzero.q 0 0
 let i = 0
 while i < count
   let wpv = wps[i]
-  let lpv = lps[i]
+  let lp1v = lp1s[i]
+  let lp2v = lp2s[i]
   let lswv = lsws[i]
   let wfv = wfs[i]
   let lfv = lfs[i]
   alterparam wp = $&wpv
-  alterparam lp = $&lpv
+  alterparam lp1 = $&lp1v
+  alterparam lp2 = $&lp2v
   alterparam lsw = $&lswv
   alterparam wf = $&wfv
   alterparam lf = $&lfv
@@ -75,7 +77,7 @@ while i < count
       end
       set lo = $hi
     end
-    echo "hold wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv rail=$rail state=1 held=$found q=$qat qb=$qbat vth=$vth"
+    echo "hold wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv rail=$rail state=1 held=$found q=$qat qb=$qbat vth=$vth"
 
     * stored 0
     * Q is swept over the lowest tenth of the rail only, where the footer holds it, so
@@ -90,7 +92,7 @@ while i < count
     let found = q lt 5
     let qat = q * found + low[length(low) - 1] * (1 - found)
     let qb = vecmax(v(xzero.qb) * (low ge qat - 0.001) * (low le qat + 0.001))
-    echo "hold wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv rail=$rail state=0 held=$&found q=$&qat qb=$&qb vth=$vth"
+    echo "hold wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv rail=$rail state=0 held=$&found q=$&qat qb=$&qb vth=$vth"
   end
   let i = i + 1
 end

@@ -4,7 +4,7 @@
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18
 .param vdd=@VDD@ rail=@RAIL@
-.param wp=@WP@ lp=@LP@ lsw=@LSW@ wf=@WF@ lf=@LF@
+.param wp=@WP@ lp1=@LP1@ lp2=@LP2@ lsw=@LSW@ wf=@WF@ lf=@LF@
 
 vvdd vdd 0 {vdd}
 vvc vc 0 {rail}

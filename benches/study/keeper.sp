@@ -2,7 +2,7 @@
 .lib "@LIB@" @SECTION@
 .include bitcell.inc
 .temp @TEMP@
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-18 method=gear
 .param vdd=@VDD@ lk=1.0
 
 * Every state is the end of a 1000 s transient from the stored levels. At the cold
@@ -35,12 +35,13 @@ xzero 0 0 0 0 vramp vdda_ramp 0 bitcell
 foreach length @LENGTHS@
   alterparam lk = $length
   reset
-  tran 1n 1000 0 5
+  tran 10n 1000 0 5
   let last = length(time) - 1
   let rail = v(vc_off)[last]
   let off = -i(vdda_off)[last]
   let on = -i(vdda_on)[last]
-  echo rail $length $&rail $&off $&on
+  let rail_on = v(vc_on)[last]
+  echo rail $length $&rail $&off $&on $&rail_on
 @ROWS@
   wrdata ramp.txt v(vramp) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
 end

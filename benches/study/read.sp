@@ -4,7 +4,7 @@
 .include bitline.inc
 .temp @TEMP@
 .param vdd=@VDD@ boost=0.19 cwire=@CWIRE@
-.param wp=1.5 lp=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
 
 * PD falls before WL rises, WL is 5 ns wide at its half level
 vvdd vdd 0 {vdd}
@@ -26,12 +26,14 @@ xloadb blbb pd vdd 0 bitline
 let i = 0
 while i < count
   let wpv = wps[i]
-  let lpv = lps[i]
+  let lp1v = lp1s[i]
+  let lp2v = lp2s[i]
   let lswv = lsws[i]
   let wfv = wfs[i]
   let lfv = lfs[i]
   alterparam wp = $&wpv
-  alterparam lp = $&lpv
+  alterparam lp1 = $&lp1v
+  alterparam lp2 = $&lp2v
   alterparam lsw = $&lswv
   alterparam wf = $&wfv
   alterparam lf = $&lfv
@@ -45,8 +47,8 @@ while i < count
   meas tran qbminb min v(xcellb.qb) from=0.5n to=6n
   meas tran qendb find v(xcellb.q) at=12n
   meas tran blbfallb find v(blbb) at=5.525n
-  echo "read wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv boost=0 qpeak=$&qpeak qbmin=$&qbmin qend=$&qend blb=$&blbfall"
-  echo "read wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv boost=1 qpeak=$&qpeakb qbmin=$&qbminb qend=$&qendb blb=$&blbfallb"
+  echo "read wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv boost=0 qpeak=$&qpeak qbmin=$&qbmin qend=$&qend blb=$&blbfall"
+  echo "read wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv boost=1 qpeak=$&qpeakb qbmin=$&qbminb qend=$&qendb blb=$&blbfallb"
   let i = i + 1
 end
 .endc

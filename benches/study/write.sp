@@ -6,7 +6,7 @@
 .include bitline.inc
 .temp @TEMP@
 .param vdd=@VDD@ droop=0.1 cwire=@CWIRE@
-.param wp=1.5 lp=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
 
 * WL crosses VDD/2 at 0.525 ns and is 3 ns wide; the window ends 10 ns later
 vvdd vdd 0 {vdd}
@@ -31,12 +31,14 @@ xload0 blb0 pd vdd 0 bitline
 let i = 0
 while i < count
   let wpv = wps[i]
-  let lpv = lps[i]
+  let lp1v = lp1s[i]
+  let lp2v = lp2s[i]
   let lswv = lsws[i]
   let wfv = wfs[i]
   let lfv = lfs[i]
   alterparam wp = $&wpv
-  alterparam lp = $&lpv
+  alterparam lp1 = $&lp1v
+  alterparam lp2 = $&lp2v
   alterparam lsw = $&lswv
   alterparam wf = $&wfv
   alterparam lf = $&lfv
@@ -57,8 +59,8 @@ while i < count
   meas tran qbstart0 find v(xzero.qb) at=0.5n
   meas tran qend0 find v(xzero.q) at=10.525n
   meas tran qbend0 find v(xzero.qb) at=10.525n
-  echo "write wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv value=1 rail=$&rail1 last=$&last1 qstart=$&qstart1 qbstart=$&qbstart1 qend=$&qend1 qbend=$&qbend1"
-  echo "write wp=$&wpv lp=$&lpv lsw=$&lswv wf=$&wfv lf=$&lfv value=0 rail=$&rail0 last=$&last0 qstart=$&qstart0 qbstart=$&qbstart0 qend=$&qend0 qbend=$&qbend0"
+  echo "write wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv value=1 rail=$&rail1 last=$&last1 qstart=$&qstart1 qbstart=$&qbstart1 qend=$&qend1 qbend=$&qbend1"
+  echo "write wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv value=0 rail=$&rail0 last=$&last0 qstart=$&qstart0 qbstart=$&qbstart0 qend=$&qend0 qbend=$&qbend0"
   let i = i + 1
 end
 .endc

@@ -178,10 +178,11 @@ def keeper_deck(corner, lengths, header_width, header_fingers, keeper_width, row
     header = [f"xmh{finger + 1} vc csb vdda vdda sky130_fd_pr__pfet_01v8_hvt "
               f"w={header_width:g} l=0.15" for finger in range(header_fingers)]
     printed = []
-    for row in range(rows):
-        printed.append(f"  let q = v(xoff{row}.q)[last]")
-        printed.append(f"  let qb = v(xoff{row}.qb)[last]")
-        printed.append(f"  echo cell $length {row} $&q $&qb")
+    for name in ("off", "on"):
+        for row in range(rows):
+            printed.append(f"  let q = v(x{name}{row}.q)[last]")
+            printed.append(f"  let qb = v(x{name}{row}.qb)[last]")
+            printed.append(f"  echo cell {name} $length {row} $&q $&qb")
     deck = (STUDY / "keeper.sp").read_text()
     for key, value in (("LIB", str(model_lib())), ("SECTION", corner.process),
                        ("TEMP", f"{corner.temp:g}"), ("VDD", f"{corner.vdd:g}"),
@@ -203,27 +204,32 @@ def parse_keeper(text, lengths, rows=ROWS):
         if not fields or fields[0] not in ("rail", "cell"):
             continue
         if fields[0] == "rail":
-            if len(fields) != 5:
+            if len(fields) != 6:
                 raise SpiceError(f"garbled rail line: {line.strip()}")
             length = _number(fields[1], line)
-            entry = found.setdefault(length, {"cells": {}})
-            entry["rail"], entry["off"], entry["on"] = (_number(field, line) for field in fields[2:])
+            entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
+            entry["rail"], entry["off"], entry["on"], entry["rail_on"] = (
+                _number(field, line) for field in fields[2:])
         else:
-            if len(fields) != 5:
+            if len(fields) != 6 or fields[1] not in ("off", "on"):
                 raise SpiceError(f"garbled cell line: {line.strip()}")
-            length = _number(fields[1], line)
-            row = int(_number(fields[2], line))
-            entry = found.setdefault(length, {"cells": {}})
-            entry["cells"][row] = (_number(fields[3], line), _number(fields[4], line))
+            length = _number(fields[2], line)
+            row = int(_number(fields[3], line))
+            entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
+            column = entry["cells"] if fields[1] == "off" else entry["cells_on"]
+            column[row] = (_number(fields[4], line), _number(fields[5], line))
     for length in lengths:
         entry = found.get(length)
         if entry is None or "rail" not in entry:
             raise SpiceError(f"no rail line for the keeper of {length:g} um")
-        missing = [row for row in range(rows) if row not in entry["cells"]]
-        if missing:
-            raise SpiceError(f"the keeper of {length:g} um has no value for row {missing[0]}")
-        values = [entry["rail"], entry["off"], entry["on"]]
-        values += [value for pair in entry["cells"].values() for value in pair]
+        for column in ("cells", "cells_on"):
+            missing = [row for row in range(rows) if row not in entry[column]]
+            if missing:
+                raise SpiceError(f"the keeper of {length:g} um has no value for row "
+                                 f"{missing[0]} of the {'idle' if column == 'cells' else 'header-on'} column")
+        values = [entry["rail"], entry["off"], entry["on"], entry["rail_on"]]
+        values += [value for column in ("cells", "cells_on")
+                   for pair in entry[column].values() for value in pair]
         if not all(math.isfinite(value) for value in values):
             raise SpiceError(f"a value of the keeper of {length:g} um is not finite")
     return found
@@ -258,7 +264,8 @@ def keeper_points(corner, found, retention, lengths, rows=ROWS):
     points = []
     for length in lengths:
         entry = found[length]
-        errors = pattern_errors(entry["cells"], rows, entry["rail"] / 2)
+        errors = (pattern_errors(entry["cells"], rows, entry["rail"] / 2)
+                  + pattern_errors(entry["cells_on"], rows, entry["rail_on"] / 2))
         # the reduction is a figure of the leakage corner only; elsewhere the currents
         # can be femtoamperes of either sign
         ratio = (reduction(entry["on"], entry["off"], 0, errors) if corner == LEAK_CORNER

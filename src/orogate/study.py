@@ -20,8 +20,12 @@ ROWS = 32
 CWIRE_FF = 1.10
 
 WP = (0.84, 1.0, 1.2, 1.5, 2.0, 3.0)
-LP = (0.15, 0.25, 0.3, 0.35, 0.4, 0.5)
+LP2 = (0.15, 0.25, 0.3, 0.35, 0.4, 0.5)
 LSW = (0.15, 0.2, 0.225, 0.25)
+ASYM_WP = (0.84, 1.0, 1.2)
+ASYM_LP2 = (0.25, 0.3, 0.35, 0.4)
+ASYM_LSW = (0.15, 0.2)
+ASYM_LP1 = (0.5, 0.75)
 FOOTER = (0.42, 0.15)
 FOOTERS = tuple(product((0.42, 0.84), (0.15, 0.2, 0.25)))
 
@@ -40,7 +44,7 @@ WRITE_TOLERANCE_NS = 0.02
 HOLD_TOLERANCE_V = 0.01
 SETTLE_V = 0.002
 
-SIZE_KEYS = ("wp", "lp", "lsw", "wf", "lf")
+SIZE_KEYS = ("wp", "lp1", "lp2", "lsw", "wf", "lf")
 POINT_KEYS = {
     "read": ("boost", "qpeak", "qbmin", "qend", "blb"),
     "write": ("value", "rail", "last", "qstart", "qbstart", "qend", "qbend"),
@@ -48,21 +52,26 @@ POINT_KEYS = {
 }
 VARIANTS = {"read": ("boost",), "write": ("value",), "hold": ("rail", "state")}
 COUNTS = {"read": 2, "write": 2, "hold": 4}
-TOKEN = re.compile(r"@([A-Z]+)@")
+TOKEN = re.compile(r"@([A-Z0-9]+)@")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
 
 
 @dataclass(frozen=True, order=True)
 class Size:
     wp: float
-    lp: float
+    lp2: float
     lsw: float
     wf: float = FOOTER[0]
     lf: float = FOOTER[1]
+    lp1: float = None
+
+    def __post_init__(self):
+        if self.lp1 is None:
+            object.__setattr__(self, "lp1", self.lp2)
 
     @property
     def width(self):
-        return max(1.95, 1.21 + 2 * self.lp)
+        return max(1.95, 1.21 + self.lp1 + self.lp2)
 
     @property
     def height(self):
@@ -73,10 +82,11 @@ class Size:
         return self.width * self.height
 
     def key(self):
-        return tuple(round(value, 3) for value in (self.wp, self.lp, self.lsw, self.wf, self.lf))
+        return tuple(round(getattr(self, name), 3) for name in SIZE_KEYS)
 
     def label(self):
-        return f"wp {self.wp:g} lp {self.lp:g} ln {self.lsw:g} wf {self.wf:g} lf {self.lf:g}"
+        return (f"wp {self.wp:g} lp1 {self.lp1:g} lp2 {self.lp2:g} ln {self.lsw:g} "
+                f"wf {self.wf:g} lf {self.lf:g}")
 
 
 @dataclass(frozen=True)
@@ -120,7 +130,10 @@ class Row:
 
 
 def sweep():
-    return [Size(wp, lp, lsw) for wp, lp, lsw in product(WP, LP, LSW)]
+    symmetric = [Size(wp, lp, lsw) for wp, lp, lsw in product(WP, LP2, LSW)]
+    longer_mp1 = [Size(wp, lp2, lsw, lp1=lp1)
+                  for wp, lp2, lsw, lp1 in product(ASYM_WP, ASYM_LP2, ASYM_LSW, ASYM_LP1)]
+    return symmetric + longer_mp1
 
 
 def footer_pass(rows):
@@ -377,7 +390,7 @@ def summarize(sizes, results):
     return rows
 
 
-CSV_HEADER = ("wp_um,lp_um,ln_um,wf_um,lf_um,width_um,height_um,area_um2,"
+CSV_HEADER = ("wp_um,lp1_um,lp2_um,ln_um,wf_um,lf_um,width_um,height_um,area_um2,"
               "read_upsets,read_margin_mv,read_qbmin_v,read_qbmin_where,read_blb_v,read_blb_where,"
               "write_ns,write_where,hold_flips,hold_margin_mv,hold_margin_where,undecided,passed")
 
@@ -387,7 +400,7 @@ def csv_text(rows, command):
     for row in rows:
         size = row.size
         lines.append(",".join([
-            f"{size.wp:g}", f"{size.lp:g}", f"{size.lsw:g}", f"{size.wf:g}", f"{size.lf:g}",
+            f"{size.wp:g}", f"{size.lp1:g}", f"{size.lp2:g}", f"{size.lsw:g}", f"{size.wf:g}", f"{size.lf:g}",
             f"{size.width:.2f}", f"{size.height:.2f}", f"{size.area:.3f}",
             str(row.read_upsets), f"{row.read_margin.value * 1e3:.1f}",
             f"{row.read_qbmin.value:.3f}", row.read_qbmin.where,
@@ -398,13 +411,13 @@ def csv_text(rows, command):
     return "\n".join(lines) + "\n"
 
 
-TABLE_HEADER = "  wp   lp   ln   wf   lf  area um2  upsets  QB min V  t_w ns  flips  hold mV  result"
+TABLE_HEADER = "  wp  lp1  lp2   ln   wf   lf  area um2  upsets  QB min V  t_w ns  flips  hold mV  result"
 
 
 def format_row(row):
     size = row.size
     result = "pass" if row.passed else "fail " + ",".join(row.failures())
-    return (f"{size.wp:4g} {size.lp:4g} {size.lsw:4g} {size.wf:4g} {size.lf:4g}  {size.area:8.3f}  "
+    return (f"{size.wp:4g} {size.lp1:4g} {size.lp2:4g} {size.lsw:4g} {size.wf:4g} {size.lf:4g}  {size.area:8.3f}  "
             f"{row.read_upsets:6d}  {row.read_qbmin.value:8.3f}  {row.write_time.value:6.3f}  "
             f"{row.hold_flips:5d}  {row.hold_margin.value:7.1f}  {result}")
 
@@ -468,7 +481,7 @@ def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF, progress=sys.stderr):
 # second simulations
 
 def size_values(size):
-    return {"WP": f"{size.wp:g}", "LP": f"{size.lp:g}", "LSW": f"{size.lsw:g}",
+    return {"WP": f"{size.wp:g}", "LP1": f"{size.lp1:g}", "LP2": f"{size.lp2:g}", "LSW": f"{size.lsw:g}",
             "WF": f"{size.wf:g}", "LF": f"{size.lf:g}"}
 
 
@@ -499,6 +512,11 @@ def hold_agrees(qb_sweep, kept_sweep, figures, rail):
     if not settled or kept != kept_sweep:
         return False
     return not kept or abs(figures["qb_100s"] - qb_sweep) <= HOLD_TOLERANCE_V
+
+
+def point_size(point):
+    """The size that an echoed point names."""
+    return Size(**{name: point[name] for name in SIZE_KEYS})
 
 
 def hold_cases(size, results):
@@ -552,7 +570,7 @@ def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
             ok = False
             continue
         where, point = case
-        case_size = Size(*(point[name] for name in SIZE_KEYS))
+        case_size = point_size(point)
         values = corner_values(where) | size_values(case_size) | {"RAIL": f"{point['rail']:g}"}
         figures = run_check("hold_transient", values, Path(folder) / label,
                             ("qb_10s", "qb_100s", "q_100s"))
