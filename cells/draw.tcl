@@ -109,6 +109,21 @@ proc mos_stack {x0 y0 width length fingers device diffusion contact {poly_left 0
     return [list $rows $gates $y]
 }
 
+# a strap over every contact row of a stacked device; even rows join the metal 1
+# spine on the left, odd rows drop a via to the metal 2 track at track_x
+proc strap_fingers {rows strap0 strap1 spine0 track_x} {
+    set index 0
+    foreach y $rows {
+        row_strap $strap0 $strap1 $y
+        if {$index % 2 == 0} {
+            rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
+        } else {
+            via1_at $track_x $y
+        }
+        incr index
+    }
+}
+
 # metal 1 over the contact row of a device, from x0 to x1 at centre y
 proc row_strap {x0 x1 y} {
     rect mcon [expr {$x0 + 0.06}] [expr {$y - 0.085}] [expr {$x1 - 0.06}] [expr {$y + 0.085}]

@@ -85,16 +85,7 @@ set stack [mos_stack $x0 $header_y0 $header_width $header_length $header_fingers
     pfethvt pdiff pdc 0.13 [expr {$csb_x + 0.14 - $x1}]]
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
-set index 0
-foreach y $rows {
-    row_strap $strap0 $strap1 $y
-    if {$index % 2 == 0} {
-        rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
-    } else {
-        via1_at $vc_x $y
-    }
-    incr index
-}
+strap_fingers $rows $strap0 $strap1 $spine0 $vc_x
 
 # gate comb and CSB track
 set comb0 [lindex $gates 0 0]

@@ -44,16 +44,7 @@ set stack [mos_stack $x0 0.68 $predischarge_width $predischarge_length $predisch
     nfet ndiff ndc 0.13 [expr {$gate_x + 0.14 - $x1}]]
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
-set index 0
-foreach y $rows {
-    row_strap $strap0 $strap1 $y
-    if {$index % 2 == 0} {
-        rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
-    } else {
-        via1_at $blb_x $y
-    }
-    incr index
-}
+strap_fingers $rows $strap0 $strap1 $spine0 $blb_x
 set source_top [lindex $rows [expr {2 * ($predischarge_fingers / 2)}]]
 
 # gate comb, contacted on the top finger

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a case that was worked through the plan and shown to fail. The plan was fixed as stated before the first cell was drawn, and no limit was eased. A second reading of the plan added the cases C1 to C5, which were checked by the shortest simulation that shows them where the part exists. The changes made for them and the choice of the header pair were then reviewed by one reviewer new to the design, who added D1 to D9. The D cases were run at schematic level, or on the drawn cells as extracted with capacitance only, with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. The asymmetric latch that the sizing study then chose was reviewed the same way by one more reviewer, who added E1 to E3. P1 and P2 were found by the project's own runs.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 

@@ -1,7 +1,7 @@
 import pytest
 
 from orogate.kit import KitError
-from orogate.spice import SpiceError, parse_figures, run_deck
+from orogate.spice import SpiceError, number, parse_figures, run_deck
 
 GOOD = """
 Circuit: bitcell hold
@@ -59,3 +59,14 @@ def test_run_of_a_broken_deck(tmp_path):
     deck = "* broken\nv1 a 0 1.8\nr1 a b 1k\n.control\nop\necho \"vb = $&v(nonexistent)\"\n.endc\n.end\n"
     with pytest.raises(SpiceError):
         run_deck(deck, tmp_path / "run", ["vb"])
+
+
+def test_number_reads_a_field_of_a_line_or_of_its_fields():
+    assert number("1.5e-12", "idle 27 1.5e-12") == 1.5e-12
+    assert number("-3", ["access", "85", "-3"]) == -3.0
+
+
+@pytest.mark.parametrize("text", ["1.5e-1O", "", "nan", "inf"])
+def test_number_that_is_garbled_or_not_finite_fails(text):
+    with pytest.raises(SpiceError):
+        number(text, ["cell", "0", text])

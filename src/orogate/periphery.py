@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from orogate.kit import ROOT, KitError, locked_corners, model_lib, pdk_root
-from orogate.spice import SpiceError, run_deck, run_log
+from orogate.spice import SpiceError, number, run_deck, run_log
 
 STUDY = ROOT / "benches" / "study"
 ROWS = 32
@@ -63,11 +63,6 @@ def reduction(on, off, errors_on, errors_off):
     return on / off
 
 
-def _number(text, line):
-    try:
-        return float(text)
-    except ValueError:
-        raise SpiceError(f"not a number in: {line.strip()}") from None
 
 
 def parse_idle(text, rows=ROWS):
@@ -80,17 +75,17 @@ def parse_idle(text, rows=ROWS):
         if fields[0] == "rail":
             if len(fields) != 5:
                 raise SpiceError(f"garbled rail line: {line.strip()}")
-            name, length = fields[1], _number(fields[2], line)
+            name, length = fields[1], number(fields[2], line)
             column = columns.setdefault((name, length), Column(None, None, {}))
-            column.rail = _number(fields[3], line)
-            column.current = _number(fields[4], line)
+            column.rail = number(fields[3], line)
+            column.current = number(fields[4], line)
         else:
             if len(fields) != 6:
                 raise SpiceError(f"garbled cell line: {line.strip()}")
-            name, length = fields[1], _number(fields[2], line)
-            row = int(_number(fields[3], line))
+            name, length = fields[1], number(fields[2], line)
+            row = int(number(fields[3], line))
             column = columns.setdefault((name, length), Column(None, None, {}))
-            column.cells[row] = (_number(fields[4], line), _number(fields[5], line))
+            column.cells[row] = (number(fields[4], line), number(fields[5], line))
     if not columns:
         raise SpiceError("the idle-rail run printed no column")
     for (name, length), column in columns.items():
@@ -206,18 +201,18 @@ def parse_keeper(text, lengths, rows=ROWS):
         if fields[0] == "rail":
             if len(fields) != 6:
                 raise SpiceError(f"garbled rail line: {line.strip()}")
-            length = _number(fields[1], line)
+            length = number(fields[1], line)
             entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
             entry["rail"], entry["off"], entry["on"], entry["rail_on"] = (
-                _number(field, line) for field in fields[2:])
+                number(field, line) for field in fields[2:])
         else:
             if len(fields) != 6 or fields[1] not in ("off", "on"):
                 raise SpiceError(f"garbled cell line: {line.strip()}")
-            length = _number(fields[2], line)
-            row = int(_number(fields[3], line))
+            length = number(fields[2], line)
+            row = int(number(fields[3], line))
             entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
             column = entry["cells"] if fields[1] == "off" else entry["cells_on"]
-            column[row] = (_number(fields[4], line), _number(fields[5], line))
+            column[row] = (number(fields[4], line), number(fields[5], line))
     for length in lengths:
         entry = found.get(length)
         if entry is None or "rail" not in entry:
@@ -227,11 +222,6 @@ def parse_keeper(text, lengths, rows=ROWS):
             if missing:
                 raise SpiceError(f"the keeper of {length:g} um has no value for row "
                                  f"{missing[0]} of the {'idle' if column == 'cells' else 'header-on'} column")
-        values = [entry["rail"], entry["off"], entry["on"], entry["rail_on"]]
-        values += [value for column in ("cells", "cells_on")
-                   for pair in entry[column].values() for value in pair]
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"a value of the keeper of {length:g} um is not finite")
     return found
 
 
@@ -246,9 +236,7 @@ def parse_ramp(text):
         fields = line.split()
         if len(fields) != 10:
             raise SpiceError(f"ramp line has {len(fields)} fields, not 10")
-        values = [_number(field, line) for field in fields]
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"ramp line is not finite: {line.strip()[:60]}")
+        values = [number(field, line) for field in fields]
         points.append((values[1], values[3], values[5], values[7], values[9]))
     if len(points) < 2:
         raise SpiceError("the retention ramp wrote fewer than two points")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from orogate.kit import ROOT, KitError, magicrc, model_lib, parse_process_list, pdk_root, require_tools
 from orogate.netlist import NetlistError, array, header_schematic, ports, read_leaf, tcl_settings
-from orogate.spice import SpiceError, run_log
+from orogate.spice import SpiceError, number, run_log
 
 BENCHES = ROOT / "benches" / "size"
 TIMING = ROOT / "benches" / "timing.inc"
@@ -249,20 +249,12 @@ def _fields(text, keyword, count):
     return rows
 
 
-def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SpiceError(f"not a number in: {' '.join(line)}") from None
-    if not math.isfinite(value):
-        raise SpiceError(f"not finite in: {' '.join(line)}")
-    return value
 
 
 def _by_temperature(rows, temps, keyword):
     found = {}
     for fields in rows:
-        celsius = _number(fields[1], fields)
+        celsius = number(fields[1], fields)
         match = [temp for temp in temps if abs(temp - celsius) < 1e-9]
         if not match:
             raise SpiceError(f"{keyword} line for {celsius:g} C, which was not asked for")
@@ -282,8 +274,8 @@ def parse_dc(text, temps):
         if len(idle[temp]) != 1 or len(header[temp]) != 1:
             raise SpiceError(f"more than one result for {temp:g} C")
         line = idle[temp][0]
-        current, q, qb = (_number(value, line) for value in line[2:5])
-        per_um = _number(header[temp][0][2], header[temp][0])
+        current, q, qb = (number(value, line) for value in line[2:5])
+        per_um = number(header[temp][0][2], header[temp][0])
         result[temp] = (current, q, qb, per_um)
     return result
 
@@ -298,7 +290,7 @@ def parse_states(text, temps, cells):
             check = line[2]
             if check not in ("0", "1"):
                 raise SpiceError(f"garbled cell line: {' '.join(line)}")
-            states[(int(check), line[3])] = (_number(line[4], line), _number(line[5], line))
+            states[(int(check), line[3])] = (number(line[4], line), number(line[5], line))
         missing = [(check, cell) for check in (0, 1) for cell in cells if (check, cell) not in states]
         if missing:
             check, cell = missing[0]
@@ -307,24 +299,24 @@ def parse_states(text, temps, cells):
     return result
 
 
-def parse_access(text, temps):
-    lines = _by_temperature(_fields(text, "access", 3), temps, "access")
-    currents = {}
+def _one_value(text, temps, keyword):
+    """The single value of the keyword line at each temperature."""
+    lines = _by_temperature(_fields(text, keyword, 3), temps, keyword)
+    values = {}
     for temp in temps:
         if len(lines[temp]) != 1:
-            raise SpiceError(f"more than one access line for {temp:g} C")
-        currents[temp] = _number(lines[temp][0][2], lines[temp][0])
-    return currents, parse_states(text, temps, ["acc"])
+            raise SpiceError(f"more than one {keyword} line for {temp:g} C")
+        values[temp] = number(lines[temp][0][2], lines[temp][0])
+    return values
+
+
+def parse_access(text, temps):
+    return _one_value(text, temps, "access"), parse_states(text, temps, ["acc"])
 
 
 def parse_droop(text, temps, rows):
-    lines = _by_temperature(_fields(text, "droop", 3), temps, "droop")
-    figures = {}
-    for temp in temps:
-        if len(lines[temp]) != 1:
-            raise SpiceError(f"more than one droop line for {temp:g} C")
-        figures[temp] = _number(lines[temp][0][2], lines[temp][0])
-    return figures, parse_states(text, temps, [str(row) for row in range(rows)])
+    return (_one_value(text, temps, "droop"),
+            parse_states(text, temps, [str(row) for row in range(rows)]))
 
 
 def holds(state, one):

@@ -15,6 +15,19 @@ class SpiceError(Exception):
     """A simulation that ran badly or printed something that can't be read."""
 
 
+def number(text, line):
+    """One numeric field of an ngspice line (a string or its fields); not a number or not
+    finite fails."""
+    context = line.strip() if isinstance(line, str) else " ".join(line)
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"not a number in: {context}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"not finite in: {context}")
+    return value
+
+
 def parse_figures(text, wanted):
     """Pick the last value printed for each wanted name; every name must be there and numeric."""
     found = {}
@@ -64,4 +77,4 @@ def run_deck(deck, folder, wanted, files=None):
     return parse_figures(run_log(deck, folder, files), wanted)
 
 
-__all__ = ["KitError", "SpiceError", "parse_figures", "run_deck", "run_log"]
+__all__ = ["KitError", "SpiceError", "number", "parse_figures", "run_deck", "run_log"]

@@ -11,7 +11,7 @@ from itertools import product
 from pathlib import Path
 
 from orogate.kit import ROOT, KitError, corner, locked_corners, model_lib, require_tools
-from orogate.spice import FATAL, SPICEINIT, SpiceError, parse_figures
+from orogate.spice import FATAL, SPICEINIT, SpiceError, number, parse_figures
 
 STUDY = ROOT / "benches" / "study"
 CELL = STUDY / "bitcell_study.spice"
@@ -284,14 +284,6 @@ def deck(bench, where, sizes, cwire_ff=CWIRE_FF):
 
 # ngspice output
 
-def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SpiceError(f"not a number in: {line.strip()}") from None
-    if not math.isfinite(value):
-        raise SpiceError(f"not finite in: {line.strip()}")
-    return value
 
 
 def parse_points(text, bench):
@@ -315,7 +307,7 @@ def parse_points(text, bench):
             name, sign, text_value = field.partition("=")
             if not sign or name in values:
                 raise SpiceError(f"garbled {bench} line: {line.strip()}")
-            values[name] = _number(text_value, line)
+            values[name] = number(text_value, line)
         if set(values) != expected:
             raise SpiceError(f"garbled {bench} line: {line.strip()}")
         values["fallback"] = fallbacks
