@@ -65,6 +65,15 @@ def test_worst_point_counts_the_idle_cells(order):
     assert size.worst(points, 32)[0] is leaky
 
 
+def test_points_that_lose_a_state_are_left_out():
+    held = entry("ss_1v62_27", 50e-6, 1e-12, 14e-6)
+    lost = size.Measured(size.Point("ss", 1.62, -40.0), {"read": 90e-6}, None, None, 14e-6, [], (1,))
+    assert size.worst([lost, held], 32)[0] is held
+    assert size.worst([held, lost], 32)[0] is held
+    with pytest.raises(size.SizeError, match="no point keeps both stored states"):
+        size.worst([lost], 32)
+
+
 def test_equal_points_pick_the_first():
     first = entry("ss_1v62_27", 50e-6, 1e-12, 14e-6)
     second = entry("ss_1v62_85", 50e-6, 1e-12, 14e-6)
@@ -80,6 +89,80 @@ def test_worst_droop_in_both_orders(order):
     pairs = [("a", droop(10.0, 20.0, 30.0)), ("b", droop(40.0, 5.0, 5.0))]
     droops = dict(pairs if order == 0 else pairs[::-1])
     assert size.worst_droop(droops) == ("b", "read", 40.0)
+
+
+def test_tied_droops_pick_the_first():
+    droops = {"a": droop(10.0, 40.0, 30.0), "b": droop(40.0, 40.0, 5.0)}
+    assert size.worst_droop(droops) == ("a", "write1", 40.0)
+    assert size.worst_droop(dict(reversed(droops.items()))) == ("b", "read", 40.0)
+
+
+@pytest.mark.parametrize("values, expected", [((10.0, 30.0, 20.0), 30.0), ((30.0, 10.0, 20.0), 30.0),
+                                              ((10.0, 20.0, 30.0), 30.0)])
+def test_droop_of_a_point_is_its_largest(values, expected):
+    assert droop(*values).worst == expected
+
+
+# gathering the runs of one process and supply
+
+def access_runs(temps, q_end=(0.0, 1.8)):
+    states = {temp: {(0, "acc"): (0.0, 1.8), (1, "acc"): (0.0, 1.8)} for temp in temps}
+    runs = {}
+    for operation, spec in size.OPERATIONS.items():
+        before = (1.8, 0.0) if spec["stored"] else (0.0, 1.8)
+        after = (1.8, 0.0) if spec["written"] else (0.0, 1.8)
+        per_temp = {temp: {(0, "acc"): before, (1, "acc"): after} for temp in temps}
+        runs[operation] = ({temp: 50e-6 for temp in temps}, per_temp)
+    return runs
+
+
+def idle_runs(one, zero, per_um=(16e-6, 16e-6), temp=27.0):
+    """Idle results of a stored 1 and a stored 0 as (current, Q, QB) each."""
+    return {1: {temp: (*one, per_um[0])}, 0: {temp: (*zero, per_um[1])}}
+
+
+@pytest.mark.parametrize("current_one, current_zero, state, current", [
+    (5e-12, 2e-12, 1, 5e-12), (2e-12, 5e-12, 0, 5e-12)])
+def test_idle_current_is_that_of_the_leakier_state(current_one, current_zero, state, current):
+    runs = idle_runs((current_one, 1.8, 0.1), (current_zero, 0.0, 1.8))
+    (point,) = size.measured_points("tt", 1.8, [27.0], runs, access_runs([27.0]))
+    assert point.holds
+    assert point.idle == current
+    assert point.idle_state == state
+
+
+@pytest.mark.parametrize("one, zero, lost", [
+    ((1e-9, 0.0, 1.8), (2e-12, 0.0, 1.8), (1,)),
+    ((5e-12, 1.8, 0.1), (3e-6, 1.8, 0.0), (0,)),
+    ((1e-9, 0.0, 1.8), (3e-6, 1.8, 0.0), (1, 0))])
+def test_a_state_lost_in_hold_gives_no_idle_current(one, zero, lost):
+    runs = idle_runs(one, zero)
+    (point,) = size.measured_points("tt", 1.8, [27.0], runs, access_runs([27.0]))
+    assert not point.holds
+    assert point.lost == lost
+    assert point.idle is None and point.idle_state is None
+    assert [f"idle {stored} lost in hold" for stored in lost] == [note for note in point.notes if "lost" in note]
+
+
+def test_header_runs_that_disagree_fail():
+    runs = idle_runs((5e-12, 1.8, 0.1), (2e-12, 0.0, 1.8), per_um=(16e-6, 16.1e-6))
+    with pytest.raises(SpiceError, match="header runs of tt_1v80_27 disagree"):
+        size.measured_points("tt", 1.8, [27.0], runs, access_runs([27.0]))
+
+
+def test_lost_point_in_the_table_and_the_sizing_file():
+    held = entry("ss_1v62_27", 50e-6, 2e-12, 14e-6)
+    lost = size.Measured(size.Point("ss", 1.62, -40.0), {"read": 40e-6, "write1": 0.0, "write0": 0.0},
+                         None, None, 13e-6, ["idle 1 lost in hold"], (1,))
+    droops = {"ss_1v62_27": droop(10.0, 20.0, 15.0), "ss_1v62_m40": droop(12.0, 22.0, 16.0)}
+    printed = size.table([held, lost], droops, 32)
+    assert "lost 1" in printed.splitlines()[-1]
+    choice = {"worst": (held, 3.6), "fingers": 2, "finger": 2.0, "length": 0.15,
+              "droop": size.worst_droop(droops)}
+    table = tomllib.loads(size.sizing_text("orogate size", 32, [-40.0, 27.0], [held, lost], droops, choice, 1.8))
+    assert table["header"]["points"] == 1 and table["header"]["left_out"] == ["ss_1v62_m40"]
+    point = {item["name"]: item for item in table["point"]}["ss_1v62_m40"]
+    assert point["lost_states"] == [1] and "i_idl_pa" not in point and "required_width_um" not in point
 
 
 def test_non_positive_current_per_micrometre_fails():
@@ -156,6 +239,9 @@ COLUMN = ["--rows", "32", "--corners", "tt", "--vdd", "1.8", "--temp", "27", "--
 
 
 @pytest.mark.parametrize("arguments, problem", [
+    (["--rows", "32", "--corners", "tt,", "--vdd", "1.8"], "empty entry"),
+    (["--rows", "32", "--corners", "tt", "--vdd", "1.8,"], "empty entry"),
+    (["--rows", "32", "--corners", "tt", "--vdd", "1.8", "--temp", "27,,85"], "empty entry"),
     (["--rows", "0", "--corners", "tt", "--vdd", "1.8"], "rows"),
     (["--rows", "33", "--corners", "tt", "--vdd", "1.8"], "rows"),
     (["--rows", "32", "--corners", "tt,nokit", "--vdd", "1.8"], "nokit"),
@@ -168,6 +254,18 @@ def test_bad_arguments(capsys, tmp_path, arguments, problem):
     status, lines = run_size(capsys, tmp_path, *arguments)
     assert status == 2
     assert len(lines) == 1 and problem in lines[0]
+
+
+@pytest.mark.parametrize("target", ["folder", "under_a_file"])
+def test_output_that_cannot_be_written_fails_before_any_run(capsys, tmp_path, monkeypatch, target):
+    monkeypatch.setattr(size, "size", lambda *arguments: pytest.fail("the runs started"))
+    blocker = tmp_path / "plain_file"
+    blocker.write_text("")
+    out = tmp_path if target == "folder" else blocker / "sizing.toml"
+    status = main(["size", *COLUMN, "--out", str(out), "--folder", str(tmp_path / "run")])
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert status == 2
+    assert len(lines) == 1 and "--out" in lines[0]
 
 
 def test_arguments_are_checked_before_the_kit(capsys, tmp_path, monkeypatch):
@@ -311,10 +409,10 @@ def test_a_flipped_idle_cell_is_noted():
 
 @pytest.mark.parametrize("stored, q, qb, note", [
     (1, 1.8, 0.44, []),
-    (1, 1.8, 0.46, ["idle 1 degraded at DC (QB at 0.46 V)"]),
-    (1, 0.0, 1.8, ["idle 1 lost at DC"]),
+    (1, 1.8, 0.46, ["idle 1 degraded in hold (QB at 0.46 V)"]),
+    (1, 0.0, 1.8, ["idle 1 lost in hold"]),
     (0, 0.0, 1.8, []),
-    (0, 1.8, 0.0, ["idle 0 lost at DC"]),
+    (0, 1.8, 0.0, ["idle 0 lost in hold"]),
 ])
 def test_idle_state_notes(stored, q, qb, note):
     assert size.idle_notes(stored, q, qb, 1.8) == note
@@ -373,12 +471,18 @@ def test_sizing_table_is_consistent():
     header = table["header"]
     points = {point["name"]: point for point in table["point"]}
     assert len(points) == 45
-    worst = max(points.values(), key=lambda point: point["required_width_um"])
+    held = {name: point for name, point in points.items() if not point["lost_states"]}
+    assert header["points"] == len(held)
+    assert header["left_out"] == [name for name in points if name not in held]
+    worst = max(held.values(), key=lambda point: point["required_width_um"])
     assert header["worst_point"] == worst["name"]
     assert header["fingers"] == size.whole_fingers(worst["required_width_um"], header["finger_width_um"])
     assert header["width_um"] == pytest.approx(header["fingers"] * header["finger_width_um"])
-    for point in points.values():
+    for point in held.values():
         assert point["i_d_ua"] == pytest.approx(point["i_act_ua"] + 31 * point["i_idl_pa"] * 1e-6, rel=2e-3)
+    for name in header["left_out"]:
+        assert "i_idl_pa" not in points[name] and "required_width_um" not in points[name]
+    for point in points.values():
         assert point["droop_mv"] == max(point[f"droop_{name}_mv"] for name in size.OPERATIONS)
     assert table["confirmation"]["worst_droop_mv"] == max(point["droop_mv"] for point in points.values())
 
@@ -441,22 +545,29 @@ def test_idle_current_against_a_32_cell_column(sized):
     assert per_cell == pytest.approx(point["i_idl_pa"] * 1e-12, rel=0.1)
 
 
-def test_access_current_against_a_lumped_bitline(sized, monkeypatch):
+@pytest.mark.parametrize("operation", list(size.OPERATIONS))
+def test_access_current_against_a_probe_on_a_charged_store(sized, operation):
+    # the rail is fed from a capacitor through a resistor, so the peak is read as a
+    # voltage and the charge twice over, by the probe and by the store's own drop
     point, table, folder = sized
     leaves = size.ensure_extracted()
-    wiring = sum(float(fields[3]) for fields in (line.split() for line in leaves["bitcell"].splitlines())
-                 if fields and fields[0].startswith("Cw") and "BLB" in fields[1:3])
+    spec = size.OPERATIONS[operation]
+    deck = case_deck("access_probe.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
+                     TWL=f"{{{spec['twl']}}}")
+    files = {"timing.inc": size.TIMING.read_text(), "bitcell.spice": leaves["bitcell"],
+             "predischarge.spice": leaves["predischarge"], "load.inc": size.load_include(32, operation)}
+    figures = parse_figures(run_log(deck, folder / f"probe_{operation}", files),
+                            ["peak", "probe_charge", "store_charge"])
+    print(f"{operation}: I_act {point[f'i_act_{operation}_ua']:.2f} uA, probe {figures['peak'] * 1e6:.2f} uA; "
+          f"charge {figures['probe_charge'] * 1e15:.1f} fC by the probe, {figures['store_charge'] * 1e15:.1f} fC "
+          f"by the store")
+    assert figures["probe_charge"] == pytest.approx(figures["store_charge"], rel=0.02)
+    assert figures["peak"] * 1e6 == pytest.approx(point[f"i_act_{operation}_ua"], rel=0.02)
 
-    # the 31 other rows as the extracted BLB wiring of a cell times 31, without their devices
-    def lumped(rows, operation):
-        return (f"cload blb 0 {(rows - 1) * wiring:.4g}\n"
-                + size.low_node("xacc", size.OPERATIONS[operation]["stored"] == 1) + "\n")
 
-    monkeypatch.setattr(size, "load_include", lumped)
-    for operation in size.OPERATIONS:
-        currents, _ = size.access_run("tt", 1.8, [85.0], 32, operation, leaves, folder / f"lumped_{operation}")
-        print(f"{operation}: {point[f'i_act_{operation}_ua']:.2f} uA, lumped {currents[85.0] * 1e6:.2f} uA")
-        assert currents[85.0] * 1e6 == pytest.approx(point[f"i_act_{operation}_ua"], rel=0.15)
+def header_ohms(point, table):
+    """The header's resistance at the 80 mV of its sizing."""
+    return size.HEADER_DROP / (point["header_ua_per_um"] * 1e-6 * table["header"]["width_um"])
 
 
 def test_droop_of_write_1_by_hand(sized):
@@ -464,11 +575,32 @@ def test_droop_of_write_1_by_hand(sized):
     # and the whole rail; the rail capacitance and the droop itself keep the
     # simulated figure somewhat below it
     point, table, folder = sized
-    resistance = size.HEADER_DROP / (point["header_ua_per_um"] * 1e-6 * table["header"]["width_um"])
     rail = 32 * table["rail_ohms_per_row"]
-    estimate = point["i_act_write1_ua"] * 1e-6 * (resistance + rail) * 1e3
+    estimate = point["i_act_write1_ua"] * 1e-6 * (header_ohms(point, table) + rail) * 1e3
     print(f"write 1: droop {point['droop_write1_mv']:.1f} mV, hand {estimate:.1f} mV")
     assert 0.6 < point["droop_write1_mv"] / estimate < 1.05
+
+
+@pytest.mark.parametrize("operation", list(size.OPERATIONS))
+def test_droop_against_a_resistor_header(sized, operation):
+    # The read and write 0 peaks are too brief for a quasi-static estimate, so each droop
+    # is run again with the header replaced by its resistance at 80 mV. The two agree
+    # only to about 30 %, since the MOS header is not linear, but a factor of 2 falls outside.
+    point, table, folder = sized
+    leaves = size.ensure_extracted()
+    resistor = parse_leaf(f".subckt header CSB VC VDDA\nrheader VDDA VC {header_ohms(point, table):.6g}\n.ends\n",
+                          "header")
+    column = array("sram_32x1", 32, 1, {"bitcell": parse_leaf(leaves["bitcell"], "bitcell"),
+                                        "predischarge": parse_leaf(leaves["predischarge"], "predischarge"),
+                                        "header": resistor}, rail_ohms=table["rail_ohms_per_row"])
+    spec = size.OPERATIONS[operation]
+    deck = case_deck("droop_resistor.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
+                     TWL=f"{{{spec['twl']}}}", FAR="xcol.vc0_31")
+    files = {"timing.inc": size.TIMING.read_text(), "column.spice": column,
+             "column.inc": size.column_include(32, "sram_32x1", operation)}
+    second = parse_figures(run_log(deck, folder / f"resistor_{operation}", files), ["droop"])["droop"] * 1e3
+    print(f"{operation}: droop {point[f'droop_{operation}_mv']:.1f} mV, resistor header {second:.1f} mV")
+    assert 0.67 < point[f"droop_{operation}_mv"] / second < 1.5
 
 
 def test_one_point_sizing(sized):
@@ -478,3 +610,77 @@ def test_one_point_sizing(sized):
     assert header["fingers"] == size.whole_fingers(point["required_width_um"], header["finger_width_um"])
     assert point["i_act_ua"] == max(point[f"i_act_{operation}_ua"] for operation in size.OPERATIONS)
     assert point["i_d_ua"] == pytest.approx(point["i_act_ua"] + 31 * point["i_idl_pa"] * 1e-6, rel=2e-3)
+
+
+# an extracted netlist that is up to date but unusable is extracted once more
+
+GOOD_LEAF = ".subckt bitcell BLB WL\nX0 BLB WL 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"
+
+
+@pytest.mark.parametrize("first, again, extracts, problem", [
+    ("", GOOD_LEAF, 1, None),
+    (GOOD_LEAF.replace(".ends\n", ""), GOOD_LEAF, 1, None),
+    ("", "", 1, "holds no subcircuit bitcell"),
+    (GOOD_LEAF.replace(".ends\n", ""), GOOD_LEAF.replace(".ends\n", ""), 1, "has no .ends"),
+    (".subckt bitcell BLB WL\n.ends\n", ".subckt bitcell BLB WL\n.ends\n", 1, "holds no device"),
+    (GOOD_LEAF, None, 0, None),
+])
+def test_unusable_extracted_netlist(tmp_path, monkeypatch, first, again, extracts, problem):
+    (tmp_path / "bitcell.spice").write_text(first)
+    calls = []
+
+    def tool(command, cwd, what, env=None):
+        calls.append(command)
+        if command[:2] == ["signoff", "extract"]:
+            (tmp_path / "bitcell.spice").write_text(again)
+        return ""
+
+    monkeypatch.setattr(size, "tool", tool)
+    monkeypatch.setattr(size, "stale", lambda cell, folder: False)
+    if problem is None:
+        leaves = size.ensure_extracted(("bitcell",), tmp_path)
+        assert leaves["bitcell"] == GOOD_LEAF
+    else:
+        with pytest.raises(KitError, match=problem) as error:
+            size.ensure_extracted(("bitcell",), tmp_path)
+        assert "run again" in str(error.value)
+        assert str(tmp_path) not in str(error.value)
+    assert sum(command[:2] == ["signoff", "extract"] for command in calls) == extracts
+
+
+def test_netlist_that_extraction_just_wrote_badly_is_not_extracted_again(tmp_path, monkeypatch):
+    calls = []
+
+    def tool(command, cwd, what, env=None):
+        calls.append(command)
+        if command[:2] == ["signoff", "extract"]:
+            (tmp_path / "bitcell.spice").write_text("")
+        return ""
+
+    monkeypatch.setattr(size, "tool", tool)
+    monkeypatch.setattr(size, "stale", lambda cell, folder: True)
+    with pytest.raises(KitError, match="signoff extract wrote an unusable netlist"):
+        size.ensure_extracted(("bitcell",), tmp_path)
+    assert sum(command[:2] == ["signoff", "extract"] for command in calls) == 1
+
+
+def test_unusable_netlist_ends_orogate_size_with_one_line(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "ensure_extracted", lambda: (_ for _ in ()).throw(
+        KitError("build/extracted/bitcell.spice holds no device, and signoff extract run again left "
+                 "it unusable: build/extracted/bitcell.spice holds no device")))
+    monkeypatch.setattr(size, "require_tools", lambda *names: None)
+    status, lines = run_size(capsys, tmp_path, *COLUMN)
+    assert status == 2 and len(lines) == 1 and "holds no device" in lines[0]
+
+
+def test_idle_current_against_a_hold_ten_times_longer(tmp_path):
+    # tt_1v98_m40 sets the header width in the committed table, and its stored 1 settles slowest
+    leaves = size.ensure_extracted()
+    runs = [size.idle_run("tt", 1.98, [-40.0], 1, leaves, tmp_path / f"hold_{seconds:g}", seconds)[-40.0]
+            for seconds in (size.HOLD_SECONDS, 10 * size.HOLD_SECONDS)]
+    (current, q, qb, _), (longer, q_longer, qb_longer, _) = runs
+    print(f"I_idl {current * 1e9:.1f} nA after {size.HOLD_SECONDS:g} s, {longer * 1e9:.1f} nA after ten times "
+          f"as long; QB {qb:.3f} V and {qb_longer:.3f} V")
+    assert size.holds((q, qb), True) and size.holds((q_longer, qb_longer), True)
+    assert current == pytest.approx(longer, rel=0.05)
+    assert qb == pytest.approx(qb_longer, abs=0.005)

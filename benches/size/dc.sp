@@ -9,7 +9,7 @@ vdda vdda 0 {vdd}
 vvc vc 0 {vdd}
 xidle 0 0 0 0 vc vdda 0 bitcell
 
-* The state is taken at the end of a 1000 s transient from the stored levels, not
+* The state is taken at the end of a long transient from the stored levels, not
 * from an operating point: at the cold corners the leakage that holds the low node
 * is below what Newton resolves, and the operating point lands on a wrong state.
 .ic v(xidle.q)={stored * vdd} v(xidle.qb)={(1 - stored) * vdd} v(xidle.x)=0
@@ -23,7 +23,7 @@ vhd hd 0 {vdd - 0.08}
 .control
 foreach celsius @TEMPS@
   option temp = $celsius
-  tran 10n 1000 0 5
+  tran 10n @HOLD_SECONDS@ 0 @MAX_STEP@
   let last = length(time) - 1
   let idle = -i(vvc)[last]
   let q = v(xidle.q)[last]

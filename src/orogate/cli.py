@@ -1,8 +1,13 @@
 import argparse
 import sys
+from functools import partial
 
 from orogate import __version__, size
 from orogate.kit import KitError
+
+UNWRITTEN = {"compile": "tile an array and write its views",
+             "trim": "choose the boost trim code of each corner",
+             "spec": "run sign-off and render the datasheet"}
 
 
 def build_parser():
@@ -12,7 +17,15 @@ def build_parser():
     parser.add_argument("--version", action="version", version=f"orogate {__version__}")
     commands = parser.add_subparsers(dest="command")
     size.add_parser(commands)
+    for name, purpose in UNWRITTEN.items():
+        command = commands.add_parser(name, help=f"{purpose} (not written yet)")
+        command.set_defaults(run=partial(not_written, name))
     return parser
+
+
+def not_written(name, args):
+    print(f"orogate {name}: not written yet", file=sys.stderr)
+    return 2
 
 
 def join_negative(argv):
@@ -32,7 +45,9 @@ def join_negative(argv):
 def main(argv=None):
     parser = build_parser()
     argv = sys.argv[1:] if argv is None else list(argv)
-    args = parser.parse_args(join_negative(argv))
+    args, extra = parser.parse_known_args(join_negative(argv))
+    if extra and args.command not in UNWRITTEN:
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
     if getattr(args, "run", None) is None:
         parser.print_help()
         return 2

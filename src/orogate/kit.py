@@ -77,9 +77,11 @@ def corner(name, path=LIMITS):
 
 
 def parse_process_list(text):
-    names = [part.strip() for part in text.split(",") if part.strip()]
-    if not names:
+    names = [part.strip() for part in text.split(",")]
+    if not any(names):
         raise KitError("the corner list is empty")
+    if not all(names):
+        raise KitError(f"the corner list {text!r} has an empty entry")
     for name in names:
         if name not in PROCESSES:
             raise KitError(f"unknown corner {name}; the kit has {', '.join(PROCESSES)}")

@@ -12,7 +12,7 @@ from functools import partial
 from pathlib import Path
 
 from orogate.kit import ROOT, KitError, magicrc, model_lib, parse_process_list, pdk_root, require_tools
-from orogate.netlist import NetlistError, array, header_schematic, ports, read_leaf, tcl_settings
+from orogate.netlist import NetlistError, array, header_schematic, parse_leaf, ports, read_leaf, tcl_settings
 from orogate.spice import SpiceError, number, run_log
 
 BENCHES = ROOT / "benches" / "size"
@@ -22,6 +22,7 @@ HEADER_SCRIPT = ROOT / "cells" / "header.tcl"
 LIMITS = ROOT / "signoff" / "sram.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 MAX_ROWS = 32
+HOLD_SECONDS = 1000.0
 TEMPERATURES = (-40.0, 27.0, 85.0)
 HEADER_DROP = 0.08
 DROOP_LIMIT_MV = 100.0
@@ -56,14 +57,19 @@ class Point:
 class Measured:
     point: Point
     access: dict
-    idle: float
-    idle_state: int
+    idle: float | None
+    idle_state: int | None
     per_um: float
     notes: list = field(default_factory=list)
+    lost: tuple = ()
 
     @property
     def i_act(self):
         return max(self.access.values())
+
+    @property
+    def holds(self):
+        return not self.lost
 
 
 @dataclass
@@ -101,6 +107,8 @@ def parse_numbers(text, option, low, high, unit):
     parts = [part.strip() for part in str(text).split(",")]
     if not any(parts):
         raise SizeError(f"the {option} list is empty")
+    if not all(parts):
+        raise SizeError(f"the {option} list {text!r} has an empty entry")
     values = []
     for part in parts:
         try:
@@ -151,12 +159,17 @@ def whole_fingers(width, finger_width):
 
 
 def worst(measured, rows):
-    """The point that needs the widest header; the first of equals."""
+    """The point that needs the widest header, over the points that keep both stored
+    states; the first of equals."""
     best = None
     for entry in measured:
+        if not entry.holds:
+            continue
         width = required_width(header_current(entry.i_act, entry.idle, rows), entry.per_um)
         if best is None or width > best[1]:
             best = (entry, width)
+    if best is None:
+        raise SizeError("no point keeps both stored states in hold, so no header width can be set")
     return best
 
 
@@ -342,20 +355,22 @@ def state_notes(bench_name, operation, states, rows, far):
 
 
 def idle_notes(stored, q, qb, vdd):
-    """A stored state that is lost at the DC point, or whose low node sits above VDD / 4."""
+    """A stored state lost at the end of the hold transient, or whose low node sits above VDD / 4."""
     if not holds((q, qb), stored == 1):
-        return [f"idle {stored} lost at DC"]
+        return [f"idle {stored} lost in hold"]
     low = qb if stored == 1 else q
     if low > vdd / 4:
-        return [f"idle {stored} degraded at DC ({'QB' if stored == 1 else 'Q'} at {low:.2f} V)"]
+        return [f"idle {stored} degraded in hold ({'QB' if stored == 1 else 'Q'} at {low:.2f} V)"]
     return []
 
 
-def idle_run(process, vdd, temps, stored, leaves, folder):
-    """I_idl of one stored state, and the header current per micrometre."""
+def idle_run(process, vdd, temps, stored, leaves, folder, seconds=HOLD_SECONDS):
+    """I_idl of one stored state at the end of its hold transient, and the header current
+    per micrometre."""
     finger, length = header_finger()
     deck = fill(bench("dc.sp"), LIB=lib_line(process), VDD=f"{vdd:g}", TEMPS=temperature_list(temps),
-                STORED=stored, FINGER_WIDTH=f"{finger:g}", LENGTH=f"{length:g}")
+                STORED=stored, FINGER_WIDTH=f"{finger:g}", LENGTH=f"{length:g}",
+                HOLD_SECONDS=f"{seconds:g}", MAX_STEP=f"{seconds / 200:g}")
     return parse_dc(run_log(deck, folder, {"bitcell.spice": leaves["bitcell"]}), temps)
 
 
@@ -392,10 +407,16 @@ def measured_points(process, vdd, temps, idle_runs, access_runs):
         idle = {stored: idle_runs[stored][temp] for stored in IDLE_STATES}
         for stored, (_, q, qb, _) in idle.items():
             notes += idle_notes(stored, q, qb, vdd)
-        worse = max(idle, key=lambda stored: idle[stored][0])
         per_um = [result[3] for result in idle.values()]
         if max(per_um) - min(per_um) > 1e-6 * abs(max(per_um)):
             raise SpiceError(f"the header runs of {point_name(process, vdd, temp)} disagree")
+
+        # a state lost in hold is a hold failure of the point, never an idle current
+        lost = tuple(stored for stored, (_, q, qb, _) in idle.items() if not holds((q, qb), stored == 1))
+        if lost:
+            measured.append(Measured(Point(process, vdd, temp), access, None, None, per_um[0], notes, lost))
+            continue
+        worse = max(idle, key=lambda stored: idle[stored][0])
         measured.append(Measured(Point(process, vdd, temp), access, idle[worse][0], worse, per_um[0], notes))
     return measured
 
@@ -492,8 +513,8 @@ def tool(command, cwd, what, env=None):
     return result.stdout
 
 
-def stale(cell):
-    extracted = EXTRACTED / f"{cell}.spice"
+def stale(cell, folder=EXTRACTED):
+    extracted = Path(folder) / f"{cell}.spice"
     if not extracted.is_file():
         return True
     sources = [ROOT / "cells" / f"{cell}.tcl", ROOT / "cells" / "draw.tcl",
@@ -502,18 +523,40 @@ def stale(cell):
     return any(source.is_file() and source.stat().st_mtime > made for source in sources)
 
 
-def ensure_extracted(cells=("bitcell", "predischarge")):
-    """Draw the cells where their GDS is out of date and extract where the netlist is."""
+def extracted_leaf(cell, folder=EXTRACTED):
+    """The extracted leaf netlist, or None and what is wrong with it."""
+    where = f"build/extracted/{cell}.spice"
+    try:
+        text = (Path(folder) / f"{cell}.spice").read_text()
+    except FileNotFoundError:
+        return None, f"there is no {where}"
+    try:
+        leaf = parse_leaf(text, cell, where)
+    except NetlistError as error:
+        return None, str(error)
+    if not any(line[:1] in "XxMm" for line in text.splitlines()):
+        return None, f"{where} holds no device"
+    return leaf, None
+
+
+def ensure_extracted(cells=("bitcell", "predischarge"), folder=EXTRACTED):
+    """Draw the cells where their GDS is out of date and extract where the netlist is.
+    A netlist that is up to date but unusable is extracted once more."""
     tool(["make", "-s"] + [f"build/gds/{cell}.gds" for cell in cells], ROOT, "make of " + ", ".join(cells))
-    old = [cell for cell in cells if stale(cell)]
+    old = [cell for cell in cells if stale(cell, folder)]
     if old:
         tool(["signoff", "extract", "signoff/sram.toml"] + old, ROOT, "signoff extract")
     leaves = {}
     for cell in cells:
-        try:
-            leaves[cell] = read_leaf(EXTRACTED / f"{cell}.spice", cell).text
-        except NetlistError:
-            raise KitError(f"signoff extract wrote no usable build/extracted/{cell}.spice") from None
+        leaf, problem = extracted_leaf(cell, folder)
+        if leaf is None and cell in old:
+            raise KitError(f"signoff extract wrote an unusable netlist: {problem}")
+        if leaf is None:
+            tool(["signoff", "extract", "signoff/sram.toml", cell], ROOT, "signoff extract")
+            leaf, again = extracted_leaf(cell, folder)
+            if leaf is None:
+                raise KitError(f"{problem}, and signoff extract run again left it unusable: {again}")
+        leaves[cell] = leaf.text
     return leaves
 
 
@@ -610,6 +653,8 @@ def sizing_text(command, rows, temps, measured, droops, choice, rail):
              f"width_um = {toml_float(choice['fingers'] * finger, 6)}",
              f"required_width_um = {toml_float(width_needed)}",
              f'worst_point = "{entry.point.name}"',
+             f"points = {sum(item.holds for item in measured)}",
+             f"left_out = {toml_strings([item.point.name for item in measured if not item.holds])}",
              "",
              "[confirmation]",
              f"limit_mv = {toml_float(DROOP_LIMIT_MV)}",
@@ -623,7 +668,6 @@ def sizing_text(command, rows, temps, measured, droops, choice, rail):
     for item in measured:
         point = item.point
         droop_at = droops[point.name]
-        i_d = header_current(item.i_act, item.idle, rows)
         lines += ["", "[[point]]",
                   f'name = "{point.name}"',
                   f'process = "{point.process}"',
@@ -632,11 +676,15 @@ def sizing_text(command, rows, temps, measured, droops, choice, rail):
         lines += [f"i_act_{operation}_ua = {toml_float(item.access[operation] * 1e6)}"
                   for operation in OPERATIONS]
         lines += [f"i_act_ua = {toml_float(item.i_act * 1e6)}",
-                  f"i_idl_pa = {toml_float(item.idle * 1e12)}",
-                  f"i_idl_state = {item.idle_state}",
-                  f"i_d_ua = {toml_float(i_d * 1e6)}",
-                  f"header_ua_per_um = {toml_float(item.per_um * 1e6)}",
-                  f"required_width_um = {toml_float(required_width(i_d, item.per_um))}"]
+                  f"lost_states = [{', '.join(str(stored) for stored in item.lost)}]"]
+        if item.holds:
+            i_d = header_current(item.i_act, item.idle, rows)
+            lines += [f"i_idl_pa = {toml_float(item.idle * 1e12)}",
+                      f"i_idl_state = {item.idle_state}",
+                      f"i_d_ua = {toml_float(i_d * 1e6)}"]
+        lines += [f"header_ua_per_um = {toml_float(item.per_um * 1e6)}"]
+        if item.holds:
+            lines += [f"required_width_um = {toml_float(required_width(i_d, item.per_um))}"]
         lines += [f"droop_{operation}_mv = {toml_float(droop_at.droop[operation])}" for operation in OPERATIONS]
         lines += [f"droop_mv = {toml_float(droop_at.worst)}",
                   f"notes = {toml_strings(item.notes + droop_at.notes)}"]
@@ -656,14 +704,18 @@ def table(measured, droops, rows):
              "               read   write1 write0     (pA)    (uA)    (uA/um)  (um)   read  write1 write0  notes"]
     for item in measured:
         droop = droops.get(item.point.name)
-        i_d = header_current(item.i_act, item.idle, rows)
         figures = (f"{droop.droop['read']:5.1f} {droop.droop['write1']:6.1f} {droop.droop['write0']:6.1f}"
                    if droop else "    -      -      -")
         notes = item.notes + (droop.notes if droop else [])
+        if item.holds:
+            i_d = header_current(item.i_act, item.idle, rows)
+            sizing = (f"{item.idle * 1e12:9.3g}  {i_d * 1e6:6.1f}  {item.per_um * 1e6:7.2f}  "
+                      f"{required_width(i_d, item.per_um):5.2f}")
+        else:
+            lost = "lost " + ",".join(str(stored) for stored in item.lost)
+            sizing = f"{lost:>9}  {'-':>6}  {item.per_um * 1e6:7.2f}  {'-':>5}"
         lines.append(f"{item.point.name:13}  {item.access['read'] * 1e6:5.1f}  {item.access['write1'] * 1e6:5.1f}  "
-                     f"{item.access['write0'] * 1e6:5.1f}  {item.idle * 1e12:9.3g}  {i_d * 1e6:6.1f}  "
-                     f"{item.per_um * 1e6:7.2f}  {required_width(i_d, item.per_um):5.2f}  {figures}  "
-                     f"{'; '.join(notes)}")
+                     f"{item.access['write0'] * 1e6:5.1f}  {sizing}  {figures}  {'; '.join(notes)}")
     return "\n".join(lines)
 
 
@@ -695,6 +747,20 @@ def command_line(args):
     return text
 
 
+def writable(path):
+    """Fail before any simulation when the sizing table can't be written where asked."""
+    path = Path(path)
+    if path.is_dir():
+        raise SizeError(f"--out {path} is a folder")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        probe = path.with_name(f".{path.name}.{os.getpid()}.probe")
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise SizeError(f"--out {path} can't be written: {error.strerror}") from None
+
+
 def run(args):
     start = time.monotonic()
     try:
@@ -703,6 +769,7 @@ def run(args):
         supplies = parse_supplies(args.vdd)
         temps = parse_temperatures(args.temp)
         jobs = parse_jobs(args.jobs)
+        writable(args.out)
         pdk_root()
         model_lib()
         magicrc()
@@ -715,6 +782,9 @@ def run(args):
     print(table(measured, droops, rows))
     entry, width_needed = choice["worst"]
     name, operation, droop = choice["droop"]
+    lost = [item.point.name for item in measured if not item.holds]
+    print(f"header width over {len(measured) - len(lost)} of {len(measured)} points"
+          + (f", leaving out {', '.join(lost)}, where a stored state is lost in hold" if lost else ""))
     print(f"worst point {entry.point.name}: I_D {header_current(entry.i_act, entry.idle, rows) * 1e6:.1f} uA "
           f"at {entry.per_um * 1e6:.2f} uA/um needs {width_needed:.2f} um; header {choice['fingers']} fingers "
           f"of {choice['finger']:g} um ({choice['fingers'] * choice['finger']:g} um)")
@@ -725,10 +795,14 @@ def run(args):
         print(f"orogate size: cannot write {args.out}: {error.strerror}", file=sys.stderr)
         return 2
     print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
+    status = 0
+    if lost:
+        print(f"orogate size: hold failure at {', '.join(lost)}", file=sys.stderr)
+        status = 1
     if droop > DROOP_LIMIT_MV:
         print(f"orogate size: droop {droop:.1f} mV at {name} is above {DROOP_LIMIT_MV:g} mV", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 def size(rows, processes, supplies, temps, jobs, folder):
@@ -758,8 +832,8 @@ def size(rows, processes, supplies, temps, jobs, folder):
     fingers = whole_fingers(width_needed, finger)
     header = draw_header(fingers, folder / "header")
     column = array(f"sram_{rows}x1", rows, 1, {
-        "bitcell": read_leaf(EXTRACTED / "bitcell.spice", "bitcell"),
-        "predischarge": read_leaf(EXTRACTED / "predischarge.spice", "predischarge"),
+        "bitcell": parse_leaf(leaves["bitcell"], "bitcell"),
+        "predischarge": parse_leaf(leaves["predischarge"], "predischarge"),
         "header": read_leaf(header, "header"),
     }, rail_ohms=rail)
 

@@ -1,0 +1,28 @@
+* rail droop of a column whose header is replaced by its linear resistance at 80 mV
+@LIB@
+.param vdd=@VDD@
+.csparam vdd={vdd}
+.temp @TEMP@
+.include timing.inc
+.include column.spice
+.param wa_on=@WA_ON@ wab_on=@WAB_ON@ pd_low=@PD_LOW@ twl=@TWL@
+.param wlend={tlead+twl}
+.csparam wlend={wlend}
+
+vdda vdda 0 {vdd}
+vwloff wloff 0 0
+vwl wl 0 pwl(0 0 {tlead} 0 {tlead+tedge} {vdd} {wlend} {vdd} {wlend+tedge} 0)
+vwa wa 0 pwl(0 0 {tedge} {wa_on*vdd})
+vwab wab 0 pwl(0 0 {tedge} {wab_on*vdd})
+vpd pd 0 pwl(0 {vdd} {tedge} {(1-pd_low)*vdd})
+vcsb csb 0 0
+.include column.inc
+
+.control
+let stop = wlend + 100p
+tran 10p $&stop
+meas tran far min v(@FAR@) from=$&tlead to=$&wlend
+let droop = vdd - far
+echo droop = $&droop
+.endc
+.end
