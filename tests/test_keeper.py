@@ -47,9 +47,20 @@ def test_margin_and_reduction():
 
 def test_cell_without_full_separation_is_an_error():
     found = parse_keeper(keeper_log(cells=[(0.8, 0.4), (0.0, 0.9)]), (1.0,), ROWS)
-    point = keeper_points("tt_1v80_85", found, 0.7, (1.0,), ROWS)[0]
+    point = keeper_points("sf_1v62_m40", found, 0.7, (1.0,), ROWS)[0]
     assert point.errors == 1
-    assert point.reduction == 0.0
+
+
+def test_broken_pattern_at_the_leakage_corner_gives_no_reduction():
+    found = parse_keeper(keeper_log(cells=[(0.8, 0.4), (0.0, 0.9)]), (1.0,), ROWS)
+    with pytest.raises(SpiceError, match="keeper of 1 um at tt_1v80_85: the stored pattern is broken"):
+        keeper_points("tt_1v80_85", found, 0.7, (1.0,), ROWS)
+
+
+@pytest.mark.parametrize("line", ["rail 1 0.8 2e-10 3e-10 1.8", "cell off 1 0 0.9 0", "cell on 1 1 0 1.8"])
+def test_repeated_line_fails(line):
+    with pytest.raises(SpiceError, match="second"):
+        parse_keeper(keeper_log() + line + "\n", (1.0,), ROWS)
 
 
 def test_garbled_value_fails():
@@ -98,8 +109,8 @@ def test_never_lost_gives_the_floor():
 
 def test_separation_at_half_the_rail_is_lost():
     held = "1 0.9 0 0.9 0 0 0 0 0 0.9\n"
-    assert parse_ramp("0 1.0 0 0.75 0 0.25 0 0 0 1.0\n" + held) == pytest.approx(1.0)
-    assert parse_ramp("0 1.0 0 0.751 0 0.25 0 0 0 1.0\n" + held) == pytest.approx(0.9)
+    assert parse_ramp("0 1.0 0 0.75 0 0.25 0 0 0 1.0\n" + held, floor=0.9) == pytest.approx(1.0)
+    assert parse_ramp("0 1.0 0 0.751 0 0.25 0 0 0 1.0\n" + held, floor=0.9) == pytest.approx(0.9)
 
 
 def test_garbled_ramp_fails():
@@ -110,6 +121,20 @@ def test_garbled_ramp_fails():
 def test_empty_ramp_fails():
     with pytest.raises(SpiceError):
         parse_ramp("")
+
+
+@pytest.mark.parametrize("lines", [3, 13])
+def test_ramp_cut_short_of_its_floor_fails(lines):
+    # a cell lost early must not hide that the run ended before the ramp did
+    text = "\n".join(ramp_text(lost_at=1.5).splitlines()[:lines]) + "\n"
+    with pytest.raises(SpiceError, match="short of its floor"):
+        parse_ramp(text)
+
+
+def test_ramp_within_a_millivolt_of_its_floor_is_complete():
+    assert parse_ramp(ramp_text(floor=0.3009), floor=0.3) == pytest.approx(0.3009)
+    with pytest.raises(SpiceError, match="short of its floor"):
+        parse_ramp(ramp_text(floor=0.3011), floor=0.3)
 
 
 def test_rising_ramp_fails():

@@ -1,47 +1,58 @@
+from pathlib import Path
+
 import pytest
 
 from orogate.review import kept, split_runs
 from orogate.spice import SpiceError
 
-RUN = """qb_start = {qb0}
-qb_pair1 = 0.27
-qb_pair5 = 0.52
-qb_pair10 = {qb10}
-q_pair10 = {q10}
-clear_v = {clear}
-"""
+LOG = (Path(__file__).parent / "cases" / "x_pumping_log.txt").read_text()
 
 
-def log(first, second):
-    return RUN.format(clear=0, **first) + RUN.format(clear=1.8, **second)
+def without(text, prefix):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(prefix))
 
 
-def test_both_runs_are_read_in_order():
-    plain, cleared = split_runs(log(dict(qb0=0.2, qb10=1.8, q10=0.0),
-                                    dict(qb0=0.21, qb10=0.13, q10=1.8)))
-    assert plain["qb_pair10"] == 1.8 and cleared["qb_pair10"] == 0.13
+def test_both_runs_are_read_from_the_printed_log():
+    plain, cleared = split_runs(LOG)
+    assert plain["qb_pair1"] == pytest.approx(0.268199)
+    assert plain["qb_pair10"] == pytest.approx(1.8)
+    assert cleared["qb_pair10"] == pytest.approx(0.122931)
     assert not kept(plain) and kept(cleared)
+
+
+@pytest.mark.parametrize("run", ["pumping 0 ", "pumping 1.8 "])
+def test_a_run_without_its_line_fails(run):
+    # the measure lines of the other run stay in the log and must not stand in for it
+    with pytest.raises(SpiceError, match="no result with the clear"):
+        split_runs(without(LOG, run))
+
+
+def test_a_repeated_run_fails():
+    with pytest.raises(SpiceError, match="second run"):
+        split_runs(LOG + "\npumping 0 0.2 0.2 0.2 0.2 1.8\n")
+
+
+def test_a_run_not_asked_for_fails():
+    with pytest.raises(SpiceError):
+        split_runs(LOG + "\npumping 0.9 0.2 0.2 0.2 0.2 1.8\n")
+
+
+@pytest.mark.parametrize("line", ["pumping 0 0.187161 0.268199 0.532632 1.8",
+                                  "pumping 0 0.187161 0.268199 0.532632 1.8 nan",
+                                  "pumping 0 0.187161 0.268199 0.53263x 1.8 0.0"])
+def test_garbled_line_fails(line):
+    text = LOG.replace("pumping 0 0.187161 0.268199 0.532632 1.8 1.30738E-09", line)
+    with pytest.raises(SpiceError):
+        split_runs(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(SpiceError):
+        split_runs("")
 
 
 def test_half_supply_is_the_limit():
     assert kept({"q_pair10": 1.8, "qb_pair10": 0.899})
     assert not kept({"q_pair10": 1.8, "qb_pair10": 0.901})
+    assert kept({"q_pair10": 0.901, "qb_pair10": 0.1})
     assert not kept({"q_pair10": 0.899, "qb_pair10": 0.1})
-
-
-def test_missing_run_fails():
-    with pytest.raises(SpiceError, match="with and without"):
-        split_runs(RUN.format(clear=0, qb0=0.2, qb10=1.8, q10=0.0))
-
-
-def test_garbled_figure_fails():
-    text = log(dict(qb0=0.2, qb10="nan(x)", q10=0.0), dict(qb0=0.2, qb10=0.1, q10=1.8))
-    with pytest.raises(SpiceError):
-        split_runs(text)
-
-
-def test_missing_figure_fails():
-    text = log(dict(qb0=0.2, qb10=1.8, q10=0.0), dict(qb0=0.2, qb10=0.1, q10=1.8))
-    text = text.replace("q_pair10 = 1.8\n", "")
-    with pytest.raises(SpiceError, match="no value for q_pair10"):
-        split_runs(text)

@@ -30,12 +30,7 @@ foreach clear 0 1.8
   meas tran qb_pair5 find v(xcell.qb) at=99.5n
   meas tran qb_pair10 find v(xcell.qb) at=199.5n
   meas tran q_pair10 find v(xcell.q) at=199.5n
-  echo "clear_v = $clear"
-  echo "qb_start = $&qb_start"
-  echo "qb_pair1 = $&qb_pair1"
-  echo "qb_pair5 = $&qb_pair5"
-  echo "qb_pair10 = $&qb_pair10"
-  echo "q_pair10 = $&q_pair10"
+  echo "pumping $clear $&qb_start $&qb_pair1 $&qb_pair5 $&qb_pair10 $&q_pair10"
 end
 .endc
 .end

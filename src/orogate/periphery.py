@@ -10,6 +10,12 @@ from orogate.spice import SpiceError, number, run_deck, run_log
 
 STUDY = ROOT / "benches" / "study"
 ROWS = 32
+KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
+LEAK_CORNER = "tt_1v80_85"
+MARGIN_LIMIT = 0.120
+REDUCTION_LIMIT = 1.5
+RAMP_FLOOR = 0.3
+RAMP_END_V = 0.001
 KEEPERS = ("hvt", "std")
 STATES = ("on", "off")
 CURRENTS = tuple(f"{kind}_ua_per_um_{corner}"
@@ -55,9 +61,11 @@ def pattern_errors(cells, rows=ROWS, separation=0.0):
 
 
 def reduction(on, off, errors_on, errors_off):
-    """Leakage reduction of the header pair, 0 when either pattern is broken."""
+    """Leakage reduction of the header pair. A broken pattern gives no figure, since the
+    currents of a column that lost cells say nothing about the one that keeps them."""
     if errors_on or errors_off:
-        return 0.0
+        raise SpiceError(f"the stored pattern is broken in {errors_on} cells with the header on "
+                         f"and {errors_off} with it off, so there is no leakage reduction")
     if on <= 0 or off <= 0:
         raise SpiceError(f"a supply current is not positive ({on:g} A on, {off:g} A off)")
     return on / off
@@ -77,6 +85,8 @@ def parse_idle(text, rows=ROWS):
                 raise SpiceError(f"garbled rail line: {line.strip()}")
             name, length = fields[1], number(fields[2], line)
             column = columns.setdefault((name, length), Column(None, None, {}))
+            if column.rail is not None:
+                raise SpiceError(f"a second rail line for {name} at {length:g} um: {line.strip()}")
             column.rail = number(fields[3], line)
             column.current = number(fields[4], line)
         else:
@@ -85,6 +95,8 @@ def parse_idle(text, rows=ROWS):
             name, length = fields[1], number(fields[2], line)
             row = int(number(fields[3], line))
             column = columns.setdefault((name, length), Column(None, None, {}))
+            if row in column.cells:
+                raise SpiceError(f"a second line for row {row} of {name} at {length:g} um: {line.strip()}")
             column.cells[row] = (number(fields[4], line), number(fields[5], line))
     if not columns:
         raise SpiceError("the idle-rail run printed no column")
@@ -110,9 +122,12 @@ def idle_points(columns, rows=ROWS):
                 raise SpiceError(f"no column {missing.args[0][0]} at {length:g} um") from None
             errors_on = pattern_errors(on.cells, rows)
             errors_off = pattern_errors(off.cells, rows)
+            try:
+                ratio = reduction(on.current, off.current, errors_on, errors_off)
+            except SpiceError as error:
+                raise SpiceError(f"{keeper} keeper of {length:g} um: {error}") from None
             points.append(Point(keeper, length, off.rail, on.current, off.current,
-                                errors_on, errors_off,
-                                reduction(on.current, off.current, errors_on, errors_off)))
+                                errors_on, errors_off, ratio))
     return points
 
 
@@ -140,11 +155,6 @@ def run_currents(folder):
     return run_deck((STUDY / "periphery_dc.sp").read_text(), folder, CURRENTS)
 
 
-KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
-LEAK_CORNER = "tt_1v80_85"
-MARGIN_LIMIT = 0.120
-REDUCTION_LIMIT = 1.5
-RAMP_FLOOR = 0.3
 
 
 @dataclass(frozen=True)
@@ -203,6 +213,8 @@ def parse_keeper(text, lengths, rows=ROWS):
                 raise SpiceError(f"garbled rail line: {line.strip()}")
             length = number(fields[1], line)
             entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
+            if "rail" in entry:
+                raise SpiceError(f"a second rail line for the keeper of {length:g} um: {line.strip()}")
             entry["rail"], entry["off"], entry["on"], entry["rail_on"] = (
                 number(field, line) for field in fields[2:])
         else:
@@ -212,6 +224,8 @@ def parse_keeper(text, lengths, rows=ROWS):
             row = int(number(fields[3], line))
             entry = found.setdefault(length, {"cells": {}, "cells_on": {}})
             column = entry["cells"] if fields[1] == "off" else entry["cells_on"]
+            if row in column:
+                raise SpiceError(f"a second line for row {row} of the keeper of {length:g} um: {line.strip()}")
             column[row] = (number(fields[4], line), number(fields[5], line))
     for length in lengths:
         entry = found.get(length)
@@ -225,10 +239,11 @@ def parse_keeper(text, lengths, rows=ROWS):
     return found
 
 
-def parse_ramp(text):
+def parse_ramp(text, floor=RAMP_FLOOR):
     """Retention from the ramp: the highest rail at which either cell has lost its state,
     that is, at which its high node no longer leads its low node by half the rail. A cell
-    lost at the first point gives VDD, and one never lost gives the floor of the ramp."""
+    lost at the first point gives VDD, and one never lost gives the floor of the ramp.
+    A ramp that stops short of its floor was cut off and gives no figure."""
     points = []
     for line in text.splitlines():
         if not line.strip():
@@ -242,6 +257,9 @@ def parse_ramp(text):
         raise SpiceError("the retention ramp wrote fewer than two points")
     if points[-1][0] >= points[0][0]:
         raise SpiceError("the retention ramp does not run down")
+    if abs(points[-1][0] - floor) > RAMP_END_V:
+        raise SpiceError(f"the retention ramp stops at {points[-1][0]:.3f} V, short of its "
+                         f"floor of {floor:g} V")
     for rail, q_one, qb_one, q_zero, qb_zero in points:
         if q_one - qb_one <= rail / 2 or qb_zero - q_zero <= rail / 2:
             return rail
@@ -256,8 +274,12 @@ def keeper_points(corner, found, retention, lengths, rows=ROWS):
                   + pattern_errors(entry["cells_on"], rows, entry["rail_on"] / 2))
         # the reduction is a figure of the leakage corner only; elsewhere the currents
         # can be femtoamperes of either sign
-        ratio = (reduction(entry["on"], entry["off"], 0, errors) if corner == LEAK_CORNER
-                 else math.nan)
+        ratio = math.nan
+        if corner == LEAK_CORNER:
+            try:
+                ratio = reduction(entry["on"], entry["off"], 0, errors)
+            except SpiceError as error:
+                raise SpiceError(f"keeper of {length:g} um at {corner}: {error}") from None
         points.append(KeeperPoint(corner, length, entry["rail"], retention,
                                   entry["rail"] - retention, errors, ratio))
     return points

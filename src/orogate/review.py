@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from orogate.kit import ROOT, KitError, pdk_root
-from orogate.spice import SpiceError, parse_figures, run_log
+from orogate.spice import SpiceError, number, run_log
 
 DECK = ROOT / "benches" / "review" / "x_pumping.sp"
 BITCELL = ROOT / "cells" / "bitcell.spice"
@@ -12,20 +12,24 @@ VDD = 1.8
 
 
 def split_runs(text):
-    """Cut the log of benches/review/x_pumping.sp into its run without and with the clear pulse."""
+    """The figures of the run without and with the clear pulse, each from the one line
+    that names its run."""
     runs = {}
-    block = []
     for line in text.splitlines():
-        block.append(line)
-        if line.startswith("clear_v = "):
-            try:
-                clear = float(line.split("=", 1)[1])
-            except ValueError:
-                raise SpiceError(f"garbled line: {line.strip()}") from None
-            runs[clear] = parse_figures("\n".join(block), FIGURES)
-            block = []
-    if sorted(runs) != [0.0, VDD]:
-        raise SpiceError("the x pumping run printed no result with and without the clear pulse")
+        fields = line.split()
+        if not fields or fields[0] != "pumping":
+            continue
+        if len(fields) != 2 + len(FIGURES):
+            raise SpiceError(f"garbled line: {line.strip()}")
+        clear = number(fields[1], line)
+        if clear in runs:
+            raise SpiceError(f"a second run with the clear at {clear:g} V: {line.strip()}")
+        runs[clear] = dict(zip(FIGURES, (number(field, line) for field in fields[2:])))
+    for clear in (0.0, VDD):
+        if clear not in runs:
+            raise SpiceError(f"the x pumping run printed no result with the clear at {clear:g} V")
+    if len(runs) != 2:
+        raise SpiceError("the x pumping run printed a run that was not asked for")
     return runs[0.0], runs[VDD]
 
 
