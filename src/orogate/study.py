@@ -43,6 +43,12 @@ CHARGE_TOLERANCE = 0.05
 WRITE_TOLERANCE_NS = 0.02
 HOLD_TOLERANCE_V = 0.01
 SETTLE_V = 0.002
+# the sweep's time steps of up to 10 ps put the peak of Q about 5 mV high on the drawn cell
+READ_TOLERANCE_V = 0.01
+VTH_TOLERANCE_V = 0.002
+# over the corners and footers tried, the extrapolated threshold lies from 35 mV below to
+# 10 mV above the printed vth
+THRESHOLD_TOLERANCE_V = 0.05
 
 SIZE_KEYS = ("wp", "lp1", "lp2", "lsw", "wf", "lf")
 POINT_KEYS = {
@@ -339,8 +345,19 @@ def by_size(points, bench, sizes):
 
 # figures
 
+READ_LEVELS = {"WL=VDD": 0, "WL+0.19": 1}
+
+
 def read_label(where, point):
     return f"{where.name} {'WL+0.19' if point['boost'] else 'WL=VDD'}"
+
+
+def read_case(label):
+    """The corner name and boost flag of a read figure's label."""
+    fields = label.split()
+    if len(fields) != 2 or fields[1] not in READ_LEVELS:
+        raise SpiceError(f"not the label of a read: {label!r}")
+    return fields[0], READ_LEVELS[fields[1]]
 
 
 def write_label(where, point):
@@ -486,6 +503,102 @@ def run_check(name, values, folder, wanted):
     return parse_figures(log, wanted)
 
 
+READ_COLUMNS = ("time", "v(vdd)", "v(wl)", "v(xcell.q)", "v(xcell.qb)", "v(blb)",
+                "v(wlb)", "v(xcellb.q)", "v(xcellb.qb)", "v(blbb)")
+
+
+def waveforms(text, names):
+    """The columns of a wrdata file written with its vector names and a single time scale."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != names:
+        raise SpiceError(f"the waveform file does not start with the columns {' '.join(names)}")
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SpiceError(f"garbled waveform line: {line.strip()}")
+        for name, field in zip(names, fields):
+            columns[name].append(number(field, line))
+    times = columns["time"]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise SpiceError("the waveform file has too few samples or a time that runs back")
+    return columns
+
+
+def crossing(times, values, level, rising):
+    """The first time that values pass level in the given direction, interpolated."""
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise SpiceError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V")
+
+
+def value_at(times, values, moment):
+    for index in range(1, len(times)):
+        if times[index - 1] <= moment <= times[index] and times[index] > times[index - 1]:
+            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise SpiceError(f"no sample around {moment:g} s")
+
+
+def read_extremes(columns):
+    """For each boost flag, the peak of Q from WL rise on, the lowest QB while WL is high, BLB at
+    WL fall and the margin VDD/2 minus that peak, with each edge where WL crosses VDD/2."""
+    times = columns["time"]
+    half = columns["v(vdd)"][0] / 2
+    extremes = {}
+    for boost, suffix in ((0, ""), (1, "b")):
+        wl = columns[f"v(wl{suffix})"]
+        rise = crossing(times, wl, half, True)
+        fall = crossing(times, wl, half, False)
+        q = [value for time, value in zip(times, columns[f"v(xcell{suffix}.q)"]) if time >= rise]
+        qb = [value for time, value in zip(times, columns[f"v(xcell{suffix}.qb)"])
+              if rise <= time <= fall]
+        if fall <= rise or not q or not qb:
+            raise SpiceError("the read check has no sample while WL is high")
+        extremes[boost] = {"qpeak": max(q), "qbmin": min(qb), "margin": half - max(q),
+                           "blb": value_at(times, columns[f"v(blb{suffix})"], fall)}
+    return extremes
+
+
+def read_check(where, size, folder, cwire_ff=CWIRE_FF):
+    """Both reads of one size at one corner again with 1 ps steps, as read_extremes finds them."""
+    written = Path(folder) / "read_timestep" / "read.txt"
+    written.unlink(missing_ok=True)
+    values = corner_values(where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
+    run_check("read_timestep", values, folder, ())
+    if not written.is_file():
+        raise SpiceError("the read_timestep check wrote no waveforms")
+    return read_extremes(waveforms(written.read_text(), READ_COLUMNS))
+
+
+READ_FIGURES = (("read margin", "read_margin", "margin"), ("lowest QB", "read_qbmin", "qbmin"),
+                ("BLB at WL fall", "read_blb", "blb"))
+
+
+def read_difference(figure, key, checks):
+    """A read figure of the sweep against the check of its corner and WL level, in volts;
+    checks holds the read_check of each corner by its name."""
+    name, boost = read_case(figure.where)
+    if name not in checks:
+        raise SpiceError(f"no read check at {name}")
+    check = checks[name][boost][key]
+    return check, abs(check - figure.value)
+
+
+def footer_check(where, size, rail, folder):
+    values = corner_values(where) | {"RAIL": f"{rail:g}", "WF": f"{size.wf:g}", "LF": f"{size.lf:g}"}
+    return run_check("footer_threshold", values, folder, ("vth_v", "extrapolated_v"))
+
+
+def threshold_agrees(vth, figures):
+    """The footer threshold of the hold sweep against MN6 alone, printed and extrapolated."""
+    return (abs(figures["vth_v"] - vth) <= VTH_TOLERANCE_V
+            and abs(figures["extrapolated_v"] - vth) <= THRESHOLD_TOLERANCE_V)
+
+
 def charge_error(figures):
     """Relative difference of the BLB level and the cell charge over the bitline capacitance."""
     return abs(figures["estimate_v"] - figures["blb_v"]) / figures["blb_v"]
@@ -545,6 +658,16 @@ def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
     lines.append(f"read charge at {read_where.name} WL=VDD: BLB {figures['blb_v']:.3f} V, cell charge "
                  f"{figures['cell_charge_fc']:.2f} fC over {figures['bitline_ff']:.2f} fF gives "
                  f"{figures['estimate_v']:.3f} V, {error * 100:.1f} % apart")
+    checks = {}
+    for label, field, key in READ_FIGURES:
+        figure = getattr(row, field)
+        name, _ = read_case(figure.where)
+        if name not in checks:
+            checks[name] = read_check(corner(name), size, Path(folder) / "read" / name, cwire_ff)
+        check, difference = read_difference(figure, key, checks)
+        ok &= difference <= READ_TOLERANCE_V
+        lines.append(f"{label} at {figure.where}: sweep {figure.value:.4f} V, 1 ps steps and the "
+                     f"written waveforms {check:.4f} V, {difference * 1e3:.1f} mV apart")
     write_where = corner(row.write_time.where.split()[0])
     values = corner_values(write_where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
     figures = run_check("write_timestep", values, folder,
@@ -572,6 +695,14 @@ def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
                      f"sweep QB {point['qb']:.3f} V, transient QB {figures['qb_10s']:.4f} V at 10 s "
                      f"and {figures['qb_100s']:.4f} V at 100 s, Q {figures['q_100s']:.3f} V, "
                      f"{'agrees' if agrees else 'DISAGREES'}")
+        if label == "kept":
+            figures = footer_check(where, case_size, point["rail"], Path(folder) / label)
+            agrees = threshold_agrees(point["vth"], figures)
+            ok &= agrees
+            lines.append(f"footer threshold at {hold_label(where, point)}: sweep {point['vth']:.4f} V, "
+                         f"MN6 alone {figures['vth_v']:.4f} V printed and "
+                         f"{figures['extrapolated_v']:.4f} V extrapolated with 50 mV on the drain, "
+                         f"{'agrees' if agrees else 'DISAGREES'}")
     return ok, lines
 
 
