@@ -200,6 +200,33 @@ The hold comparison agrees on the study's own cell. It does not cover the
 difference between that cell and the extracted one, which is why the choice
 above rests on the extracted check.
 
+Two further checks were added after that run and run at the drawn size
+(wp 1.0, lp1 0.5, lp2 0.35, ln 0.15, wf 0.42, lf 0.15), by the unit tests of
+tests/test_study.py and by ``run_checks`` on a two-size sweep. The read is run
+again with 1 ps steps (benches/study/read_timestep.sp), with its peak of Q,
+lowest QB and BLB at WL fall found from the written waveforms at the edges
+where WL crosses VDD/2. The footer threshold is taken again from MN6 alone
+(benches/study/footer_threshold.sp), once as printed at the bias of the hold
+point and once extrapolated from its linear region.
+
+============================================= ================================================ ===========
+Figure                                        Comparison                                       Tolerance
+============================================= ================================================ ===========
+peak Q, sf_1v62_m40, WL = VDD and WL + 0.19   0.0315 and 0.0385 V in the sweep (up to 10 ps    10 mV
+                                              steps), 0.0266 and 0.0346 V with 1 ps steps
+lowest QB, sf_1v62_m40, WL = VDD and WL + 0.19 0.3102 and 0.3033 V, and 0.3117 and 0.3048 V    10 mV
+BLB at WL fall, sf_1v62_m40, both WL levels   0.9368 and 0.9728 V, and 0.9371 and 0.9728 V     10 mV
+footer threshold at ff_1v98_m40, VC = 1.98 V  0.7892 V in the sweep, 0.7892 V printed for MN6  2 mV and
+                                              alone, 0.7573 V extrapolated                     50 mV
+============================================= ================================================ ===========
+
+The sweep's coarser steps put the peak of Q about 5 mV high, which is on the
+safe side. The printed threshold hardly moves with the drain voltage, and at
+ff_1v98_m40 with 1.98 V on its drain MN6 already conducts 100 nA W/L at a gate
+voltage of 0.602 V. The stored 1 of the drawn cell (QB at 0.588 V there) is
+therefore about 14 mV from that point although the criterion reports 201 mV of
+margin (design review P3).
+
 Known misses
 ------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -172,3 +172,33 @@ Findings
      - high
      - The hold of the extracted cell is checked at every corner before a size is drawn, and MP2 is 0.35 um, the next passing size.
      - ``python -m orogate.periphery keeper`` and benches/size/dc.sp in ``orogate size``
+   * - V1
+     - Edits of the measurement code that the unit tests let through: the stored state of I_idl picked with min in place of max (the test reused the state that the code reported), the droop of a point taken as its least, the check that the header runs agree disabled, the hold-margin tie-break of the study reversed, the study's hold check compared at its best point, a tie in the worst droop, and the pass side of the Q limit of the x pumping check.
+     - medium
+     - Tests that fix the expected result independently, with unequal values in both orders, ties and values just inside each limit. Each edit applied again to a copy of the repaired code fails the tests.
+     - tests/test_size.py (test_idle_current_is_that_of_the_leakier_state, test_droop_of_a_point_is_its_largest, test_header_runs_that_disagree_fail, test_tied_droops_pick_the_first), tests/test_study.py (tie-break and hold_cases tests), tests/test_review.py (test_half_supply_is_the_limit)
+   * - V2
+     - Garbled or missing inputs that gave a figure: a retention ramp cut off after three lines gave 1.417 V, an x pumping run without its measure lines took the figures of the other run, a broken stored pattern gave a leakage reduction of 0.0, a repeated cell or rail line silently replaced the first, an empty or truncated extracted netlist newer than its sources was blamed on an extraction that had not run, ``--corners tt,`` was accepted, an ``--out`` that cannot be written failed only after the simulations, and the unwritten commands gave an argparse error.
+     - medium
+     - Each is an error with one line. A ramp must reach its floor, each x pumping run prints one line that names it, a broken pattern gives no reduction, a repeated line fails, an unusable netlist is extracted once more and the message names what was wrong, an empty list entry fails, ``--out`` is checked before any run, and compile, trim and spec say that they are not written yet with status 2.
+     - tests/test_keeper.py, tests/test_periphery.py, tests/test_review.py, tests/test_size.py (test_unusable_extracted_netlist, test_bad_arguments, test_output_that_cannot_be_written_fails_before_any_run), tests/test_cli.py
+   * - V3
+     - Figures with no second simulation: the idle rail, the header on and off currents, the leakage reduction and the retention voltage of the keeper run, the read and write 0 droops, and the study's read margin, lowest QB and footer threshold. The I_act comparison ran the same bench with the same window, so it could not catch an error of the bench.
+     - medium
+     - The keeper run is compared with a column of one cell of each state whose currents are mirrored 15 times more, and with a retention ramp ten times slower. I_act is compared with a deck of its own that feeds VC from a charged capacitor through a 1 ohm probe, and each droop with the header replaced by its resistance at 80 mV. The study compares its reads with a 1 ps run and its footer threshold with MN6 alone.
+     - tests/test_periphery_checks.py, tests/test_size.py (test_access_current_against_a_probe_on_a_charged_store, test_droop_against_a_resistor_header), tests/test_study.py
+   * - V4
+     - orogate size turned a stored state lost in hold into an idle current. At ss_1v98_m40 and fs_1v98_m40 the stored 1 is lost in the 1000 s transient, and the table gave the idle current of the stored 0 (3e-5 pA) as I_idl. At -40 C the settled stored 1 is degraded (QB at 0.46 to 0.76 V) and the footer conducts, which gives 1.458 uA a cell at tt_1v98_m40 and sets the header width. The design review of the plan (T1) ascribed that current to the operating point, but the transient settles on the same state, and a transient ten times longer gives 1.461 uA.
+     - high
+     - A state lost in hold is a hold failure of its point, printed in the table and the notes, left out of the header width and ending the command with status 1. The table names the points that the width was taken over. The degraded stored 1 is a fault of the cell, not of the method, and is carried to the bitcell resize.
+     - tests/test_size.py (test_a_state_lost_in_hold_gives_no_idle_current, test_idle_current_against_a_hold_ten_times_longer); design/sizing.toml
+   * - V5
+     - The README did not say how to run the installed command, nor that a last line of SIGNOFF OPEN comes with exit status 0 and is not signed off.
+     - low
+     - The README gives both.
+     - README
+   * - P3
+     - The study's hold criterion (QB of the stored 1 at least 200 mV below the threshold that ngspice prints for MN6) leaves QB at ff_1v98_m40 and VC = 1.98 V only about 14 mV below the gate voltage at which MN6 conducts 100 nA W/L, because the printed threshold hardly moves with the drain voltage.
+     - high
+     - None in the sizing study as it stands. The bitcell resize judges hold by long transients under mismatch and by the margin between the settled QB and the flip point.
+     - the bitcell study under mismatch (order of work, step 2a)

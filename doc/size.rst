@@ -96,9 +96,12 @@ holds the low node is below what Newton resolves, and the operating point then
 lands on a wrong state. It reported the idle 0 of ff_1v98_27 as lost and gave
 9.5 uA, while the transient keeps that state at 0.7 pA. The long transient is
 the state that the cell reaches from its stored levels, and at the warm corners
-it agrees with the operating point of a whole column (see Tests). A state lost
-by the end of the transient, or whose low node sits above VDD / 4, is noted in
-the table.
+it agrees with the operating point of a whole column (see Checks). A state
+whose low node sits above VDD / 4 at the end of the transient is noted in the
+table as degraded, and its current is I_idl. A state lost by the end of the
+transient gives no I_idl. It is a hold failure of its point, printed as such in
+the table and the notes, the point is left out of the header width, and the
+command ends with status 1 once the table is written.
 
 Header width
 ~~~~~~~~~~~~
@@ -111,7 +114,8 @@ Vsd = 80 mV and Vsg = VDD, at every point. At every point
     I_D = I_act + (N - 1) I_idl
 
 and the width needed is I_D divided by the current per micrometre. The header
-takes the widest of these, rounded up to whole fingers.
+takes the widest of these over the points that keep both stored states,
+rounded up to whole fingers, and the command prints which points were left out.
 
 Confirmation
 ~~~~~~~~~~~~
@@ -168,13 +172,16 @@ length_um            finger length, which must equal header_length of the script
 width_um             fingers times finger width
 required_width_um    I_D over the current per micrometre at the worst point
 worst_point          the point that sets the width
+points               the points that the width was taken over
+left_out             the points left out for a stored state lost in hold
 i_act_read_ua        peak VC current of a read of a stored 0
 i_act_write1_ua      the same for a write 1
 i_act_write0_ua      the same for a write 0
 i_act_ua             the largest of the three
-i_idl_pa             DC current of the worse idle state
-i_idl_state          the stored value of that state
-i_d_ua               I_act + (N - 1) I_idl
+lost_states          stored values lost in hold, empty where both are kept
+i_idl_pa             settled current of the worse idle state (kept points only)
+i_idl_state          the stored value of that state (kept points only)
+i_d_ua               I_act + (N - 1) I_idl (kept points only)
 header_ua_per_um     header current per micrometre at 80 mV
 droop_read_mv        droop of the read, and likewise of both writes
 droop_mv             the largest of the three
@@ -190,18 +197,20 @@ Result
 ------
 
 The run below is that of the drawn bitcell (MP1 1.0/0.5, MP2 1.0/0.35) and the
-0.42/1.0 keeper. It took 1 minute 49 seconds of wall time with ``--jobs 7``.
+0.42/1.0 keeper. It took 350 seconds of wall time with ``--jobs 3`` and ended
+with status 1, because two points lose their stored 1.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 7
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
 
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
 worst point          tt_1v98_m40: I_act 111.0 uA, I_idl 1.46 uA, I_D 156.2 uA,
                      21.39 uA/um, 7.30 um needed
-header               4 fingers of 2.0/0.15 um, 8.0 um
+header               4 fingers of 2.0/0.15 um, 8.0 um, over 43 of 45 points
+hold failures        ss_1v98_m40 and fs_1v98_m40, stored 1 lost
 worst droop          49.3 mV at sf_1v98_85, write 1
 droop at ss, fs, sf  11.0 to 40.3 mV at 1.62 V
 largest I_act        130.3 uA at ff_1v98_m40, write 1
@@ -212,8 +221,9 @@ at some ss and fs points at 27 and 85 C, a stored 1 at full VDD settles with QB
 at 0.46 to 0.76 V, where the footer conducts and the cell draws up to 1.5 uA.
 Without that state the worst point would be ff_1v98_27 at 5.51 um, which is
 3 fingers. The stored 1 is lost at ss_1v98_m40 and fs_1v98_m40, two points
-outside the locked corners. Every access completes and no idle cell of the
-column flips. The per-point table is in design/sizing.toml.
+outside the locked corners, so they are hold failures and are left out of the
+width. Before that rule the table gave them the idle current of the stored 0.
+Every access completes and no idle cell of the column flips. The per-point table is in design/sizing.toml.
 
 The header is 5.31 um high at 4 fingers (header.area_um2 of 18.585 um2). With
 it, ``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
@@ -236,18 +246,32 @@ header current per micrometre   square law through the saturated current 18.79 a
                                 2 I_sat (Vov - Vsd/2) Vsd / Vov^2
 I_idl                           DC current of a 32-cell column in hold,  12.9 against
                                 every cell in the worse state, over 32   12.9 pA
-I_act of each operation         the same bench with the 31 other rows    read 64.13
-                                as a capacitor of 31 times the extracted against 61.64,
-                                BLB wiring                               writes within
-                                                                         0.1 %
+I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 1457.8 against
+                                                                         1461.0 nA
+I_act of each operation         a deck of its own in which VC is fed     read 64.13
+                                from a charged 10 pF capacitor through   against 64.07,
+                                a 1 ohm probe, the peak read across the  write 1 75.62
+                                probe; within it the probe's charge      against 75.51,
+                                against the capacitor's drop             write 0 75.85
+                                                                         against 75.78 uA
 droop of write 1                I_act of write 1 times the header's      38.3 against
                                 linear resistance plus the whole rail    57.9 mV
+droop of each operation         the column again with the header         read 19.0
+                                replaced by its resistance at 80 mV      against 21.7,
+                                                                         write 1 38.3
+                                                                         against 36.1,
+                                                                         write 0 24.8
+                                                                         against 33.4 mV
 I_D                             the worked example of the source design  39.095 uA
 =============================== ======================================== ==============
 
 The quasi-static droop lies above the simulated one because the rail
 capacitance carries the start of the pulse and the droop lowers the cell
-current. The test accepts a ratio of 0.6 to 1.05. The worked example
+current. The test accepts a ratio of 0.6 to 1.05. The read and write 0 peaks
+are too brief for that estimate, so each droop is run again with the header
+replaced by a resistor. The MOS header is not linear, and the test accepts a
+ratio of 0.67 to 1.5, which still fails a factor of 2. The probe deck holds its
+peak within 2 % of I_act and its two charges within 2 % of each other. The worked example
 (n = 32, I_act = 31.5 uA, I_idl = 245 nA) gives 31 x 245 nA = 7.595 uA and
 I_D = 39.095 uA, which is printed beside the 39.5 uA stated in the source for
 comparison only.

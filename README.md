@@ -9,7 +9,13 @@ On a fresh machine with the tools below, two commands are needed:
     make
     make test
 
-`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (doc/size.rst). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+`make` creates the virtual environment in .venv, installs the package and builds every layout and netlist from source. The command `orogate` is installed in that environment, so it is run as `.venv/bin/orogate`, or as `orogate` after `. .venv/bin/activate`:
+
+    .venv/bin/orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98
+
+`orogate compile`, `orogate trim` and `orogate spec` are not written yet, and each says so with exit status 2.
+
+The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (doc/size.rst). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
@@ -22,7 +28,7 @@ On a fresh machine with the tools below, two commands are needed:
 | signoff | the project's sign-off |
 | the sky130A kit under PDK_ROOT | models, Magic technology and DRC decks |
 
-signoff is a tool that the project needs and does not provide. It judges DRC, LVS, extraction and every row of the specification on what the project has built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, and no release is cut while that list holds a row.
+signoff is a tool that the project needs and does not provide. It judges DRC, LVS, extraction and every row of the specification on what the project has built. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN comes with exit status 0, so `make test` and CI pass on it, but the design is not signed off: every failing item stands on signoff/pending, and no release is cut while that list holds a row.
 
 ## Layout of the repository
 
