@@ -6,6 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := bitcell bitcell_2x2 header predischarge
 GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice
 JOBS ?= 2
 
 .PHONY: all venv cells study size test unit signoff clean bitcell-trial
@@ -20,9 +21,9 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(GDS) cells/header.spice
+cells: $(GDS) $(NETLISTS)
 
-build/gds/%.gds: cells/%.tcl cells/draw.tcl
+build/gds/%.gds: cells/%.tcl cells/draw.tcl design/cells.toml
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
 	mkdir -p build/gds build/magic/$*
 	rm -f $@
@@ -32,21 +33,25 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
 build/gds/header.gds: design/sizing.toml
 
-# the header schematic follows the finger count of design/sizing.toml
-cells/header.spice: design/sizing.toml cells/header.tcl src/orogate/netlist.py $(VENV)/.installed
-	$(BIN)/python -m orogate.netlist header > $@.new
+# schematics at the sizes of design/cells.toml; the header follows the finger count of design/sizing.toml
+$(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.installed
+	$(BIN)/orogate netlist $* > $@.new
 	mv $@.new $@
 
+cells/header.spice: design/sizing.toml
+
 # DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
-# make bitcell-trial SIZES="wp 3.0 lp 0.5 ln 0.25 wf 0.84"
+# make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.5 ln 0.25 wf 0.84"
 TRIAL := build/trial
-bitcell-trial:
+bitcell-trial: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
 	@test -n "$(SIZES)" || { echo "SIZES is not set"; exit 2; }
 	rm -rf $(TRIAL)
 	mkdir -p $(TRIAL)/magic/bitcell $(TRIAL)/magic/bitcell_2x2
-	cd $(TRIAL)/magic/bitcell && OROGATE_BITCELL_SIZES="$(SIZES)" $(MAGIC) ../../../../cells/bitcell.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	cp design/cells.toml $(TRIAL)/cells.toml
+	cd $(TRIAL)/magic/bitcell && OROGATE_CELLS=../../cells.toml OROGATE_BITCELL_SIZES="$(SIZES)" $(MAGIC) ../../../../cells/bitcell.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $(TRIAL)/gds/bitcell.gds || { tail -n 30 $(TRIAL)/magic/bitcell/magic.log; exit 1; }
+	$(BIN)/orogate netlist bitcell --cells $(TRIAL)/cells.toml --sizes "$(SIZES)" > $(TRIAL)/magic/bitcell/sized.spice
 	cd $(TRIAL)/magic/bitcell_2x2 && $(MAGIC) ../../../../cells/bitcell_2x2.tcl > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $(TRIAL)/gds/bitcell_2x2.gds || { tail -n 30 $(TRIAL)/magic/bitcell_2x2/magic.log; exit 1; }
 	printf '%s\n' 'include = "signoff/sram.limits.toml"' 'name = "trial"' '' '[library]' \
@@ -56,7 +61,7 @@ bitcell-trial:
 	signoff run $(TRIAL)/trial.toml --only drc,lvs -v
 
 study: venv
-	$(BIN)/python -m orogate.study --jobs $(JOBS)
+	$(BIN)/orogate study --jobs $(JOBS)
 
 ROWS ?= 32
 size: venv

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # sizes in um: MP1 and MP2 (wp, lp1, lp2), MN3 to MN5 (wn, ln), MN6 (wf, lf)
-set sizes [read_sizes {wp 1.0 lp1 0.5 lp2 0.35 wn 0.42 ln 0.15 wf 0.42 lf 0.15} OROGATE_BITCELL_SIZES]
+set sizes [read_sizes [toml_numbers $cells_file bitcell {wp lp1 lp2 wn ln wf lf}] OROGATE_BITCELL_SIZES]
 check_range $sizes wp 0.84 3.0
 check_range $sizes lp1 0.15 0.5
 check_range $sizes lp2 0.15 0.5
@@ -295,18 +295,4 @@ pin VDDA m1 0 [expr {$height - 0.16}] $width [expr {$height + 0.16}] inout power
 pin VSS m1 0 -0.16 $width 0.16 inout ground
 
 boundary 0 0 $width $height
-
-# schematic of the sizes drawn, for LVS of a trial size set
-set out [open sized.spice w]
-puts $out "* bitcell at the sizes drawn, written by cells/bitcell.tcl"
-puts $out ".subckt bitcell BLB WL WA WAB VC VDDA VSS"
-puts $out "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp1"
-puts $out "XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=$wp l=$lp2"
-puts $out "XMN3 X WAB Q VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"
-puts $out "XMN4 X WA QB VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"
-puts $out "XMN5 BLB WL X VSS sky130_fd_pr__nfet_01v8_lvt w=$wn l=$ln"
-puts $out "XMN6 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=$wf l=$lf"
-puts $out ".ends bitcell"
-close $out
-
 finish_cell bitcell

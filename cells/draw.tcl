@@ -1,6 +1,4 @@
-# shared drawing procedures for the leaf cells
-# every coordinate is in micrometres, snapped to the 5 nm internal grid
-
+# every coordinate is in um, snapped here to the 5 nm internal grid
 proc um {x} {
     return [expr {int(round($x * 200.0))}]
 }
@@ -190,9 +188,119 @@ proc check_range {sizes name low high} {
     if {$value < $low - 1e-9 || $value > $high + 1e-9} {
         error "$name = $value is outside the drawn range $low to $high"
     }
+    check_grid $sizes $name
+}
+
+proc check_grid {sizes name} {
+    set value [dict get $sizes $name]
+    if {$value <= 0} {
+        error "$name = $value is not a positive size"
+    }
     if {abs($value * 200 - round($value * 200)) > 1e-6} {
         error "$name = $value is off the 5 nm grid"
     }
+}
+
+# One table of a TOML file as a dictionary of key and {kind value}. The reader
+# takes only the part of TOML that the design files use: [table] headers, keys set
+# to a number, a string without escapes or a one-line array of these, comments and
+# blank lines. Only the lines of the wanted table must be readable; [[array]]
+# tables are skipped.
+proc toml_table {file table} {
+    if {[catch {open $file} channel]} {
+        error "cannot read $file: [lindex $::errorCode end]"
+    }
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set number {[-+]?(?:0|[1-9][0-9]*)(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    set string {"[^"\\]*"}
+    set item [string cat {(?:} $number | $string {)}]
+    set array [string cat {\[\s*(?:} $item {\s*(?:,\s*} $item {\s*)*,?\s*)?\]}]
+    set entry [string cat {^([A-Za-z0-9_-]+)\s*=\s*(} $number | $string | $array {)\s*(?:#.*)?$}]
+    set inside 0
+    set found 0
+    set entries {}
+    set count 0
+    foreach line $lines {
+        incr count
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string match {\[\[*} $line]} {
+            set inside 0
+            continue
+        }
+        if {[regexp {^\[([^][]*)\]\s*(?:#.*)?$} $line -> name]} {
+            set inside [expr {[string trim $name] eq $table}]
+            if {$inside} {
+                if {$found} {
+                    error "$file has two \[$table\] tables"
+                }
+                set found 1
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp $entry $line -> key value]} {
+            error "$file line $count in its \[$table\] table is not a key set to a number, string or array: $line"
+        }
+        if {[dict exists $entries $key]} {
+            error "$file sets $key twice in its \[$table\] table"
+        }
+        switch -- [string index $value 0] {
+            \" {
+                dict set entries $key [list string [string range $value 1 end-1]]
+            }
+            \[ {
+                set items {}
+                foreach word [regexp -all -inline $item [string range $value 1 end-1]] {
+                    lappend items [string trim $word \"]
+                }
+                dict set entries $key [list array $items]
+            }
+            default {
+                dict set entries $key [list number $value]
+            }
+        }
+    }
+    if {!$found} {
+        error "$file has no \[$table\] table"
+    }
+    return $entries
+}
+
+# the numbers of the keys named, as a dictionary
+proc toml_numbers {file table keys} {
+    set entries [toml_table $file $table]
+    set values {}
+    foreach key $keys {
+        dict set values $key [toml_entry $file $table $entries $key number]
+    }
+    return $values
+}
+
+proc toml_string {file table key} {
+    return [toml_entry $file $table [toml_table $file $table] $key string]
+}
+
+proc toml_entry {file table entries key kind} {
+    if {![dict exists $entries $key]} {
+        error "$file has no $key in its \[$table\] table"
+    }
+    lassign [dict get $entries $key] found value
+    if {$found ne $kind} {
+        error "$file sets $key in its \[$table\] table to a $found, not a $kind: $value"
+    }
+    return $value
+}
+
+# design/cells.toml holds the device sizes; OROGATE_CELLS names another file for a trial drawing
+set cells_file [file join [file dirname [info script]] .. design cells.toml]
+if {[info exists ::env(OROGATE_CELLS)]} {
+    set cells_file $::env(OROGATE_CELLS)
 }
 
 # boundary and port shapes in um, read by the scripts of cells built from this one

@@ -7,51 +7,39 @@ set vc_x 1.45
 set vc_width 0.5
 
 # header fingers; the finger count comes from design/sizing.toml
-set header_width 2.0
-set header_length 0.15
+set header [toml_numbers $cells_file header {finger_width finger_length keeper_width keeper_length}]
+foreach name {finger_width finger_length keeper_width keeper_length} {
+    check_grid $header $name
+}
+set header_width [dict get $header finger_width]
+set header_length [dict get $header finger_length]
 
 # keeper
-set keeper_device pfethvt
-set keeper_width 0.42
-set keeper_length 1.0
+set keeper_device [toml_string $cells_file header keeper_device]
+set keeper_width [dict get $header keeper_width]
+set keeper_length [dict get $header keeper_length]
+if {$keeper_device ni {pfet pfethvt}} {
+    error "$cells_file gives the keeper the device $keeper_device; the header draws pfet or pfethvt"
+}
 
 # the keeper is the shortest hvt PMOS whose idle column keeps a leakage reduction
-# of 1.5 at tt_1v80_85 (python -m orogate.periphery keeper). a shorter keeper
-# would raise the idle rail where the hold margin is least, at sf_1v62_m40, but
-# 0.42/0.75 misses the reduction, 0.42/0.5 has no valid model bin at ss, and a
-# wider keeper lowers the rail there.
-
-# a key of one table of the sizing file, which orogate size writes
-proc sizing_value {file table key} {
-    if {![file readable $file]} {
-        error "no sizing table at $file; run orogate size"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set section ""
-    foreach line $lines {
-        if {[regexp {^\s*\[\[} $line]} {
-            set section ""
-        } elseif {[regexp {^\s*\[(\w+)\]\s*$} $line -> name]} {
-            set section $name
-        } elseif {$section eq $table && [regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            if {$name eq $key} {
-                return $value
-            }
-        }
-    }
-    error "$file has no $key in its \[$table\] table"
-}
+# of 1.5 at tt_1v80_85 (orogate keeper). a shorter keeper would raise the idle
+# rail where the hold margin is least, at sf_1v62_m40, but 0.42/0.75 misses the
+# reduction, 0.42/0.5 has no valid model bin at ss, and a wider keeper lowers the
+# rail there.
 
 # OROGATE_SIZING lets orogate size draw a trial header from its own table
 set sizing [file join [file dirname [info script]] .. design sizing.toml]
 if {[info exists ::env(OROGATE_SIZING)]} {
     set sizing $::env(OROGATE_SIZING)
 }
-set header_fingers [sizing_value $sizing header fingers]
-if {abs([sizing_value $sizing header finger_width_um] - $header_width) > 1e-6 ||
-        abs([sizing_value $sizing header length_um] - $header_length) > 1e-6} {
+if {![file readable $sizing]} {
+    error "no sizing table at $sizing; run orogate size"
+}
+set finger [toml_numbers $sizing header {fingers finger_width_um length_um}]
+set header_fingers [dict get $finger fingers]
+if {abs([dict get $finger finger_width_um] - $header_width) > 1e-6 ||
+        abs([dict get $finger length_um] - $header_length) > 1e-6} {
     error "$sizing was made for another header finger than $header_width/$header_length; run orogate size"
 }
 if {![string is integer -strict $header_fingers] || $header_fingers < 1} {

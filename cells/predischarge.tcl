@@ -7,9 +7,12 @@ set blb_x 2.20
 set blb_width 0.3
 
 # pre-discharge device, sized by the hand estimate below
-set predischarge_width 2.0
+set predischarge [toml_numbers $cells_file predischarge {width length}]
+check_grid $predischarge width
+check_grid $predischarge length
+set predischarge_width [dict get $predischarge width]
+set predischarge_length [dict get $predischarge length]
 set predischarge_fingers 1
-set predischarge_length 0.15
 
 # holding BLB during a write, the device is linear. it carries 41.7 uA/um at
 # Vds = 50 mV and Vgs = 1.62 V at ss 85 C (benches/study/periphery_dc.sp),

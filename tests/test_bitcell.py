@@ -1,6 +1,6 @@
 import os
-import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = Path(__file__).parent / "cases"
+DESIGN = ROOT / "design"
 
 # the device table of the architecture: drain, gate, source, body, model
 DEVICES = {
@@ -20,20 +21,26 @@ DEVICES = {
 }
 SIZE_NAMES = {"XMP1": ("wp", "lp1"), "XMP2": ("wp", "lp2"), "XMN3": ("wn", "ln"),
               "XMN4": ("wn", "ln"), "XMN5": ("wn", "ln"), "XMN6": ("wf", "lf")}
+VARIABLES = ("OROGATE_BITCELL_SIZES", "OROGATE_CELLS", "OROGATE_SIZING")
 
 
-def tcl(tmp_path, body, sizes=None):
+def tcl(tmp_path, body, sizes=None, cells=None, sizing=None):
     """Run body after cells/draw.tcl in plain tclsh and return what it prints."""
     script = tmp_path / "run.tcl"
     script.write_text(f"source {{{CELLS / 'draw.tcl'}}}\n{body}\n")
-    env = dict(os.environ)
-    env.pop("OROGATE_BITCELL_SIZES", None)
-    if sizes is not None:
-        env["OROGATE_BITCELL_SIZES"] = sizes
+    env = {name: value for name, value in os.environ.items() if name not in VARIABLES}
+    for name, value in zip(VARIABLES, (sizes, cells, sizing)):
+        if value is not None:
+            env[name] = str(value)
     result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env, cwd=tmp_path)
     if result.returncode != 0:
         raise RuntimeError(result.stderr.strip())
     return result.stdout.strip()
+
+
+def table(path, name):
+    with open(path, "rb") as file:
+        return tomllib.load(file)[name]
 
 
 def sizing_lines():
@@ -43,23 +50,91 @@ def sizing_lines():
     return "\n".join(lines[start:lines.index("dict with sizes {}")])
 
 
-def read_sizes(tmp_path, sizes=None):
-    text = tcl(tmp_path, f"{sizing_lines()}\nputs $sizes", sizes)
+def read_sizes(tmp_path, sizes=None, cells=None):
+    text = tcl(tmp_path, f"{sizing_lines()}\nputs $sizes", sizes, cells)
     words = text.split()
     return dict(zip(words[0::2], map(float, words[1::2])))
 
 
-def test_sizes_without_override_are_the_defaults(tmp_path):
-    assert read_sizes(tmp_path) == {"wp": 1.0, "lp1": 0.5, "lp2": 0.35, "wn": 0.42, "ln": 0.15,
-                                    "wf": 0.42, "lf": 0.15}
+def preamble(cell):
+    """The lines of cells/<cell>.tcl after it sources draw.tcl and before it begins the cell."""
+    lines = (CELLS / f"{cell}.tcl").read_text().splitlines()
+    assert lines[0] == "source [file join [file dirname [info script]] draw.tcl]"
+    return "\n".join(lines[1:lines.index(f"begin_cell {cell}")])
+
+
+def header_sizes(tmp_path, cells=None):
+    names = ("header_width", "header_length", "keeper_device", "keeper_width", "keeper_length", "header_fingers")
+    text = tcl(tmp_path, f"{preamble('header')}\nputs [list {' '.join('$' + name for name in names)}]",
+               cells=cells, sizing=DESIGN / "sizing.toml")
+    return dict(zip(names, text.split()))
+
+
+def test_sizes_without_override_are_those_of_cells_toml(tmp_path):
+    assert read_sizes(tmp_path) == table(DESIGN / "cells.toml", "bitcell")
+
+
+def test_cells_file_of_the_environment_is_used(tmp_path):
+    sizes = read_sizes(tmp_path, cells=CASES / "draw_cells.toml")
+    assert sizes == table(CASES / "draw_cells.toml", "bitcell")
+    assert sizes != table(DESIGN / "cells.toml", "bitcell")
+
+
+def test_override_applies_over_the_cells_file(tmp_path):
+    sizes = read_sizes(tmp_path, "lp1 0.3", CASES / "draw_cells.toml")
+    assert sizes == {**table(CASES / "draw_cells.toml", "bitcell"), "lp1": 0.3}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("draw_missing_key.toml", r"has no lf in its \[bitcell\] table"),
+    ("draw_missing_table.toml", r"has no \[bitcell\] table"),
+    ("draw_garbled_value.toml", r"line 2 in its \[bitcell\] table is not a key set to a number, string or array: "
+                                r"wp = 1\.0um"),
+    ("draw_string_size.toml", r"sets wp in its \[bitcell\] table to a string, not a number"),
+    ("draw_repeated_key.toml", r"sets wp twice in its \[bitcell\] table"),
+    ("draw_no_such_file.toml", r"^cannot read .*: no such file or directory"),
+])
+def test_unusable_cells_file_fails_naming_it(tmp_path, name, message):
+    with pytest.raises(RuntimeError, match=message) as error:
+        read_sizes(tmp_path, cells=CASES / name)
+    assert str(CASES / name) in str(error.value)
+
+
+def test_header_sizes_are_those_of_cells_toml_and_sizing_toml(tmp_path):
+    cells = table(DESIGN / "cells.toml", "header")
+    sizing = table(DESIGN / "sizing.toml", "header")
+    sizes = header_sizes(tmp_path)
+    assert sizes["keeper_device"] == cells["keeper_device"]
+    assert int(sizes["header_fingers"]) == sizing["fingers"]
+    assert ([float(sizes[name]) for name in ("header_width", "header_length", "keeper_width", "keeper_length")]
+            == [cells[name] for name in ("finger_width", "finger_length", "keeper_width", "keeper_length")])
+
+
+def test_header_keeper_of_another_cells_file_is_used(tmp_path):
+    sizes = header_sizes(tmp_path, CASES / "draw_cells.toml")
+    assert (sizes["keeper_device"], sizes["keeper_width"], sizes["keeper_length"]) == ("pfet", "0.42", "0.8")
+
+
+def test_header_finger_unlike_that_of_the_sizing_table_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="was made for another header finger than 1.5/0.15"):
+        header_sizes(tmp_path, CASES / "draw_other_finger.toml")
+
+
+@pytest.mark.parametrize("cells", [DESIGN / "cells.toml", CASES / "draw_cells.toml"])
+def test_predischarge_sizes_are_those_of_the_cells_file(tmp_path, cells):
+    text = tcl(tmp_path, f"{preamble('predischarge')}\nputs \"$predischarge_width $predischarge_length\"",
+               cells=cells)
+    device = table(cells, "predischarge")
+    assert list(map(float, text.split())) == [device["width"], device["length"]]
 
 
 @pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.5", (0.15, 0.5)),
                                                ("lp2 0.15 lp1 0.5", (0.5, 0.15))])
 def test_override_changes_only_the_sizes_named(tmp_path, override, lengths):
     sizes = read_sizes(tmp_path, f"wp 3.0 {override}")
+    defaults = table(DESIGN / "cells.toml", "bitcell")
     assert (sizes["lp1"], sizes["lp2"]) == lengths
-    assert (sizes["wp"], sizes["ln"], sizes["wf"]) == (3.0, 0.15, 0.42)
+    assert (sizes["wp"], sizes["ln"], sizes["wf"]) == (3.0, defaults["ln"], defaults["wf"])
 
 
 def test_shared_length_of_the_former_drawing_fails(tmp_path):
@@ -91,6 +166,12 @@ def test_width_past_a_limit_or_off_grid_fails(tmp_path, value):
         tcl(tmp_path, f"check_range {{wp {value}}} wp 0.84 3.0")
 
 
+@pytest.mark.parametrize("value", ["0", "-2.0", "2.003"])
+def test_size_not_positive_or_off_grid_fails(tmp_path, value):
+    with pytest.raises(RuntimeError, match=f"^width = {value} is"):
+        tcl(tmp_path, f"check_grid {{width {value}}} width")
+
+
 def test_shapes_are_read_back(tmp_path):
     text = tcl(tmp_path, f"set shapes [read_shapes {{{CASES / 'shapes_two_pins.tcl'}}}]\n"
                          "puts [dict get $shapes boundary]\nputs [llength [dict get $shapes pins]]")
@@ -113,30 +194,17 @@ def schematic_devices(path):
     return devices
 
 
-def test_hand_written_schematic_follows_the_device_table():
+def test_schematic_follows_the_device_table():
     devices = schematic_devices(CELLS / "bitcell.spice")
     assert {name: terminals for name, (terminals, _) in devices.items()} == DEVICES
     assert ".subckt bitcell BLB WL WA WAB VC VDDA VSS" in (CELLS / "bitcell.spice").read_text()
 
 
-def test_hand_written_schematic_has_the_drawing_defaults():
-    match = re.search(r"read_sizes \{([^}]*)\} OROGATE_BITCELL_SIZES", (CELLS / "bitcell.tcl").read_text())
-    words = match.group(1).split()
-    defaults = dict(zip(words[0::2], map(float, words[1::2])))
+def test_schematic_has_the_sizes_of_cells_toml():
+    sizes = table(DESIGN / "cells.toml", "bitcell")
     for name, (_, params) in schematic_devices(CELLS / "bitcell.spice").items():
         width, length = SIZE_NAMES[name]
-        assert (float(params["w"]), float(params["l"])) == (defaults[width], defaults[length]), name
-
-
-def test_sized_schematic_carries_both_pmos_lengths(tmp_path):
-    lines = (CELLS / "bitcell.tcl").read_text().splitlines()
-    start = lines.index("set out [open sized.spice w]")
-    writer = "\n".join(lines[start:lines.index("close $out", start) + 1])
-    tcl(tmp_path, f"{sizing_lines()}\ndict with sizes {{}}\n{writer}", "lp1 0.45 lp2 0.2")
-    devices = schematic_devices(tmp_path / "sized.spice")
-    assert {name: terminals for name, (terminals, _) in devices.items()} == DEVICES
-    assert (devices["XMP1"][1]["l"], devices["XMP2"][1]["l"]) == ("0.45", "0.2")
-    assert (devices["XMP1"][1]["w"], devices["XMP2"][1]["w"]) == ("1.0", "1.0")
+        assert (float(params["w"]), float(params["l"])) == (sizes[width], sizes[length]), name
 
 
 def test_tile_schematic_repeats_the_bitcell():

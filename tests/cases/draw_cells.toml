@@ -1,0 +1,29 @@
+[[trial]]
+name = "wide"
+passed = true
+
+[bitcell]
+wp = 2.0  # MP1 and MP2
+lp1 = 0.45
+lp2 = 0.2
+
+# MN3 to MN5
+wn = 0.42
+ln = 0.25
+wf = 0.84
+lf = 0.2
+
+[header]
+finger_width = 2.0
+finger_length = 0.15
+keeper_device = "pfet"  # not hvt
+keeper_width = 0.42
+keeper_length = 0.8
+
+[predischarge]
+width = 1.8
+length = 0.2
+
+[other]
+list = [1, 2]
+flag = false
