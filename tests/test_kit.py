@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from orogate import kit
@@ -27,7 +29,7 @@ def test_process_list():
 
 
 def test_missing_or_garbled_limits(tmp_path):
-    with pytest.raises(KitError, match="no corner list"):
+    with pytest.raises(KitError, match="there is no absent.toml"):
         kit.locked_corners(tmp_path / "absent.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[corner]\nname = ")
@@ -55,3 +57,36 @@ def test_missing_tool(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(KitError, match="ngspice is not on PATH"):
         kit.require_tools("ngspice")
+
+
+def test_limits_of_the_specification():
+    assert kit.limit("droop", "max") == 100.0
+    assert kit.limit("hold_margin_corners", "min") == 120.0
+    assert kit.limit("leak_reduction", "min") == 1.5
+    assert kit.limit("write_time_corners", "max") == 3.0
+
+
+@pytest.mark.parametrize("row, bound, problem", [("nokit_row", "max", "0 rows"), ("droop", "min", "no numeric min")])
+def test_missing_limit_fails(row, bound, problem):
+    with pytest.raises(KitError, match=problem):
+        kit.limit(row, bound)
+
+
+def test_garbled_limit_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "droop"\nmax = "100"\n')
+    with pytest.raises(KitError, match="no numeric max"):
+        kit.limit("droop", "max", limits)
+
+
+def test_cell_sizes_of_the_one_file():
+    assert kit.cell_sizes("predischarge") == tomllib.loads(kit.CELLS.read_text())["predischarge"]
+    with pytest.raises(KitError, match="no \\[nokit\\] table"):
+        kit.cell_sizes("nokit")
+
+
+@pytest.mark.parametrize("value", [None, "wide", 0.0, -0.42, True])
+def test_size_that_is_missing_or_not_positive_fails(value):
+    sizes = {} if value is None else {"wn": value}
+    with pytest.raises(KitError, match="wn"):
+        kit.size_value(sizes, "wn")

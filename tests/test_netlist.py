@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from orogate.kit import ROOT
-from orogate.netlist import (NetlistError, array, header_from_sizing, header_schematic, instances,
-                             parse_leaf, ports, read_leaf)
+from orogate.cli import main
+from orogate.kit import ROOT, KitError
+from orogate.netlist import (NetlistError, array, bitcell_schematic, bitcell_sizes, device, header_fingers,
+                             header_schematic, instances, parse_leaf, ports, read_leaf)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -135,25 +136,66 @@ def test_header_without_fingers_fails():
         header_schematic(0, 2.0, 0.15, "pfethvt", 0.42, 2.0)
 
 
-def test_committed_header_schematic_matches_the_sizing_table():
-    assert (ROOT / "cells" / "header.spice").read_text() == header_from_sizing()
+@pytest.mark.parametrize("cell", ["bitcell", "header", "predischarge"])
+def test_committed_schematics_are_those_of_the_generator(capsys, cell):
+    assert main(["netlist", cell]) == 0
+    assert (ROOT / "cells" / f"{cell}.spice").read_text() == capsys.readouterr().out
+
+
+def test_bitcell_schematic_follows_the_sizes_in_place():
+    text = bitcell_schematic(bitcell_sizes(override="wp 3.0 lp1 0.45"))
+    assert "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.45" in text
+    assert "XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.35" in text
+
+
+@pytest.mark.parametrize("override, problem", [("wp", "pairs"), ("wz 1.0", "no size wz"),
+                                               ("wp 1.0um", "not a number"), ("wp -1", "positive")])
+def test_garbled_sizes_in_place_fail(override, problem):
+    with pytest.raises(KitError, match=problem):
+        bitcell_sizes(override=override)
+
+
+def test_estimated_junctions_follow_a_parameter():
+    text = bitcell_schematic({"wp": "{wp}", "lp1": 0.5, "lp2": 0.35, "wn": 0.42, "ln": 0.15, "wf": 0.42,
+                              "lf": 0.15}, "cell", estimated=True)
+    assert "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} " \
+           "pd={2*(wp+0.29)} ps={2*(wp+0.29)}" in text
+    assert "XMN6 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" in text
+
+
+def test_a_device_outside_the_kit_fails():
+    with pytest.raises(NetlistError):
+        device("X1", "d", "g", "s", "b", "nokit_nfet", 1.0, 0.15)
 
 
 def test_sizing_table_for_another_finger_fails(tmp_path):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text("[header]\nfingers = 3\nfinger_width_um = 1.5\nlength_um = 0.15\n")
-    with pytest.raises(NetlistError):
-        header_from_sizing(sizing)
+    with pytest.raises(KitError, match="run orogate size"):
+        header_fingers(sizing)
 
 
 @pytest.mark.parametrize("text", ["[header]\nfingers = 3\n", "[header\nfingers = 3\n"])
 def test_garbled_sizing_table_fails(tmp_path, text):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(text)
-    with pytest.raises(NetlistError):
-        header_from_sizing(sizing)
+    with pytest.raises(KitError):
+        header_fingers(sizing)
 
 
 def test_missing_sizing_table_fails(tmp_path):
-    with pytest.raises(NetlistError):
-        header_from_sizing(tmp_path / "sizing.toml")
+    with pytest.raises(KitError):
+        header_fingers(tmp_path / "sizing.toml")
+
+
+@pytest.mark.parametrize("cell, text, problem", [
+    ("header", "[header]\nfinger_width = 2.0\n", "finger_length"),
+    ("predischarge", "[bitcell]\nwp = 1.0\n", "no [predischarge] table"),
+    ("bitcell", "[bitcell]\nwp = 1.0\nlp1 = 0.5\n", "no lp2"),
+    ("bitcell", "[bitcell\n", "does not parse")])
+def test_garbled_cell_sizes_fail(capsys, tmp_path, cell, text, problem):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(text)
+    assert main(["netlist", cell, "--cells", str(cells)]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and problem in error[0]

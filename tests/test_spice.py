@@ -1,7 +1,7 @@
 import pytest
 
 from orogate.kit import KitError
-from orogate.spice import SpiceError, number, parse_figures, run_deck
+from orogate.spice import SpiceError, fill, number, parse_figures, run_deck
 
 GOOD = """
 Circuit: bitcell hold
@@ -70,3 +70,22 @@ def test_number_reads_a_field_of_a_line_or_of_its_fields():
 def test_number_that_is_garbled_or_not_finite_fails(text):
     with pytest.raises(SpiceError):
         number(text, ["cell", "0", text])
+
+
+def test_fill_replaces_every_token():
+    assert fill("v1 a 0 @VDD@\n.temp @TEMP@\n", VDD="1.8", TEMP=27) == "v1 a 0 1.8\n.temp 27\n"
+
+
+def test_fill_leaves_no_token_without_a_value():
+    with pytest.raises(SpiceError, match="no value for @TEMP@"):
+        fill("v1 a 0 @VDD@\n.temp @TEMP@\n", VDD="1.8")
+
+
+def test_fill_refuses_a_value_the_deck_does_not_use():
+    with pytest.raises(SpiceError, match="no token @CWIRE@"):
+        fill("v1 a 0 @VDD@\n", VDD="1.8", CWIRE="1.1f")
+
+
+def test_fill_leaves_device_parameters_alone():
+    text = "let vth = @m.xmn6.msky130_fd_pr__nfet_01v8[vth]\n"
+    assert fill(text) == text

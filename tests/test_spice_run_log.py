@@ -46,3 +46,12 @@ def test_exit_status_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tools, "exit 1\n") + os.pathsep + os.environ["PATH"])
     with pytest.raises(SpiceError):
         run_log("* deck\n.end\n", tmp_path / "run")
+
+
+def test_stderr_stays_beside_its_line(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    body = "echo first = 1\necho 'Note: gmin stepping' >&2\necho second = 2\n"
+    monkeypatch.setenv("PATH", fake_ngspice(tools, body) + os.pathsep + os.environ["PATH"])
+    log = run_log("* deck\n.end\n", tmp_path / "run")
+    assert log.splitlines() == ["first = 1", "Note: gmin stepping", "second = 2"]

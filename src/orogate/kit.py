@@ -6,12 +6,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "sram.limits.toml"
+CELLS = ROOT / "design" / "cells.toml"
 KIT = "sky130A"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class KitError(Exception):
-    """A problem with the kit, the tools or the corner list, stated in one line."""
+    """A problem with the kit, the tools, the corner list or the sizes, stated in one line."""
 
 
 @dataclass(frozen=True)
@@ -42,6 +43,10 @@ def model_lib():
     return lib
 
 
+def lib_line(section):
+    return f'.lib "{model_lib()}" {section}'
+
+
 def magicrc():
     rc = pdk_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
     if not rc.is_file():
@@ -55,18 +60,48 @@ def require_tools(*names):
             raise KitError(f"{name} is not on PATH")
 
 
-def locked_corners(path=LIMITS):
+def read_toml(path):
+    path = Path(path)
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise KitError(f"no corner list at {Path(path).name}") from None
+        raise KitError(f"there is no {path.name}") from None
     except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{Path(path).name} does not parse: {error}") from None
+        raise KitError(f"{path.name} does not parse: {error}") from None
+
+
+def locked_corners(path=LIMITS):
+    data = read_toml(path)
     corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
                for c in data.get("corner", [])]
     if not corners:
         raise KitError(f"{Path(path).name} lists no corner")
     return corners
+
+
+def limit(row, bound, path=LIMITS):
+    """The min or max of a row of the specification."""
+    rows = [spec for spec in read_toml(path).get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise KitError(f"{Path(path).name} has {len(rows)} rows named {row}, not one")
+    value = rows[0].get(bound)
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise KitError(f"the row {row} of {Path(path).name} has no numeric {bound}")
+    return float(value)
+
+
+def cell_sizes(cell, path=CELLS):
+    table = read_toml(path).get(cell)
+    if not isinstance(table, dict) or not table:
+        raise KitError(f"{Path(path).name} has no [{cell}] table")
+    return table
+
+
+def size_value(sizes, name, cell="bitcell"):
+    value = sizes.get(name)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+        raise KitError(f"the {cell} size {name} is missing or not a positive number")
+    return float(value)
 
 
 def corner(name, path=LIMITS):

@@ -8,6 +8,7 @@ from orogate.kit import KitError, require_tools
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"^(Error|ERROR|.*\bfatal\b|.*doAnalyses: .*|.*simulation\(s\) aborted)", re.I)
+TOKEN = re.compile(r"@([A-Z][A-Z0-9_]*)@")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -28,22 +29,33 @@ def number(text, line):
     return value
 
 
-def parse_figures(text, wanted):
-    """Pick the last value printed for each wanted name; every name must be there and numeric."""
-    found = {}
+def fill(template, **tokens):
+    """A deck with every @NAME@ of its template replaced; a token left without a value, or
+    a value that the template does not use, is an error."""
+    used = set(TOKEN.findall(template))
+    missing = sorted(used - set(tokens))
+    if missing:
+        raise SpiceError(f"the deck has no value for @{missing[0]}@")
+    unused = sorted(set(tokens) - used)
+    if unused:
+        raise SpiceError(f"the deck has no token @{unused[0]}@")
+    return TOKEN.sub(lambda match: str(tokens[match.group(1)]), template)
+
+
+def check_log(text, where="ngspice"):
     for line in text.splitlines():
         if FATAL.match(line.strip()):
-            raise SpiceError(f"ngspice reported: {line.strip()}")
+            raise SpiceError(f"{where} reported: {line.strip()}")
+
+
+def parse_figures(text, wanted):
+    """Pick the last value printed for each wanted name; every name must be there and numeric."""
+    check_log(text)
+    found = {}
+    for line in text.splitlines():
         match = FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SpiceError(f"{match.group(1)} is not a number: {match.group(2)}") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"{match.group(1)} is not finite: {match.group(2)}")
-        found[match.group(1)] = value
+        if match and match.group(1) in wanted:
+            found[match.group(1)] = number(match.group(2), line)
     missing = [name for name in wanted if name not in found]
     if missing:
         raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
@@ -51,8 +63,11 @@ def parse_figures(text, wanted):
 
 
 def run_log(deck, folder, files=None):
-    """Run one deck in its own folder with one thread and return what ngspice printed."""
-    require_tools("ngspice")
+    """Run one deck in its own folder with one thread and return what ngspice printed.
+
+    stdout is unbuffered and stderr is merged into it, so a note of ngspice stays
+    beside the line it belongs to."""
+    require_tools("ngspice", "stdbuf")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -60,21 +75,17 @@ def run_log(deck, folder, files=None):
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
+    result = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "ngspice.out").write_text(result.stdout)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with status {result.returncode} in {folder.name}")
-    for line in log.splitlines():
-        if FATAL.match(line.strip()):
-            raise SpiceError(f"ngspice reported: {line.strip()}")
-    return log
+    check_log(result.stdout, f"ngspice in {folder.name}")
+    return result.stdout
 
 
 def run_deck(deck, folder, wanted, files=None):
-    """Run one deck in its own folder with one thread and return the wanted figures."""
     return parse_figures(run_log(deck, folder, files), wanted)
 
 
-__all__ = ["KitError", "SpiceError", "number", "parse_figures", "run_deck", "run_log"]
+__all__ = ["KitError", "SpiceError", "check_log", "fill", "number", "parse_figures", "run_deck", "run_log"]
