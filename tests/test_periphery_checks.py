@@ -4,16 +4,11 @@ from pathlib import Path
 import pytest
 
 from orogate import periphery, size
-from orogate.kit import ROOT, corner
-from orogate.spice import parse_figures, run_log
+from orogate.kit import ROOT, cell_sizes, corner, lib_line
+from orogate.spice import fill, parse_figures, run_log
 
 CASES = Path(__file__).parent / "cases"
 LENGTH = 1.0
-
-
-def header():
-    table = tomllib.loads((ROOT / "design" / "sizing.toml").read_text())["header"]
-    return table["finger_width_um"], table["fingers"]
 
 
 @pytest.fixture(scope="module")
@@ -25,28 +20,29 @@ def bitcell():
 def keeper_runs(bitcell, tmp_path_factory):
     """The keeper run of periphery.py at the leakage corner and at sf_1v62_m40, one length."""
     folder = tmp_path_factory.mktemp("keeper")
-    width, fingers = header()
+    fingers = periphery.header_fingers()
     points = {}
     for name in ("tt_1v80_85", "sf_1v62_m40"):
-        job = (corner(name), bitcell, folder, (LENGTH,), width, fingers, 0.42)
-        (points[name],) = periphery._keeper_corner(job)
+        job = (corner(name), bitcell, folder, (LENGTH,), fingers, periphery.header_sizes()[3])
+        (points[name],) = periphery.keeper_corner(job)
     return points, folder
 
 
 def case_deck(name, where, **tokens):
-    return size.fill((CASES / name).read_text(), LIB=size.lib_line(where.process), VDD=f"{where.vdd:g}",
-                     TEMP=f"{where.temp:g}", **tokens)
+    return fill((CASES / name).read_text(), LIB=lib_line(where.process), VDD=f"{where.vdd:g}",
+                TEMP=f"{where.temp:g}", **tokens)
 
 
 @pytest.fixture(scope="module")
 def mirrored(bitcell, keeper_runs):
     points, folder = keeper_runs
     where = corner("tt_1v80_85")
-    width, fingers = header()
-    fingers_text = "\n".join(f"xmh{finger} vc csb vdda vdda sky130_fd_pr__pfet_01v8_hvt w={width:g} l=0.15"
-                             for finger in range(fingers))
-    log = run_log(case_deck("idle_mirror.sp", where, HEADER=fingers_text, KEEPER_WIDTH="0.42",
-                            KEEPER_LENGTH=f"{LENGTH:g}"), folder / "mirror", {"bitcell.inc": bitcell})
+    fingers = periphery.header_fingers()
+    finger_width, finger_length, device, keeper_width, _ = periphery.header_sizes()
+    pair = periphery.header_devices(fingers, finger_width, finger_length, device, keeper_width, LENGTH,
+                                    nets=("vc", "csb", "vdda"))
+    log = run_log(case_deck("idle_mirror.sp", where, PAIR="\n".join(pair)), folder / "mirror",
+                  {"bitcell.inc": bitcell})
     return points["tt_1v80_85"], parse_figures(log, ["rail", "off", "on", "one_q", "one_qb", "zero_q", "zero_qb"])
 
 
@@ -83,3 +79,21 @@ def test_retention_against_a_ramp_ten_times_slower(bitcell, keeper_runs):
     slow = periphery.parse_ramp((folder / "slow" / "ramp.txt").read_text())
     print(f"retention at sf_1v62_m40 {points['sf_1v62_m40'].retention:.4f} V, ten times slower {slow:.4f} V")
     assert abs(points["sf_1v62_m40"].retention - slow) <= 0.010
+
+
+def test_header_current_per_micrometre_against_orogate_size(tmp_path):
+    # benches/study/periphery_dc.sp gives the current densities of the periphery page; its
+    # header figure is the one that orogate size finds at ss_1v62_m40 by another deck
+    width, length = periphery.header_sizes()[:2]
+    predischarge = cell_sizes("predischarge")
+    deck = fill((ROOT / "benches" / "study" / "periphery_dc.sp").read_text(), LIB=lib_line("ss"),
+                HEADER_WIDTH=f"{width:g}", HEADER_LENGTH=f"{length:g}", HEADER_DROP=f"{size.HEADER_DROP:g}",
+                PREDISCHARGE_WIDTH=f"{predischarge['width']:g}", PREDISCHARGE_LENGTH=f"{predischarge['length']:g}")
+    names = [f"{kind}_ua_per_um_{temp}" for kind in ("header", "predischarge_linear", "predischarge_saturated")
+             for temp in ("m40", "85")]
+    figures = parse_figures(run_log(deck, tmp_path / "periphery_dc"), names)
+    points = {point["name"]: point for point in tomllib.loads((ROOT / "design" / "sizing.toml").read_text())["point"]}
+    for name in names:
+        print(f"{name} = {figures[name]:.2f}")
+    assert figures["header_ua_per_um_m40"] == pytest.approx(points["ss_1v62_m40"]["header_ua_per_um"], rel=0.005)
+    assert figures["header_ua_per_um_85"] == pytest.approx(points["ss_1v62_85"]["header_ua_per_um"], rel=0.005)

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from orogate.review import kept, split_runs
+from orogate.kit import ROOT
+from orogate.review import kept, run_x_pumping, split_runs
 from orogate.spice import SpiceError
 
 LOG = (Path(__file__).parent / "cases" / "x_pumping_log.txt").read_text()
@@ -56,3 +57,10 @@ def test_half_supply_is_the_limit():
     assert not kept({"q_pair10": 1.8, "qb_pair10": 0.901})
     assert kept({"q_pair10": 0.901, "qb_pair10": 0.1})
     assert not kept({"q_pair10": 0.899, "qb_pair10": 0.1})
+
+
+def test_idle_stored_1_is_kept_only_with_the_clear(tmp_path):
+    plain, cleared = run_x_pumping((ROOT / "cells" / "bitcell.spice").read_text(), tmp_path)
+    print(f"QB after ten pairs {plain['qb_pair10']:.3f} V without the clear, {cleared['qb_pair10']:.3f} V with it")
+    assert not kept(plain)
+    assert kept(cleared)

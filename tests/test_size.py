@@ -1,4 +1,3 @@
-import io
 import os
 import shutil
 import tomllib
@@ -8,9 +7,9 @@ import pytest
 
 from orogate import size
 from orogate.cli import main
-from orogate.kit import ROOT, KitError, parse_process_list
+from orogate.kit import ROOT, KitError, lib_line, limit, parse_process_list
 from orogate.netlist import array, parse_leaf, ports, read_leaf
-from orogate.spice import SpiceError, parse_figures, run_log
+from orogate.spice import SpiceError, fill, parse_figures, run_log
 
 CASES = Path(__file__).parent / "cases"
 SIZING = ROOT / "design" / "sizing.toml"
@@ -229,7 +228,7 @@ def run_size(capsys, tmp_path, *arguments):
     status = main(["size", *arguments, "--out", str(out), "--folder", str(tmp_path / "run")])
     error = capsys.readouterr().err
     lines = [line for line in error.replace("\r", "\n").splitlines()
-             if line.strip() and not line.startswith(("measure [", "confirm ["))]
+             if line.strip() and not line.startswith(("measure:", "confirm:"))]
     assert out.read_text() == "# left as it was\n"
     assert (SIZING.read_bytes() if SIZING.exists() else None) == before
     return status, lines
@@ -428,16 +427,6 @@ def test_atomic_write_replaces_and_leaves_no_temporary(tmp_path):
     assert [path.name for path in out.parent.iterdir()] == ["sizing.toml"]
 
 
-def test_progress_bar_reaches_the_end():
-    stream = io.StringIO()
-    bar = size.Progress("measure", 6, stream)
-    bar.advance(3)
-    bar.advance(3)
-    bar.close()
-    assert stream.getvalue().endswith("6/6 points\n")
-    assert stream.getvalue().count("\n") == 1
-
-
 def test_rail_resistance_per_row_by_hand():
     # VC of tests/cases/shapes_rail.tcl is met2, 0.30 um wide over a 4.73 um row:
     # 0.125 ohm per square times 4.73 / 0.30 squares is 1.971 ohm
@@ -507,12 +496,12 @@ def sized(tmp_path_factory):
 
 
 def case_deck(name, **tokens):
-    return size.fill((CASES / name).read_text(), LIB=size.lib_line("tt"), VDD="1.8", TEMP="85", **tokens)
+    return fill((CASES / name).read_text(), LIB=lib_line("tt"), VDD="1.8", TEMP="85", **tokens)
 
 
 def test_header_current_per_micrometre_by_hand(sized):
     point, table, folder = sized
-    finger, length = size.header_finger()
+    finger, length = size.header_sizes()[:2]
     log = run_log(case_deck("header_saturation.sp", FINGER_WIDTH=f"{finger:g}", LENGTH=f"{length:g}"),
                        folder / "hand_header", {})
     figures = parse_figures(log, ["saturated", "threshold"])
@@ -684,3 +673,38 @@ def test_idle_current_against_a_hold_ten_times_longer(tmp_path):
     assert size.holds((q, qb), True) and size.holds((q_longer, qb_longer), True)
     assert current == pytest.approx(longer, rel=0.05)
     assert qb == pytest.approx(qb_longer, abs=0.005)
+
+
+# a run over fewer points than the committed table does not replace it
+
+def sizing_with(tmp_path, names):
+    committed = tmp_path / "sizing.toml"
+    committed.write_text("".join(f'[[point]]\nname = "{name}"\n' for name in names))
+    return committed
+
+
+def test_partial_run_writes_beside_its_runs(tmp_path):
+    committed = sizing_with(tmp_path, ["tt_1v80_27", "tt_1v80_85"])
+    out, reason = size.output(None, ["tt_1v80_85"], committed, tmp_path / "partial.toml")
+    assert out == tmp_path / "partial.toml"
+    assert "covers 1 of the 2 points" in reason and "build/size/sizing.toml" in reason
+
+
+@pytest.mark.parametrize("names", [["tt_1v80_27", "tt_1v80_85"], ["tt_1v80_27", "tt_1v80_85", "ss_1v62_85"]])
+def test_run_that_covers_the_table_replaces_it(tmp_path, names):
+    committed = sizing_with(tmp_path, ["tt_1v80_27", "tt_1v80_85"])
+    assert size.output(None, names, committed, tmp_path / "partial.toml") == (committed, None)
+
+
+def test_out_names_the_file_of_a_partial_run(tmp_path):
+    committed = sizing_with(tmp_path, ["tt_1v80_27", "tt_1v80_85"])
+    chosen = tmp_path / "chosen.toml"
+    assert size.output(str(chosen), ["tt_1v80_85"], committed, tmp_path / "partial.toml") == (chosen, None)
+
+
+def test_droop_limit_is_that_of_the_specification():
+    point = entry("ss_1v62_85", 60e-6, 1e-12, 14e-6)
+    droops = {"ss_1v62_85": droop(10.0, 20.0, 30.0)}
+    choice = {"worst": (point, 4.29), "fingers": 3, "finger": 2.0, "length": 0.15, "droop": size.worst_droop(droops)}
+    table = tomllib.loads(size.sizing_text("orogate size", 32, [85.0], [point], droops, choice, 1.8))
+    assert table["confirmation"]["limit_mv"] == limit("droop", "max")

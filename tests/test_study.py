@@ -4,11 +4,11 @@ import pytest
 
 from orogate import study
 from orogate.kit import KitError
-from orogate.spice import SpiceError
+from orogate.spice import TOKEN, SpiceError
 from orogate.study import (Figure, Row, Size, best, bitline_load, by_size, charge_error, choose,
                            csv_text, hold_agrees, hold_cases, hold_kept, hold_margin_mv,
                            hold_margin_ok, parse_points, read_case, read_difference,
-                           read_extremes, read_upset, render, size_vectors, summarize,
+                           read_extremes, read_upset, size_vectors, summarize,
                            threshold_agrees, waveforms, worst, write_difference, write_ok,
                            write_time_ns)
 
@@ -214,20 +214,12 @@ def test_one_size_is_repeated_for_ngspice():
         size_vectors([])
 
 
-def test_render_needs_every_token_and_nothing_else():
-    assert render("a @X@ b", {"X": 1}) == "a 1 b"
-    with pytest.raises(KitError):
-        render("a @X@ @Y@", {"X": 1})
-    with pytest.raises(KitError):
-        render("a @X@", {"X": 1, "Y": 2})
-
-
 @pytest.mark.parametrize("bench", ["read", "write", "hold"])
 def test_study_decks_render(monkeypatch, bench):
-    monkeypatch.setattr(study, "model_lib", lambda: Path("kit.lib.spice"))
+    monkeypatch.setattr(study, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     text = study.deck(bench, study.corner("tt_1v80_27"), [Size(1.0, 0.35, 0.25)])
     assert '.lib "kit.lib.spice" tt' in text
-    assert not study.TOKEN.search(text)
+    assert not TOKEN.search(text)
 
 
 def test_bitline_holds_the_idle_drains_of_the_other_rows():
@@ -452,7 +444,7 @@ def canned_checks(monkeypatch, margin=0.764, extrapolated=0.757):
         asked.append(f"read_timestep {where.name}")
         return reads[where.name]
 
-    monkeypatch.setattr(study, "model_lib", lambda: Path("kit.lib.spice"))
+    monkeypatch.setattr(study, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     monkeypatch.setattr(study, "run_check", run_check)
     monkeypatch.setattr(study, "read_check", read_check)
     results = {("hold", "ff_1v98_m40"): {GROUP: [stored_one(0.60)]},

@@ -1,5 +1,5 @@
 * idle stored 1 in a column that alternates write 0 and read of other rows
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+@LIB@
 .include bitcell.inc
 .temp 27
 .option gmin=1e-18 abstol=1e-18

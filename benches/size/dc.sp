@@ -14,11 +14,11 @@ xidle 0 0 0 0 vc vdda 0 bitcell
 * is below what Newton resolves, and the operating point lands on a wrong state.
 .ic v(xidle.q)={stored * vdd} v(xidle.qb)={(1 - stored) * vdd} v(xidle.x)=0
 
-* one header finger at 80 mV source to drain
+* one header finger at its sizing drop, source to drain
 .param finger=@FINGER_WIDTH@
 .csparam finger={finger}
 xmh hd 0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w={finger} l=@LENGTH@
-vhd hd 0 {vdd - 0.08}
+vhd hd 0 {vdd - @HEADER_DROP@}
 
 .control
 foreach celsius @TEMPS@

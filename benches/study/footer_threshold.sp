@@ -1,6 +1,6 @@
 * second measure of the footer threshold: MN6 alone, its vth as printed at the bias of the hold
 * bench and the threshold extrapolated from its linear region
-.lib "@LIB@" @SECTION@
+@LIB@
 .temp @TEMP@
 .param wf=@WF@ lf=@LF@
 

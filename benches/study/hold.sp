@@ -1,9 +1,9 @@
 * static hold of both states at VC = VDD and at the idle rail, loop opened at the low node
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18 itl1=5000 itl2=5000 gminsteps=0 srcsteps=0
-.param vdd=@VDD@ wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param vdd=@VDD@ @FIRST@
 
 * WL, WA, WAB and BLB at 0, VDDA at VDD
 vvdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * stored 1 from .ic, followed by a long transient, to compare with the hold sweep
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18

@@ -1,16 +1,15 @@
 * idle rail, retention and leakage of a 32-cell column against the keeper length
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell.inc
 .temp @TEMP@
 .option gmin=1e-18 abstol=1e-18 method=gear
-.param vdd=@VDD@ lk=1.0
+.param vdd=@VDD@ lk=@KEEPER_LENGTH@
 
 * Every state is the end of a 1000 s transient from the stored levels. At the cold
 * corners the leakage that holds a low node is below what Newton resolves, and an
 * operating point or a DC sweep lands on wrong states there.
 .subckt pair vc csb vdda
-@HEADER@
-xmk vc vc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=@KEEPER_WIDTH@ l={lk}
+@PAIR@
 .ends
 
 * idle column with the header off, and the same column with it on

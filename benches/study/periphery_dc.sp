@@ -1,19 +1,19 @@
 * header and pre-discharge currents per micrometre at ss_1v62
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ss
+@LIB@
 
-.param vdd=1.62 hw=2.0 pw=2.0
+.param vdd=1.62 hw=@HEADER_WIDTH@ pw=@PREDISCHARGE_WIDTH@
 .csparam hw={hw}
 .csparam pw={pw}
 
 * header finger at 80 mV source to drain
-xmh hd hg hs hs sky130_fd_pr__pfet_01v8_hvt w={hw} l=0.15
+xmh hd hg hs hs sky130_fd_pr__pfet_01v8_hvt w={hw} l=@HEADER_LENGTH@
 vhs hs 0 {vdd}
 vhg hg 0 0
-vhd hd 0 {vdd - 0.08}
+vhd hd 0 {vdd - @HEADER_DROP@}
 
 * pre-discharge finger, linear at 50 mV and saturated at the read level
-xmpl pld pg 0 0 sky130_fd_pr__nfet_01v8 w={pw} l=0.15
-xmps psd pg 0 0 sky130_fd_pr__nfet_01v8 w={pw} l=0.15
+xmpl pld pg 0 0 sky130_fd_pr__nfet_01v8 w={pw} l=@PREDISCHARGE_LENGTH@
+xmps psd pg 0 0 sky130_fd_pr__nfet_01v8 w={pw} l=@PREDISCHARGE_LENGTH@
 vpg pg 0 {vdd}
 vpl pld 0 0.05
 vps psd 0 1.5

@@ -1,10 +1,10 @@
 * read of a stored 0 onto a 32-row bitline, with WL at VDD and boosted
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .include bitline.inc
 .temp @TEMP@
 .param vdd=@VDD@ boost=0.19 cwire=@CWIRE@
-.param wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param @FIRST@
 
 * PD falls before WL rises, WL is 5 ns wide at its half level
 vvdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * charge check of the read: BLB level at WL fall against the charge the cell delivered
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .include bitline.inc
 .temp @TEMP@

@@ -1,5 +1,5 @@
 * second measure of the read: 1 ps steps, the waveforms written out and their extremes found in orogate.study
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .include bitline.inc
 .temp @TEMP@

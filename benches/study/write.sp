@@ -1,12 +1,12 @@
 * write 1 and write 0 from the opposite state, BLB held at 0
 * write 1 runs at VC = VDD - 100 mV, where MP1 is weakest, and write 0 at VC = VDD,
 * where MP1 fights hardest, since the header's droop helps write 0
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .include bitline.inc
 .temp @TEMP@
 .param vdd=@VDD@ droop=0.1 cwire=@CWIRE@
-.param wp=1.5 lp1=0.35 lp2=0.35 lsw=0.15 wf=0.42 lf=0.15
+.param @FIRST@
 
 * WL crosses VDD/2 at 0.525 ns and is 3 ns wide; the window ends 10 ns later
 vvdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * second measure of t_write: 1 ps steps and interpolated crossings of the last entry into each band
-.lib "@LIB@" @SECTION@
+@LIB@
 .include bitcell_study.spice
 .include bitline.inc
 .temp @TEMP@

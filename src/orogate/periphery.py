@@ -1,45 +1,21 @@
-import argparse
 import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from orogate.kit import ROOT, KitError, locked_corners, model_lib, pdk_root
-from orogate.spice import SpiceError, number, run_deck, run_log
+from tqdm import tqdm
+
+from orogate.kit import ROOT, KitError, lib_line, limit, locked_corners, pdk_root
+from orogate.netlist import header_devices, header_fingers, header_sizes
+from orogate.spice import SpiceError, fill, number, run_log
 
 STUDY = ROOT / "benches" / "study"
 ROWS = 32
 KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
 LEAK_CORNER = "tt_1v80_85"
-MARGIN_LIMIT = 0.120
-REDUCTION_LIMIT = 1.5
 RAMP_FLOOR = 0.3
 RAMP_END_V = 0.001
-KEEPERS = ("hvt", "std")
-STATES = ("on", "off")
-CURRENTS = tuple(f"{kind}_ua_per_um_{corner}"
-                 for kind in ("header", "predischarge_linear", "predischarge_saturated")
-                 for corner in ("m40", "85"))
-
-
-@dataclass
-class Column:
-    rail: float
-    current: float
-    cells: dict
-
-
-@dataclass(frozen=True)
-class Point:
-    keeper: str
-    length: float
-    idle_rail: float
-    current_on: float
-    current_off: float
-    errors_on: int
-    errors_off: int
-    reduction: float
 
 
 def stored(row):
@@ -71,92 +47,6 @@ def reduction(on, off, errors_on, errors_off):
     return on / off
 
 
-
-
-def parse_idle(text, rows=ROWS):
-    """Read the rail and cell lines of benches/study/idle_rail.sp into columns."""
-    columns = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] not in ("rail", "cell"):
-            continue
-        if fields[0] == "rail":
-            if len(fields) != 5:
-                raise SpiceError(f"garbled rail line: {line.strip()}")
-            name, length = fields[1], number(fields[2], line)
-            column = columns.setdefault((name, length), Column(None, None, {}))
-            if column.rail is not None:
-                raise SpiceError(f"a second rail line for {name} at {length:g} um: {line.strip()}")
-            column.rail = number(fields[3], line)
-            column.current = number(fields[4], line)
-        else:
-            if len(fields) != 6:
-                raise SpiceError(f"garbled cell line: {line.strip()}")
-            name, length = fields[1], number(fields[2], line)
-            row = int(number(fields[3], line))
-            column = columns.setdefault((name, length), Column(None, None, {}))
-            if row in column.cells:
-                raise SpiceError(f"a second line for row {row} of {name} at {length:g} um: {line.strip()}")
-            column.cells[row] = (number(fields[4], line), number(fields[5], line))
-    if not columns:
-        raise SpiceError("the idle-rail run printed no column")
-    for (name, length), column in columns.items():
-        if column.rail is None:
-            raise SpiceError(f"no rail line for {name} at {length:g} um")
-        missing = [row for row in range(rows) if row not in column.cells]
-        if missing:
-            raise SpiceError(f"{name} at {length:g} um has no value for row {missing[0]}")
-    return columns
-
-
-def idle_points(columns, rows=ROWS):
-    """Pair the header-on and header-off columns of each keeper and length."""
-    lengths = sorted({length for _, length in columns})
-    points = []
-    for keeper in KEEPERS:
-        for length in lengths:
-            try:
-                on = columns[(f"{keeper}_on", length)]
-                off = columns[(f"{keeper}_off", length)]
-            except KeyError as missing:
-                raise SpiceError(f"no column {missing.args[0][0]} at {length:g} um") from None
-            errors_on = pattern_errors(on.cells, rows)
-            errors_off = pattern_errors(off.cells, rows)
-            try:
-                ratio = reduction(on.current, off.current, errors_on, errors_off)
-            except SpiceError as error:
-                raise SpiceError(f"{keeper} keeper of {length:g} um: {error}") from None
-            points.append(Point(keeper, length, off.rail, on.current, off.current,
-                                errors_on, errors_off, ratio))
-    return points
-
-
-def format_table(points):
-    lines = ["keeper  L (um)  idle VC (V)  I on (pA)  I off (pA)  errors  reduction"]
-    for point in points:
-        lines.append(f"{point.keeper:6}  {point.length:6.2f}  {point.idle_rail:11.3f}  "
-                     f"{point.current_on * 1e12:9.1f}  {point.current_off * 1e12:10.1f}  "
-                     f"{point.errors_on + point.errors_off:6d}  {point.reduction:9.3f}")
-    return "\n".join(lines)
-
-
-def run_idle(bitcell, folder):
-    pdk_root()
-    deck = (STUDY / "idle_rail.sp").read_text()
-    try:
-        cell = Path(bitcell).read_text()
-    except FileNotFoundError:
-        raise KitError(f"no bitcell netlist at {bitcell}") from None
-    return idle_points(parse_idle(run_log(deck, folder, {"bitcell.inc": cell})))
-
-
-def run_currents(folder):
-    pdk_root()
-    return run_deck((STUDY / "periphery_dc.sp").read_text(), folder, CURRENTS)
-
-
-
-
 @dataclass(frozen=True)
 class KeeperPoint:
     corner: str
@@ -168,36 +58,31 @@ class KeeperPoint:
     reduction: float
 
 
-def keeper_deck(corner, lengths, header_width, header_fingers, keeper_width, rows=ROWS):
-    columns = {"OFF": [], "ON": []}
-    initial = []
-    for name, rail in (("OFF", "vc_off"), ("ON", "vc_on")):
-        supply = rail.replace("vc_", "vdda_")
+def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS):
+    finger_width, finger_length, keeper_device, _, _ = header_sizes()
+    pair = header_devices(fingers, finger_width, finger_length, keeper_device, keeper_width, "{lk}",
+                          nets=("vc", "csb", "vdda"))
+    columns = {"off": [], "on": []}
+    for name in columns:
         for row in range(rows):
-            columns[name].append(f"x{name.lower()}{row} 0 0 0 0 {rail} {supply} 0 bitcell")
+            columns[name].append(f"x{name}{row} 0 0 0 0 vc_{name} vdda_{name} 0 bitcell")
+    initial = []
     for row in range(rows):
         high, low = ("q", "qb") if stored(row) else ("qb", "q")
         for name in ("off", "on"):
             initial.append(f"v(x{name}{row}.{high})={{vdd}} v(x{name}{row}.{low})=0 "
                            f"v(x{name}{row}.x)=0")
-    header = [f"xmh{finger + 1} vc csb vdda vdda sky130_fd_pr__pfet_01v8_hvt "
-              f"w={header_width:g} l=0.15" for finger in range(header_fingers)]
     printed = []
     for name in ("off", "on"):
         for row in range(rows):
             printed.append(f"  let q = v(x{name}{row}.q)[last]")
             printed.append(f"  let qb = v(x{name}{row}.qb)[last]")
             printed.append(f"  echo cell {name} $length {row} $&q $&qb")
-    deck = (STUDY / "keeper.sp").read_text()
-    for key, value in (("LIB", str(model_lib())), ("SECTION", corner.process),
-                       ("TEMP", f"{corner.temp:g}"), ("VDD", f"{corner.vdd:g}"),
-                       ("HEADER", "\n".join(header)), ("KEEPER_WIDTH", f"{keeper_width:g}"),
-                       ("OFF", "\n".join(columns["OFF"])), ("ON", "\n".join(columns["ON"])),
-                       ("IC", " ".join(initial)), ("FLOOR", f"{RAMP_FLOOR:g}"),
-                       ("LENGTHS", " ".join(f"{length:g}" for length in lengths)),
-                       ("ROWS", "\n".join(printed))):
-        deck = deck.replace(f"@{key}@", value)
-    return deck
+    return fill((STUDY / "keeper.sp").read_text(), LIB=lib_line(corner.process), TEMP=f"{corner.temp:g}",
+                VDD=f"{corner.vdd:g}", PAIR="\n".join(pair), KEEPER_LENGTH=f"{lengths[0]:g}",
+                OFF="\n".join(columns["off"]), ON="\n".join(columns["on"]), IC=" ".join(initial),
+                FLOOR=f"{RAMP_FLOOR:g}", LENGTHS=" ".join(f"{length:g}" for length in lengths),
+                ROWS="\n".join(printed))
 
 
 def parse_keeper(text, lengths, rows=ROWS):
@@ -288,15 +173,17 @@ def keeper_points(corner, found, retention, lengths, rows=ROWS):
 def keeper_choice(points, corners):
     """Shortest keeper whose margin holds with the pattern intact at every corner and whose
     reduction holds at the leakage corner; None when there is none."""
+    margin_limit = limit("hold_margin_corners", "min") / 1e3
+    reduction_limit = limit("leak_reduction", "min")
     lengths = sorted({point.length for point in points})
     passing = []
     for length in lengths:
         chosen = [point for point in points if point.length == length]
         if {point.corner for point in chosen} != set(corners):
             raise SpiceError(f"keeper {length:g} um lacks a corner")
-        margin_ok = all(point.margin >= MARGIN_LIMIT and not point.errors for point in chosen)
+        margin_ok = all(point.margin >= margin_limit and not point.errors for point in chosen)
         leak = [point for point in chosen if point.corner == LEAK_CORNER]
-        leak_ok = bool(leak) and leak[0].reduction >= REDUCTION_LIMIT
+        leak_ok = bool(leak) and leak[0].reduction >= reduction_limit
         if margin_ok and leak_ok:
             passing.append(length)
     return min(passing) if passing else None
@@ -307,9 +194,9 @@ def worst_margin(points):
     return min(points, key=lambda point: (not point.errors, point.margin))
 
 
-def _keeper_corner(job):
-    corner, bitcell, folder, lengths, header_width, header_fingers, keeper_width = job
-    deck = keeper_deck(corner, lengths, header_width, header_fingers, keeper_width)
+def keeper_corner(job):
+    corner, bitcell, folder, lengths, fingers, keeper_width = job
+    deck = keeper_deck(corner, lengths, fingers, keeper_width)
     folder = Path(folder) / corner.name
     (folder / "ramp.txt").unlink(missing_ok=True)
     log = run_log(deck, folder, {"bitcell.inc": bitcell})
@@ -321,21 +208,18 @@ def _keeper_corner(job):
     return keeper_points(corner.name, found, parse_ramp(ramp), lengths)
 
 
-def run_keeper(bitcell, folder, jobs, header_width, header_fingers, keeper_width,
-               lengths=KEEPER_LENGTHS):
+def run_keeper(bitcell, folder, jobs, fingers, keeper_width, lengths=KEEPER_LENGTHS):
     pdk_root()
     try:
         cell = Path(bitcell).read_text()
     except FileNotFoundError:
         raise KitError(f"no bitcell netlist at {bitcell}") from None
     corners = locked_corners()
-    work = [(corner, cell, folder, lengths, header_width, header_fingers, keeper_width)
-            for corner in corners]
+    work = [(corner, cell, folder, lengths, fingers, keeper_width) for corner in corners]
     points = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for done, result in enumerate(pool.map(_keeper_corner, work), start=1):
+        for result in tqdm(pool.map(keeper_corner, work), total=len(work), desc="keeper", unit="corner"):
             points.extend(result)
-            print(f"keeper run {done}/{len(work)}", file=sys.stderr)
     return points, [corner.name for corner in corners]
 
 
@@ -354,39 +238,34 @@ def format_keeper(points, choice):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m orogate.periphery")
-    commands = parser.add_subparsers(dest="command", required=True)
-    idle = commands.add_parser("idle", help="idle rail and leakage reduction at tt_1v80_85")
-    idle.add_argument("--bitcell", default=str(STUDY / "bitcell_provisional.spice"))
-    idle.add_argument("--folder", default="build/study/idle_rail")
-    currents = commands.add_parser("currents", help="header and pre-discharge currents at ss")
-    currents.add_argument("--folder", default="build/study/periphery_dc")
-    keeper = commands.add_parser("keeper", help="idle rail and hold margin against the "
-                                 "keeper length at every corner")
-    keeper.add_argument("--bitcell", default="build/extracted/bitcell.spice")
-    keeper.add_argument("--folder", default="build/study/keeper")
-    keeper.add_argument("--jobs", type=int, default=2)
-    keeper.add_argument("--header-width", type=float, default=2.0)
-    keeper.add_argument("--header-fingers", type=int, default=3)
-    keeper.add_argument("--keeper-width", type=float, default=0.42)
-    args = parser.parse_args(argv)
+def add_parser(commands):
+    parser = commands.add_parser("keeper", help="idle rail, hold margin and leakage reduction against "
+                                                "the keeper length",
+                                 description="Runs the idle column with the header pair of "
+                                             "design/cells.toml and design/sizing.toml at every locked "
+                                             "corner for each keeper length, with the retention ramp of "
+                                             "both stored values.")
+    parser.add_argument("--bitcell", default="build/extracted/bitcell.spice",
+                        help="bitcell netlist (default: build/extracted/bitcell.spice)")
+    parser.add_argument("--folder", default="build/study/keeper", help="run folder (default: build/study/keeper)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: 2)")
+    parser.add_argument("--header-fingers", type=int,
+                        help="header fingers (default: those of design/sizing.toml)")
+    parser.add_argument("--keeper-width", type=float,
+                        help="keeper width in um (default: that of design/cells.toml)")
+    parser.set_defaults(run=run)
+
+
+def run(args):
     try:
-        if args.command == "idle":
-            print(format_table(run_idle(args.bitcell, args.folder)))
-        elif args.command == "keeper":
-            points, corners = run_keeper(args.bitcell, args.folder, args.jobs,
-                                         args.header_width, args.header_fingers,
-                                         args.keeper_width)
-            print(format_keeper(points, keeper_choice(points, corners)))
-        else:
-            for name, value in run_currents(args.folder).items():
-                print(f"{name} = {value:.2f}")
+        if args.jobs < 1:
+            raise KitError("--jobs must be at least 1")
+        fingers = args.header_fingers if args.header_fingers is not None else header_fingers()
+        keeper_width = args.keeper_width if args.keeper_width is not None else header_sizes()[3]
+        points, corners = run_keeper(args.bitcell, args.folder, args.jobs, fingers, keeper_width)
+        choice = keeper_choice(points, corners)
     except (KitError, SpiceError) as error:
-        print(f"orogate: {error}", file=sys.stderr)
+        print(f"orogate keeper: {error}", file=sys.stderr)
         return 2
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+    print(format_keeper(points, choice))
+    return 0 if choice else 1

@@ -1,12 +1,7 @@
-import argparse
-import sys
-from pathlib import Path
-
-from orogate.kit import ROOT, KitError, pdk_root
-from orogate.spice import SpiceError, number, run_log
+from orogate.kit import ROOT, lib_line
+from orogate.spice import SpiceError, fill, number, run_log
 
 DECK = ROOT / "benches" / "review" / "x_pumping.sp"
-BITCELL = ROOT / "cells" / "bitcell.spice"
 FIGURES = ("qb_start", "qb_pair1", "qb_pair5", "qb_pair10", "q_pair10")
 VDD = 1.8
 
@@ -39,31 +34,6 @@ def kept(figures, vdd=VDD):
 
 
 def run_x_pumping(bitcell, folder):
-    pdk_root()
-    try:
-        cell = Path(bitcell).read_text()
-    except FileNotFoundError:
-        raise KitError(f"no bitcell netlist at {bitcell}") from None
-    return split_runs(run_log(DECK.read_text(), folder, {"bitcell.inc": cell}))
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m orogate.review")
-    parser.add_argument("--bitcell", default=str(BITCELL))
-    parser.add_argument("--folder", default="build/review/x_pumping")
-    args = parser.parse_args(argv)
-    try:
-        plain, cleared = run_x_pumping(args.bitcell, args.folder)
-    except (KitError, SpiceError) as error:
-        print(f"orogate: {error}", file=sys.stderr)
-        return 2
-    print("run            QB start  QB pair 1  QB pair 5  QB pair 10  Q pair 10  stored 1")
-    for name, figures in (("no clear", plain), ("clear after 0", cleared)):
-        print(f"{name:13}  {figures['qb_start']:8.3f}  {figures['qb_pair1']:9.3f}  "
-              f"{figures['qb_pair5']:9.3f}  {figures['qb_pair10']:10.3f}  "
-              f"{figures['q_pair10']:9.3f}  {'kept' if kept(figures) else 'lost'}")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+    """Both runs of benches/review/x_pumping.sp on the given bitcell netlist text."""
+    deck = fill(DECK.read_text(), LIB=lib_line("tt"))
+    return split_runs(run_log(deck, folder, {"bitcell.inc": bitcell}))

@@ -11,9 +11,12 @@ from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
-from orogate.kit import ROOT, KitError, magicrc, model_lib, parse_process_list, pdk_root, require_tools
-from orogate.netlist import NetlistError, array, header_schematic, parse_leaf, ports, read_leaf, tcl_settings
-from orogate.spice import SpiceError, number, run_log
+from tqdm import tqdm
+
+from orogate.kit import (ROOT, KitError, lib_line, limit, magicrc, model_lib, parse_process_list, pdk_root,
+                         read_toml, require_tools)
+from orogate.netlist import NetlistError, array, header_schematic, header_sizes, parse_leaf, ports, read_leaf
+from orogate.spice import SpiceError, fill, number, run_log
 
 BENCHES = ROOT / "benches" / "size"
 TIMING = ROOT / "benches" / "timing.inc"
@@ -25,8 +28,8 @@ MAX_ROWS = 32
 HOLD_SECONDS = 1000.0
 TEMPERATURES = (-40.0, 27.0, 85.0)
 HEADER_DROP = 0.08
-DROOP_LIMIT_MV = 100.0
-SOURCES = ("cells/bitcell.tcl", "cells/bitcell.spice", "cells/predischarge.tcl",
+PARTIAL = ROOT / "build" / "size" / "sizing.toml"
+SOURCES = ("design/cells.toml", "cells/bitcell.tcl", "cells/bitcell.spice", "cells/predischarge.tcl",
            "cells/predischarge.spice", "cells/header.tcl", "cells/draw.tcl", "benches/timing.inc")
 
 # stored is the far row's state before the access, written its state after it
@@ -185,25 +188,11 @@ def worst_droop(droops):
 
 # decks
 
-def fill(template, **tokens):
-    text = template
-    for key, value in tokens.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.search(r"@[A-Z_]+@", text)
-    if left:
-        raise SpiceError(f"the bench template has no value for {left.group(0)}")
-    return text
-
-
 def bench(name):
     try:
         return (BENCHES / name).read_text()
     except FileNotFoundError:
         raise KitError(f"no bench benches/size/{name}") from None
-
-
-def lib_line(process):
-    return f'.lib "{model_lib()}" {process}'
 
 
 def temperature_list(temps):
@@ -262,8 +251,6 @@ def _fields(text, keyword, count):
     return rows
 
 
-
-
 def _by_temperature(rows, temps, keyword):
     found = {}
     for fields in rows:
@@ -313,7 +300,6 @@ def parse_states(text, temps, cells):
 
 
 def _one_value(text, temps, keyword):
-    """The single value of the keyword line at each temperature."""
     lines = _by_temperature(_fields(text, keyword, 3), temps, keyword)
     values = {}
     for temp in temps:
@@ -367,9 +353,9 @@ def idle_notes(stored, q, qb, vdd):
 def idle_run(process, vdd, temps, stored, leaves, folder, seconds=HOLD_SECONDS):
     """I_idl of one stored state at the end of its hold transient, and the header current
     per micrometre."""
-    finger, length = header_finger()
+    finger, length = header_sizes()[:2]
     deck = fill(bench("dc.sp"), LIB=lib_line(process), VDD=f"{vdd:g}", TEMPS=temperature_list(temps),
-                STORED=stored, FINGER_WIDTH=f"{finger:g}", LENGTH=f"{length:g}",
+                STORED=stored, FINGER_WIDTH=f"{finger:g}", LENGTH=f"{length:g}", HEADER_DROP=f"{HEADER_DROP:g}",
                 HOLD_SECONDS=f"{seconds:g}", MAX_STEP=f"{seconds / 200:g}")
     return parse_dc(run_log(deck, folder, {"bitcell.spice": leaves["bitcell"]}), temps)
 
@@ -433,41 +419,13 @@ def confirmed_points(temps, droop_runs, rows):
     return results
 
 
-class Progress:
-    """A plain text bar on stderr."""
-
-    def __init__(self, label, total, stream=None, width=30):
-        self.label = label
-        self.total = total
-        self.done = 0
-        self.stream = stream or sys.stderr
-        self.width = width
-        self.draw()
-
-    def draw(self):
-        filled = self.width * self.done // self.total if self.total else self.width
-        bar = "#" * filled + "." * (self.width - filled)
-        end = "\n" if self.done >= self.total else ""
-        self.stream.write(f"\r{self.label} [{bar}] {self.done}/{self.total} points{end}")
-        self.stream.flush()
-
-    def advance(self, count):
-        self.done = min(self.total, self.done + count)
-        self.draw()
-
-    def close(self):
-        if self.done < self.total:
-            self.stream.write("\n")
-            self.stream.flush()
-
-
 def run_all(label, jobs, runs, points_per_group):
     """Run every ngspice run of runs ({(group, name): function}) on a pool of threads,
     each driving one ngspice process, and advance the bar when a group is complete."""
     groups = {}
     for group, _ in runs:
         groups[group] = groups.get(group, 0) + 1
-    progress = Progress(label, len(groups) * points_per_group)
+    progress = tqdm(total=len(groups) * points_per_group, desc=label, unit="point")
     results = {}
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
@@ -479,7 +437,7 @@ def run_all(label, jobs, runs, points_per_group):
                 group, name = futures[future]
                 results.setdefault(group, {})[name] = future.result()
                 if len(results[group]) == groups[group]:
-                    progress.advance(points_per_group)
+                    progress.update(points_per_group)
     finally:
         progress.close()
         pool.shutdown(wait=True, cancel_futures=True)
@@ -487,23 +445,6 @@ def run_all(label, jobs, runs, points_per_group):
 
 
 # cells and their extraction
-
-def header_finger(script=HEADER_SCRIPT):
-    settings = tcl_settings(script)
-    try:
-        return float(settings["header_width"]), float(settings["header_length"])
-    except (KeyError, ValueError):
-        raise KitError("cells/header.tcl sets no numeric header_width and header_length") from None
-
-
-def keeper(script=HEADER_SCRIPT):
-    settings = tcl_settings(script)
-    try:
-        return (settings["keeper_device"], float(settings["keeper_width"]),
-                float(settings["keeper_length"]))
-    except (KeyError, ValueError):
-        raise KitError("cells/header.tcl sets no keeper_device, keeper_width and keeper_length") from None
-
 
 def tool(command, cwd, what, env=None):
     result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
@@ -566,7 +507,7 @@ def draw_header(fingers, folder):
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "magic" / "header").mkdir(parents=True)
-    finger, length = header_finger()
+    finger, length, device, width, length_keeper = header_sizes()
     (folder / "sizing.toml").write_text(
         f"[header]\nfingers = {fingers}\nfinger_width_um = {toml_float(finger, 6)}\n"
         f"length_um = {toml_float(length, 6)}\n")
@@ -575,7 +516,6 @@ def draw_header(fingers, folder):
          folder / "magic" / "header", "Magic drawing the header", env)
     if not (folder / "gds" / "header.gds").is_file():
         raise KitError("Magic wrote no header GDS")
-    device, width, length_keeper = keeper()
     (folder / "header.spice").write_text(
         header_schematic(fingers, finger, length, device, width, length_keeper))
     (folder / "extract.toml").write_text(
@@ -638,6 +578,7 @@ def toml_strings(values):
 
 
 def sizing_text(command, rows, temps, measured, droops, choice, rail):
+    droop_limit = limit("droop", "max")
     entry, width_needed = choice["worst"]
     name, operation, droop = choice["droop"]
     finger = choice["finger"]
@@ -657,11 +598,11 @@ def sizing_text(command, rows, temps, measured, droops, choice, rail):
              f"left_out = {toml_strings([item.point.name for item in measured if not item.holds])}",
              "",
              "[confirmation]",
-             f"limit_mv = {toml_float(DROOP_LIMIT_MV)}",
+             f"limit_mv = {toml_float(droop_limit)}",
              f"worst_droop_mv = {toml_float(droop)}",
              f'worst_point = "{name}"',
              f'worst_operation = "{operation}"',
-             f"passed = {'true' if droop <= DROOP_LIMIT_MV else 'false'}",
+             f"passed = {'true' if droop <= droop_limit else 'false'}",
              "",
              "[sources]"]
     lines += [f'"{path}" = "{digest(path)}"' for path in SOURCES]
@@ -734,7 +675,8 @@ def add_parser(commands):
                         help="temperatures in C at which every process and supply pair runs "
                              "(default: -40, 27 and 85)")
     parser.add_argument("--jobs", default="2", help="ngspice processes at once (default: 2)")
-    parser.add_argument("--out", default=str(SIZING), help="sizing table (default: design/sizing.toml)")
+    parser.add_argument("--out", help="sizing table (default: design/sizing.toml, or build/size/sizing.toml "
+                                      "for a run that covers fewer points than the committed table)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "size"), help="run folder (default: build/size)")
     parser.set_defaults(run=run)
     return parser
@@ -761,6 +703,19 @@ def writable(path):
         raise SizeError(f"--out {path} can't be written: {error.strerror}") from None
 
 
+def output(out, names, committed=SIZING, partial=PARTIAL):
+    """Where the table goes. A run over fewer points than the committed table writes beside
+    its runs unless --out names a file, so a quick run never replaces the full table."""
+    if out is not None:
+        return Path(out), None
+    if Path(committed).is_file():
+        covered = {point.get("name") for point in read_toml(committed).get("point", [])}
+        if not covered <= set(names):
+            return Path(partial), (f"the run covers {len(set(names) & covered)} of the {len(covered)} points "
+                                   f"of design/sizing.toml, so it writes build/size/sizing.toml")
+    return Path(committed), None
+
+
 def run(args):
     start = time.monotonic()
     try:
@@ -769,7 +724,11 @@ def run(args):
         supplies = parse_supplies(args.vdd)
         temps = parse_temperatures(args.temp)
         jobs = parse_jobs(args.jobs)
-        writable(args.out)
+        names = [point_name(process, vdd, temp) for process in processes for vdd in supplies for temp in temps]
+        out, reason = output(args.out, names)
+        writable(out)
+        if reason:
+            print(reason)
         pdk_root()
         model_lib()
         magicrc()
@@ -788,19 +747,21 @@ def run(args):
     print(f"worst point {entry.point.name}: I_D {header_current(entry.i_act, entry.idle, rows) * 1e6:.1f} uA "
           f"at {entry.per_um * 1e6:.2f} uA/um needs {width_needed:.2f} um; header {choice['fingers']} fingers "
           f"of {choice['finger']:g} um ({choice['fingers'] * choice['finger']:g} um)")
-    print(f"worst droop {droop:.1f} mV at {name} ({operation}), limit {DROOP_LIMIT_MV:g} mV")
+    droop_limit = limit("droop", "max")
+    print(f"worst droop {droop:.1f} mV at {name} ({operation}), limit {droop_limit:g} mV")
     try:
-        write_atomically(args.out, sizing_text(command_line(args), rows, temps, measured, droops, choice, rail))
+        write_atomically(out, sizing_text(command_line(args), rows, temps, measured, droops, choice, rail))
     except OSError as error:
-        print(f"orogate size: cannot write {args.out}: {error.strerror}", file=sys.stderr)
+        print(f"orogate size: cannot write {out}: {error.strerror}", file=sys.stderr)
         return 2
-    print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
+    print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out} in "
+          f"{time.monotonic() - start:.0f} s")
     status = 0
     if lost:
         print(f"orogate size: hold failure at {', '.join(lost)}", file=sys.stderr)
         status = 1
-    if droop > DROOP_LIMIT_MV:
-        print(f"orogate size: droop {droop:.1f} mV at {name} is above {DROOP_LIMIT_MV:g} mV", file=sys.stderr)
+    if droop > droop_limit:
+        print(f"orogate size: droop {droop:.1f} mV at {name} is above {droop_limit:g} mV", file=sys.stderr)
         status = 1
     return status
 
@@ -827,7 +788,7 @@ def size(rows, processes, supplies, temps, jobs, folder):
         access_runs = {name: result for name, result in found[pair].items() if name in OPERATIONS}
         measured += measured_points(*pair, temps, idle_runs, access_runs)
 
-    finger, length = header_finger()
+    finger, length = header_sizes()[:2]
     entry, width_needed = worst(measured, rows)
     fingers = whole_fingers(width_needed, finger)
     header = draw_header(fingers, folder / "header")

@@ -1,8 +1,4 @@
-import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -10,14 +6,17 @@ from dataclasses import dataclass, replace
 from itertools import product
 from pathlib import Path
 
-from orogate.kit import ROOT, KitError, corner, locked_corners, model_lib, require_tools
-from orogate.spice import FATAL, SPICEINIT, SpiceError, number, parse_figures
+from tqdm import tqdm
+
+from orogate.kit import ROOT, KitError, cell_sizes, corner, lib_line, limit, locked_corners, size_value
+from orogate.netlist import MODELS, bitcell_schematic, device, diffusion
+from orogate.spice import SpiceError, fill, number, parse_figures, run_log
 
 STUDY = ROOT / "benches" / "study"
-CELL = STUDY / "bitcell_study.spice"
 SWEEP_CSV = ROOT / "design" / "bitcell_sweep.csv"
 ROWS = 32
 CWIRE_FF = 1.10
+SWITCH_WIDTH = 0.42
 
 WP = (0.84, 1.0, 1.2, 1.5, 2.0, 3.0)
 LP2 = (0.15, 0.25, 0.3, 0.35, 0.4, 0.5)
@@ -32,7 +31,7 @@ FOOTERS = tuple(product((0.42, 0.84), (0.15, 0.2, 0.25)))
 READ_CORNERS = ("sf_1v62_m40", "tt_1v80_27")
 BOOST = 0.19
 
-WRITE_LIMIT_NS = 3.0
+WRITE_LIMIT_NS = limit("write_time_corners", "max")
 WINDOW_NS = 10.0
 WL_HALF_NS = 0.525
 SETTLED = 0.1
@@ -58,7 +57,6 @@ POINT_KEYS = {
 }
 VARIANTS = {"read": ("boost",), "write": ("value",), "hold": ("rail", "state")}
 COUNTS = {"read": 2, "write": 2, "hold": 4}
-TOKEN = re.compile(r"@([A-Z0-9]+)@")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
 
 
@@ -237,13 +235,6 @@ def best(rows):
 
 # decks
 
-def render(template, values):
-    used = set(TOKEN.findall(template))
-    if used != set(values):
-        raise KitError(f"deck tokens {sorted(used)} do not match the values {sorted(values)}")
-    return TOKEN.sub(lambda match: str(values[match.group(1)]), template)
-
-
 def size_vectors(sizes):
     """Control lines that set the size vectors and their count."""
     if not sizes:
@@ -257,46 +248,58 @@ def size_vectors(sizes):
     return "\n".join(lines)
 
 
+def study_cell():
+    """The bitcell with its sizes as the parameters of the sweep and estimated junctions."""
+    sizes = {"wp": "{wp}", "lp1": "{lp1}", "lp2": "{lp2}", "wn": SWITCH_WIDTH, "ln": "{lsw}",
+             "wf": "{wf}", "lf": "{lf}"}
+    return bitcell_schematic(sizes, "bitcell_study", estimated=True,
+                             title="* bitcell of the sizing study, written by orogate study")
+
+
 def bitline_load(rows=ROWS):
     """Subcircuit of the bitline seen by the accessed cell, written into each run folder."""
-    lines = [f"* bitline of a {rows}-row column, written by orogate.study",
+    predischarge = cell_sizes("predischarge")
+    width, length = size_value(predischarge, "width", "predischarge"), size_value(predischarge, "length", "predischarge")
+    lines = [f"* bitline of a {rows}-row column, written by orogate study",
              "* wiring, the pre-discharge NMOS, a sense inverter estimate and the MN5 drains of the",
              "* idle cells, whose X sits at QB = 0 through MN4 (idle cells store 1)",
              ".subckt bitline BLB PD VDD VSS",
              f"cwire BLB VSS {{{rows}*cwire}}",
-             "xpd BLB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "xsn SO BLB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "xsp SO BLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "
-             "pd=1.42 ps=1.42"]
+             device("xpd", "BLB", "PD", "VSS", "VSS", MODELS["nfet"], width, length, **diffusion(width)),
+             device("xsn", "SO", "BLB", "VSS", "VSS", MODELS["nfet"], 1.0, 0.15, **diffusion(1.0)),
+             device("xsp", "SO", "BLB", "VDD", "VDD", MODELS["pfet"], 0.42, 0.15, **diffusion(0.42))]
     for row in range(1, rows):
-        lines.append(f"xidle{row} BLB VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l={{lsw}} "
-                     "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+        lines.append(device(f"xidle{row}", "BLB", "VSS", "VSS", "VSS", MODELS["nfetlvt"], SWITCH_WIDTH, "{lsw}",
+                            **diffusion(SWITCH_WIDTH)))
     lines.append(".ends bitline")
     return "\n".join(lines) + "\n"
 
 
 def corner_values(where):
-    return {"LIB": model_lib(), "SECTION": where.lib_section(), "TEMP": f"{where.temp:g}",
-            "VDD": f"{where.vdd:g}"}
+    return {"LIB": lib_line(where.lib_section()), "TEMP": f"{where.temp:g}", "VDD": f"{where.vdd:g}"}
+
+
+def first_size(size):
+    """The parameters of a size as a .param line, for the size that a loop starts from."""
+    return " ".join(f"{name}={getattr(size, name):g}" for name in SIZE_KEYS)
 
 
 def deck(bench, where, sizes, cwire_ff=CWIRE_FF):
     template = (STUDY / f"{bench}.sp").read_text()
-    values = dict(corner_values(where), SIZES=size_vectors(sizes))
+    values = dict(corner_values(where), SIZES=size_vectors(sizes), FIRST=first_size(sizes[0]))
     if "@CWIRE@" in template:
         values["CWIRE"] = f"{cwire_ff:g}f"
-    return render(template, values)
+    return fill(template, **values)
 
 
 # ngspice output
-
 
 
 def parse_points(text, bench):
     """Read the point lines that a study deck echoes, one dict of numbers per line.
 
     Each point also counts the solver fallbacks that ngspice noted since the point before
-    it, which needs the log in the order ngspice wrote it (see run_ordered).
+    it, which needs the log in the order ngspice wrote it (see spice.run_log).
     """
     expected = set(SIZE_KEYS + POINT_KEYS[bench])
     points = []
@@ -433,35 +436,13 @@ def format_row(row):
 
 # runs
 
-def run_ordered(text, folder, files):
-    """Run one deck in its own folder with one thread, with stdout unbuffered and stderr
-    merged into it, so every note of ngspice stays beside the point it belongs to."""
-    require_tools("ngspice", "stdbuf")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    for name, content in files.items():
-        (folder / name).write_text(content)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", "deck.sp"], cwd=folder,
-                            env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.out").write_text(result.stdout)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with status {result.returncode} in {folder.name}")
-    for line in result.stdout.splitlines():
-        if FATAL.match(line.strip()):
-            raise SpiceError(f"ngspice reported in {folder.name}: {line.strip()}")
-    return result.stdout
-
-
 def study_files():
-    return {"bitcell_study.spice": CELL.read_text(), "bitline.inc": bitline_load()}
+    return {"bitcell_study.spice": study_cell(), "bitline.inc": bitline_load()}
 
 
 def run_job(bench, name, index, chunk, folder, cwire_ff):
     text = deck(bench, corner(name), chunk, cwire_ff)
-    log = run_ordered(text, Path(folder) / f"{bench}_{name}_{index}", study_files())
+    log = run_log(text, Path(folder) / f"{bench}_{name}_{index}", study_files())
     return parse_points(log, bench)
 
 
@@ -472,17 +453,16 @@ def jobs(sizes, corners_by_bench):
             for index, chunk in enumerate(chunks)]
 
 
-def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF, progress=sys.stderr):
+def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF):
     every = tuple(entry.name for entry in locked_corners())
     benches = {"read": READ_CORNERS, "write": every, "hold": every}
     work = jobs(sizes, benches)
     points = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, *job, folder, cwire_ff): job for job in work}
-        for done, future in enumerate(as_completed(futures), 1):
+        for future in tqdm(as_completed(futures), total=len(work), desc="sweep", unit="run"):
             bench, name, index, _ = futures[future]
             points.setdefault((bench, name), []).extend(future.result())
-            print(f"[{done}/{len(work)}] {bench} {name} part {index}", file=progress, flush=True)
     results = {key: by_size(found, key[0], sizes) for key, found in sorted(points.items())}
     return summarize(sizes, results), results
 
@@ -495,8 +475,8 @@ def size_values(size):
 
 
 def run_check(name, values, folder, wanted):
-    text = render((STUDY / f"{name}.sp").read_text(), values)
-    log = run_ordered(text, Path(folder) / name, study_files())
+    text = fill((STUDY / f"{name}.sp").read_text(), **values)
+    log = run_log(text, Path(folder) / name, study_files())
     fallback = FALLBACK.search(log)
     if fallback:
         raise SpiceError(f"the {name} check needed {fallback.group(0).lower()}")
@@ -620,7 +600,6 @@ def hold_agrees(qb_sweep, kept_sweep, figures, rail):
 
 
 def point_size(point):
-    """The size that an echoed point names."""
     return Size(**{name: point[name] for name in SIZE_KEYS})
 
 
@@ -706,16 +685,22 @@ def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
     return ok, lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m orogate.study")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--folder", default="build/study")
+def add_parser(commands):
+    parser = commands.add_parser("study", help="sweep the bitcell sizes against read, write and hold",
+                                 description="Runs the bitcell sizing study over every locked corner, "
+                                             "writes design/bitcell_sweep.csv and compares one point of "
+                                             "each figure of the chosen size with a second simulation.")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: 2)")
+    parser.add_argument("--folder", default="build/study", help="run folder (default: build/study)")
     parser.add_argument("--cwire", type=float, default=CWIRE_FF,
-                        help="BLB wiring capacitance per cell in fF")
-    parser.add_argument("--csv", default=str(SWEEP_CSV))
-    args = parser.parse_args(argv)
+                        help=f"BLB wiring capacitance per cell in fF (default: {CWIRE_FF:g})")
+    parser.add_argument("--csv", default=str(SWEEP_CSV), help="sweep table (default: design/bitcell_sweep.csv)")
+    parser.set_defaults(run=run)
+
+
+def run(args):
     if args.jobs < 1:
-        print("orogate: --jobs must be at least 1", file=sys.stderr)
+        print("orogate study: --jobs must be at least 1", file=sys.stderr)
         return 2
     start = time.monotonic()
     folder = Path(args.folder)
@@ -730,7 +715,7 @@ def main(argv=None):
         print(TABLE_HEADER)
         for row in rows:
             print(format_row(row))
-        command = f"make study (python -m orogate.study --jobs {args.jobs} --cwire {args.cwire:g})"
+        command = f"orogate study --jobs {args.jobs} --cwire {args.cwire:g}"
         Path(args.csv).parent.mkdir(parents=True, exist_ok=True)
         Path(args.csv).write_text(csv_text(rows, command))
         print(f"{len(rows)} sizes ({len(second)} in the footer pass), "
@@ -755,7 +740,7 @@ def main(argv=None):
               f"{chosen.hold_margin.where}")
         agree, lines = run_checks(chosen, results, folder / "checks", args.cwire)
     except (KitError, SpiceError) as error:
-        print(f"orogate: {error}", file=sys.stderr)
+        print(f"orogate study: {error}", file=sys.stderr)
         return 2
     for line in lines:
         print(line)
@@ -765,6 +750,3 @@ def main(argv=None):
         return 2
     return status
 
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -6,8 +6,7 @@
 .option gmin=1e-18 abstol=1e-18 method=gear
 
 .subckt pair vc csb vdda
-@HEADER@
-xmk vc vc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=@KEEPER_WIDTH@ l=@KEEPER_LENGTH@
+@PAIR@
 .ends
 
 * the column: two cells, each with probes on VC and VDDA, and the mirrors of the other 30
