@@ -21,7 +21,7 @@ Findings
      - With minimum latch PMOS (hvt 0.42/0.15) a read of a stored 0 on a 20 to 30 fF bitline writes a 1 at tt and at the cold corners. With hvt 1.0/0.15 a stored 1 is lost at VC = VDD at tt 85 C.
      - high
      - The latch PMOS width and length, the length of MN3 to MN5 and the footer width are swept in a schematic study against read of a stored 0, both writes and static hold, before the cell is drawn.
-     - bitcell sizing study (doc/bitcell.rst); later read_upsets_*, write_time_*, hold_flips_*
+     - bitcell sizing study (bitcell page of the reference manual); later read_upsets_*, write_time_*, hold_flips_*
    * - R2
      - The stored 1 is held by picoampere leakage. ngspice's default gmin of 1e-12 S decides it, and at ss -40 C the cell loses its 1 under the default.
      - high
@@ -66,12 +66,12 @@ Findings
      - A standard-threshold header holds the idle rail near VDD at tt 85 C and the leakage ratio falls below 1.
      - high
      - The header is hvt and the keeper is long enough for an idle rail near 1.25 V at tt 85 C.
-     - idle-rail schematic run (doc/periphery.rst); leak_reduction (step 4)
+     - the keeper run and its second simulations (column periphery page, Keeper and idle rail); leak_reduction (step 4)
    * - R11
      - A header sized for exactly 100 mV leaves nothing for the rail resistance and the access transient.
      - medium
      - The header is sized for 80 mV, droop is read at row 31 on the rc-extracted column, and VC is widened.
-     - ``orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98``, which sizes the header for 80 mV and reads the droop at the row 31 end of VC with 1.97 ohm of estimated rail per row (doc/size.rst); the droop row on the rc-extracted column with fault header_quarter (step 4)
+     - ``orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98``, which sizes the header for 80 mV and reads the droop at the row 31 end of VC with 1.763 ohm of estimated rail per row (header sizing page); the droop row on the rc-extracted column with fault header_quarter (step 4)
    * - R12
      - The kit's sf section is fast NMOS with slow PMOS, the reverse of the source design's naming, so rows chosen by name miss the worst case.
      - medium
@@ -81,7 +81,7 @@ Findings
      - A column that alternates write 0 of one row with a read of another pumps charge into the idle cells that store 1. Write 0 charges X of each idle cell from Q through MN3, and the read then shares it onto QB through MN4. At tt_1v80_27 with the chosen cell (MP1 1.0/0.5, MP2 1.0/0.35), QB of an idle stored 1 went from 0.19 V to 0.53 V after five pairs and to 1.8 V after ten, so the 1 was lost. The provisional 1.5/0.35 cell lost it the same way.
      - high
      - After every write, with WA and WAB low and PD high, every word line is pulsed so that each X is emptied onto the grounded bitline. With a 1 ns clear pulse QB fell to 0.12 V over the same ten pairs. The write-disturb bench repeats write 0 and read until the idle QB settles.
-     - ``python -m orogate.review`` (benches/review/x_pumping.sp, both runs); the clear phase in the WL timing and write_disturb_corners (steps 3 and 4)
+     - tests/test_review.py (benches/review/x_pumping.sp, both runs); the clear phase in the WL timing and write_disturb_corners (steps 3 and 4)
    * - C2
      - The tiler labelled Q and QB of four rows only, so hold, read and write benches could neither set nor count the other 28 cells of sram_32x1, and a flipped middle row would go unseen.
      - high
@@ -96,7 +96,7 @@ Findings
      - No read or write figure stated the level of BS, so benches run unboosted would miss a read upset under a boosted word line, and benches run boosted would miss a slow write with BS at 0.
      - high
      - BS = 0 is boost off. The read, write and droop benches run with BS at 0 and at 1 and report the worse. The sizing study reads a stored 0 with WL at VDD and at VDD + 0.19 V, and writes with WL at VDD.
-     - bitcell sizing study (doc/bitcell.rst); read, write and droop benches (steps 4 and 5)
+     - bitcell sizing study (bitcell page of the reference manual); read, write and droop benches (steps 4 and 5)
    * - C5
      - compile put no limit on columns, while the word-line driver and the boost timing are fixed for 16 columns, so a 128-column array would be delivered with its step and its write pulse unchecked.
      - medium
@@ -106,12 +106,12 @@ Findings
      - The keeper was chosen for the leakage reduction at tt_1v80_85 alone. At sf_1v62_m40 the weak PMOS keeper and the strong NMOS leakage meet, and with the drawn cell and a 0.42/2.0 keeper the idle rail sat at 0.88 V against a retention voltage of 0.78 V, a hold margin of 103 mV under the 120 mV limit.
      - high
      - The keeper is chosen against the hold margin at every corner and the reduction together. On the final cell no hvt keeper meets both: 0.42/1.0 gives a reduction of 1.519 and 100 mV at sf_1v62_m40, 0.42/0.75 gives 111 mV and misses the reduction, and wider keepers lower the rail. The keeper is 0.42/1.0, and the margin stays open (see E2).
-     - ``python -m orogate.periphery keeper`` (column periphery page, Keeper and idle rail); hold_margin_corners and leak_reduction (step 4)
+     - ``orogate keeper`` (column periphery page, Keeper and idle rail); hold_margin_corners and leak_reduction (step 4)
    * - D2
      - The idle-rail deck took its static state from a DC point that ngspice reached only through gmin stepping at the cold corners, and that point held all 32 cells in one state, so 16 false flips were counted.
      - medium
      - Static states of columns and idle cells are taken from a 1000 s transient from the stored levels, not from an operating point. The sizing study opens the loop at the low node instead, and marks a hold point that needed a solver fallback undecided.
-     - ``python -m orogate.periphery keeper``, benches/size/dc.sp in ``orogate size``, the undecided count of ``make study``; hold and leakage benches (step 4)
+     - ``orogate keeper``, benches/size/dc.sp in ``orogate size``, the undecided count of ``make study``; hold and leakage benches (step 4)
    * - D3
      - The clear of C1 had no stated gap after the fall of WA and WAB. At ff_1v98_m40 an overlap of 100 ps rewrote every idle stored 1 of the accessed column, and 150 ps every stored 0.
      - medium
@@ -156,7 +156,7 @@ Findings
      - The long MP1 raises the retention voltage of the stored 1 at sf_1v62_m40 to 0.82 V, where it can no longer hold Q up against the fast NMOS leakage, so the hold margin falls to 100 mV with the 0.42/1.0 keeper. The study judged hold at fixed rails and missed it.
      - high
      - None yet. MP1 at 0.35 um would give 120 to 133 mV but brings the read and the write 0 back to their limits. A keeper or a cell whose margin holds at slow PMOS and -40 C is needed.
-     - ``python -m orogate.periphery keeper``; listed on signoff/pending under hold_margin_corners
+     - ``orogate keeper``; listed on signoff/pending under hold_margin_corners
    * - E3
      - The retention voltage at tt_1v80_27 is about 0.68 V against the 400 mV stretch row.
      - low
@@ -171,7 +171,7 @@ Findings
      - The smallest size that met every criterion of the study (MP2 at 0.3 um) lost its stored 1 on the extracted cell at fs_1v98_85 at VC = VDD, where the study's cell with estimated junctions kept QB at 0.58 V.
      - high
      - The hold of the extracted cell is checked at every corner before a size is drawn, and MP2 is 0.35 um, the next passing size.
-     - ``python -m orogate.periphery keeper`` and benches/size/dc.sp in ``orogate size``
+     - ``orogate keeper`` and benches/size/dc.sp in ``orogate size``
    * - V1
      - Edits of the measurement code that the unit tests let through: the stored state of I_idl picked with min in place of max (the test reused the state that the code reported), the droop of a point taken as its least, the check that the header runs agree disabled, the hold-margin tie-break of the study reversed, the study's hold check compared at its best point, a tie in the worst droop, and the pass side of the Q limit of the x pumping check.
      - medium

@@ -4,10 +4,10 @@ Column periphery
 Every column ends in a header pair on its rail VC and a pre-discharge device on
 its bitline BLB. Both cells are exactly one column pitch wide, so a row of them
 tiles under the bitcell columns. The drawing scripts are cells/header.tcl and
-cells/predischarge.tcl. The schematic cells/predischarge.spice is
-hand-written, and cells/header.spice is written by
-``python -m orogate.netlist header`` from design/sizing.toml and the sizes in
-cells/header.tcl.
+cells/predischarge.tcl. Their device sizes are in design/cells.toml, and the
+header's finger count is in design/sizing.toml. The schematics
+cells/header.spice and cells/predischarge.spice are written from those files
+by ``orogate netlist header`` and ``orogate netlist predischarge``.
 
 Header pair
 -----------
@@ -43,9 +43,11 @@ current per micrometre at every corner and sets the finger count, as the
 header sizing page describes. Its run on the drawn bitcell gives 4 fingers of
 2.0 um.
 
-The table below comes from ``python -m orogate.periphery currents``, which runs
-benches/study/periphery_dc.sp in build/study/periphery_dc. Its header figure
-at -40 C equals the 14.07 uA/um that ``orogate size`` finds at ss_1v62_m40.
+The table below comes from benches/study/periphery_dc.sp, which
+``pytest -s tests/test_periphery_checks.py -k orogate_size`` runs and prints.
+The test holds its header figures within 0.5 % of those that ``orogate size``
+finds at ss_1v62_m40 and ss_1v62_85 with a deck of its own (14.07 and
+14.48 uA/um in design/sizing.toml).
 
 =================================== ============== ==============
 Figure (2.0 um finger, ss, 1.62 V)  -40 C (uA/um)  85 C (uA/um)
@@ -65,8 +67,10 @@ retention voltage of the cell at every corner for the hold margin of 120 mV.
 The two pull the keeper length apart, and the weak PMOS keeper meets the
 strong NMOS leakage at sf_1v62_m40, where the rail is lowest.
 
-``python -m orogate.periphery keeper --jobs 6 --header-fingers 4`` runs
-benches/study/keeper.sp on the extracted bitcell (build/extracted/bitcell.spice)
+``orogate keeper --jobs 6`` runs
+benches/study/keeper.sp on the extracted bitcell (build/extracted/bitcell.spice),
+with the header fingers of design/sizing.toml and the keeper width of
+design/cells.toml,
 at every corner of the locked list, in build/study/keeper. Each run holds a
 32-cell column storing a checkerboard with the header off, the same column with
 the header held on, and two cells on a rail ramped from VDD to 0.3 V over
@@ -100,11 +104,15 @@ valid model of the 0.42 um hvt device at L = 0.5 or 0.6 um in the ss section,
 where ngspice stops on its parameter check. The margin needs a lower retention
 voltage at slow PMOS and -40 C, or a keeper whose drop falls at that corner.
 
-As a second simulation, ``python -m orogate.periphery idle --bitcell
-build/extracted/bitcell.spice`` takes the idle rail at tt_1v80_85 from
-operating points of benches/study/idle_rail.sp, with 3 header fingers and the
-checkerboard as nodeset. For the 0.42/1.0 keeper it gives 1.224 V and a
-reduction of 1.519, the same as the keeper run to the last digit shown.
+tests/test_periphery_checks.py runs the keeper run at tt_1v80_85 and
+sf_1v62_m40 for the 0.42/1.0 keeper and compares it with second simulations.
+A column of one cell of each state whose currents into VC and VDDA are mirrored
+15 times more (tests/cases/idle_mirror.sp) gives the same idle rail, 1.2241 V,
+the same currents with the header on and off, 334.4 and 220.1 pA, and so the
+same reduction, 1.519. A retention ramp ten times slower
+(tests/cases/retention_slow.sp) gives 0.8214 V at sf_1v62_m40 against the
+keeper run's 0.8207 V. The test holds the rail and the retention within 10 mV
+and the currents within 5 %.
 
 Pre-discharge device
 --------------------
@@ -139,8 +147,8 @@ Layout
 ------
 
 Both cells take the column pitch as the parameter ``pitch`` (3.5 um until the
-bitcell is final), and every device width, length and finger count is a
-parameter at the top of its script. Fingers are stacked upwards with the channel
+bitcell is final). Every device width and length comes from design/cells.toml,
+and the header's finger count from design/sizing.toml. Fingers are stacked upwards with the channel
 width across the cell. The supplies run as horizontal metal 1 rails along the
 bottom and top edges, inside the boundary, and the column nets run as vertical
 metal 2 tracks. The boundary is the FIXED_BBOX property of each cell, which Magic

@@ -7,7 +7,18 @@ size`` measures these currents on the extracted bitcell, sizes the header in
 whole fingers at the worst process, supply and temperature, and confirms the
 rail droop on the netlisted column with that header. The result is
 design/sizing.toml, from which cells/header.tcl takes its finger count and
-``python -m orogate.netlist header`` writes cells/header.spice.
+``orogate netlist header`` writes cells/header.spice. The device sizes of every
+leaf cell, the header finger and the keeper among them, are in
+design/cells.toml.
+
+Every bench of the command loads the kit's combined model library,
+libs.tech/combined/sky130.lib.spice, which loads several times faster than
+libs.tech/ngspice/sky130.lib.spice. The two do not agree. One header finger of
+2.0/0.15 um at Vsd = 80 mV, as benches/size/dc.sp draws it, carries 18.98 uA/um
+at tt_1v80_27 with the combined library and 22.20 uA/um (17 % more) with the
+ngspice library, 21.96 against 32.91 uA/um at ff_1v98_m40 and 14.07 against
+13.29 uA/um at ss_1v62_m40. The figures of this page are those of the combined
+library.
 
 Command
 -------
@@ -24,29 +35,37 @@ Option     Meaning
 --vdd      supplies in volts, 1.0 to 2.0
 --temp     temperatures in C, default -40, 27 and 85
 --jobs     ngspice processes at once, default 2
---out      sizing table, default design/sizing.toml
+--out      sizing table, default design/sizing.toml (see below)
 --folder   run folder, default build/size
 ========== ================================================================
 
 Each process and supply pair is run at every temperature, and each pair and
 temperature is a point. Every ngspice run has its own folder under
-build/size and one thread. A text bar on stderr counts the points of the
+build/size and one thread. A progress bar on stderr counts the points of the
 measurement and of the confirmation.
+
+A run whose points do not cover those of the committed design/sizing.toml
+writes build/size/sizing.toml instead and says so, unless ``--out`` names a
+file, so a quick run at one corner never replaces the full table.
 
 The arguments, PDK_ROOT and the tools (ngspice, Magic, signoff and make) are
 checked before anything is simulated. Rows of 0 or above 32, an unknown
 process, an empty list, a value that is not a number, a missing tool and any
 ngspice output that cannot be read stop the command with one line that names
-the problem and exit status 2. design/sizing.toml is then left as it was,
+the problem and exit status 2, and so does an ``--out`` that cannot be
+written, before anything is simulated. design/sizing.toml is then left as it was,
 because the table is written only at the end, to a temporary file that is
-renamed into place. A droop above 100 mV ends the command with status 1 after
+renamed into place. A droop above the limit of the droop row of the
+specification (signoff/sram.limits.toml) ends the command with status 1 after
 the table has been printed and written, with ``passed = false``.
 
 The command uses build/extracted/bitcell.spice and
 build/extracted/predischarge.spice. It first runs ``make`` for both GDS files
 and then ``signoff extract signoff/sram.toml`` for each cell whose netlist is
 missing or older than its drawing script, cells/draw.tcl, its schematic or its
-GDS. ``make size`` runs the full command with ``JOBS`` processes.
+GDS. A netlist that is up to date but unusable (empty, cut short or without a
+device) is extracted once more, and the message names what was wrong with it.
+``make size`` runs the full command with ``JOBS`` processes.
 
 Method
 ------
@@ -59,7 +78,8 @@ read and during a write. benches/size/access.sp holds VC of the accessed cell
 on a source at VDD and reads the current of that source. Its bitline carries
 the other N - 1 rows as extracted bitcells, with their rail on a separate
 source, and the extracted pre-discharge cell. The load is therefore the
-extracted BLB wiring of N cells (1.10 fF each, 35 fF for 32 rows), the drains
+extracted BLB wiring of N cells (1.02 fF each, as the bitcell layout page
+gives it, so 32.7 fF for 32 rows), the drains
 of N MN5 devices and the BLB track and drain of the pre-discharge device. The
 sense inverter and the column driver are not built yet and are not part of
 the load.
@@ -108,7 +128,7 @@ Header width
 
 The header current per micrometre comes from a DC run of one
 sky130_fd_pr__pfet_01v8_hvt finger of the width and length of
-cells/header.tcl (``header_width`` 2.0 um, ``header_length`` 0.15 um) at
+design/cells.toml (``finger_width`` 2.0 um, ``finger_length`` 0.15 um) at
 Vsd = 80 mV and Vsg = VDD, at every point. At every point
 
     I_D = I_act + (N - 1) I_idl
@@ -125,8 +145,9 @@ build/size/header and extracted there by signoff. The netlister then writes
 the N-row column over the extracted bitcell, header and pre-discharge cells.
 For this bench only, VC between the header and row 0 and between each pair of
 rows is a resistor of one row of the drawn VC track. It is met2 of 0.125 ohm
-per square from the kit's Magic technology file, 0.30 um wide over a 4.73 um
-row, so 1.97 ohm per row and 63 ohm over 32 rows. The extracted leaves hold no
+per square from the kit's Magic technology file, 0.30 um wide over the
+4.23 um row of the drawn bitcell, so 1.763 ohm per row (``rail_ohms_per_row``
+of design/sizing.toml) and 56.4 ohm over 32 rows. The extracted leaves hold no
 wire resistance, and the netlist that layout versus schematic sees has no
 resistors.
 
@@ -135,7 +156,7 @@ its keeper level, rows 0 to N - 2 storing a checkerboard (even rows store 1),
 and row N - 1 in the state its operation needs. Each of the read, the write 1
 and the write 0 of row N - 1 is a separate run. The droop is VDD minus the
 lowest VC at the row N - 1 end of the rail from the start of the WL rise to the
-start of its fall. The limit is 100 mV.
+start of its fall.
 
 The stimuli are sources with 50 ps edges, because the word line and column
 drivers are not built yet. The timing is that of benches/timing.inc.
@@ -188,8 +209,8 @@ droop_mv             the largest of the three
 notes                states that differed from those expected
 ==================== ==========================================================
 
-``make`` redraws the header when design/sizing.toml changes and writes
-cells/header.spice from the same figures. A unit test compares the committed
+``make`` redraws the header when design/sizing.toml or design/cells.toml
+changes and writes cells/header.spice from the same figures. A unit test compares the committed
 schematic with the generator, and another compares the recorded source hashes
 with the sources, so a changed bitcell calls for a new run.
 
@@ -287,7 +308,8 @@ Not covered here
 
 The droop is read on a column of C-only extracted leaves with the estimated
 rail resistance above, not on sram_32x1 extracted with resistance, which waits
-for the tiler. The VC track is not widened. At the largest I_act of 178.7 uA
-the 63 ohm rail drops 11 mV, inside the 20 mV left beside the header's 80 mV.
+for the tiler. The VC track is not widened. At the largest I_act of 130.3 uA
+(ff_1v98_m40, write 1) the 56.4 ohm rail drops 7.3 mV, inside the 20 mV left
+beside the header's 80 mV.
 The header_quarter fault and the droop bench of signoff come with the column
 benches.

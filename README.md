@@ -13,15 +13,23 @@ On a fresh machine with the tools below, two commands are needed:
 
     .venv/bin/orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98
 
-`orogate compile`, `orogate trim` and `orogate spec` are not written yet, and each says so with exit status 2.
+| Command | Use |
+|---|---|
+| `orogate size` | sizes the column header from the extracted bitcell and writes design/sizing.toml |
+| `orogate study` | sweeps the bitcell sizes against read, write and hold and writes design/bitcell_sweep.csv |
+| `orogate keeper` | runs the idle column against the keeper length at every locked corner |
+| `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
+| `orogate compile`, `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
-The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (doc/size.rst). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+The device sizes of every leaf cell are in design/cells.toml, from which the drawing scripts, the schematics and the benches take them.
+
+The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| Python 3.11 or newer, with klayout and numpy from PyPI | the package |
+| Python 3.11 or newer, with klayout, numpy and tqdm from PyPI | the package |
 | ngspice | every simulation, one thread per run |
 | Magic | drawing the leaf cells from cells/CELL.tcl |
 | netgen and KLayout | called by signoff for LVS and DRC |
