@@ -104,8 +104,12 @@ def size_value(sizes, name, cell="bitcell"):
     return float(value)
 
 
+# cold crossings of the specification's ranges that the locked list leaves out
+CROSSINGS = (Corner("ss_1v98_m40", "ss", 1.98, -40.0), Corner("fs_1v98_m40", "fs", 1.98, -40.0))
+
+
 def corner(name, path=LIMITS):
-    for entry in locked_corners(path):
+    for entry in (*locked_corners(path), *CROSSINGS):
         if entry.name == name:
             return entry
     raise KitError(f"unknown corner {name}")

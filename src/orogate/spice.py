@@ -62,25 +62,47 @@ def parse_figures(text, wanted):
     return found
 
 
-def run_log(deck, folder, files=None):
+def finished(folder, deck, files):
+    """The log of an earlier run of the same deck and files in this folder that ended well."""
+    try:
+        if (folder / "deck.sp").read_text() != deck or not (folder / "done").is_file():
+            return None
+        if any((folder / name).read_text() != text for name, text in files.items()):
+            return None
+        return (folder / "ngspice.out").read_text()
+    except FileNotFoundError:
+        return None
+
+
+def run_log(deck, folder, files=None, reuse=False):
     """Run one deck in its own folder with one thread and return what ngspice printed.
+    With reuse, a folder that holds a finished run of the same deck and files is read
+    instead, so a long study that stopped goes on where it stopped.
 
     stdout is unbuffered and stderr is merged into it, so a note of ngspice stays
     beside the line it belongs to."""
     require_tools("ngspice", "stdbuf")
     folder = Path(folder)
+    files = files or {}
+    if reuse:
+        log = finished(folder, deck, files)
+        if log is not None:
+            check_log(log, f"ngspice in {folder.name}")
+            return log
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "done").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
-    for name, text in (files or {}).items():
+    for name, text in files.items():
         (folder / name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "ngspice.out").write_text(result.stdout)
+    check_log(result.stdout, f"ngspice in {folder.name}")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with status {result.returncode} in {folder.name}")
-    check_log(result.stdout, f"ngspice in {folder.name}")
+    (folder / "done").write_text("")
     return result.stdout
 
 
