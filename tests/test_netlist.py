@@ -145,7 +145,7 @@ def test_committed_schematics_are_those_of_the_generator(capsys, cell):
 def test_bitcell_schematic_follows_the_sizes_in_place():
     text = bitcell_schematic(bitcell_sizes(override="wp 3.0 lp1 0.45"))
     assert "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.45" in text
-    assert "XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.35" in text
+    assert f"XMP2 QB Q VC VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l={bitcell_sizes()['lp2']:g}" in text
 
 
 @pytest.mark.parametrize("override, problem", [("wp", "pairs"), ("wz 1.0", "no size wz"),
@@ -156,8 +156,9 @@ def test_garbled_sizes_in_place_fail(override, problem):
 
 
 def test_estimated_junctions_follow_a_parameter():
-    text = bitcell_schematic({"wp": "{wp}", "lp1": 0.5, "lp2": 0.35, "wn": 0.42, "ln": 0.15, "wf": 0.42,
-                              "lf": 0.15}, "cell", estimated=True)
+    sizes = {"wp": "{wp}", "lp1": 0.5, "lp2": 0.35, "wn3": 0.42, "ln3": 0.15, "wn4": 0.42, "ln4": 0.15,
+             "wn5": 0.42, "ln5": 0.15, "wf": 0.42, "lf": 0.15}
+    text = bitcell_schematic(sizes, "cell", estimated=True)
     assert "XMP1 Q QB VC VDDA sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} " \
            "pd={2*(wp+0.29)} ps={2*(wp+0.29)}" in text
     assert "XMN6 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" in text

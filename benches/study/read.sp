@@ -25,18 +25,7 @@ xloadb blbb pd vdd 0 bitline
 @SIZES@
 let i = 0
 while i < count
-  let wpv = wps[i]
-  let lp1v = lp1s[i]
-  let lp2v = lp2s[i]
-  let lswv = lsws[i]
-  let wfv = wfs[i]
-  let lfv = lfs[i]
-  alterparam wp = $&wpv
-  alterparam lp1 = $&lp1v
-  alterparam lp2 = $&lp2v
-  alterparam lsw = $&lswv
-  alterparam wf = $&wfv
-  alterparam lf = $&lfv
+@ALTER@
   reset
   tran 2p 12n 0 10p
   meas tran qpeak max v(xcell.q) from=0.5n to=12n
@@ -47,8 +36,8 @@ while i < count
   meas tran qbminb min v(xcellb.qb) from=0.5n to=6n
   meas tran qendb find v(xcellb.q) at=12n
   meas tran blbfallb find v(blbb) at=5.525n
-  echo "read wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv boost=0 qpeak=$&qpeak qbmin=$&qbmin qend=$&qend blb=$&blbfall"
-  echo "read wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv boost=1 qpeak=$&qpeakb qbmin=$&qbminb qend=$&qendb blb=$&blbfallb"
+  echo "read @FIELDS@ boost=0 qpeak=$&qpeak qbmin=$&qbmin qend=$&qend blb=$&blbfall"
+  echo "read @FIELDS@ boost=1 qpeak=$&qpeakb qbmin=$&qbminb qend=$&qendb blb=$&blbfallb"
   let i = i + 1
 end
 .endc

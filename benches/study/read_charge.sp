@@ -4,7 +4,7 @@
 .include bitline.inc
 .temp @TEMP@
 .param vdd=@VDD@ cwire=@CWIRE@
-.param wp=@WP@ lp1=@LP1@ lp2=@LP2@ lsw=@LSW@ wf=@WF@ lf=@LF@
+.param @FIRST@
 
 * the read of read.sp with WL at VDD
 vvdd vdd 0 {vdd}

@@ -30,18 +30,7 @@ xload0 blb0 pd vdd 0 bitline
 @SIZES@
 let i = 0
 while i < count
-  let wpv = wps[i]
-  let lp1v = lp1s[i]
-  let lp2v = lp2s[i]
-  let lswv = lsws[i]
-  let wfv = wfs[i]
-  let lfv = lfs[i]
-  alterparam wp = $&wpv
-  alterparam lp1 = $&lp1v
-  alterparam lp2 = $&lp2v
-  alterparam lsw = $&lswv
-  alterparam wf = $&wfv
-  alterparam lf = $&lfv
+@ALTER@
   reset
   tran 2p 10.6n 0 5p
   let rail1 = v(vc1)[0]
@@ -59,8 +48,8 @@ while i < count
   meas tran qbstart0 find v(xzero.qb) at=0.5n
   meas tran qend0 find v(xzero.q) at=10.525n
   meas tran qbend0 find v(xzero.qb) at=10.525n
-  echo "write wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv value=1 rail=$&rail1 last=$&last1 qstart=$&qstart1 qbstart=$&qbstart1 qend=$&qend1 qbend=$&qbend1"
-  echo "write wp=$&wpv lp1=$&lp1v lp2=$&lp2v lsw=$&lswv wf=$&wfv lf=$&lfv value=0 rail=$&rail0 last=$&last0 qstart=$&qstart0 qbstart=$&qbstart0 qend=$&qend0 qbend=$&qbend0"
+  echo "write @FIELDS@ value=1 rail=$&rail1 last=$&last1 qstart=$&qstart1 qbstart=$&qbstart1 qend=$&qend1 qbend=$&qbend1"
+  echo "write @FIELDS@ value=0 rail=$&rail0 last=$&last0 qstart=$&qstart0 qbstart=$&qbstart0 qend=$&qend0 qbend=$&qbend0"
   let i = i + 1
 end
 .endc

@@ -8,89 +8,109 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from orogate.kit import ROOT, KitError, cell_sizes, corner, lib_line, limit, locked_corners, size_value
-from orogate.netlist import MODELS, bitcell_schematic, device, diffusion
+from orogate import mismatch
+from orogate.kit import (CROSSINGS, ROOT, KitError, cell_sizes, corner, lib_line, limit, locked_corners,
+                         size_value)
+from orogate.netlist import BITCELL_SIZES, MODELS, bitcell_schematic, device, diffusion
+from orogate.periphery import header_fingers, header_sizes, keeper_corner
 from orogate.spice import SpiceError, fill, number, parse_figures, run_log
 
 STUDY = ROOT / "benches" / "study"
 SWEEP_CSV = ROOT / "design" / "bitcell_sweep.csv"
+CONFIRM_CSV = ROOT / "design" / "bitcell_mismatch.csv"
 ROWS = 32
 CWIRE_FF = 1.10
-SWITCH_WIDTH = 0.42
+SIZE_KEYS = BITCELL_SIZES
 
-WP = (0.84, 1.0, 1.2, 1.5, 2.0, 3.0)
-LP2 = (0.15, 0.25, 0.3, 0.35, 0.4, 0.5)
-LSW = (0.15, 0.2, 0.225, 0.25)
-ASYM_WP = (0.84, 1.0, 1.2)
-ASYM_LP2 = (0.25, 0.3, 0.35, 0.4)
-ASYM_LSW = (0.15, 0.2)
-ASYM_LP1 = (0.5, 0.75)
-FOOTER = (0.42, 0.15)
-FOOTERS = tuple(product((0.42, 0.84), (0.15, 0.2, 0.25)))
+# candidates around the trade-off of the cold hold against the hot read of a stored 0
+WP = (1.0, 1.26)
+LP1 = (0.4, 0.5)
+LP2 = (0.25,)
+MN3 = ((0.42, 0.15), (0.42, 0.18))
+MN4 = ((0.84, 0.2), (1.0, 0.15), (1.0, 0.2))
+MN5 = ((0.84, 0.2), (1.0, 0.2))
+FOOTER = ((0.42, 0.15),)
 
-READ_CORNERS = ("sf_1v62_m40", "tt_1v80_27")
-BOOST = 0.19
+READ_CORNERS = ("sf_1v62_m40", "tt_1v80_27", "ss_1v62_85", "fs_1v62_85")
+KEEPER_SCREEN = ("sf_1v62_m40", "tt_1v80_85")
+LEAK_CORNER = "tt_1v80_85"
+SCREEN_HOLDS = ("ss_1v62_85", "ss_1v62_m40", "sf_1v62_m40", "fs_1v98_85", "ff_1v98_m40",
+                "ss_1v98_m40", "fs_1v98_m40")
+CONFIRM_HOLDS = ("ss_1v62_85", "ss_1v62_m40", "sf_1v62_m40", "fs_1v98_85")
+CONFIRM_SEEDS = tuple(range(1, 21))
+READ_MC_CORNERS = ("ss_1v62_85", "fs_1v62_85", "sf_1v62_m40")
+WRITE_MC_CORNERS = ("fs_1v62_m40", "fs_1v62_85")
+MC_SAMPLES = 256
+MC_CELLS_PER_RUN = 64
+COLD = ("ss_1v62_m40", "sf_1v62_m40", "fs_1v62_m40", "ff_1v98_m40", "ss_1v98_m40", "fs_1v98_m40")
+LONG_CELLS = 16
 
 WRITE_LIMIT_NS = limit("write_time_corners", "max")
+# The hold margin and the leakage reduction also depend on the keeper, which is chosen
+# after the cell, so the cell is held to a retention voltage at sf_1v62_m40 that leaves
+# the margin of the specification below the idle rail of the drawn keeper there (0.917 V).
+RETENTION_TARGET_V = 0.797
 WINDOW_NS = 10.0
 WL_HALF_NS = 0.525
 SETTLED = 0.1
-HOLD_MARGIN_MV = 200.0
 CHUNK = 20
 
 CHARGE_TOLERANCE = 0.05
 WRITE_TOLERANCE_NS = 0.02
 HOLD_TOLERANCE_V = 0.01
-SETTLE_V = 0.002
 # the sweep's time steps of up to 10 ps put the peak of Q about 5 mV high on the drawn cell
 READ_TOLERANCE_V = 0.01
-VTH_TOLERANCE_V = 0.002
-# over the corners and footers tried, the extrapolated threshold lies from 35 mV below to
-# 10 mV above the printed vth
-THRESHOLD_TOLERANCE_V = 0.05
 
-SIZE_KEYS = ("wp", "lp1", "lp2", "lsw", "wf", "lf")
 POINT_KEYS = {
     "read": ("boost", "qpeak", "qbmin", "qend", "blb"),
     "write": ("value", "rail", "last", "qstart", "qbstart", "qend", "qbend"),
-    "hold": ("rail", "state", "held", "q", "qb", "vth"),
 }
-VARIANTS = {"read": ("boost",), "write": ("value",), "hold": ("rail", "state")}
-COUNTS = {"read": 2, "write": 2, "hold": 4}
+VARIANTS = {"read": ("boost",), "write": ("value",)}
+COUNTS = {"read": 2, "write": 2}
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
 
 
 @dataclass(frozen=True, order=True)
 class Size:
     wp: float
+    lp1: float
     lp2: float
-    lsw: float
-    wf: float = FOOTER[0]
-    lf: float = FOOTER[1]
-    lp1: float = None
+    wn3: float
+    ln3: float
+    wn4: float
+    ln4: float
+    wn5: float
+    ln5: float
+    wf: float
+    lf: float
 
-    def __post_init__(self):
-        if self.lp1 is None:
-            object.__setattr__(self, "lp1", self.lp2)
+    @classmethod
+    def of(cls, values):
+        return cls(**{name: float(values[name]) for name in SIZE_KEYS})
 
+    # the outline of cells/bitcell.tcl
     @property
     def width(self):
-        return max(1.95, 1.21 + self.lp1 + self.lp2)
+        return max(1.95, 1.275 + self.ln5 + max(self.wn3, self.wn4), 0.995 + self.ln5 + self.wf,
+                   1.21 + self.lp1 + self.lp2)
 
     @property
     def height(self):
-        return 3.23 + self.wp + 2 * (self.lsw - 0.15) + (self.lf - 0.15)
+        return 2.36 + self.wp + self.wn5 + self.ln3 + self.ln4 + self.lf
 
     @property
     def area(self):
         return self.width * self.height
 
+    def values(self):
+        return {name: getattr(self, name) for name in SIZE_KEYS}
+
     def key(self):
         return tuple(round(getattr(self, name), 3) for name in SIZE_KEYS)
 
     def label(self):
-        return (f"wp {self.wp:g} lp1 {self.lp1:g} lp2 {self.lp2:g} ln {self.lsw:g} "
-                f"wf {self.wf:g} lf {self.lf:g}")
+        return (f"MP1 {self.wp:g}/{self.lp1:g} MP2 {self.wp:g}/{self.lp2:g} MN3 {self.wn3:g}/{self.ln3:g} "
+                f"MN4 {self.wn4:g}/{self.ln4:g} MN5 {self.wn5:g}/{self.ln5:g} MN6 {self.wf:g}/{self.lf:g}")
 
 
 @dataclass(frozen=True)
@@ -107,9 +127,12 @@ class Row:
     read_qbmin: Figure
     read_blb: Figure
     write_time: Figure
-    hold_flips: int
     hold_margin: Figure
-    undecided: int = 0
+    retention: Figure
+    reduction: float
+    errors: int
+    screen: object = None
+    crossing: object = None
 
     @property
     def read_ok(self):
@@ -120,31 +143,35 @@ class Row:
         return write_ok(self.write_time.value)
 
     @property
+    def retention_ok(self):
+        return self.errors == 0 and self.retention.value <= RETENTION_TARGET_V
+
+    @property
+    def nominal_ok(self):
+        return self.read_ok and self.write_ok and self.retention_ok
+
+    @property
     def hold_ok(self):
-        return self.hold_flips == 0 and hold_margin_ok(self.hold_margin.value)
+        return self.screen is not None and self.screen.flips == 0
 
     @property
     def passed(self):
-        return self.read_ok and self.write_ok and self.hold_ok and not self.undecided
+        return self.nominal_ok and self.hold_ok
 
     def failures(self):
-        checks = (("read", self.read_ok), ("write", self.write_ok), ("hold", self.hold_ok),
-                  ("undecided", not self.undecided))
+        checks = (("read", self.read_ok), ("write", self.write_ok), ("retention", self.retention_ok),
+                  ("hold", self.hold_ok))
         return [name for name, ok in checks if not ok]
 
 
 def sweep():
-    symmetric = [Size(wp, lp, lsw) for wp, lp, lsw in product(WP, LP2, LSW)]
-    longer_mp1 = [Size(wp, lp2, lsw, lp1=lp1)
-                  for wp, lp2, lsw, lp1 in product(ASYM_WP, ASYM_LP2, ASYM_LSW, ASYM_LP1)]
-    return symmetric + longer_mp1
+    return [Size(wp, lp1, lp2, wn3, ln3, wn4, ln4, wn5, ln5, wf, lf)
+            for wp, lp1, lp2, (wn3, ln3), (wn4, ln4), (wn5, ln5), (wf, lf)
+            in product(WP, LP1, LP2, MN3, MN4, MN5, FOOTER)]
 
 
-def footer_pass(rows):
-    """Footer variants of every size that reads, writes and keeps both states in the first pass."""
-    return [replace(row.size, wf=wf, lf=lf) for row in rows
-            if row.read_ok and row.write_ok and row.hold_flips == 0 and not row.undecided
-            for wf, lf in FOOTERS if (wf, lf) != (row.size.wf, row.size.lf)]
+def drawn():
+    return Size.of(cell_sizes("bitcell"))
 
 
 # criteria
@@ -176,26 +203,6 @@ def write_ok(t_write_ns):
     return t_write_ns <= WRITE_LIMIT_NS
 
 
-def hold_kept(point):
-    """A state is kept when its hold point was found with the high node within 10 % of the rail."""
-    high = (1 - SETTLED) * point["rail"]
-    if not point["held"]:
-        return False
-    if point["state"] == 1:
-        return point["q"] >= high and point["q"] > point["qb"]
-    return point["qb"] >= high and point["qb"] > point["q"]
-
-
-def hold_margin_mv(point):
-    """Footer threshold minus QB in the stored 1 state; a lost state counts with QB at the rail."""
-    qb = point["qb"] if hold_kept(point) else point["rail"]
-    return (point["vth"] - qb) * 1e3
-
-
-def hold_margin_ok(margin_mv):
-    return margin_mv >= HOLD_MARGIN_MV
-
-
 def worst(figures, larger_is_worse):
     """The worst of a list of figures; the first one wins a tie."""
     if not figures:
@@ -207,30 +214,28 @@ def worst(figures, larger_is_worse):
     return pick
 
 
+def screen_key(row):
+    """Flips at the locked conditions, then at the crossings, then the highest QB of a kept 1."""
+    def part(found):
+        if found is None:
+            return (float("inf"), float("inf"))
+        return (found.flips, -1.0 if found.highest_low is None else found.highest_low)
+    return (*part(row.screen)[:1], *part(row.crossing)[:1], part(row.screen)[1])
+
+
 def choose(rows):
-    """The smallest passing cell; on equal area the larger hold margin, then the higher QB in a read."""
-    passing = [row for row in rows if row.passed]
-    if not passing:
-        return None
-    return min(passing, key=lambda row: (round(row.size.area, 6), -row.hold_margin.value,
-                                         -row.read_qbmin.value, row.size))
-
-
-def slack(row):
-    """The smaller of the hold margin and the write time slack, each relative to its limit."""
-    hold = (row.hold_margin.value - HOLD_MARGIN_MV) / HOLD_MARGIN_MV
-    write = (WRITE_LIMIT_NS - row.write_time.value) / WRITE_LIMIT_NS
-    return min(hold, write)
+    """The smallest passing cell and the next; on equal area the fewer flips at the crossings,
+    then the lower QB of a kept 1."""
+    passing = sorted((row for row in rows if row.passed),
+                     key=lambda row: (round(row.size.area, 6), screen_key(row), row.size))
+    return passing[:2]
 
 
 def best(rows):
-    """Where no size passes: of the sizes that read without upset, keep both states at every
-    corner and write in time, the one with the largest slack, then the smaller area."""
-    usable = [row for row in rows if row.read_ok and row.write_ok and row.hold_flips == 0
-              and not row.undecided]
-    if not usable:
-        return None
-    return min(usable, key=lambda row: (-slack(row), round(row.size.area, 6), row.size))
+    """Where no size passes: of the sizes that meet the nominal criteria and were screened, the one
+    with the fewest flips, then the smaller area."""
+    usable = [row for row in rows if row.nominal_ok and row.screen is not None]
+    return sorted(usable, key=lambda row: (screen_key(row), round(row.size.area, 6), row.size))[:2]
 
 
 # decks
@@ -248,18 +253,28 @@ def size_vectors(sizes):
     return "\n".join(lines)
 
 
+def size_loop():
+    """Control lines that set the parameters to the sizes of entry i."""
+    lines = [f"  let {name}v = {name}s[i]" for name in SIZE_KEYS]
+    lines += [f"  alterparam {name} = $&{name}v" for name in SIZE_KEYS]
+    return "\n".join(lines)
+
+
+def size_fields():
+    return " ".join(f"{name}=$&{name}v" for name in SIZE_KEYS)
+
+
 def study_cell():
-    """The bitcell with its sizes as the parameters of the sweep and estimated junctions."""
-    sizes = {"wp": "{wp}", "lp1": "{lp1}", "lp2": "{lp2}", "wn": SWITCH_WIDTH, "ln": "{lsw}",
-             "wf": "{wf}", "lf": "{lf}"}
-    return bitcell_schematic(sizes, "bitcell_study", estimated=True,
+    """The bitcell with its sizes as parameters and estimated junctions."""
+    return bitcell_schematic({name: f"{{{name}}}" for name in SIZE_KEYS}, "bitcell_study", estimated=True,
                              title="* bitcell of the sizing study, written by orogate study")
 
 
 def bitline_load(rows=ROWS):
     """Subcircuit of the bitline seen by the accessed cell, written into each run folder."""
     predischarge = cell_sizes("predischarge")
-    width, length = size_value(predischarge, "width", "predischarge"), size_value(predischarge, "length", "predischarge")
+    width = size_value(predischarge, "width", "predischarge")
+    length = size_value(predischarge, "length", "predischarge")
     lines = [f"* bitline of a {rows}-row column, written by orogate study",
              "* wiring, the pre-discharge NMOS, a sense inverter estimate and the MN5 drains of the",
              "* idle cells, whose X sits at QB = 0 through MN4 (idle cells store 1)",
@@ -269,14 +284,15 @@ def bitline_load(rows=ROWS):
              device("xsn", "SO", "BLB", "VSS", "VSS", MODELS["nfet"], 1.0, 0.15, **diffusion(1.0)),
              device("xsp", "SO", "BLB", "VDD", "VDD", MODELS["pfet"], 0.42, 0.15, **diffusion(0.42))]
     for row in range(1, rows):
-        lines.append(device(f"xidle{row}", "BLB", "VSS", "VSS", "VSS", MODELS["nfetlvt"], SWITCH_WIDTH, "{lsw}",
-                            **diffusion(SWITCH_WIDTH)))
+        lines.append(device(f"xidle{row}", "BLB", "VSS", "VSS", "VSS", MODELS["nfetlvt"], "{wn5}", "{ln5}",
+                            **diffusion("{wn5}")))
     lines.append(".ends bitline")
     return "\n".join(lines) + "\n"
 
 
-def corner_values(where):
-    return {"LIB": lib_line(where.lib_section()), "TEMP": f"{where.temp:g}", "VDD": f"{where.vdd:g}"}
+def corner_values(where, mismatch_section=False):
+    return {"LIB": lib_line(where.lib_section(mismatch_section)), "TEMP": f"{where.temp:g}",
+            "VDD": f"{where.vdd:g}"}
 
 
 def first_size(size):
@@ -286,14 +302,12 @@ def first_size(size):
 
 def deck(bench, where, sizes, cwire_ff=CWIRE_FF):
     template = (STUDY / f"{bench}.sp").read_text()
-    values = dict(corner_values(where), SIZES=size_vectors(sizes), FIRST=first_size(sizes[0]))
-    if "@CWIRE@" in template:
-        values["CWIRE"] = f"{cwire_ff:g}f"
+    values = dict(corner_values(where), SIZES=size_vectors(sizes), FIRST=first_size(sizes[0]),
+                  ALTER=size_loop(), FIELDS=size_fields(), CWIRE=f"{cwire_ff:g}f")
     return fill(template, **values)
 
 
 # ngspice output
-
 
 def parse_points(text, bench):
     """Read the point lines that a study deck echoes, one dict of numbers per line.
@@ -367,82 +381,114 @@ def write_label(where, point):
     return f"{where.name} write {int(point['value'])}"
 
 
-def hold_label(where, point):
-    return f"{where.name} VC={point['rail']:.2f}"
-
-
-def summarize(sizes, results):
-    """Fold the points of every corner into one row per size with the worst figure of each criterion."""
+def nominal_rows(sizes, results, keepers):
+    """One row per size with the worst figure of each nominal criterion. keepers holds the keeper
+    point of each size (by key) and corner."""
     rows = []
     for size in sizes:
-        margins, qbmins, blbs, times, holds = [], [], [], [], []
-        upsets = flips = undecided = 0
+        margins, qbmins, blbs, times = [], [], [], []
+        upsets = 0
         for (bench, name), grouped in results.items():
             where = corner(name)
             for point in grouped[size.key()]:
-                # only hold takes its result from an operating point; a read or write
-                # whose start was solved by a fallback is judged by its start levels, and
-                # a wrong start reads as an upset or as a write of 10 ns
-                undecided += bench == "hold" and point["fallback"] > 0
                 if bench == "read":
                     label = read_label(where, point)
                     margins.append(Figure(read_margin(point["qpeak"], where.vdd), label))
                     qbmins.append(Figure(point["qbmin"], label))
                     blbs.append(Figure(point["blb"], label))
                     upsets += read_upset(point["qend"], where.vdd)
-                elif bench == "write":
-                    times.append(Figure(write_time_ns(point), write_label(where, point)))
                 else:
-                    flips += not hold_kept(point)
-                    if point["state"] == 1:
-                        holds.append(Figure(hold_margin_mv(point), hold_label(where, point)))
-        rows.append(Row(size, upsets, worst(margins, False), worst(qbmins, False),
-                        worst(blbs, False), worst(times, True), flips, worst(holds, False),
-                        undecided))
+                    times.append(Figure(write_time_ns(point), write_label(where, point)))
+        points = keepers[size.key()]
+        missing = [name for name in KEEPER_SCREEN if name not in points]
+        if missing:
+            raise SpiceError(f"no keeper run of {size.label()} at {missing[0]}")
+        hold = worst([Figure(points[name].margin * 1e3, name) for name in KEEPER_SCREEN], False)
+        retention = Figure(points[KEEPER_SCREEN[0]].retention, KEEPER_SCREEN[0])
+        errors = sum(points[name].errors for name in KEEPER_SCREEN)
+        rows.append(Row(size, upsets, worst(margins, False), worst(qbmins, False), worst(blbs, False),
+                        worst(times, True), hold, retention, points[LEAK_CORNER].reduction, errors))
     return rows
 
 
-CSV_HEADER = ("wp_um,lp1_um,lp2_um,ln_um,wf_um,lf_um,width_um,height_um,area_um2,"
+def screened(row, counts):
+    """The row with the worst hold counts of the screen, apart for the locked corners and the crossings."""
+    crossing_names = {entry.name for entry in CROSSINGS}
+    locked = [found for name, found in counts.items() if name not in crossing_names]
+    crossing = [found for name, found in counts.items() if name in crossing_names]
+    pick = None
+    for found in locked:
+        pick = found if pick is None else mismatch.worse(pick, found)
+    cross = None
+    for found in crossing:
+        cross = found if cross is None else mismatch.worse(cross, found)
+    return replace(row, screen=pick, crossing=cross)
+
+
+CSV_HEADER = (",".join(f"{name}_um" for name in SIZE_KEYS) + ",width_um,height_um,area_um2,"
               "read_upsets,read_margin_mv,read_qbmin_v,read_qbmin_where,read_blb_v,read_blb_where,"
-              "write_ns,write_where,hold_flips,hold_margin_mv,hold_margin_where,undecided,passed")
+              "write_ns,write_where,hold_margin_mv,hold_margin_where,retention_v,reduction,pattern_errors,"
+              "screen_cells,screen_flips,screen_highest_qb_v,screen_where,crossing_cells,crossing_flips,"
+              "crossing_highest_qb_v,crossing_where,passed")
+
+
+def count_fields(found):
+    if found is None:
+        return ["", "", "", ""]
+    highest = "" if found.highest_low is None else f"{found.highest_low:.3f}"
+    return [str(found.cells), str(found.flips), highest, found.where]
 
 
 def csv_text(rows, command):
     lines = [f"# generated by {command}; do not edit", CSV_HEADER]
     for row in rows:
         size = row.size
-        lines.append(",".join([
-            f"{size.wp:g}", f"{size.lp1:g}", f"{size.lp2:g}", f"{size.lsw:g}", f"{size.wf:g}", f"{size.lf:g}",
-            f"{size.width:.2f}", f"{size.height:.2f}", f"{size.area:.3f}",
-            str(row.read_upsets), f"{row.read_margin.value * 1e3:.1f}",
-            f"{row.read_qbmin.value:.3f}", row.read_qbmin.where,
-            f"{row.read_blb.value:.3f}", row.read_blb.where,
-            f"{row.write_time.value:.3f}", row.write_time.where,
-            str(row.hold_flips), f"{row.hold_margin.value:.1f}", row.hold_margin.where,
-            str(row.undecided), "yes" if row.passed else "no"]))
+        lines.append(",".join(
+            [f"{getattr(size, name):g}" for name in SIZE_KEYS]
+            + [f"{size.width:.3f}", f"{size.height:.3f}", f"{size.area:.3f}",
+               str(row.read_upsets), f"{row.read_margin.value * 1e3:.1f}",
+               f"{row.read_qbmin.value:.3f}", row.read_qbmin.where,
+               f"{row.read_blb.value:.3f}", row.read_blb.where,
+               f"{row.write_time.value:.3f}", row.write_time.where,
+               f"{row.hold_margin.value:.1f}", row.hold_margin.where, f"{row.retention.value:.3f}",
+               f"{row.reduction:.3f}", str(row.errors)]
+            + count_fields(row.screen) + count_fields(row.crossing) + ["yes" if row.passed else "no"]))
     return "\n".join(lines) + "\n"
 
 
-TABLE_HEADER = "  wp  lp1  lp2   ln   wf   lf  area um2  upsets  QB min V  t_w ns  flips  hold mV  result"
+TABLE_HEADER = ("  wp  lp1  lp2   MN3        MN4        MN5        area  upsets QBmin  t_w ns  hold mV  red.  "
+                "flips  cross  QB max  result")
 
 
 def format_row(row):
     size = row.size
     result = "pass" if row.passed else "fail " + ",".join(row.failures())
-    return (f"{size.wp:4g} {size.lp1:4g} {size.lp2:4g} {size.lsw:4g} {size.wf:4g} {size.lf:4g}  {size.area:8.3f}  "
-            f"{row.read_upsets:6d}  {row.read_qbmin.value:8.3f}  {row.write_time.value:6.3f}  "
-            f"{row.hold_flips:5d}  {row.hold_margin.value:7.1f}  {result}")
+    flips = "-" if row.screen is None else str(row.screen.flips)
+    cross = "-" if row.crossing is None else str(row.crossing.flips)
+    highest = "-" if row.screen is None or row.screen.highest_low is None else f"{row.screen.highest_low:.3f}"
+    return (f"{size.wp:4g} {size.lp1:4g} {size.lp2:4g}  {size.wn3:4g}/{size.ln3:<4g}  {size.wn4:4g}/{size.ln4:<4g}  "
+            f"{size.wn5:4g}/{size.ln5:<4g}  {size.area:6.2f}  {row.read_upsets:5d}  {row.read_qbmin.value:5.3f}  "
+            f"{row.write_time.value:6.3f}  {row.hold_margin.value:7.1f}  {row.reduction:5.3f}  {flips:>5}  "
+            f"{cross:>5}  {highest:>6}  {result}")
 
 
 # runs
 
-def study_files():
-    return {"bitcell_study.spice": study_cell(), "bitline.inc": bitline_load()}
+def study_files(cell=None):
+    """The cell and bitline of a study deck; cell replaces the parametrised cell, for
+    an extracted one."""
+    return {"bitcell_study.spice": cell or study_cell(), "bitline.inc": bitline_load()}
+
+
+def as_study_cell(extracted):
+    """An extracted bitcell netlist under the subcircuit name of the study decks."""
+    return mismatch.cell_text(extracted=extracted).replace(".subckt cell ", ".subckt bitcell_study ", 1) \
+        .replace(".ends cell", ".ends bitcell_study")
 
 
 def run_job(bench, name, index, chunk, folder, cwire_ff):
     text = deck(bench, corner(name), chunk, cwire_ff)
-    log = run_log(text, Path(folder) / f"{bench}_{name}_{index}", study_files())
+    log = run_log(text, Path(folder) / f"{bench}_{name}_{index}", study_files(), reuse=True)
     return parse_points(log, bench)
 
 
@@ -453,30 +499,305 @@ def jobs(sizes, corners_by_bench):
             for index, chunk in enumerate(chunks)]
 
 
-def run_sweep(sizes, folder, workers, cwire_ff=CWIRE_FF):
-    every = tuple(entry.name for entry in locked_corners())
-    benches = {"read": READ_CORNERS, "write": every, "hold": every}
-    work = jobs(sizes, benches)
-    points = {}
+def run_pool(label, work, workers):
+    """Run the functions of work ({key: function}) on a pool of threads; results by key."""
+    results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, *job, folder, cwire_ff): job for job in work}
-        for future in tqdm(as_completed(futures), total=len(work), desc="sweep", unit="run"):
-            bench, name, index, _ = futures[future]
-            points.setdefault((bench, name), []).extend(future.result())
-    results = {key: by_size(found, key[0], sizes) for key, found in sorted(points.items())}
-    return summarize(sizes, results), results
+        futures = {pool.submit(function): key for key, function in work.items()}
+        for future in tqdm(as_completed(futures), total=len(futures), desc=label, unit="run"):
+            results[futures[future]] = future.result()
+    return results
+
+
+def keeper_cell(size):
+    """The cell at one size, named bitcell, for the column of the keeper run."""
+    return bitcell_schematic(size.values(), "bitcell", estimated=True, title="* bitcell of the study")
+
+
+def keeper_point(size, name, folder):
+    fingers = header_fingers()
+    keeper_width, keeper_length = header_sizes()[3:]
+    job = (corner(name), keeper_cell(size), Path(folder), (keeper_length,), fingers, keeper_width)
+    (point,) = keeper_corner(job)
+    return point
+
+
+def run_nominal(sizes, folder, workers, cwire_ff=CWIRE_FF):
+    """Read, write and keeper runs of every size: one row per size."""
+    every = tuple(entry.name for entry in (*locked_corners(), *CROSSINGS))
+    work = {job[:3]: (lambda job=job: run_job(*job, folder, cwire_ff))
+            for job in jobs(sizes, {"read": READ_CORNERS, "write": every})}
+    for size in sizes:
+        for name in KEEPER_SCREEN:
+            work[("keeper", size.key(), name)] = (
+                lambda size=size, name=name: keeper_point(size, name, Path(folder) / "keeper" / label_of(size)))
+    found = run_pool("nominal", work, workers)
+    points = {}
+    keepers = {size.key(): {} for size in sizes}
+    for key, result in found.items():
+        if key[0] == "keeper":
+            keepers[key[1]][key[2]] = result
+        else:
+            points.setdefault(key[:2], []).extend(result)
+    results = {key: by_size(found_points, key[0], sizes) for key, found_points in sorted(points.items())}
+    return nominal_rows(sizes, results, keepers), results
+
+
+def label_of(size):
+    return "_".join(f"{getattr(size, name):g}" for name in SIZE_KEYS)
+
+
+def screen_holds(rows, folder, workers):
+    """The mismatch hold screen of every row that meets the nominal criteria."""
+    work = {}
+    for row in rows:
+        if not row.nominal_ok:
+            continue
+        cell = mismatch.cell_text(row.size.values())
+        for name in SCREEN_HOLDS:
+            where = corner(name)
+            hold = mismatch.Hold(where, where.vdd, 1)
+            work[(row.size.key(), name)] = (
+                lambda hold=hold, cell=cell, path=Path(folder) / label_of(row.size) / name:
+                mismatch.hold_count(hold, cell, (1,), path, 1))
+    found = run_pool("hold screen", work, workers)
+    screened_rows = []
+    for row in rows:
+        counts = {name: found[(row.size.key(), name)] for name in SCREEN_HOLDS
+                  if (row.size.key(), name) in found}
+        screened_rows.append(screened(row, counts) if counts else row)
+    return screened_rows
+
+
+# confirmation of a chosen size
+
+@dataclass(frozen=True)
+class Confirmed:
+    size: Size
+    holds: dict
+    idle_rails: dict
+    factor: object
+    factor_where: str
+    reads: dict
+    writes: dict
+    flips: dict
+
+
+def hold_conditions(idle_rails):
+    """Every hold condition of the confirmation: each corner at VC = VDD and at its idle rail,
+    for both stored values."""
+    conditions = []
+    for entry in (*locked_corners(), *CROSSINGS):
+        for rail in (entry.vdd, idle_rails[entry.name]):
+            for stored in (1, 0):
+                conditions.append(mismatch.Hold(entry, round(rail, 4), stored))
+    return conditions
+
+
+def seeds_of(hold):
+    if hold.stored == 1 and hold.corner.name in CONFIRM_HOLDS:
+        return CONFIRM_SEEDS
+    return (1,)
+
+
+def mc_cells(bench, count):
+    """Instance, start and print lines of count mismatched cells on their own bitlines."""
+    lines, printed = [], []
+    for index in range(count):
+        if bench == "read_mc":
+            for tag, wl in (("n", "wl"), ("b", "wlb")):
+                cell = f"{tag}{index}"
+                lines += [f"xc{cell} bl{cell} {wl} wa wab vdd vdd 0 bitcell_study",
+                          f"xl{cell} bl{cell} pd vdd 0 bitline",
+                          f".nodeset v(xc{cell}.q)=0 v(xc{cell}.qb)={{vdd}}"]
+                printed += [f"meas tran qpeak max v(xc{cell}.q) from=0.5n to=12n",
+                            f"meas tran qbmin min v(xc{cell}.qb) from=0.5n to=6n",
+                            f"meas tran qend find v(xc{cell}.q) at=12n",
+                            f"meas tran blb find v(bl{cell}) at=5.525n",
+                            f"echo mcread {index} {int(tag == 'b')} $&qpeak $&qbmin $&qend $&blb"]
+        else:
+            for value, cell, wa, wab, rail in ((1, f"one{index}", "sel", "z", "vc1"),
+                                               (0, f"zero{index}", "z", "sel", "vc0")):
+                start = "v(xc{0}.q)=0 v(xc{0}.qb)={{vdd-droop}}" if value else "v(xc{0}.q)={{vdd}} v(xc{0}.qb)=0"
+                lines += [f"xc{cell} bl{cell} wl {wa} {wab} {rail} vdd 0 bitcell_study",
+                          f"xl{cell} bl{cell} pd vdd 0 bitline",
+                          ".ic " + start.format(cell)]
+                rail_vector = "rail1" if value else "rail0"
+                if value:
+                    late = (f"let late = time * open * ((v(xc{cell}.q) lt 0.9 * rail1) | "
+                            f"(v(xc{cell}.qb) gt 0.1 * rail1))")
+                else:
+                    late = (f"let late = time * open * ((v(xc{cell}.q) gt 0.1 * rail0) | "
+                            f"(v(xc{cell}.qb) lt 0.9 * rail0))")
+                printed += [late, "let last = vecmax(late)",
+                            f"meas tran qstart find v(xc{cell}.q) at=0.5n",
+                            f"meas tran qbstart find v(xc{cell}.qb) at=0.5n",
+                            f"meas tran qend find v(xc{cell}.q) at=10.525n",
+                            f"meas tran qbend find v(xc{cell}.qb) at=10.525n",
+                            f"echo mcwrite {index} {value} $&{rail_vector} $&last $&qstart $&qbstart $&qend $&qbend"]
+    return "\n".join(lines), "\n".join(printed)
+
+
+MC_FIELDS = {"read_mc": ("mcread", ("boost", "qpeak", "qbmin", "qend", "blb")),
+             "write_mc": ("mcwrite", ("value", "rail", "last", "qstart", "qbstart", "qend", "qbend"))}
+
+
+def parse_mc(text, bench, count):
+    """The points of every cell of a Monte Carlo read or write run, each variant exactly once."""
+    keyword, names = MC_FIELDS[bench]
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != keyword:
+            continue
+        if len(fields) != 2 + len(names):
+            raise SpiceError(f"garbled {keyword} line: {line.strip()}")
+        index = int(number(fields[1], line))
+        point = dict(zip(names, (number(field, line) for field in fields[2:])))
+        key = (index, int(point[names[0]]))
+        if key in found or not 0 <= index < count or key[1] not in (0, 1):
+            raise SpiceError(f"a repeated or unexpected {keyword} line: {line.strip()}")
+        found[key] = point
+    if len(found) != 2 * count:
+        raise SpiceError(f"the {bench} run printed {len(found)} of {2 * count} points")
+    return [found[key] for key in sorted(found)]
+
+
+def mc_run(bench, size, where, seed, count, folder, cwire_ff=CWIRE_FF):
+    cells, printed = mc_cells(bench, count)
+    text = fill((STUDY / f"{bench}.sp").read_text(), **corner_values(where, True), SEED=seed,
+                CWIRE=f"{cwire_ff:g}f", FIRST=first_size(size), CELLS=cells, PRINT=printed)
+    return parse_mc(run_log(text, folder, study_files(), reuse=True), bench, count)
+
+
+def mc_figures(bench, points, where):
+    """Upsets and the lowest QB of Monte Carlo reads, or the slowest Monte Carlo write."""
+    if bench == "read_mc":
+        upsets = sum(read_upset(point["qend"], where.vdd) for point in points)
+        return {"samples": len(points) // 2, "upsets": upsets,
+                "qbmin": worst([Figure(point["qbmin"], where.name) for point in points], False).value}
+    times = [write_time_ns(point) for point in points]
+    return {"samples": len(points) // 2, "slowest_ns": max(times),
+            "late": sum(not write_ok(value) for value in times)}
+
+
+def confirm(size, folder, workers, with_flips, cwire_ff=CWIRE_FF):
+    """Every hold condition under mismatch, the mismatch factor margin, the Monte Carlo reads and
+    writes and, where asked, the flip levels of the cold corners of one size."""
+    folder = Path(folder) / label_of(size)
+    cell = mismatch.cell_text(size.values())
+    rails = run_pool("idle rails", {entry.name: (lambda name=entry.name: keeper_point(size, name, folder / "keeper"))
+                                    for entry in (*locked_corners(), *CROSSINGS)}, workers)
+    idle_rails = {name: point.idle_rail for name, point in rails.items()}
+
+    work = {}
+    for hold in hold_conditions(idle_rails):
+        for seed in seeds_of(hold):
+            path = folder / "hold" / f"{hold.corner.name}_{hold.rail:g}_{hold.stored}" / f"seed{seed}"
+            work[(hold, seed)] = (lambda hold=hold, seed=seed, path=path: seed_count(hold, cell, seed, path))
+    for bench, names in (("read_mc", READ_MC_CORNERS), ("write_mc", WRITE_MC_CORNERS)):
+        for name in names:
+            for seed in range(1, MC_SAMPLES // MC_CELLS_PER_RUN + 1):
+                path = folder / bench / name / f"seed{seed}"
+                work[(bench, name, seed)] = (lambda bench=bench, name=name, seed=seed, path=path:
+                                             mc_run(bench, size, corner(name), seed, MC_CELLS_PER_RUN, path,
+                                                    cwire_ff))
+    found = run_pool("confirm", work, workers)
+
+    holds = {}
+    for key, result in found.items():
+        if isinstance(key[0], mismatch.Hold):
+            holds.setdefault(key[0], []).append(result)
+    holds = {hold: mismatch.merge(results) for hold, results in holds.items()}
+    reads, writes = {}, {}
+    for bench, names, target in (("read_mc", READ_MC_CORNERS, reads), ("write_mc", WRITE_MC_CORNERS, writes)):
+        for name in names:
+            points = [point for key, result in found.items() if key[:2] == (bench, name) for point in result]
+            target[name] = mc_figures(bench, points, corner(name))
+
+    # the factor search runs where the kept stored 1 of a locked corner sits highest at VC = VDD
+    locked_names = {entry.name for entry in locked_corners()}
+    candidates = [(hold, found_count) for hold, found_count in holds.items()
+                  if hold.stored == 1 and hold.rail == hold.corner.vdd and hold.corner.name in locked_names]
+    hardest = max(candidates, key=lambda item: (item[1].flips,
+                                                -1.0 if item[1].highest_low is None else item[1].highest_low))[0]
+
+    def flipped(factor):
+        found_count = mismatch.hold_count(hardest, cell, (1,), folder / "factor" / hardest.corner.name, 1,
+                                          factor=factor)
+        return found_count.flips > 0
+
+    factor = mismatch.factor_margin(flipped)
+    flips = flip_margins(size, cell, folder, workers) if with_flips else {}
+    return Confirmed(size, holds, idle_rails, factor, hardest.label, reads, writes, flips)
+
+
+def seed_count(hold, cell, seed, path):
+    states, current = mismatch.hold_run(hold, cell, seed, mismatch.CELLS_PER_RUN, path)
+    return mismatch.count(states, hold.stored, hold.rail, hold.label, current)
+
+
+def flip_margins(size, cell, folder, workers):
+    """For each cold corner at VC = VDD, the least margin over the cells of one run between the
+    settled QB of a stored 1 and the highest start of QB from which the cell recovers."""
+    def margin(name):
+        where = corner(name)
+        hold = mismatch.Hold(where, where.vdd, 1)
+        settled, _ = mismatch.hold_run(hold, cell, 1, mismatch.CELLS_PER_RUN,
+                                       folder / "hold" / f"{name}_{where.vdd:g}_1" / "seed1")
+        steps = iter(range(100))
+
+        def recovers(starts):
+            states, _ = mismatch.hold_run(hold, cell, 1, mismatch.CELLS_PER_RUN,
+                                          folder / "flip" / name / f"step{next(steps)}", starts=starts)
+            return [mismatch.kept(q, qb, where.vdd) for q, qb in states]
+
+        levels = mismatch.flip_levels(recovers, mismatch.CELLS_PER_RUN, where.vdd)
+        margins = [level - qb for level, (q, qb) in zip(levels, settled)
+                   if level is not None and mismatch.kept(q, qb, where.vdd)]
+        lost = sum(level is None for level in levels)
+        return {"least_mv": min(margins) * 1e3 if margins else None, "lost": lost,
+                "cells": mismatch.CELLS_PER_RUN}
+    return run_pool("flip levels", {name: (lambda name=name: margin(name)) for name in COLD}, workers)
+
+
+def long_check(size, folder, seconds=10 * mismatch.HOLD_SECONDS):
+    """The settled states of some mismatched cells against a hold ten times longer."""
+    where = corner("ss_1v62_m40")
+    hold = mismatch.Hold(where, where.vdd, 1)
+    cell = mismatch.cell_text(size.values())
+    short, _ = mismatch.hold_run(hold, cell, 1, LONG_CELLS, Path(folder) / "long" / "short")
+    longer, _ = mismatch.hold_run(hold, cell, 1, LONG_CELLS, Path(folder) / "long" / "longer", seconds=seconds)
+    return short, longer
+
+
+def long_difference(short, longer, rail):
+    """The largest change of QB of a kept cell, and whether both holds keep the same cells."""
+    same = [mismatch.kept(*first, rail) for first in short] == [mismatch.kept(*second, rail) for second in longer]
+    changes = [abs(first[1] - second[1]) for first, second in zip(short, longer) if mismatch.kept(*first, rail)]
+    return (max(changes) if changes else 0.0), same
+
+
+CONFIRM_HEADER = "size,condition,cells,flips,highest_low_v,lowest_high_v,current_per_cell_a"
+
+
+def confirm_csv(confirmed, command):
+    lines = [f"# generated by {command}; do not edit", CONFIRM_HEADER]
+    for item in confirmed:
+        name = label_of(item.size)
+        for hold, found in sorted(item.holds.items(), key=lambda entry: entry[0].label):
+            lines.append(",".join([name, hold.label, str(found.cells), str(found.flips),
+                                   "" if found.highest_low is None else f"{found.highest_low:.4f}",
+                                   "" if found.lowest_high is None else f"{found.lowest_high:.4f}",
+                                   "" if found.per_cell is None else f"{found.per_cell:.4g}"]))
+    return "\n".join(lines) + "\n"
 
 
 # second simulations
 
-def size_values(size):
-    return {"WP": f"{size.wp:g}", "LP1": f"{size.lp1:g}", "LP2": f"{size.lp2:g}", "LSW": f"{size.lsw:g}",
-            "WF": f"{size.wf:g}", "LF": f"{size.lf:g}"}
-
-
-def run_check(name, values, folder, wanted):
+def run_check(name, values, folder, wanted, cell=None):
     text = fill((STUDY / f"{name}.sp").read_text(), **values)
-    log = run_log(text, Path(folder) / name, study_files())
+    log = run_log(text, Path(folder) / name, study_files(cell))
     fallback = FALLBACK.search(log)
     if fallback:
         raise SpiceError(f"the {name} check needed {fallback.group(0).lower()}")
@@ -543,12 +864,12 @@ def read_extremes(columns):
     return extremes
 
 
-def read_check(where, size, folder, cwire_ff=CWIRE_FF):
+def read_check(where, size, folder, cwire_ff=CWIRE_FF, cell=None):
     """Both reads of one size at one corner again with 1 ps steps, as read_extremes finds them."""
     written = Path(folder) / "read_timestep" / "read.txt"
     written.unlink(missing_ok=True)
-    values = corner_values(where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
-    run_check("read_timestep", values, folder, ())
+    values = corner_values(where) | {"FIRST": first_size(size), "CWIRE": f"{cwire_ff:g}f"}
+    run_check("read_timestep", values, folder, (), cell)
     if not written.is_file():
         raise SpiceError("the read_timestep check wrote no waveforms")
     return read_extremes(waveforms(written.read_text(), READ_COLUMNS))
@@ -568,17 +889,6 @@ def read_difference(figure, key, checks):
     return check, abs(check - figure.value)
 
 
-def footer_check(where, size, rail, folder):
-    values = corner_values(where) | {"RAIL": f"{rail:g}", "WF": f"{size.wf:g}", "LF": f"{size.lf:g}"}
-    return run_check("footer_threshold", values, folder, ("vth_v", "extrapolated_v"))
-
-
-def threshold_agrees(vth, figures):
-    """The footer threshold of the hold sweep against MN6 alone, printed and extrapolated."""
-    return (abs(figures["vth_v"] - vth) <= VTH_TOLERANCE_V
-            and abs(figures["extrapolated_v"] - vth) <= THRESHOLD_TOLERANCE_V)
-
-
 def charge_error(figures):
     """Relative difference of the BLB level and the cell charge over the bitline capacitance."""
     return abs(figures["estimate_v"] - figures["blb_v"]) / figures["blb_v"]
@@ -590,46 +900,13 @@ def write_difference(row, figures):
     return abs(figures[value] - row.write_time.value)
 
 
-def hold_agrees(qb_sweep, kept_sweep, figures, rail):
-    """The transient ends in the state the sweep found, settled, and at the same QB when kept."""
-    settled = abs(figures["qb_100s"] - figures["qb_10s"]) <= SETTLE_V
-    kept = figures["q_100s"] >= (1 - SETTLED) * rail and figures["q_100s"] > figures["qb_100s"]
-    if not settled or kept != kept_sweep:
-        return False
-    return not kept or abs(figures["qb_100s"] - qb_sweep) <= HOLD_TOLERANCE_V
-
-
-def point_size(point):
-    return Size(**{name: point[name] for name in SIZE_KEYS})
-
-
-def hold_cases(size, results):
-    """The worst hold point of a size, and the first stored 1 that the sweep found lost at 85 C."""
-    kept_case = lost_case = None
-    for (bench, name), grouped in results.items():
-        if bench != "hold":
-            continue
-        where = corner(name)
-        for key, points in grouped.items():
-            for point in points:
-                if point["state"] != 1:
-                    continue
-                if key == size.key() and hold_kept(point):
-                    if kept_case is None or hold_margin_mv(point) < hold_margin_mv(kept_case[1]):
-                        kept_case = (where, point)
-                if lost_case is None and where.temp == 85 and not hold_kept(point) \
-                        and not point["fallback"]:
-                    lost_case = (where, point)
-    return kept_case, lost_case
-
-
-def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
+def run_checks(row, folder, cwire_ff=CWIRE_FF):
     """Compare one point of each figure kind with a second simulation; return the report lines."""
     size = row.size
     lines = []
     ok = True
     read_where = corner(READ_CORNERS[0])
-    values = corner_values(read_where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
+    values = corner_values(read_where) | {"FIRST": first_size(size), "CWIRE": f"{cwire_ff:g}f"}
     figures = run_check("read_charge", values, folder,
                         ("blb_v", "cell_charge_fc", "bitline_ff", "estimate_v"))
     error = charge_error(figures)
@@ -648,53 +925,100 @@ def run_checks(row, results, folder, cwire_ff=CWIRE_FF):
         lines.append(f"{label} at {figure.where}: sweep {figure.value:.4f} V, 1 ps steps and the "
                      f"written waveforms {check:.4f} V, {difference * 1e3:.1f} mV apart")
     write_where = corner(row.write_time.where.split()[0])
-    values = corner_values(write_where) | size_values(size) | {"CWIRE": f"{cwire_ff:g}f"}
-    figures = run_check("write_timestep", values, folder,
-                        ("wl_half_ns", "write1_ns", "write0_ns"))
+    values = corner_values(write_where) | {"FIRST": first_size(size), "CWIRE": f"{cwire_ff:g}f"}
+    figures = run_check("write_timestep", values, folder, ("wl_half_ns", "write1_ns", "write0_ns"))
     difference = write_difference(row, figures)
     ok &= difference <= WRITE_TOLERANCE_NS
     lines.append(f"t_write at {row.write_time.where}: sweep {row.write_time.value:.3f} ns, "
                  f"1 ps steps with interpolated crossings {figures['write1_ns']:.3f} ns (write 1) "
                  f"and {figures['write0_ns']:.3f} ns (write 0), WL at VDD/2 at "
                  f"{figures['wl_half_ns'] * 1e9:.3f} ns")
-    kept_case, lost_case = hold_cases(size, results)
-    for case, label in ((kept_case, "kept"), (lost_case, "lost")):
-        if case is None:
-            lines.append(f"hold transient: no {label} stored 1 to compare")
-            ok = False
-            continue
-        where, point = case
-        case_size = point_size(point)
-        values = corner_values(where) | size_values(case_size) | {"RAIL": f"{point['rail']:g}"}
-        figures = run_check("hold_transient", values, Path(folder) / label,
-                            ("qb_10s", "qb_100s", "q_100s"))
-        agrees = hold_agrees(point["qb"], hold_kept(point), figures, point["rail"])
-        ok &= agrees
-        lines.append(f"hold {label} at {hold_label(where, point)} ({case_size.label()}): "
-                     f"sweep QB {point['qb']:.3f} V, transient QB {figures['qb_10s']:.4f} V at 10 s "
-                     f"and {figures['qb_100s']:.4f} V at 100 s, Q {figures['q_100s']:.3f} V, "
-                     f"{'agrees' if agrees else 'DISAGREES'}")
-        if label == "kept":
-            figures = footer_check(where, case_size, point["rail"], Path(folder) / label)
-            agrees = threshold_agrees(point["vth"], figures)
-            ok &= agrees
-            lines.append(f"footer threshold at {hold_label(where, point)}: sweep {point['vth']:.4f} V, "
-                         f"MN6 alone {figures['vth_v']:.4f} V printed and "
-                         f"{figures['extrapolated_v']:.4f} V extrapolated with 50 mV on the drain, "
-                         f"{'agrees' if agrees else 'DISAGREES'}")
+    short, longer = long_check(size, folder)
+    change, same = long_difference(short, longer, corner("ss_1v62_m40").vdd)
+    ok &= same and change <= HOLD_TOLERANCE_V
+    lines.append(f"hold at ss_1v62_m40, {LONG_CELLS} mismatched cells: the same cells kept after 1000 s "
+                 f"and 10000 s {'yes' if same else 'NO'}, QB of a kept cell moves by at most "
+                 f"{change * 1e3:.1f} mV")
     return ok, lines
 
 
+EXTRACTED_HOLDS = ("ss_1v62_85", "ss_1v62_m40")
+EXTRACTED_SEEDS = tuple(range(1, 11))
+
+
+def extracted_check(extracted, size, folder, jobs, read_corners, write_corner, cwire_ff=CWIRE_FF):
+    """The hold under mismatch, the reads and both writes of the extracted cell at the worst
+    corners of the study; size gives the idle MN5 drains of the bitline."""
+    folder = Path(folder)
+    lines = []
+    cell = mismatch.cell_text(extracted=extracted)
+    for name in EXTRACTED_HOLDS:
+        where = corner(name)
+        hold = mismatch.Hold(where, where.vdd, 1)
+        found = mismatch.hold_count(hold, cell, EXTRACTED_SEEDS, folder / "hold" / name, jobs)
+        highest = "-" if found.highest_low is None else f"{found.highest_low:.3f} V"
+        lines.append(f"extracted hold at {hold.label}: {found.flips} of {found.cells} flipped, highest QB {highest}")
+    study = as_study_cell(extracted)
+    for name in read_corners:
+        extremes = read_check(corner(name), size, folder / "read" / name, cwire_ff, study)
+        for boost, label in ((0, "WL=VDD"), (1, "WL+0.19")):
+            figures = extremes[boost]
+            lines.append(f"extracted read at {name} {label}: peak Q {figures['qpeak']:.3f} V, lowest QB "
+                         f"{figures['qbmin']:.3f} V, BLB at WL fall {figures['blb']:.3f} V")
+    where = corner(write_corner)
+    values = corner_values(where) | {"FIRST": first_size(size), "CWIRE": f"{cwire_ff:g}f"}
+    figures = run_check("write_timestep", values, folder / "write", ("wl_half_ns", "write1_ns", "write0_ns"),
+                        study)
+    lines.append(f"extracted write at {write_corner}: write 1 {figures['write1_ns']:.3f} ns, write 0 "
+                 f"{figures['write0_ns']:.3f} ns")
+    return lines
+
+
+# command
+
+def confirmed_lines(item):
+    lines = [f"confirmed {item.size.label()} ({item.size.width:.3f} x {item.size.height:.3f} um, "
+             f"{item.size.area:.2f} um2)"]
+    for hold, found in sorted(item.holds.items(), key=lambda entry: entry[0].label):
+        highest = "-" if found.highest_low is None else f"{found.highest_low:.3f}"
+        current = "-" if found.per_cell is None else f"{found.per_cell:.3g}"
+        lines.append(f"  hold {hold.label:32} {found.flips:4d} of {found.cells:5d} flipped, highest low node "
+                     f"{highest} V, {current} A a cell")
+    factor = ("below the kit's own mismatch" if item.factor is None
+              else f"{item.factor:g} times the kit's mismatch" + (" or more" if item.factor >= mismatch.FACTOR_LIMIT
+                                                                   else ""))
+    lines.append(f"  first flip of 128 cells at {item.factor_where}: {factor}")
+    for name, figures in item.reads.items():
+        lines.append(f"  read at {name}: {figures['upsets']} upsets in {figures['samples']} samples at each WL "
+                     f"level, lowest QB {figures['qbmin']:.3f} V")
+    for name, figures in item.writes.items():
+        lines.append(f"  write at {name}: slowest {figures['slowest_ns']:.3f} ns in {figures['samples']} samples, "
+                     f"{figures['late']} late")
+    for name, figures in item.flips.items():
+        least = "-" if figures["least_mv"] is None else f"{figures['least_mv']:.0f} mV"
+        lines.append(f"  flip level at {name}: least margin {least} over {figures['cells']} cells, "
+                     f"{figures['lost']} lost from the stored levels")
+    return lines
+
+
 def add_parser(commands):
-    parser = commands.add_parser("study", help="sweep the bitcell sizes against read, write and hold",
-                                 description="Runs the bitcell sizing study over every locked corner, "
-                                             "writes design/bitcell_sweep.csv and compares one point of "
-                                             "each figure of the chosen size with a second simulation.")
+    parser = commands.add_parser("study", help="size the bitcell against read, write and hold under mismatch",
+                                 description="Runs the nominal read, write and keeper criteria of every "
+                                             "candidate size, screens the hold of the sizes that meet them "
+                                             "under the kit's mismatch, confirms the chosen size and the "
+                                             "runner-up at every hold condition and compares one point of "
+                                             "each figure with a second simulation.")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: 2)")
     parser.add_argument("--folder", default="build/study", help="run folder (default: build/study)")
     parser.add_argument("--cwire", type=float, default=CWIRE_FF,
                         help=f"BLB wiring capacitance per cell in fF (default: {CWIRE_FF:g})")
     parser.add_argument("--csv", default=str(SWEEP_CSV), help="sweep table (default: design/bitcell_sweep.csv)")
+    parser.add_argument("--confirm-csv", default=str(CONFIRM_CSV),
+                        help="hold table of the confirmed sizes (default: design/bitcell_mismatch.csv)")
+    parser.add_argument("--screen-only", action="store_true", help="stop after the hold screen")
+    parser.add_argument("--extracted", metavar="NETLIST",
+                        help="run only the hold, read and write checks of this extracted bitcell at the "
+                             "sizes of design/cells.toml")
     parser.set_defaults(run=run)
 
 
@@ -704,41 +1028,53 @@ def run(args):
         return 2
     start = time.monotonic()
     folder = Path(args.folder)
+    command = f"orogate study --jobs {args.jobs} --cwire {args.cwire:g}"
+    if args.extracted:
+        try:
+            extracted = Path(args.extracted).read_text()
+            lines = extracted_check(extracted, drawn(), folder / "extracted", args.jobs, READ_MC_CORNERS,
+                                    "ss_1v62_m40", args.cwire)
+        except FileNotFoundError:
+            print(f"orogate study: there is no {args.extracted}", file=sys.stderr)
+            return 2
+        except (KitError, SpiceError) as error:
+            print(f"orogate study: {error}", file=sys.stderr)
+            return 2
+        for line in lines:
+            print(line)
+        return 0
     try:
-        rows, results = run_sweep(sweep(), folder / "pass1", args.jobs, args.cwire)
-        second = footer_pass(rows)
-        if second:
-            more, more_results = run_sweep(second, folder / "pass2", args.jobs, args.cwire)
-            rows += more
-            for key, grouped in more_results.items():
-                results.setdefault(key, {}).update(grouped)
+        sizes = list(dict.fromkeys(sweep() + [drawn()]))
+        rows, _ = run_nominal(sizes, folder / "nominal", args.jobs, args.cwire)
+        rows = screen_holds(rows, folder / "screen", args.jobs)
         print(TABLE_HEADER)
         for row in rows:
             print(format_row(row))
-        command = f"orogate study --jobs {args.jobs} --cwire {args.cwire:g}"
         Path(args.csv).parent.mkdir(parents=True, exist_ok=True)
         Path(args.csv).write_text(csv_text(rows, command))
-        print(f"{len(rows)} sizes ({len(second)} in the footer pass), "
-              f"sweep wall time {time.monotonic() - start:.0f} s on {args.jobs} jobs")
-        chosen = choose(rows)
+        print(f"{len(rows)} sizes, {sum(row.nominal_ok for row in rows)} meet the nominal criteria, "
+              f"{sum(row.passed for row in rows)} also the hold screen; {time.monotonic() - start:.0f} s "
+              f"on {args.jobs} jobs")
+        picked = choose(rows)
         status = 0
-        if chosen is None:
-            chosen = best(rows)
+        if not picked:
+            picked = best(rows)
             status = 1
-            if chosen is None:
-                print("no size meets every criterion, and none reads, writes and keeps both states")
+            if not picked:
+                print("no size meets the nominal criteria")
                 return 1
-            print(f"no size meets every criterion; best: {chosen.size.label()}, fails "
-                  f"{', '.join(chosen.failures())}")
-        else:
-            print(f"chosen: {chosen.size.label()}")
-        print(f"  cell {chosen.size.width:.2f} x {chosen.size.height:.2f} um, {chosen.size.area:.3f} um2")
-        print(f"  read: {chosen.read_upsets} upsets, lowest QB {chosen.read_qbmin.value:.3f} V at "
-              f"{chosen.read_qbmin.where}, lowest BLB {chosen.read_blb.value:.3f} V at {chosen.read_blb.where}")
-        print(f"  write: {chosen.write_time.value:.3f} ns at {chosen.write_time.where}")
-        print(f"  hold: {chosen.hold_flips} states lost, margin {chosen.hold_margin.value:.1f} mV at "
-              f"{chosen.hold_margin.where}")
-        agree, lines = run_checks(chosen, results, folder / "checks", args.cwire)
+            print("no size meets every criterion of the screen; confirming the best")
+        for name, row in zip(("chosen", "runner-up"), picked):
+            print(f"{name}: {row.size.label()}")
+        if args.screen_only:
+            return status
+        confirmed = [confirm(row.size, folder / "confirm", args.jobs, index == 0, args.cwire)
+                     for index, row in enumerate(picked)]
+        Path(args.confirm_csv).write_text(confirm_csv(confirmed, command))
+        for item in confirmed:
+            for line in confirmed_lines(item):
+                print(line)
+        agree, lines = run_checks(picked[0], folder / "checks", args.cwire)
     except (KitError, SpiceError) as error:
         print(f"orogate study: {error}", file=sys.stderr)
         return 2
@@ -749,4 +1085,3 @@ def run(args):
         print("a second simulation disagrees")
         return 2
     return status
-
