@@ -41,7 +41,7 @@ $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.in
 cells/header.spice: design/sizing.toml
 
 # DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
-# make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.5 ln 0.25 wf 0.84"
+# make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.5 wn4 0.84 ln4 0.2 wn5 0.84 ln5 0.2 wf 0.84"
 TRIAL := build/trial
 bitcell-trial: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }

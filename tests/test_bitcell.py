@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -19,8 +20,15 @@ DEVICES = {
     "XMN5": ("BLB", "WL", "X", "VSS", "sky130_fd_pr__nfet_01v8_lvt"),
     "XMN6": ("Q", "QB", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"),
 }
-SIZE_NAMES = {"XMP1": ("wp", "lp1"), "XMP2": ("wp", "lp2"), "XMN3": ("wn", "ln"),
-              "XMN4": ("wn", "ln"), "XMN5": ("wn", "ln"), "XMN6": ("wf", "lf")}
+SIZE_NAMES = {"XMP1": ("wp", "lp1"), "XMP2": ("wp", "lp2"), "XMN3": ("wn3", "ln3"),
+              "XMN4": ("wn4", "ln4"), "XMN5": ("wn5", "ln5"), "XMN6": ("wf", "lf")}
+# the drawn range of each size in um
+RANGES = {"wp": (0.84, 3.0), "lp1": (0.15, 0.75), "lp2": (0.15, 0.75), "wn3": (0.42, 1.68), "ln3": (0.15, 0.3),
+          "wn4": (0.42, 1.68), "ln4": (0.15, 0.3), "wn5": (0.42, 1.68), "ln5": (0.15, 0.3), "wf": (0.42, 1.26),
+          "lf": (0.15, 0.5)}
+# a bitcell table unlike that of design/cells.toml
+OTHER = {"wp": 2.0, "lp1": 0.45, "lp2": 0.2, "wn3": 0.84, "ln3": 0.2, "wn4": 1.26, "ln4": 0.25, "wn5": 0.63,
+         "ln5": 0.18, "wf": 0.84, "lf": 0.2}
 VARIABLES = ("OROGATE_BITCELL_SIZES", "OROGATE_CELLS", "OROGATE_SIZING")
 
 
@@ -41,6 +49,13 @@ def tcl(tmp_path, body, sizes=None, cells=None, sizing=None):
 def table(path, name):
     with open(path, "rb") as file:
         return tomllib.load(file)[name]
+
+
+def cells_file(tmp_path, sizes):
+    """A cells file whose [bitcell] table holds sizes."""
+    path = tmp_path / "cells.toml"
+    path.write_text("[bitcell]\n" + "".join(f"{name} = {value}\n" for name, value in sizes.items()))
+    return path
 
 
 def sizing_lines():
@@ -74,19 +89,35 @@ def test_sizes_without_override_are_those_of_cells_toml(tmp_path):
     assert read_sizes(tmp_path) == table(DESIGN / "cells.toml", "bitcell")
 
 
+def test_sizes_of_cells_toml_are_the_drawn_sizes():
+    assert set(table(DESIGN / "cells.toml", "bitcell")) == set(RANGES)
+
+
 def test_cells_file_of_the_environment_is_used(tmp_path):
-    sizes = read_sizes(tmp_path, cells=CASES / "draw_cells.toml")
-    assert sizes == table(CASES / "draw_cells.toml", "bitcell")
+    sizes = read_sizes(tmp_path, cells=cells_file(tmp_path, OTHER))
+    assert sizes == OTHER
     assert sizes != table(DESIGN / "cells.toml", "bitcell")
 
 
 def test_override_applies_over_the_cells_file(tmp_path):
-    sizes = read_sizes(tmp_path, "lp1 0.3", CASES / "draw_cells.toml")
-    assert sizes == {**table(CASES / "draw_cells.toml", "bitcell"), "lp1": 0.3}
+    sizes = read_sizes(tmp_path, "lp1 0.3 wn5 1.05", cells_file(tmp_path, OTHER))
+    assert sizes == {**OTHER, "lp1": 0.3, "wn5": 1.05}
+
+
+@pytest.mark.parametrize("name", RANGES)
+def test_cells_file_without_a_size_fails_naming_it(tmp_path, name):
+    path = cells_file(tmp_path, {key: value for key, value in OTHER.items() if key != name})
+    with pytest.raises(RuntimeError, match=rf"{re.escape(str(path))} has no {name} in its \[bitcell\] table"):
+        read_sizes(tmp_path, cells=path)
+
+
+def test_cells_file_of_the_former_switch_sizes_fails(tmp_path):
+    former = {"wp": 1.0, "lp1": 0.5, "lp2": 0.35, "wn": 0.42, "ln": 0.15, "wf": 0.42, "lf": 0.15}
+    with pytest.raises(RuntimeError, match=r"has no wn3 in its \[bitcell\] table"):
+        read_sizes(tmp_path, cells=cells_file(tmp_path, former))
 
 
 @pytest.mark.parametrize("name, message", [
-    ("draw_missing_key.toml", r"has no lf in its \[bitcell\] table"),
     ("draw_missing_table.toml", r"has no \[bitcell\] table"),
     ("draw_garbled_value.toml", r"line 2 in its \[bitcell\] table is not a key set to a number, string or array: "
                                 r"wp = 1\.0um"),
@@ -128,28 +159,40 @@ def test_predischarge_sizes_are_those_of_the_cells_file(tmp_path, cells):
     assert list(map(float, text.split())) == [device["width"], device["length"]]
 
 
-@pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.5", (0.15, 0.5)),
-                                               ("lp2 0.15 lp1 0.5", (0.5, 0.15))])
+@pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.75", (0.15, 0.75)),
+                                               ("lp2 0.15 lp1 0.75", (0.75, 0.15))])
 def test_override_changes_only_the_sizes_named(tmp_path, override, lengths):
-    sizes = read_sizes(tmp_path, f"wp 3.0 {override}")
+    sizes = read_sizes(tmp_path, f"wp 3.0 wn4 0.84 ln4 0.2 {override}")
     defaults = table(DESIGN / "cells.toml", "bitcell")
     assert (sizes["lp1"], sizes["lp2"]) == lengths
-    assert (sizes["wp"], sizes["ln"], sizes["wf"]) == (3.0, defaults["ln"], defaults["wf"])
+    assert (sizes["wp"], sizes["wn4"], sizes["ln4"]) == (3.0, 0.84, 0.2)
+    others = set(RANGES) - {"wp", "lp1", "lp2", "wn4", "ln4"}
+    assert {name: sizes[name] for name in others} == {name: defaults[name] for name in others}
 
 
-def test_shared_length_of_the_former_drawing_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="names no size lp "):
-        read_sizes(tmp_path, "wp 1.0 lp 0.35")
-
-
-@pytest.mark.parametrize("override", ["lp1 0.145", "lp1 0.505", "lp2 0.145", "lp2 0.505", "lp2 0.3025"])
-def test_pmos_length_past_a_limit_or_off_grid_fails(tmp_path, override):
-    name = override.split()[0]
-    with pytest.raises(RuntimeError, match=f"^{name} = "):
+@pytest.mark.parametrize("override", ["wp 1.0 lp 0.35", "wn 0.84", "ln 0.2"])
+def test_shared_size_of_the_former_drawing_fails(tmp_path, override):
+    name = override.split()[-2]
+    with pytest.raises(RuntimeError, match=f"names no size {name} "):
         read_sizes(tmp_path, override)
 
 
-@pytest.mark.parametrize("garbled", ["wp", "wp 1.5 lp", "wz 1.0", "wp 1.5um", "wp {}"])
+@pytest.mark.parametrize("end", [0, 1])
+def test_every_size_at_a_limit_is_drawn(tmp_path, end):
+    override = " ".join(f"{name} {limits[end]}" for name, limits in RANGES.items())
+    assert read_sizes(tmp_path, override) == {name: limits[end] for name, limits in RANGES.items()}
+
+
+@pytest.mark.parametrize("name", RANGES)
+@pytest.mark.parametrize("where", ["below", "above", "off grid"])
+def test_size_past_a_limit_or_off_grid_fails(tmp_path, name, where):
+    low, high = RANGES[name]
+    value = {"below": low - 0.005, "above": high + 0.005, "off grid": low + 0.0025}[where]
+    with pytest.raises(RuntimeError, match=f"^{name} = "):
+        read_sizes(tmp_path, f"{name} {value:.4f}")
+
+
+@pytest.mark.parametrize("garbled", ["wp", "wp 1.5 lp", "wz 1.0", "wp 1.5um", "wp {}", "wn3 0.84 ln3"])
 def test_garbled_override_fails(tmp_path, garbled):
     with pytest.raises(RuntimeError):
         read_sizes(tmp_path, garbled)

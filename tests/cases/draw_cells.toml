@@ -7,9 +7,13 @@ wp = 2.0  # MP1 and MP2
 lp1 = 0.45
 lp2 = 0.2
 
-# MN3 to MN5
-wn = 0.42
-ln = 0.25
+# MN3, MN4 and MN5
+wn3 = 0.42
+ln3 = 0.25
+wn4 = 0.84
+ln4 = 0.2
+wn5 = 0.84
+ln5 = 0.2
 wf = 0.84
 lf = 0.2
 

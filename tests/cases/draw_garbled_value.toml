@@ -2,7 +2,11 @@
 wp = 1.0um
 lp1 = 0.5
 lp2 = 0.35
-wn = 0.42
-ln = 0.15
+wn3 = 0.42
+ln3 = 0.15
+wn4 = 0.42
+ln4 = 0.15
+wn5 = 0.42
+ln5 = 0.15
 wf = 0.42
 lf = 0.15
