@@ -4,268 +4,314 @@ Bitcell
 The bitcell holds one bit in a latch of two high-threshold PMOS devices, with
 three low-threshold NMOS switches between the storage nodes and the bitline BLB
 and a standard-threshold footer that holds Q low while QB is high. Its layout is
-described on the bitcell layout page. The sizes below come from the schematic
-sizing study on this page and the hold check of the extracted cell under
-Choice.
+described on the bitcell layout page. The sizes are those of design/cells.toml,
+from which cells/bitcell.tcl draws the cell and ``orogate netlist bitcell``
+writes cells/bitcell.spice. They come from the sizing study under mismatch
+below.
 
 ====== ============================ ======== ======= ======== ======= =======
 Device Type                         Drain    Gate    Source   W (um)  L (um)
 ====== ============================ ======== ======= ======== ======= =======
-MP1    sky130_fd_pr__pfet_01v8_hvt  Q        QB      VC       1.0     0.5
-MP2    sky130_fd_pr__pfet_01v8_hvt  QB       Q       VC       1.0     0.35
-MN3    sky130_fd_pr__nfet_01v8_lvt  X        WAB     Q        0.42    0.15
-MN4    sky130_fd_pr__nfet_01v8_lvt  X        WA      QB       0.42    0.15
-MN5    sky130_fd_pr__nfet_01v8_lvt  BLB      WL      X        0.42    0.15
+MP1    sky130_fd_pr__pfet_01v8_hvt  Q        QB      VC       1.26    0.4
+MP2    sky130_fd_pr__pfet_01v8_hvt  QB       Q       VC       1.26    0.25
+MN3    sky130_fd_pr__nfet_01v8_lvt  X        WAB     Q        0.42    0.18
+MN4    sky130_fd_pr__nfet_01v8_lvt  X        WA      QB       0.84    0.2
+MN5    sky130_fd_pr__nfet_01v8_lvt  BLB      WL      X        0.84    0.2
 MN6    sky130_fd_pr__nfet_01v8      Q        QB      VSS      0.42    0.15
 ====== ============================ ======== ======= ======== ======= =======
 
-The cell is 2.06 um wide and 4.23 um high (8.71 um2). The latch is asymmetric.
-MP1 fights MN3 and MN5 in a write 0 and turns on when QB dips in a read of a
-stored 0, so a long MP1 helps both. MP2 holds QB up in that read and must stay
-strong. No latch with equal PMOS devices meets the three criteria below.
+The cell is 2.315 um wide and 4.99 um high (11.55 um2). The stored 1 is held by
+femtoamperes: MP2 pulls QB up and only MN4 in series with MN5 pulls it down,
+into the grounded bitline. MN4 and MN5 are therefore twice the minimum width,
+and their length of 0.2 um keeps the read of a stored 0, which is a weak write
+of 1 through the same branch, from upsetting the cell. MN3 at 0.18 um leaks
+less from Q at fast NMOS and low temperature, which lowers the retention
+voltage of the stored 1. MP1 is longer than MP2, since it fights MN3 and MN5 in
+a write 0 and turns on when QB dips in a read of a stored 0.
 
-The sizes are those of design/cells.toml, from which cells/bitcell.tcl draws the
-cell and ``orogate netlist bitcell`` writes cells/bitcell.spice. They meet every
-criterion of the schematic sizing study below. On the extracted cell they keep
-every stored state at every corner of the locked list, with the header on and
-off, but the hold margin at sf_1v62_m40 is 100 mV against the 120 mV of the
-specification, and the stored 1 is lost under mismatch at the ss corners. Both
-are listed under Known misses and stand on signoff/pending.
+Note that MP2's length of 0.25 um sits in another bin of the kit's
+pfet_01v8_hvt model than 0.35 um, and a 1.0 um device of that length leaks five
+to seven times less at -40 C. Part of the cold hold margin rests on that step
+of the model.
 
 Figures
 -------
 
-The worst case of each criterion of the study at the drawn sizes, from the
-sweep of ``make study JOBS=7``:
+The worst case of each nominal criterion at the drawn sizes, from the nominal
+stage of ``orogate study --jobs 7`` (design/bitcell_sweep.csv):
 
-============================ ========================================== ======================
-Criterion                    Worst case at the chosen size              Corner
-============================ ========================================== ======================
-read, upsets                 0 of 4 reads                               every read point
-read, margin (VDD/2 - peak Q) 761.6 mV                                  sf_1v62_m40, WL + 0.19
-read, lowest QB              0.303 V                                    sf_1v62_m40, WL + 0.19
-read, BLB at WL fall         0.937 V                                    sf_1v62_m40, WL = VDD
-write, t_write               0.787 ns, write 1                          ss_1v62_m40
-hold, states lost            0 of 48                                    every corner
-hold, margin                 201.2 mV                                   ff_1v98_m40, VC = 1.98
-============================ ========================================== ======================
+=============================== ==================================== ==========================
+Criterion                       Worst case                           Where
+=============================== ==================================== ==========================
+read, upsets                    none                                 every read corner
+read, margin (VDD/2 - peak Q)   790.3 mV                             sf_1v62_m40, WL + 0.19
+read, lowest QB                 0.345 V                              sf_1v62_m40, WL + 0.19
+read, BLB at WL fall            0.852 V                              fs_1v62_85, WL = VDD
+write, t_write                  0.578 ns                             ss_1v62_m40, write 1
+retention of the stored 1       0.783 V                              sf_1v62_m40
+hold margin, 0.42/1.0 keeper    169.0 mV                             sf_1v62_m40
+leakage reduction, same keeper  1.267 (limit 1.5, missed)            tt_1v80_85
+=============================== ==================================== ==========================
 
-Second simulations
-------------------
+The retention and the reduction come from the keeper run of each size with the
+header of design/sizing.toml (6 fingers).
 
-Each kind of figure of the study is compared once with a second simulation at
-the drawn sizes. ``run_checks`` of src/orogate/study.py runs them for the size
-that the study picks, and tests/test_study.py runs the read, the hold point and
-the footer threshold of the drawn sizes in every CI run. The read is run again
-with 1 ps steps (benches/study/read_timestep.sp), with its peak of Q, lowest QB
-and BLB at WL fall found from the written waveforms at the edges where WL
-crosses VDD/2. The write is run again with 1 ps steps and interpolated
-crossings (benches/study/write_timestep.sp), the hold point as a transient of
-100 s from the stored levels (benches/study/hold_transient.sp), and the footer
-threshold on MN6 alone (benches/study/footer_threshold.sp), once as printed at
-the bias of the hold point and once extrapolated from its linear region. The
-figures below are from ``run_checks`` on a sweep of the drawn size.
+Hold under mismatch
+~~~~~~~~~~~~~~~~~~~
 
-============================================= ================================================ ===========
-Figure                                        Comparison                                       Tolerance
-============================================= ================================================ ===========
-peak Q, sf_1v62_m40, WL = VDD and WL + 0.19   0.0315 and 0.0385 V in the sweep (up to 10 ps    10 mV
-                                              steps), 0.0266 and 0.0346 V with 1 ps steps
-read margin, tt_1v80_27, WL + 0.19            0.7616 V, and 0.7640 V                           10 mV
-lowest QB, sf_1v62_m40, WL = VDD and WL + 0.19 0.3102 and 0.3033 V, and 0.3117 and 0.3048 V    10 mV
-BLB at WL fall, sf_1v62_m40, both WL levels   0.9368 and 0.9728 V, and 0.9371 and 0.9728 V     10 mV
-t_write at ss_1v62_m40                        write 1 0.7875 ns and write 0 0.4775 ns in the   20 ps
-                                              sweep, 0.7928 and 0.4813 ns with 1 ps steps
-hold point, stored 1 at ff_1v98_m40,          QB 0.5880 V in the sweep, 0.5866 V after 10 s    10 mV
-VC = 1.98 V                                   and 100 s of transient
-footer threshold at ff_1v98_m40, VC = 1.98 V  0.7892 V in the sweep, 0.7892 V printed for MN6  2 mV and
-                                              alone, 0.7573 V extrapolated                     50 mV
-============================================= ================================================ ===========
+Every cell of a hold run is an independent draw of the kit's mismatch (the
+``_mm`` sections), 128 cells a run, one seed a run. The cells start from the
+stored levels, held by ``.ic`` while the starting point is solved, and run
+1000 s of Gear transient with gmin and abstol at 1e-18. A cell keeps its state
+while its high node leads its low node by more than half the rail. The
+figures below are from the confirmation stage of ``orogate study --jobs 7``
+(design/bitcell_mismatch.csv), with VC at VDD (the header held on) and at the
+idle rail of the keeper run at that corner.
 
-The sweep's coarser steps put the peak of Q about 5 mV high, which is on the
-safe side. The hold comparison agrees on the study's own cell. It does not
-cover the difference between that cell and the extracted one, which is why the
-choice rests on the extracted check. The printed threshold hardly moves with
-the drain voltage, and at ff_1v98_m40 with 1.98 V on its drain MN6 already
-conducts 100 nA W/L at a gate voltage of 0.602 V. The stored 1 of the drawn
-cell (QB at 0.588 V there) is therefore about 14 mV from that point although
-the criterion reports 201 mV of margin (design review P3).
+=================== ======= =========================== ==================== ====================
+Corner              VC (V)  stored 1 lost               highest QB of a 1    stored 0 lost
+=================== ======= =========================== ==================== ====================
+ss_1v62_85          1.62    0 of 2560                   0.069 V              0 of 128
+ss_1v62_85          1.17    0 of 2560                   0.057 V              0 of 128
+ss_1v62_m40         1.62    0 of 2560                   0.564 V              0 of 128
+ss_1v62_m40         1.39    0 of 2560                   0.373 V              0 of 128
+sf_1v62_m40         1.62    0 of 2560                   0.456 V              0 of 128
+sf_1v62_m40         0.95    0 of 2560                   0.099 V              0 of 128
+fs_1v98_85          1.98    0 of 2560                   0.268 V              0 of 128
+fs_1v98_85          1.90    0 of 2560                   0.118 V              0 of 128
+ff_1v98_m40         1.98    **2 of 2560**               0.769 V              0 of 128
+ff_1v98_m40         1.35    0 of 2560                   0.284 V              0 of 128
+ss_1v98_m40         1.98    0 of 128                    0.829 V              0 of 128
+fs_1v98_m40         1.98    0 of 128                    0.870 V              0 of 128
+=================== ======= =========================== ==================== ====================
+
+The other eight locked corners keep every cell at both rails, 128 cells of
+each stored value (design/bitcell_mismatch.csv). ss_1v98_m40 and fs_1v98_m40
+are crossings of the specification's ranges outside the locked list.
+
+The stored 1 with the header held on at ff_1v98_m40 is the only condition that
+loses cells. Scaling the kit's mismatch (``mismatch_factor``) on the 128 cells
+of seed 1 there, the first cell flips at 1.47 times the kit's mismatch. At
+-40 C the stored 1 settles high and the footer conducts, so a cell storing 1
+draws from VC, on the mean of the mismatched cells, 1.36 uA at ff_1v98_m40,
+0.64 uA at ss_1v98_m40 and 0.79 uA at fs_1v98_m40 at VC = 1.98 V, against
+0.24 nA at ss_1v62_m40.
+
+Flip levels
+~~~~~~~~~~~
+
+For each cold corner the cells of seed 1 are started again with QB of the
+stored 1 raised, and the highest start from which each cell recovers is found
+by bisection over eight runs with the same seed, so every run holds the same
+cells. The margin of a cell is that level less its settled QB.
+
+============== =============================== ======================================
+Corner         least margin over 128 cells     note
+============== =============================== ======================================
+ss_1v62_m40    113 mV
+sf_1v62_m40    144 mV
+fs_1v62_m40    142 mV
+ff_1v98_m40    70 mV
+ss_1v98_m40    47 mV
+fs_1v98_m40    undecided                       a cell recovers from a start at its
+                                               settled QB but not from a lower one,
+                                               so the bisection does not apply
+============== =============================== ======================================
+
+Read and write under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+256 mismatched cells, each on its own 32-row bitline (whose devices are
+mismatched too), read a stored 0 with WL at VDD and at VDD + 0.19 V, and write
+1 and 0 from the opposite state.
+
+================= ============================================================
+Corner            Result
+================= ============================================================
+ss_1v62_85        read: no upset, lowest QB 0.538 V
+fs_1v62_85        read: no upset, lowest QB 0.679 V
+sf_1v62_m40       read: no upset, lowest QB 0.326 V
+fs_1v62_m40       write: slowest 0.527 ns, none past 3 ns
+fs_1v62_85        write: slowest 0.608 ns, none past 3 ns
+================= ============================================================
+
+Extracted cell
+~~~~~~~~~~~~~~
+
+``orogate study --extracted build/extracted/bitcell.spice --cwire 1.19`` runs the
+hold under mismatch, the reads and both writes on the cell that
+``signoff extract`` wrote from the layout. The bitline carries 1.19 fF of
+extracted BLB wiring a cell.
+
+======================================= =============================================
+Check                                   Result
+======================================= =============================================
+hold, ss_1v62_85, VC = 1.62 V           0 of 1280 lost, highest QB 0.071 V
+hold, ss_1v62_m40, VC = 1.62 V          0 of 1280 lost, highest QB 0.569 V
+read, ss_1v62_85, WL = VDD / + 0.19     peak Q 0.021 V, lowest QB 0.663 / 0.634 V
+read, fs_1v62_85, WL = VDD / + 0.19     peak Q 0.022 V, lowest QB 0.833 / 0.792 V
+read, sf_1v62_m40, WL = VDD / + 0.19    peak Q 0.009 V, lowest QB 0.398 / 0.390 V
+write, ss_1v62_m40                      write 1 0.809 ns, write 0 0.448 ns
+======================================= =============================================
+
+The extracted write 1 is 0.23 ns slower than the study's, and the extracted read
+keeps QB higher, so the estimated junctions of the study are on the safe side
+for the read and not for the write.
+
+Cold hold
+---------
+
+``orogate coldhold`` settles a stored 1 with a 1000 s transient, reads the
+current of each device into QB from the model's own terms (channel, GIDL and
+junction), and finds the flip point from a copy of the cell whose QB is held by
+a source at 10 mV steps, each step held for 1000 s. The run below is of the
+drawn sizes, with VC = VDDA.
+
+============== ============ ========== ========= =============== ============ ==============
+Corner         QB settled   flip point margin    MP2 GIDL (A)    MN4 (A)      idle from VC
+============== ============ ========== ========= =============== ============ ==============
+ss_1v62_m40    0.453 V      0.630 V    177 mV    4.27e-17        -4.30e-17    11.5 pA
+ss_1v62_85     0.028 V      0.664 V    636 mV    8.37e-15        -5.60e-13    1.60 pA
+sf_1v62_m40    0.265 V      0.520 V    255 mV    6.02e-16        -6.03e-16    20.8 pA
+ff_1v98_m40    0.649 V      0.730 V    81 mV     3.56e-16        -3.56e-16    906 nA
+ss_1v98_m40    0.769 V      0.785 V    15.5 mV   4.75e-17        -4.52e-17    574 nA
+fs_1v98_m40    0.814 V      0.850 V    36.4 mV   2.77e-17        -2.75e-17    651 nA
+============== ============ ========== ========= =============== ============ ==============
+
+The mechanism of the design review is confirmed at -40 C. QB of a stored 1 is
+pulled up almost wholly by the gate-induced drain leakage of MP2, whose model
+term does not change with temperature, and pulled down by the subthreshold
+current of MN4 towards X and BLB. MP2's channel current is below 1e-19 A and
+the junction currents are near 2e-20 A there. At 85 C the junctions dominate
+instead: MP2's drain junction pushes QB up with 5.5e-13 A against MN4's
+channel and junction, and GIDL is about 1 % of the pull-up. The flip point is
+set by MP1 against MN6. At 1.98 V and -40 C the settled QB lies within 16 to
+36 mV of it at slow NMOS, and the footer conducts, which is why the header is
+sized by the cold idle current. The same run on the extracted cell gives the
+same levels within 7 mV. The gmin of 1e-18 S adds about 1e-18 A across
+MP2's junction, which moves the settled level by about 1 mV.
+
+The cell drawn before the resize (MP1 1.0/0.5, MP2 1.0/0.35, every switch
+0.42/0.15) settled at 0.621 V against a flip point of 0.627 V at ss_1v62_m40
+(7 mV), and lost its stored 1 at ss_1v98_m40 and fs_1v98_m40, where the push
+of GIDL exceeded the pull of MN4 at every level of QB.
+
+The figures leave two levers. The flip point is set by MP1 against MN6, and a
+longer footer lowers it, which the study found to cost more than it gains. The
+other is the rail that an accessed column holds: at VC = 1.62 V every corner
+keeps a margin above 110 mV under mismatch, and the losses and thin margins
+are all at VC = 1.98 V and -40 C.
 
 Known misses
 ------------
 
-======================================== ============================================ =====================================
+======================================== ============================================ ==============================
 Case                                     Figure                                       Run
-======================================== ============================================ =====================================
-hold margin at sf_1v62_m40               100 mV with the 0.42/1.0 keeper (limit 120), ``orogate keeper``
-                                         best 111 mV with 0.42/0.75, which misses
-                                         the leakage reduction
-stored 1 under mismatch at ss_mm 85 C    7 to 14 of 40 cells lost at VC = 1.62 V,     review runs of design review E1, not
-                                         also at 1.25 V and 1.0 V                     in the repository and not reproducible
-                                                                                      here
-stored 1 at VC = VDD, ss_1v98_m40 and    lost in a 1000 s transient (corners outside  ``orogate size``
-fs_1v98_m40                              the locked list)
-retention at tt_1v80_27                  about 0.68 V against the 400 mV stretch      review runs of design review E3, not
-                                                                                      reproducible here
-======================================== ============================================ =====================================
+======================================== ============================================ ==============================
+stored 1 under mismatch, ff_1v98_m40,    2 of 2560 lost; first flip of 128 cells at   ``orogate study``
+VC = VDD (header held on)                1.47 times the kit's mismatch
+leakage reduction at tt_1v80_85          1.267 with the 0.42/1.0 keeper, 1.305 with   keeper runs of
+                                         a 4 um keeper                                ``orogate study``
+flip level at fs_1v98_m40 (crossing)     undecided                                    ``orogate study``
+======================================== ============================================ ==============================
 
-The margin at sf_1v62_m40 is set by the retention of the stored 1, 0.817 V,
-where the long MP1 can no longer hold Q up against the leakage of the fast
-NMOS devices at -40 C. The mismatch loss comes from the stored 1, whose QB is
-held low by a net current of tens of femtoamperes. Widening MN4 and MN5 to
-0.84 um kept every cell in the review's samples, which would need a wider MN5
-branch than the layout draws and a new sweep with mismatch in the hold
-criterion. Monte Carlo is not part of this study, so the mismatch figures of
-the review are not reproduced by any bench of the repository yet.
+No size of the sweep keeps every cell at ff_1v98_m40 with the header held on,
+since the screen ran 128 cells and the confirmation of 2560 cells ran only for
+the chosen size and the runner-up. The three best attempts at that condition
+are the chosen size (2 of 2560), the runner-up with MP1 at 0.5 um (given in
+design/bitcell_mismatch.csv) and, from the screen, MN4 at 1.0/0.15 with MN5 at
+0.84/0.2, whose highest kept QB there was 0.670 V against 0.730 V of the chosen
+size on 128 cells but which was not confirmed on 2560.
+
+The reduction is the keeper's row of the specification, and its cause is in
+the cell's leakage. Below VDDA the drains and sources of the latch PMOS are
+reverse biased against their VDDA well, and one cell of each stored value draws
+4.4 pA from VDDA at tt_1v80_85 once VC is below VDDA, against 1.3 pA at VC =
+VDDA, while the current from VC falls only from 14.9 pA at 1.8 V to 8.4 pA at
+1.24 V. The keeper page takes it up.
 
 Sizing study
 ------------
 
-The study sweeps the latch and switch sizes of a schematic copy of the cell
-against read, write and hold at the corners below, and picks the smallest size
-that meets every criterion.
+``orogate study`` sizes the cell in three stages. Every bench simulates the
+schematic that ``orogate netlist`` writes, with every size as a parameter and
+the drain and source areas estimated as W x 0.29 um, on ideal sources with 50 ps
+edges.
 
-Criteria
-~~~~~~~~
+Candidates
+~~~~~~~~~~
 
-Every bench simulates one cell of the schematic that ``orogate netlist`` writes,
-with wp, lp1 (MP1), lp2 (MP2), the length ln of MN3 to MN5, wf and lf as
-parameters and the drain and source areas estimated as W x 0.29 um. Sources
-are ideal and have 50 ps edges. Each bench loops over the sizes inside one
-ngspice run per corner.
+The candidates are every combination of wp 1.0 and 1.26 um, lp1 0.4 and
+0.5 um, lp2 0.25 um, MN3 0.42/0.15 and 0.42/0.18, MN4 0.84/0.2, 1.0/0.15 and
+1.0/0.2, MN5 0.84/0.2 and 1.0/0.2, and the footer at 0.42/0.15 um, 48 sizes.
+They were chosen around
+the direction of a schematic exploration with mismatch, run outside the
+repository, which found that MN4 and MN5 near 0.84 um hold the stored 1 at
+85 C, that MP2 must stay at 1.26/0.25 um for the read of a stored 0 at 85 C,
+and that a longer footer lowers the flip point.
 
-============ ============================================= ====================== ================================
-Criterion    Condition                                     Corners                Pass
-============ ============================================= ====================== ================================
-read         stored 0 (Q = 0, QB = VC = VDD), BLB released sf_1v62_m40,           Q after WL falls (12 ns) below
-             from 0, WA high, WAB low, WL 5 ns wide at     tt_1v80_27             VDD/2 at both WL levels
-             VDD and at VDD + 0.19 V (design review C4)
-write        write 1 and write 0 from the opposite state,  the 12 locked          t_write at most 3 ns
-             BLB held at 0 by the pre-discharge NMOS,      corners
-             WL 3 ns wide at VDD, VC = VDD - 100 mV
-             for write 1 and VC = VDD for write 0
-hold         both states at VC = VDD and VC = 1.25 V,      the 12 locked          both states kept, and QB of the
-             WL = WA = WAB = BLB = 0, VDDA = VDD,          corners                stored 1 at least 200 mV below
-             gmin = 1e-18 S                                                       the threshold of MN6
-============ ============================================= ====================== ================================
-
-In the read, PD falls at 0.3 ns and WL crosses VDD/2 at 0.525 ns and 5.525 ns.
-The bench records the peak Q (the margin VDD/2 minus peak Q), the lowest QB while
-WL is high and the BLB level at WL fall. The 100 mV below VDD on VC in the write
-1 is the droop budget of the header, which weakens MP1 as it pulls Q up. The
-droop helps a write 0, so write 0 runs at VC = VDD, where MP1 fights hardest. t_write runs from WL rising through VDD/2 to
-the last time either storage node is outside 10 % of VC from its written rail,
-within a window of 10 ns, and a write that does not end there counts as 10 ns.
-The write starts from states set by ``.ic``, so it is judged apart from hold.
-The footer threshold is the vth that ngspice reports for MN6 at the hold point.
-
-Bitline load
-^^^^^^^^^^^^
-
-The read and write benches load BLB with the bitline of a 32-row column, which
-``orogate study`` writes as a subcircuit into each run folder.
-
-================================ =============================================================
-Part                             Model
-================================ =============================================================
-wiring                           32 x 1.10 fF = 35.2 fF, the extracted BLB wiring per cell
-MN5 drains of 31 idle cells      nfet_01v8_lvt 0.42/ln each, gate at 0, source at 0 (the idle
-                                 cells store 1, so X sits at QB = 0 through MN4 with WA high)
-pre-discharge NMOS               nfet_01v8 2.0/0.15, as cells/predischarge.spice, gate PD
-sense inverter input (estimate)  nfet_01v8 1.0/0.15 and pfet_01v8 0.42/0.15 on VDD, output open
-================================ =============================================================
-
-This is 47.7 fF between 0 and 0.94 V at sf_1v62_m40, from a 10 uA ramp on a
-copy of the bitline in the ``make study`` run, whose check ran at lp2 0.3 um.
-The bitline holds no latch device, so lp2 does not enter it. A hand
-estimate from the model's junction and overlap parameters, made for an earlier
-cell with ln of 0.25 um, gave 47.6 fF: 35.2 fF of wiring, 8.1 fF for the 31
-idle drains (0.26 fF each), 1.3 fF for the pre-discharge drain, 2.3 fF of sense
-inverter gate and 0.7 fF for the accessed MN5. The drawn cell has 1.02 fF of
-BLB wiring (bitcell layout page), 7 % below the figure used, so the read was
-not run again.
-
-Hold method
-^^^^^^^^^^^
-
-The stored 1 is held only by leakage. QB is pulled down by MN4 and MN5 in series
-towards BLB, and pulled up by MP2, at currents of 1e-18 to 1e-13 A. A nodeset
-operating point of the whole cell did not work at these currents. At the cold
-corners Newton stopped where the current into QB was below abstol without
-crossing zero, or did not converge, and ngspice then fell back to a transient
-operating point that ended near its start. benches/study/hold.sp therefore
-opens the loop at the low node. QB of the stored 1 is swept from 0 in 2 mV steps,
-and the hold point is the first QB at which the current that the cell drives
-into QB falls to zero with Q still within 10 % of its rail. The sweep stops at
-the footer threshold or where Q leaves that band, and the state then counts as
-lost. The stored 0 is found the same way on Q over the lowest tenth of the rail.
-gmin is 1e-18 S throughout. abstol is 3e-18 A in the stored 1 sweep, because at
-1e-18 A Newton often fails to converge, and 1e-15 A in the stored 0 sweep, where
-the footer holds Q.
-
-ngspice runs with its output unbuffered and merged with its notes, so every
-fallback to gmin stepping, source stepping or a transient operating point is
-counted against the point it belongs to. A size with such a point in hold is
-marked undecided and does not pass. Read and write take their start from an
-operating point too, but a wrong start shows as an upset or as a write of
-10 ns, so a fallback there can only fail a size. The sweep has 65 undecided
-sizes, 63 of which also fail another criterion.
-
-Sweep
-~~~~~
-
-``make study JOBS=7`` runs ``orogate study --jobs 7``. The first pass
-sweeps latches with equal PMOS lengths, wp 0.84, 1.0, 1.2, 1.5, 2.0 and 3.0 um,
-lp1 = lp2 of 0.15, 0.25, 0.3, 0.35, 0.4 and 0.5 um and ln 0.15, 0.2, 0.225 and
-0.25 um, and latches with a longer MP1, wp 0.84, 1.0 and 1.2 um, lp2 0.25,
-0.3, 0.35 and 0.4 um, ln 0.15 and 0.2 um and lp1 0.5 and 0.75 um, all with the
-footer at 0.42/0.15 um. The second pass repeats every size that reads, writes
-and keeps both states with wf 0.42 and 0.84 um and lf 0.15, 0.2 and 0.25 um.
-design/bitcell_sweep.csv holds one row per size with the worst figure of each
-criterion and its corner.
-
-=============================================== =========== =========== ========
-Sizes (both passes)                             equal PMOS  longer MP1  all
-=============================================== =========== =========== ========
-swept                                           164         128         292
-read without upset                              130         124         254
-write within 3 ns                               44          120         164
-both states kept at every corner                34          29          63
-read, write and both states kept, decided       4           26          30
-every criterion                                 0           4           4
-=============================================== =========== =========== ========
-
-With equal PMOS devices the criteria pull apart. A strong latch reads a stored 0
-safely but does not finish write 0 at fs_1v62_85 with VC at VDD, and a weak one
-writes but upsets in the read or lets QB of a stored 1 rise towards the footer
-threshold. A long MP1 weakens only the device that the write 0 and the read
-disturb act through. The four passing sizes all have wp 1.0 um and ln 0.15 um,
-with lp1 0.5 or 0.75 um and lp2 0.3 or 0.35 um.
-
-Choice
+Stages
 ~~~~~~
 
-The study picks the smallest passing cell, wp 1.0, lp1 0.5, lp2 0.3, ln 0.15,
-wf 0.42 and lf 0.15 um (8.50 um2). The study's cell estimates its junctions,
-so the drawn cell was extracted and its hold checked by
-``orogate keeper`` (see the column periphery page), which
-takes the states of a 32-cell column with the header off and held on from a
-1000 s transient at every locked corner. With lp2 0.3 um every stored 1 of the
-header-on column is lost at fs_1v98_85, where the study's cell keeps QB at
-0.58 V, 258 mV below the footer threshold. A single extracted cell at VC =
-VDD shows the same, with QB passing 0.28 V after 10 ms and the cell flipping
-before 100 ms. With lp2 0.35 um the extracted cell keeps QB at 0.66 V there and
-keeps every state at every corner, so the next passing size by area was chosen.
-It costs 0.05 um of width.
+============ =========================================================== ====================================
+Stage        Runs                                                        Pass
+============ =========================================================== ====================================
+nominal      read of a stored 0 at sf_1v62_m40, tt_1v80_27, ss_1v62_85   no read upset, both writes within
+             and fs_1v62_85 with WL at VDD and VDD + 0.19 V; write 1 at  3 ns, retention of the stored 1 at
+             VC = VDD - 0.1 V and write 0 at VC = VDD at the 12 locked   sf_1v62_m40 at most 0.797 V
+             corners, ss_1v98_m40 and fs_1v98_m40; the keeper run at
+             sf_1v62_m40 and tt_1v80_85
+hold screen  128 mismatched cells storing 1 at VC = VDD at ss_1v62_85,   no cell lost at a locked corner
+             ss_1v62_m40, sf_1v62_m40, fs_1v98_85, ff_1v98_m40,
+             ss_1v98_m40 and fs_1v98_m40
+confirm      the chosen size and the runner-up: both stored values at     the figures of the tables above
+             both rails at every corner, 2560 cells at the five corners
+             above, the mismatch factor, 256 reads and writes under
+             mismatch, and the flip levels of the chosen size
+============ =========================================================== ====================================
 
-The figures of the drawn size are those of the table under Figures.
+The retention target of 0.797 V is the idle rail of the keeper at sf_1v62_m40
+(0.917 V with the cell drawn before) less the 120 mV margin of the
+specification. The hold margin and the reduction also depend on the keeper,
+which is chosen after the cell, so they are reported and gate nothing here.
+The chosen size is the smallest that passes, then the one with fewer flips at
+the crossings and the lower highest QB.
+
+Of the 48 sizes, 11 met the nominal criteria, all with MN3 at 0.42/0.18 and wp
+1.26 um, and all 11 kept every cell of the screen at the locked corners, where
+the highest kept QB was always at ff_1v98_m40 with the header held on. The
+length of MN3 sets the retention (0.780 to 0.798 V at sf_1v62_m40 with 0.18 um,
+0.805 to 0.827 V with 0.15 um), and 22 of the 24 sizes with wp 1.0 um upset a
+read of a stored 0. The chosen size and the runner-up share the smallest
+outline, 11.55 um2, and the tie went to the chosen size, which lost no cell of
+the screen at the crossings against 2 of 128 at fs_1v98_m40.
+
+Method notes
+~~~~~~~~~~~~
+
+The hold runs start from ``.ic`` without ``uic``. With ``uic`` the body nodes
+that the kit's models add to every MOSFET start at 0 V and forward-bias the
+PMOS drains for the first nanoseconds, which flipped every stored 1 at
+VC = 1.0 V in the exploration although a slow ramp of VC keeps it down to
+0.81 V. A run whose time step collapses, as a stored 0 at fs_1v62_m40 and the
+raised starts of the flip levels did, is run once more with a maximum step of
+1 s, since ngspice ties its least step to the maximum step. A finished run is
+read again instead of repeated when its deck and files are unchanged.
+
+Each kind of figure is compared once with a second simulation at the chosen
+size by ``run_checks``: the read again with 1 ps steps (benches/study/
+read_timestep.sp), the BLB level against the charge the cell delivered
+(read_charge.sp), the slowest write with 1 ps steps (write_timestep.sp) and
+16 mismatched cells at ss_1v62_m40 held ten times longer. tests/test_mismatch.py
+compares four cells of one seed after 1000 s and 10000 s in every CI run, and
+tests/test_study.py the read and write decks against their second simulations.
 
 Reproduction
 ------------
 
-``make study JOBS=7`` writes design/bitcell_sweep.csv and prints the table, the
-pick and the second simulations. It took 12 min 47 s on 7 jobs with status 0,
-before the command moved to ``orogate study`` and the read and footer checks
-were added, and it has not been run whole since.
-Every ngspice run uses one thread and its own folder under build/study (pass1,
-pass2 and checks).
+``make study JOBS=7`` runs ``orogate study --jobs 7`` and writes
+design/bitcell_sweep.csv and design/bitcell_mismatch.csv. The nominal stage
+took 5 minutes and the hold screen 13 minutes on 6 jobs. The confirmation of
+one size takes about an hour of wall time on 7 jobs, most of it in the runs of
+2560 cells at -40 C. Every ngspice run uses one thread and its own folder under
+build/study.

@@ -9,12 +9,15 @@ hand-written, and the device names are those of the architecture (MP1, MP2, MN3
 to MN6). Ordinary logic rules apply throughout, with no SRAM marker layers or
 SRAM device types.
 
-The default sizes are those of the asymmetric latch from the sizing study (see
-the bitcell reference page). MP1 is drawn longer than MP2, because a weak MP1
-helps both the write of 0 and the read of a stored 0, while MP2 must stay strong
-to hold QB up during that read. At these sizes the cell is 2.06 um wide and
-4.23 um high, so it takes 8.71 um2 of array. The VSS edge is at y = 0 and the
-n-well edge at y = 4.23.
+The drawn sizes are those of design/cells.toml, from the sizing study under
+mismatch (see the bitcell reference page): MP1 1.26/0.4, MP2 1.26/0.25, MN3
+0.42/0.18, MN4 and MN5 0.84/0.2 and MN6 0.42/0.15 um. MP1 is drawn longer than
+MP2, because a weak MP1 helps both the write of 0 and the read of a stored 0,
+while MP2 must stay strong to hold QB up during that read. At these sizes the
+cell is 2.315 um wide and 4.99 um high, so it takes 11.55 um2 of array. The VSS
+edge is at y = 0 and the n-well edge at y = 4.99. The cell drawn before the
+resize (MP1 1.0/0.5, MP2 1.0/0.35, every switch and the footer 0.42/0.15) was
+2.06 by 4.23 um.
 
 Floorplan
 ---------
@@ -58,7 +61,7 @@ Ports
 -----
 
 Column signals run on metal 2 from edge to edge, WL runs on metal 3 and the
-supplies on metal 1. The positions are those of the default sizes. The metal 2
+supplies on metal 1. The positions are those of the drawn sizes. The metal 2
 tracks are fixed from the left edge for every size set in the drawn ranges,
 while the cell width, the WL line and the VDDA edge move as given under Sizes.
 The script also writes build/magic/bitcell/shapes.tcl with the boundary and
@@ -68,11 +71,11 @@ every pin shape.
 Port   Layer  Shape (um)                       Use
 ====== ====== ================================ =============================
 BLB    met2   x 0.49 to 0.63, full height      bitline
-WL     met3   y 0.85 to 1.18, full width       word line, MN5 gate
+WL     met3   y 0.88 to 1.21, full width       word line, MN5 gate
 WA     met2   x 1.68 to 1.82, full height      MN4 gate
 WAB    met2   x 1.33 to 1.47, full height      MN3 gate
 VC     met2   x 0.83 to 1.13, full height      column rail, MP1 and MP2 sources
-VDDA   met1   y 4.07 to 4.39, full width       array supply, n-well tap
+VDDA   met1   y 4.83 to 5.15, full width       array supply, n-well tap
 VSS    met1   y -0.16 to 0.16, full width      ground, footer source, P+ tap
 ====== ====== ================================ =============================
 
@@ -105,8 +108,8 @@ Note that bitcell_2x2 holds a shared VSS edge and a column boundary, but no
 shared VDDA edge.
 
 signoff reports bitcell.area_um2 over the whole GDS extent, which takes in the
-shapes past the boundary, and the trial at the default sizes reads 10.599 um2
-against the 8.71 um2 of the boundary.
+shapes past the boundary, and reads 13.67 um2 at the drawn sizes against the
+11.55 um2 of the boundary.
 
 Sizes
 -----
@@ -168,13 +171,15 @@ Verification
 ------------
 
 Each size set below was run through ``make bitcell-trial SIZES="..."``. Sizes
-not named are the defaults, and the switches are MN3 to MN5 (width / length). Every run passed drc with no violation in the KLayout
+not named are those of the cell drawn before the resize, and the switches are MN3 to MN5 (width / length). Every run passed drc with no violation in the KLayout
 deck or Magic's full rules and lvs with sizes, for bitcell and bitcell_2x2.
 
 =============================================================================== ============= ==========
 Sizes                                                                           Cell (um)     Area (um2)
 =============================================================================== ============= ==========
-defaults                                                                        2.06 x 4.23   8.71
+before the resize                                                               2.06 x 4.23   8.71
+wp 1.26 lp1 0.4 lp2 0.25 wn3 0.42 ln3 0.18 wn4 0.84 ln4 0.2 wn5 0.84 ln5 0.2      2.315 x 4.99  11.55
+(the drawn sizes)
 wn4 0.84 ln4 0.2 wn5 0.84 ln5 0.2                                               2.315 x 4.70  10.88
 wn4 1.68 ln4 0.15 wn5 1.68 ln5 0.15                                             3.105 x 5.49  17.05
 wn3 0.84 ln3 0.15 wn4 1.26 ln4 0.15 wn5 1.26 ln5 0.2 wf 0.84 lf 0.5 lp1 0.75    2.735 x 5.42  14.82
@@ -187,20 +192,21 @@ point of the 5 nm grid, went through the same steps in scratch folders. All
 passed drc and lvs, and every width, height and WL centre agreed with the
 formulas under Sizes.
 
-A 4 x 3 tile was placed by boundary from the bitcell GDS at each of the six size
-sets above, with rows mirrored in turn, so it holds shared VSS and VDDA edges and
+A 4 x 3 tile was placed by boundary from the bitcell GDS at each of the size
+sets above, the drawn sizes among them, with rows mirrored in turn, so it holds shared VSS and VDDA edges and
 column boundaries. ``signoff run --only drc`` found no violation in either deck
 for any of them. The default tile at a column pitch 0.1 um wider fails on the
 n-well, implant, local interconnect and metal spacing rules, and at a row pitch
 0.1 um taller on the contact and local interconnect rules, which shows that the
 check sees the joints. The tile script and its configuration are not kept in the
-repository.
+repository, and the tile at the drawn sizes was placed by a script of the same
+kind.
 
-``signoff run signoff/sram.toml --only drc,lvs`` passes for bitcell,
-bitcell_2x2, header and predischarge at the default sizes.
-``signoff extract`` gives a wiring capacitance on BLB, the sum of the BLB
-capacitors of the extracted netlist, of 1.03 fF per cell at the defaults and
-1.15 fF at wn4 = wn5 = 0.84 um with ln4 = ln5 = 0.2 um. The largest term at the
-defaults is the coupling to the VC track beside BLB (0.43 fF), which runs the
-full height of the cell. The sizing study takes 1.10 fF (CWIRE_FF in
-src/orogate/study.py).
+``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
+bitcell_2x2, header and predischarge at the drawn sizes. ``signoff extract``
+gives a wiring capacitance on BLB, the sum of the BLB capacitors of the
+extracted netlist, of 1.19 fF per cell at the drawn sizes, against 1.03 fF
+before the resize. The largest term is the coupling to the VC track beside BLB
+(0.51 fF), which runs the full height of the cell. The sizing study takes
+1.10 fF (CWIRE_FF in src/orogate/study.py), and its extracted check runs with
+1.19 fF.

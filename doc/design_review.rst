@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -150,8 +150,8 @@ Findings
    * - E1
      - Under the kit's mismatch at ss_mm 85 C, 7 to 14 of 40 cells lost their stored 1 at VC = 1.62 V (seeds 1 to 5), and as many at 1.25 V and 1.0 V. QB of a stored 1 is held low by a net current of tens of femtoamperes, and the lost cells had a weak MN4. A latch with MP1 at 0.3 um lost 6 of 40, so the asymmetry is not the cause.
      - high
-     - None yet. Widening MN4 and MN5 to 0.84 um kept all 40 cells at every corner tried. It needs a wider MN5 branch in the layout and a sweep with mismatch in its hold criterion.
-     - listed on signoff/pending under hold_flips_mc and hold_margin_mc; the hold Monte Carlo (step 4)
+     - The cell is resized by a study whose hold criterion runs under mismatch: MN4 and MN5 at 0.84/0.2 um, MN3 at 0.42/0.18 um, MP1 1.26/0.4 and MP2 1.26/0.25 um. It keeps 2560 of 2560 stored 1s at ss_1v62_85 and ss_1v62_m40 at VC = VDD and at the idle rail, and the extracted cell 1280 of 1280 at both.
+     - ``orogate study`` (bitcell page, Hold under mismatch) and ``orogate study --extracted``; the hold Monte Carlo rows stay on signoff/pending until the hold bench (step 4)
    * - E2
      - The long MP1 raises the retention voltage of the stored 1 at sf_1v62_m40 to 0.82 V, where it can no longer hold Q up against the fast NMOS leakage, so the hold margin falls to 100 mV with the 0.42/1.0 keeper. The study judged hold at fixed rails and missed it.
      - high
@@ -202,3 +202,54 @@ Findings
      - high
      - None in the sizing study as it stands. The bitcell resize judges hold by long transients under mismatch and by the margin between the settled QB and the flip point.
      - the bitcell study under mismatch (order of work, step 2a)
+   * - S1
+     - Figures taken from DC operating points and retention from a DC sweep lost every cell at ss_1v62_m40 where a 1000 s transient keeps them.
+     - high
+     - Every state of the study, the keeper run and orogate size comes from a long transient from the stored levels, the retention from a quasi-static ramp checked against one ten times slower, and a run that needs a solver fallback is void.
+     - benches/study/hold_mc.sp and keeper.sp, tests/test_periphery_checks.py (slower ramp), tests/test_mismatch.py (hold ten times longer); the hold bench (step 4)
+   * - S2
+     - The header and pre-discharge fingers across a column need more than the column pitch, and their CSB and BLB tracks lie outside the bitcell's.
+     - high
+     - Not made yet. The periphery is redrawn at the column pitch of the resized cell (2.315 um) with the tiler.
+     - DRC and LVS of sram_32x1 (step 3)
+   * - S3
+     - The retention of the stored 1 at sf_1v62_m40 (0.817 V) left 100 mV of hold margin, and widening MN4 and MN5 does not touch it.
+     - high
+     - MN3 at 0.42/0.18 um lowers the retention to 0.783 V, and the margin with the 0.42/1.0 keeper to 169 mV. The leakage reduction of that keeper is 1.267 against 1.5 (U4).
+     - ``orogate study`` (nominal stage); hold_margin_corners and leak_reduction (steps 2a and 4)
+   * - S4
+     - Mismatch hold was planned at the slow corners only, while stored 1s have been lost at fs_1v98_85, sf_1v62_m40, ss_1v98_m40 and fs_1v98_m40.
+     - medium
+     - The study holds both stored values under mismatch at every locked corner and at the two crossings, at VC = VDD and at the idle rail, with 2560 cells at ss_1v62_85, ss_1v62_m40, sf_1v62_m40, fs_1v98_85 and ff_1v98_m40. It found 2 of 2560 stored 1s lost at ff_1v98_m40 with the header held on (U3).
+     - ``orogate study`` (design/bitcell_mismatch.csv)
+   * - S5
+     - The retention voltage of one cell a sample would make hold_margin_mc see 40 cells against the flips row's 1280.
+     - medium
+     - Not built yet. The hold bench takes the worst of the 32 mismatched cells of each sample.
+     - hold_margin_mc (step 4)
+   * - T2
+     - At -40 C the GIDL of MP2, constant over temperature in the model, pulls QB of a stored 1 to within 6 mV of its flip point at ss_1v62_m40, and at 1.98 V no size tried kept more than 15 mV.
+     - high
+     - Confirmed by ``orogate coldhold`` (MP2 GIDL against MN4's subthreshold current). The resized cell settles 177 mV below its flip point at ss_1v62_m40, 81 mV at ff_1v98_m40, 15.5 mV at ss_1v98_m40 and 36.4 mV at fs_1v98_m40, and under mismatch the least flip-level margin is 113, 70 and 47 mV at the first three. The two crossings keep 128 of 128 cells and stay listed under unbuilt:study:corner_crossings.
+     - ``orogate coldhold`` and ``orogate study`` (bitcell page, Cold hold and Flip levels)
+   * - U1
+     - A hold transient started with ``uic`` begins with the body nodes of the kit's MOSFETs at 0 V, which forward-biases the PMOS drains and flipped every stored 1 at VC = 1.0 V in a schematic exploration, nominal cells included.
+     - high
+     - The hold runs hold the stored levels by ``.ic`` while the starting point is solved and use no ``uic``.
+     - benches/study/hold_mc.sp and tests/test_mismatch.py
+   * - U2
+     - A 1000 s hold run stopped with the time step too small, a stored 0 at fs_1v62_m40 at 10 s and cells started near their flip point after nanoseconds, because ngspice ties its least step to the 50 s maximum step.
+     - medium
+     - Such a run is repeated once with a 1 s maximum step, and any other error still fails the run. The repeat of the fs_1v62_m40 run agreed with a run of smaller truncation error to 1e-16 V.
+     - tests/test_mismatch.py (test_collapsed_time_step_is_run_again_with_a_shorter_maximum_step, test_other_errors_are_not_run_again)
+   * - U3
+     - The resized cell loses 2 of 2560 stored 1s at ff_1v98_m40 with the header held on (VC = VDD = 1.98 V), and the first of 128 cells flips at 1.47 times the kit's mismatch there. The flip-level search at fs_1v98_m40 is undecided, because a cell recovers from its settled QB but not from a lower start.
+     - high
+     - None yet. Every loss and thin margin is at VC = 1.98 V and -40 C, so the lever left is the rail that an accessed column holds, or the flip point that MP1 and MN6 set. Listed under hold_flips_corners and unbuilt:study:corner_crossings.
+     - ``orogate study`` (bitcell page, Known misses)
+   * - U4
+     - With the resized cell the leakage reduction at tt_1v80_85 is 1.267 with the 0.42/1.0 keeper and 1.305 with a 4 um keeper. Below VDDA the PMOS drains and sources of the latch are reverse biased against the shared VDDA well, so a pair of cells draws 4.4 pA from VDDA against 1.3 pA at VC = VDDA, while the current from VC falls only from 14.9 to 8.4 pA between 1.8 and 1.24 V.
+     - high
+     - None yet. It is the subject of the keeper and hold margin step.
+     - leak_reduction; the keeper runs of ``orogate study``
+

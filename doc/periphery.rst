@@ -40,7 +40,7 @@ Header width
 The header must carry I_D = I_act + (n - 1) I_idl with at most 80 mV across
 itself, for n = 32. ``orogate size`` measures both currents and the header
 current per micrometre at every corner and sets the finger count, as the
-header sizing page describes. Its run on the drawn bitcell gives 4 fingers of
+header sizing page describes. Its run on the resized bitcell gives 6 fingers of
 2.0 um.
 
 The table below comes from benches/study/periphery_dc.sp, which
@@ -66,6 +66,12 @@ tt_1v80_85 for the leakage reduction of 1.5, and high enough above the
 retention voltage of the cell at every corner for the hold margin of 120 mV.
 The two pull the keeper length apart, and the weak PMOS keeper meets the
 strong NMOS leakage at sf_1v62_m40, where the rail is lowest.
+
+The table below was run on the cell drawn before the resize (MP1 1.0/0.5, MP2
+1.0/0.35, every switch 0.42/0.15) with 4 header fingers. With the resized cell
+and 6 fingers the 0.42/1.0 keeper leaves 169 mV of margin at sf_1v62_m40 but a
+reduction of only 1.267 at tt_1v80_85, and keepers up to 4 um long reach 1.305
+(bitcell page, Known misses).
 
 ``orogate keeper --jobs 6`` runs
 benches/study/keeper.sp on the extracted bitcell (build/extracted/bitcell.spice),
@@ -157,7 +163,7 @@ writes to GDS as layer 235/4.
 ============= ======== ======== ============ ================================
 Cell          Width    Height   Area (um2)   Rails and tracks
 ============= ======== ======== ============ ================================
-header        3.5 um   5.31 um  18.585       VDDA rails at both edges,
+header        3.5 um   6.17 um  21.595       VDDA rails at both edges,
                                              VC (metal 2, x = 1.45 um, 0.5 um
                                              wide), CSB (metal 2, x = 2.90 um,
                                              from the bottom edge to the gate)
@@ -188,5 +194,5 @@ signoff/sram.toml lists both cells with the layout build/gds/CELL.gds and the
 schematic cells/CELL.spice. The layouts are built by
 ``make build/gds/header.gds build/gds/predischarge.gds``. In
 ``signoff run signoff/sram.toml`` both cells pass drc with no violation in the
-kit's KLayout deck and in Magic's full rules, lvs (7 devices for the header at
-4 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.
+kit's KLayout deck and in Magic's full rules, lvs (9 devices for the header at
+6 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.

@@ -146,8 +146,8 @@ the N-row column over the extracted bitcell, header and pre-discharge cells.
 For this bench only, VC between the header and row 0 and between each pair of
 rows is a resistor of one row of the drawn VC track. It is met2 of 0.125 ohm
 per square from the kit's Magic technology file, 0.30 um wide over the
-4.23 um row of the drawn bitcell, so 1.763 ohm per row (``rail_ohms_per_row``
-of design/sizing.toml) and 56.4 ohm over 32 rows. The extracted leaves hold no
+4.99 um row of the drawn bitcell, so 2.079 ohm per row (``rail_ohms_per_row``
+of design/sizing.toml) and 66.5 ohm over 32 rows. The extracted leaves hold no
 wire resistance, and the netlist that layout versus schematic sees has no
 resistors.
 
@@ -217,45 +217,43 @@ with the sources, so a changed bitcell calls for a new run.
 Result
 ------
 
-The run below is that of the drawn bitcell (MP1 1.0/0.5, MP2 1.0/0.35) and the
-0.42/1.0 keeper. It took 350 seconds of wall time with ``--jobs 3`` and ended
-with status 1, because two points lose their stored 1.
+The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
+0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the 0.42/1.0 keeper. It
+took 586 seconds of wall time with ``--jobs 2`` and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 2
 
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
-worst point          tt_1v98_m40: I_act 111.0 uA, I_idl 1.46 uA, I_D 156.2 uA,
-                     21.39 uA/um, 7.30 um needed
-header               4 fingers of 2.0/0.15 um, 8.0 um, over 43 of 45 points
-hold failures        ss_1v98_m40 and fs_1v98_m40, stored 1 lost
-worst droop          49.3 mV at sf_1v98_85, write 1
-droop at ss, fs, sf  11.0 to 40.3 mV at 1.62 V
-largest I_act        130.3 uA at ff_1v98_m40, write 1
+worst point          ff_1v98_m40: I_act 218.8 uA, I_idl 0.90 uA, I_D 246.8 uA,
+                     21.96 uA/um, 11.24 um needed
+header               6 fingers of 2.0/0.15 um, 12.0 um, over 45 of 45 points
+worst droop          55.4 mV at sf_1v98_85, write 1
+droop at ss, fs, sf  16.1 to 40.0 mV at 1.62 V
+largest I_act        218.8 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
-The width is set by the idle current at -40 C, not by the access. At -40 C, and
-at some ss and fs points at 27 and 85 C, a stored 1 at full VDD settles with QB
-at 0.46 to 0.76 V, where the footer conducts and the cell draws up to 1.5 uA.
-Without that state the worst point would be ff_1v98_27 at 5.51 um, which is
-3 fingers. The stored 1 is lost at ss_1v98_m40 and fs_1v98_m40, two points
-outside the locked corners, so they are hold failures and are left out of the
-width. Before that rule the table gave them the idle current of the stored 0.
-Every access completes and no idle cell of the column flips. The per-point table is in design/sizing.toml.
+The width is set by the access current and by the idle current at -40 C and
+1.98 V, where a stored 1 settles with QB at 0.55 to 0.81 V, the footer
+conducts and the cell draws up to 1.03 uA (sf_1v98_m40). Every stored state is
+kept at every point, ss_1v98_m40 and fs_1v98_m40 included, every access
+completes and no idle cell of the column flips. The per-point table is in
+design/sizing.toml.
 
-The header is 5.31 um high at 4 fingers (header.area_um2 of 18.585 um2). With
-it, ``signoff run signoff/sram.toml`` passes drc, lvs and pex for bitcell,
-bitcell_2x2, header and predischarge.
+The run before the bitcell was resized (MP1 1.0/0.5, MP2 1.0/0.35, switches
+0.42/0.15) gave 4 fingers over 43 of 45 points, with the stored 1 lost at
+ss_1v98_m40 and fs_1v98_m40. The wider access devices of the resized cell draw
+more current, so the header grew by two fingers.
 
 Checks
 ------
 
 tests/test_size.py runs ``orogate size`` at tt_1v80_85 on 32 rows and compares
 each kind of figure once with a second simulation or a hand calculation. The
-figures below are from ``pytest -s tests/test_size.py`` on the drawn bitcell.
+figures below are from ``pytest -s tests/test_size.py`` on the resized bitcell.
 The test's header is sized for its one point, so its droop differs from the
 Result table.
 
@@ -265,24 +263,24 @@ Figure                          Compared with                            Result
 header current per micrometre   square law through the saturated current 18.79 against
                                 and threshold of the same finger,        20.85 uA/um
                                 2 I_sat (Vov - Vsd/2) Vsd / Vov^2
-I_idl                           DC current of a 32-cell column in hold,  12.9 against
-                                every cell in the worse state, over 32   12.9 pA
-I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 1457.8 against
-                                                                         1461.0 nA
-I_act of each operation         a deck of its own in which VC is fed     read 64.13
-                                from a charged 10 pF capacitor through   against 64.07,
-                                a 1 ohm probe, the peak read across the  write 1 75.62
-                                probe; within it the probe's charge      against 75.51,
-                                against the capacitor's drop             write 0 75.85
-                                                                         against 75.78 uA
-droop of write 1                I_act of write 1 times the header's      38.3 against
-                                linear resistance plus the whole rail    57.9 mV
-droop of each operation         the column again with the header         read 19.0
-                                replaced by its resistance at 80 mV      against 21.7,
-                                                                         write 1 38.3
-                                                                         against 36.1,
-                                                                         write 0 24.8
-                                                                         against 33.4 mV
+I_idl                           DC current of a 32-cell column in hold,  7.84 against
+                                every cell in the worse state, over 32   7.84 pA
+I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 799.7 against
+                                                                         790.4 nA
+I_act of each operation         a deck of its own in which VC is fed     read 111.30
+                                from a charged 10 pF capacitor through   against 111.19,
+                                a 1 ohm probe, the peak read across the  write 1 126.90
+                                probe; within it the probe's charge      against 126.69,
+                                against the capacitor's drop             write 0 97.17
+                                                                         against 97.04 uA
+droop of write 1                I_act of write 1 times the header's      46.9 against
+                                linear resistance plus the whole rail    76.0 mV
+droop of each operation         the column again with the header         read 26.3
+                                replaced by its resistance at 80 mV      against 30.8,
+                                                                         write 1 46.9
+                                                                         against 46.3,
+                                                                         write 0 27.6
+                                                                         against 37.3 mV
 I_D                             the worked example of the source design  39.095 uA
 =============================== ======================================== ==============
 
@@ -308,8 +306,8 @@ Not covered here
 
 The droop is read on a column of C-only extracted leaves with the estimated
 rail resistance above, not on sram_32x1 extracted with resistance, which waits
-for the tiler. The VC track is not widened. At the largest I_act of 130.3 uA
-(ff_1v98_m40, write 1) the 56.4 ohm rail drops 7.3 mV, inside the 20 mV left
+for the tiler. The VC track is not widened. At the largest I_act of 218.8 uA
+(ff_1v98_m40, write 1) the 66.5 ohm rail drops 14.6 mV, inside the 20 mV left
 beside the header's 80 mV.
 The header_quarter fault and the droop bench of signoff come with the column
 benches.

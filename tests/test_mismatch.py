@@ -180,3 +180,16 @@ def test_other_errors_are_not_run_again(monkeypatch, tmp_path):
     monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     with pytest.raises(SpiceError, match="status 1"):
         mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)
+
+
+def test_settled_states_against_a_hold_ten_times_longer(tmp_path):
+    # the cells of one seed are the same in both runs, so each settled QB is compared with its own
+    from orogate.netlist import bitcell_sizes
+    cell = mismatch.cell_text(bitcell_sizes())
+    hold = Hold(corner("ss_1v62_m40"), 1.62, 1)
+    short, _ = mismatch.hold_run(hold, cell, 3, 4, tmp_path / "short")
+    longer, _ = mismatch.hold_run(hold, cell, 3, 4, tmp_path / "longer", seconds=10 * mismatch.HOLD_SECONDS)
+    print("QB after 1000 s", [round(qb, 4) for _, qb in short], "and 10000 s", [round(qb, 4) for _, qb in longer])
+    assert [mismatch.kept(q, qb, 1.62) for q, qb in short] == [mismatch.kept(q, qb, 1.62) for q, qb in longer]
+    for (_, first), (_, second) in zip(short, longer):
+        assert abs(first - second) <= 0.010

@@ -663,7 +663,7 @@ def test_unusable_netlist_ends_orogate_size_with_one_line(capsys, tmp_path, monk
 
 
 def test_idle_current_against_a_hold_ten_times_longer(tmp_path):
-    # tt_1v98_m40 sets the header width in the committed table, and its stored 1 settles slowest
+    # a stored 1 at -40 C and 1.98 V settles slowest, with the footer conducting
     leaves = size.ensure_extracted()
     runs = [size.idle_run("tt", 1.98, [-40.0], 1, leaves, tmp_path / f"hold_{seconds:g}", seconds)[-40.0]
             for seconds in (size.HOLD_SECONDS, 10 * size.HOLD_SECONDS)]

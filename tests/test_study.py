@@ -570,7 +570,7 @@ def test_twenty_seeds_only_for_a_stored_one_of_the_confirmed_holds(name):
     assert seeds_of(Hold(where, where.vdd, 0)) == (1,)
 
 
-@pytest.mark.parametrize("name", ["ff_1v98_m40", "ss_1v98_m40", "fs_1v98_m40", "tt_1v80_85"])
+@pytest.mark.parametrize("name", ["sf_1v62_85", "ss_1v98_m40", "fs_1v98_m40", "tt_1v80_85"])
 def test_one_seed_elsewhere(name):
     where = corner(name)
     assert seeds_of(Hold(where, where.vdd, 1)) == (1,)

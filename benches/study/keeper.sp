@@ -34,7 +34,7 @@ xzero 0 0 0 0 vramp vdda_ramp 0 bitcell
 foreach length @LENGTHS@
   alterparam lk = $length
   reset
-  tran 10n 1000 0 5
+  tran 10n 1000 0 @MAX_STEP@
   let last = length(time) - 1
   let rail = v(vc_off)[last]
   let off = -i(vdda_off)[last]

@@ -58,7 +58,7 @@ class KeeperPoint:
     reduction: float
 
 
-def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS):
+def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS, max_step=5):
     finger_width, finger_length, keeper_device, _, _ = header_sizes()
     pair = header_devices(fingers, finger_width, finger_length, keeper_device, keeper_width, "{lk}",
                           nets=("vc", "csb", "vdda"))
@@ -82,6 +82,7 @@ def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS):
                 VDD=f"{corner.vdd:g}", PAIR="\n".join(pair), KEEPER_LENGTH=f"{lengths[0]:g}",
                 OFF="\n".join(columns["off"]), ON="\n".join(columns["on"]), IC=" ".join(initial),
                 FLOOR=f"{RAMP_FLOOR:g}", LENGTHS=" ".join(f"{length:g}" for length in lengths),
+                MAX_STEP=f"{max_step:g}",
                 ROWS="\n".join(printed))
 
 
@@ -196,10 +197,17 @@ def worst_margin(points):
 
 def keeper_corner(job):
     corner, bitcell, folder, lengths, fingers, keeper_width = job
-    deck = keeper_deck(corner, lengths, fingers, keeper_width)
     folder = Path(folder) / corner.name
     (folder / "ramp.txt").unlink(missing_ok=True)
-    log = run_log(deck, folder, {"bitcell.inc": bitcell})
+    try:
+        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width), folder, {"bitcell.inc": bitcell})
+    except SpiceError as error:
+        # ngspice ties its least step to the maximum step, and the first nanoseconds of
+        # a column released from its stored levels can need smaller steps than 5 s allows
+        if "timestep too small" not in str(error).lower():
+            raise
+        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width, max_step=1), folder,
+                      {"bitcell.inc": bitcell})
     found = parse_keeper(log, lengths)
     try:
         ramp = (folder / "ramp.txt").read_text()

@@ -36,7 +36,7 @@ KEEPER_SCREEN = ("sf_1v62_m40", "tt_1v80_85")
 LEAK_CORNER = "tt_1v80_85"
 SCREEN_HOLDS = ("ss_1v62_85", "ss_1v62_m40", "sf_1v62_m40", "fs_1v98_85", "ff_1v98_m40",
                 "ss_1v98_m40", "fs_1v98_m40")
-CONFIRM_HOLDS = ("ss_1v62_85", "ss_1v62_m40", "sf_1v62_m40", "fs_1v98_85")
+CONFIRM_HOLDS = ("ss_1v62_85", "ss_1v62_m40", "sf_1v62_m40", "fs_1v98_85", "ff_1v98_m40")
 CONFIRM_SEEDS = tuple(range(1, 21))
 READ_MC_CORNERS = ("ss_1v62_85", "fs_1v62_85", "sf_1v62_m40")
 WRITE_MC_CORNERS = ("fs_1v62_m40", "fs_1v62_85")

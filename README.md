@@ -16,7 +16,8 @@ On a fresh machine with the tools below, two commands are needed:
 | Command | Use |
 |---|---|
 | `orogate size` | sizes the column header from the extracted bitcell and writes design/sizing.toml |
-| `orogate study` | sweeps the bitcell sizes against read, write and hold and writes design/bitcell_sweep.csv |
+| `orogate study` | sizes the bitcell against read, write, retention and hold under the kit's mismatch, and writes design/bitcell_sweep.csv and design/bitcell_mismatch.csv |
+| `orogate coldhold` | gives the currents into QB of a settled stored 1 and its flip point at the corners named |
 | `orogate keeper` | runs the idle column against the keeper length at every locked corner |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
 | `orogate compile`, `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
