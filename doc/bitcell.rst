@@ -294,8 +294,9 @@ that the kit's models add to every MOSFET start at 0 V and forward-bias the
 PMOS drains for the first nanoseconds, which flipped every stored 1 at
 VC = 1.0 V in the exploration although a slow ramp of VC keeps it down to
 0.81 V. A run whose time step collapses, as a stored 0 at fs_1v62_m40 and the
-raised starts of the flip levels did, is run once more with a maximum step of
-1 s, since ngspice ties its least step to the maximum step. A finished run is
+raised starts of the flip levels did, is run again with a maximum step of 1 s,
+since ngspice ties its least step to the maximum step, and if it collapses
+again, once more with 200 Newton iterations a time point. No tolerance changes. A finished run is
 read again instead of repeated when its deck and files are unchanged.
 
 Each kind of figure is compared once with a second simulation at the chosen

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from orogate import mismatch
@@ -133,7 +135,7 @@ def test_factor_margin_is_the_first_flipping_factor(threshold, expected):
 
 def test_factor_margin_at_the_ends():
     assert factor_margin(lambda factor: True) is None
-    assert factor_margin(lambda factor: False) == mismatch.FACTOR_LIMIT
+    assert factor_margin(lambda factor: False) == math.inf
 
 
 def test_flip_levels_find_each_cell_on_its_own():
@@ -169,7 +171,22 @@ def test_collapsed_time_step_is_run_again_with_a_shorter_maximum_step(monkeypatc
     monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     states, current = mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)
     assert states == [(0.0, 1.62)] and current == 1e-15
-    assert "tran 1m 1000 0 50" in decks[0] and "tran 1m 1000 0 1\n" in decks[1]
+    assert "tran 1m 1000 0 50" in decks[0] and "tran 1m 1000 0 1\n" in decks[1] and len(decks) == 2
+
+
+def test_a_second_collapse_adds_newton_iterations_and_a_third_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def run_log(deck, folder, files, reuse):
+        decks.append(deck)
+        raise SpiceError("ngspice in retry reported: doAnalyses: TRAN:  Timestep too small; time = 8.1")
+
+    monkeypatch.setattr(mismatch, "run_log", run_log)
+    monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
+    with pytest.raises(SpiceError, match="too small"):
+        mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)
+    assert len(decks) == 3
+    assert ".option itl4" not in decks[1] and ".option itl4=200" in decks[2] and "tran 1m 1000 0 1\n" in decks[2]
 
 
 def test_other_errors_are_not_run_again(monkeypatch, tmp_path):

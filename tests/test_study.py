@@ -593,12 +593,13 @@ def test_confirm_table_has_a_generated_first_line_and_full_rows():
     assert len(lines) == 2 + 4
     fields = [line.split(",") for line in lines[2:]]
     assert all(len(entry) == len(lines[1].split(",")) for entry in fields)
-    assert fields[0][1:] == ["ss_1v62_m40 VC=0.92 stored 0", "128", "3", "", "", ""]
-    assert fields[1][1:] == ["ss_1v62_m40 VC=1.62 stored 1", "2560", "0", "0.6120", "1.6000", "1e-12"]
+    assert fields[0][1:] == ["ss_1v62_m40 VC=0.917 stored 0", "128", "3", "", "", ""]
+    assert fields[1][1:] == ["ss_1v62_m40 VC=1.620 stored 1", "2560", "0", "0.6120", "1.6000", "1e-12"]
 
 
-@pytest.mark.parametrize("factor, text", [(None, "below the kit's own mismatch"), (2.4, "2.4 times the kit's mismatch"),
-                                          (6.0, "6 times the kit's mismatch or more")])
+@pytest.mark.parametrize("factor, text", [(None, "below the kit's own mismatch"),
+                                          (2.4, "2.4 times the kit's mismatch, to 0.1"),
+                                          (math.inf, "none up to 6 times the kit's mismatch")])
 def test_confirmed_lines_state_the_factor(factor, text):
     lines = study.confirmed_lines(confirmed(factor))
     assert lines[0].startswith("confirmed MP1 1/0.5")
@@ -790,3 +791,25 @@ def test_monte_carlo_read_prints_every_cell_and_mismatches_them(tmp_path):
     assert len({point["qbmin"] for point in points}) == 4
     figures = mc_figures("read_mc", points, where)
     assert figures["samples"] == 2 and figures["upsets"] == 0
+
+
+def test_long_check_without_a_kept_cell_fails():
+    lost = [(0.0, 1.62), (0.1, 1.60)]
+    with pytest.raises(SpiceError, match="no cell kept"):
+        long_difference(lost, lost, 1.62)
+
+
+def test_broken_keeper_pattern_fails_the_size_not_the_study(monkeypatch, tmp_path):
+    def broken(job):
+        raise SpiceError("the stored pattern is broken at ss_1v62_m40")
+    monkeypatch.setattr(study, "keeper_corner", broken)
+    point = study.keeper_point(size(), "ss_1v62_m40", tmp_path)
+    assert point.errors == 1 and math.isnan(point.idle_rail) and math.isnan(point.margin)
+
+
+def test_other_keeper_errors_still_stop_the_study(monkeypatch, tmp_path):
+    def crashed(job):
+        raise SpiceError("ngspice stopped: timestep too small")
+    monkeypatch.setattr(study, "keeper_corner", crashed)
+    with pytest.raises(SpiceError, match="timestep too small"):
+        study.keeper_point(size(), "ss_1v62_m40", tmp_path)

@@ -1,3 +1,4 @@
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,7 @@ FACTOR_LIMIT = 6.0
 FACTOR_STEP = 0.1
 FLIP_STEPS = 8
 RETRY_STEPS = 1000
+RETRY_ITERATIONS = 200
 
 
 @dataclass(frozen=True)
@@ -24,7 +26,7 @@ class Hold:
 
     @property
     def label(self):
-        return f"{self.corner.name} VC={self.rail:.2f} stored {self.stored}"
+        return f"{self.corner.name} VC={self.rail:.3f} stored {self.stored}"
 
 
 @dataclass(frozen=True)
@@ -101,7 +103,7 @@ def cell_text(sizes=None, extracted=None):
     return "\n".join(renamed) + "\n"
 
 
-def hold_deck(hold, seed, cells, factor=1.0, starts=None, seconds=HOLD_SECONDS, steps=20):
+def hold_deck(hold, seed, cells, factor=1.0, starts=None, seconds=HOLD_SECONDS, steps=20, iterations=None):
     """The deck of one hold run. starts gives the initial low node of each cell, 0 by default."""
     if cells < 1:
         raise SpiceError(f"a hold run needs at least one cell, not {cells}")
@@ -109,7 +111,7 @@ def hold_deck(hold, seed, cells, factor=1.0, starts=None, seconds=HOLD_SECONDS, 
     if len(starts) != cells:
         raise SpiceError(f"{len(starts)} starting levels for {cells} cells")
     high, low = ("q", "qb") if hold.stored else ("qb", "q")
-    lines = []
+    lines = [f".option itl4={iterations}"] if iterations else []
     printed = []
     for index in range(cells):
         lines.append(f"xc{index} z z z z vc vdda 0 cell")
@@ -157,19 +159,20 @@ def parse_cells(text, cells):
 def hold_run(hold, cell, seed, cells, folder, factor=1.0, starts=None, seconds=HOLD_SECONDS):
     """States (Q, QB) of the cells of one hold run and the current they draw from VC.
 
-    A run whose time step collapses is run once more with a maximum step of a thousandth
-    of the hold. ngspice ties its least step to the maximum step, and a cell started near
-    its flip point, or a stored 0 at fs -40 C on the fA current of VC, needs steps of
-    nanoseconds early in a run of 1000 s."""
-    deck = hold_deck(hold, seed, cells, factor, starts, seconds)
-    try:
-        log = run_log(deck, folder, {"cell.inc": cell}, reuse=True)
-    except SpiceError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        deck = hold_deck(hold, seed, cells, factor, starts, seconds, steps=RETRY_STEPS)
-        log = run_log(deck, Path(folder) / "retry", {"cell.inc": cell}, reuse=True)
-    return parse_cells(log, cells)
+    A run whose time step collapses is run again with a maximum step of a thousandth of
+    the hold, and then also with more Newton iterations a time point. ngspice ties its
+    least step to the maximum step, and a cell started near its flip point, or a stored 0
+    at fs -40 C on the fA current of VC, needs steps of nanoseconds in a run of 1000 s.
+    Neither repeat changes a tolerance."""
+    attempts = ((folder, {}), (Path(folder) / "retry", {"steps": RETRY_STEPS}),
+                (Path(folder) / "retry2", {"steps": RETRY_STEPS, "iterations": RETRY_ITERATIONS}))
+    for index, (path, settings) in enumerate(attempts):
+        deck = hold_deck(hold, seed, cells, factor, starts, seconds, **settings)
+        try:
+            return parse_cells(run_log(deck, path, {"cell.inc": cell}, reuse=True), cells)
+        except SpiceError as error:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
+                raise
 
 
 def hold_count(hold, cell, seeds, folder, jobs, cells=CELLS_PER_RUN, factor=1.0):
@@ -183,11 +186,12 @@ def hold_count(hold, cell, seeds, folder, jobs, cells=CELLS_PER_RUN, factor=1.0)
 
 def factor_margin(flipped, high=FACTOR_LIMIT, step=FACTOR_STEP):
     """The least mismatch factor at which flipped(factor) is true, by bisection between 1 and high
-    to the given step. None when it flips at the kit's own mismatch, and high when it never does."""
+    to the given step. None when it flips at the kit's own mismatch, and infinity when it
+    does not flip at high either."""
     if flipped(1.0):
         return None
     if not flipped(high):
-        return high
+        return math.inf
     low = 1.0
     while high - low > step + 1e-9:
         middle = round((low + high) / 2, 6)

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 import time
@@ -12,7 +13,7 @@ from orogate import mismatch
 from orogate.kit import (CROSSINGS, ROOT, KitError, cell_sizes, corner, lib_line, limit, locked_corners,
                          size_value)
 from orogate.netlist import BITCELL_SIZES, MODELS, bitcell_schematic, device, diffusion
-from orogate.periphery import header_fingers, header_sizes, keeper_corner
+from orogate.periphery import KeeperPoint, header_fingers, header_sizes, keeper_corner
 from orogate.spice import SpiceError, fill, number, parse_figures, run_log
 
 STUDY = ROOT / "benches" / "study"
@@ -518,7 +519,13 @@ def keeper_point(size, name, folder):
     fingers = header_fingers()
     keeper_width, keeper_length = header_sizes()[3:]
     job = (corner(name), keeper_cell(size), Path(folder), (keeper_length,), fingers, keeper_width)
-    (point,) = keeper_corner(job)
+    try:
+        (point,) = keeper_corner(job)
+    except SpiceError as error:
+        # a pattern broken at the leakage corner fails this size, not the study
+        if "stored pattern is broken" not in str(error):
+            raise
+        return KeeperPoint(name, keeper_length, math.nan, math.nan, math.nan, 1, math.nan)
     return point
 
 
@@ -688,6 +695,9 @@ def confirm(size, folder, workers, with_flips, cwire_ff=CWIRE_FF):
     cell = mismatch.cell_text(size.values())
     rails = run_pool("idle rails", {entry.name: (lambda name=entry.name: keeper_point(size, name, folder / "keeper"))
                                     for entry in (*locked_corners(), *CROSSINGS)}, workers)
+    broken = sorted(name for name, point in rails.items() if point.errors)
+    if broken:
+        raise SpiceError(f"the keeper column of {label_of(size)} lost its pattern at {', '.join(broken)}")
     idle_rails = {name: point.idle_rail for name, point in rails.items()}
 
     work = {}
@@ -756,7 +766,11 @@ def flip_margins(size, cell, folder, workers):
         margins = [level - qb for level, (q, qb) in zip(levels, settled)
                    if level is not None and mismatch.kept(q, qb, where.vdd)]
         lost = sum(level is None for level in levels)
-        return {"least_mv": min(margins) * 1e3 if margins else None, "lost": lost,
+        # a cell whose level lies below its settled QB recovers from a higher start than
+        # from a lower one, so the bisection does not apply to it
+        undecided = sum(margin < 0 for margin in margins)
+        margins = [margin for margin in margins if margin >= 0]
+        return {"least_mv": min(margins) * 1e3 if margins else None, "lost": lost, "undecided": undecided,
                 "cells": mismatch.CELLS_PER_RUN}
     return run_pool("flip levels", {name: (lambda name=name: margin(name)) for name in COLD}, workers)
 
@@ -775,7 +789,9 @@ def long_difference(short, longer, rail):
     """The largest change of QB of a kept cell, and whether both holds keep the same cells."""
     same = [mismatch.kept(*first, rail) for first in short] == [mismatch.kept(*second, rail) for second in longer]
     changes = [abs(first[1] - second[1]) for first, second in zip(short, longer) if mismatch.kept(*first, rail)]
-    return (max(changes) if changes else 0.0), same
+    if not changes:
+        raise SpiceError("no cell kept its state in the shorter hold, so the longer one compares nothing")
+    return max(changes), same
 
 
 CONFIRM_HEADER = "size,condition,cells,flips,highest_low_v,lowest_high_v,current_per_cell_a"
@@ -984,9 +1000,12 @@ def confirmed_lines(item):
         current = "-" if found.per_cell is None else f"{found.per_cell:.3g}"
         lines.append(f"  hold {hold.label:32} {found.flips:4d} of {found.cells:5d} flipped, highest low node "
                      f"{highest} V, {current} A a cell")
-    factor = ("below the kit's own mismatch" if item.factor is None
-              else f"{item.factor:g} times the kit's mismatch" + (" or more" if item.factor >= mismatch.FACTOR_LIMIT
-                                                                   else ""))
+    if item.factor is None:
+        factor = "below the kit's own mismatch"
+    elif math.isinf(item.factor):
+        factor = f"none up to {mismatch.FACTOR_LIMIT:g} times the kit's mismatch"
+    else:
+        factor = f"{item.factor:g} times the kit's mismatch, to {mismatch.FACTOR_STEP:g}"
     lines.append(f"  first flip of 128 cells at {item.factor_where}: {factor}")
     for name, figures in item.reads.items():
         lines.append(f"  read at {name}: {figures['upsets']} upsets in {figures['samples']} samples at each WL "
@@ -997,7 +1016,7 @@ def confirmed_lines(item):
     for name, figures in item.flips.items():
         least = "-" if figures["least_mv"] is None else f"{figures['least_mv']:.0f} mV"
         lines.append(f"  flip level at {name}: least margin {least} over {figures['cells']} cells, "
-                     f"{figures['lost']} lost from the stored levels")
+                     f"{figures['lost']} lost from the stored levels, {figures.get('undecided', 0)} undecided")
     return lines
 
 
