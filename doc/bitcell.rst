@@ -82,16 +82,20 @@ fs_1v98_85          1.90    0 of 2560                   0.118 V              0 o
 ff_1v98_m40         1.98    **2 of 2560**               0.769 V              0 of 128
 ff_1v98_m40         1.35    0 of 2560                   0.284 V              0 of 128
 ss_1v98_m40         1.98    0 of 128                    0.829 V              0 of 128
+ss_1v98_m40         1.37    0 of 128                    0.349 V              0 of 128
 fs_1v98_m40         1.98    0 of 128                    0.870 V              0 of 128
+fs_1v98_m40         1.39    0 of 128                    0.386 V              0 of 128
 =================== ======= =========================== ==================== ====================
 
-The other eight locked corners keep every cell at both rails, 128 cells of
+The other seven locked corners keep every cell at both rails, 128 cells of
 each stored value (design/bitcell_mismatch.csv). ss_1v98_m40 and fs_1v98_m40
 are crossings of the specification's ranges outside the locked list.
 
 The stored 1 with the header held on at ff_1v98_m40 is the only condition that
 loses cells. Scaling the kit's mismatch (``mismatch_factor``) on the 128 cells
-of seed 1 there, the first cell flips at 1.47 times the kit's mismatch. At
+of seed 1 there, the first cell flips between 1.31 and 1.47 times the kit's
+mismatch (the bisection stops at a step of 0.1 or less); the two cells lost at
+the kit's mismatch are in other seeds. At
 -40 C the stored 1 settles high and the footer conducts, so a cell storing 1
 draws from VC, on the mean of the mismatched cells, 1.36 uA at ff_1v98_m40,
 0.64 uA at ss_1v98_m40 and 0.79 uA at fs_1v98_m40 at VC = 1.98 V, against
@@ -113,9 +117,10 @@ sf_1v62_m40    144 mV
 fs_1v62_m40    142 mV
 ff_1v98_m40    70 mV
 ss_1v98_m40    47 mV
-fs_1v98_m40    undecided                       a cell recovers from a start at its
-                                               settled QB but not from a lower one,
-                                               so the bisection does not apply
+fs_1v98_m40    47 mV over 127 cells            1 cell undecided: it recovers from a
+                                               start at its settled QB but not from a
+                                               lower one, so the bisection does not
+                                               apply
 ============== =============================== ======================================
 
 Read and write under mismatch
@@ -209,19 +214,23 @@ Known misses
 Case                                     Figure                                       Run
 ======================================== ============================================ ==============================
 stored 1 under mismatch, ff_1v98_m40,    2 of 2560 lost; first flip of 128 cells at   ``orogate study``
-VC = VDD (header held on)                1.47 times the kit's mismatch
+VC = VDD (header held on)                between 1.31 and 1.47 times the kit's
+                                         mismatch (seed 1)
 leakage reduction at tt_1v80_85          1.267 with the 0.42/1.0 keeper, 1.305 with   keeper runs of
                                          a 4 um keeper                                ``orogate study``
-flip level at fs_1v98_m40 (crossing)     undecided                                    ``orogate study``
+flip level at fs_1v98_m40 (crossing)     1 of 128 cells undecided, 47 mV least over   ``orogate study``
+                                         the other 127
 ======================================== ============================================ ==============================
 
-No size of the sweep keeps every cell at ff_1v98_m40 with the header held on,
-since the screen ran 128 cells and the confirmation of 2560 cells ran only for
-the chosen size and the runner-up. The three best attempts at that condition
-are the chosen size (2 of 2560), the runner-up with MP1 at 0.5 um (given in
-design/bitcell_mismatch.csv) and, from the screen, MN4 at 1.0/0.15 with MN5 at
-0.84/0.2, whose highest kept QB there was 0.670 V against 0.730 V of the chosen
-size on 128 cells but which was not confirmed on 2560.
+No size of the sweep is shown to keep every cell at ff_1v98_m40 with the
+header held on: the screen ran 128 cells a size, and the confirmation of 2560
+cells ran only for the chosen size and the runner-up. The three best attempts
+at that condition are the chosen size (2 of 2560 lost, highest kept QB
+0.769 V), the runner-up with MP1 at 0.5 um (4 of 2560 lost, 0.764 V, and 2 of
+128 lost at fs_1v98_m40, design/bitcell_mismatch.csv) and, from the screen,
+the sizes with MN4 at 1.0/0.15, whose highest kept QB there on 128 cells was
+0.663 to 0.670 V against 0.730 V of the chosen size, but which were not
+confirmed on 2560 cells and have the larger outlines of 12.2 to 12.6 um2.
 
 The reduction is the keeper's row of the specification, and its cause is in
 the cell's leakage. Below VDDA the drains and sources of the latch PMOS are
@@ -234,9 +243,10 @@ Sizing study
 ------------
 
 ``orogate study`` sizes the cell in three stages. Every bench simulates the
-schematic that ``orogate netlist`` writes, with every size as a parameter and
-the drain and source areas estimated as W x 0.29 um, on ideal sources with 50 ps
-edges.
+schematic that ``orogate netlist`` writes, with the drain and source areas
+estimated as W x 0.29 um, on ideal sources with 50 ps edges. The nominal read
+and write decks sweep every size as a parameter in one run; the keeper and hold
+runs write the sizes of one cell into its netlist.
 
 Candidates
 ~~~~~~~~~~
@@ -273,9 +283,10 @@ confirm      the chosen size and the runner-up: both stored values at     the fi
 The retention target of 0.797 V is the idle rail of the keeper at sf_1v62_m40
 (0.917 V with the cell drawn before) less the 120 mV margin of the
 specification. The hold margin and the reduction also depend on the keeper,
-which is chosen after the cell, so they are reported and gate nothing here.
-The chosen size is the smallest that passes, then the one with fewer flips at
-the crossings and the lower highest QB.
+which is chosen after the cell, so their figures are reported and gate nothing
+here; a keeper run whose stored pattern breaks fails the size. The chosen size
+is the smallest that passes, then the one with fewer flips at the worse of the
+two crossings, then the lower highest QB of a kept 1 at the locked corners.
 
 Of the 48 sizes, 11 met the nominal criteria, all with MN3 at 0.42/0.18 and wp
 1.26 um, and all 11 kept every cell of the screen at the locked corners, where
@@ -296,8 +307,11 @@ VC = 1.0 V in the exploration although a slow ramp of VC keeps it down to
 0.81 V. A run whose time step collapses, as a stored 0 at fs_1v62_m40 and the
 raised starts of the flip levels did, is run again with a maximum step of 1 s,
 since ngspice ties its least step to the maximum step, and if it collapses
-again, once more with 200 Newton iterations a time point. No tolerance changes. A finished run is
-read again instead of repeated when its deck and files are unchanged.
+again, once more with 200 Newton iterations a time point (``.option
+itl4=200``). No tolerance changes. A finished hold, Monte Carlo read or write, or nominal
+read or write run is read again instead of repeated when its deck and files are
+unchanged; the keeper runs and the second simulations of ``run_checks`` run
+again every time.
 
 Each kind of figure is compared once with a second simulation at the chosen
 size by ``run_checks``: the read again with 1 ps steps (benches/study/
@@ -312,7 +326,9 @@ Reproduction
 
 ``make study JOBS=7`` runs ``orogate study --jobs 7`` and writes
 design/bitcell_sweep.csv and design/bitcell_mismatch.csv. The nominal stage
-took 5 minutes and the hold screen 13 minutes on 6 jobs. The confirmation of
+took 5 minutes and the hold screen 13 minutes on 6 jobs; in the rerun of
+``orogate study --jobs 7`` that wrote the present files, the nominal stage took
+111 s. The confirmation of
 one size takes about an hour of wall time on 7 jobs, most of it in the runs of
 2560 cells at -40 C. Every ngspice run uses one thread and its own folder under
 build/study.
