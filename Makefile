@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice
 JOBS ?= 2
 
-.PHONY: all venv cells study size test unit signoff clean bitcell-trial
+.PHONY: all venv cells study retention size test unit signoff clean bitcell-trial
 
 all: venv cells
 
@@ -62,6 +62,11 @@ bitcell-trial: venv
 
 study: venv
 	$(BIN)/orogate study --jobs $(JOBS)
+
+# the keepers of the candidate table on the column periphery page
+KEEPERS ?= nfet:0.42:16,pfethvt:0.42:1,pfet:0.42:8,nfet:0.42:8
+retention: venv
+	$(BIN)/orogate retention --jobs $(JOBS) --keepers $(KEEPERS)
 
 ROWS ?= 32
 size: venv

@@ -195,3 +195,29 @@ def test_flip_in_the_header_on_column_is_an_error():
     found = parse_keeper(keeper_log(cells_on=[(0.0, 1.8), (0.0, 1.8)]), (1.0,), ROWS)
     point = keeper_points("sf_1v62_m40", found, 0.7, (1.0,), ROWS)[0]
     assert point.errors == 1
+
+
+@pytest.mark.parametrize("text,lengths", [("1", (1.0,)), ("8, 16", (8.0, 16.0))])
+def test_keeper_lengths_parse(text, lengths):
+    from orogate.periphery import length_list
+    assert length_list(text) == lengths
+
+
+@pytest.mark.parametrize("text,message", [("1,", "empty entry"), ("1,long", "not a number"), ("0", "not positive"),
+                                          ("inf", "not positive"), ("1,1", "twice")])
+def test_bad_keeper_lengths_fail(text, message):
+    from orogate.kit import KitError
+    from orogate.periphery import length_list
+    with pytest.raises(KitError, match=message):
+        length_list(text)
+
+
+def test_keeper_deck_takes_the_device_given():
+    from orogate.kit import corner
+    from orogate.periphery import keeper_deck
+    deck = keeper_deck(corner("tt_1v80_85"), (8.0,), 6, 0.42, keeper_device="pfet")
+    assert "XMK vc vc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l={lk}" in deck
+    hvt = keeper_deck(corner("tt_1v80_85"), (1.0,), 6, 0.42, keeper_device="pfethvt")
+    assert "XMK vc vc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l={lk}" in hvt
+    drawn = keeper_deck(corner("tt_1v80_85"), (16.0,), 6, 0.42)
+    assert "XMK vdda vdda vc 0 sky130_fd_pr__nfet_01v8 w=0.42 l={lk}" in drawn

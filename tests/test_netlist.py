@@ -70,7 +70,7 @@ def test_column_netlist():
     assert f".subckt sram_32x1 {' '.join(ports(32, 1))}" in lines
     assert sum(line.startswith("xr") for line in lines) == 32
     assert "xr31c0 BLB0 WL31 WA0 WAB0 VC0 VDDA VSS bitcell" in lines
-    assert "xheader0 CSB0 VC0 VDDA header" in lines
+    assert "xheader0 CSB0 VC0 VDDA VSS header" in lines
     assert "xpredischarge0 PD BLB0 VSS predischarge" in lines
     assert not re.search(r"\bm\s*=", text, re.I)
     assert lines[-1] == ".ends sram_32x1"
@@ -111,7 +111,7 @@ def test_empty_array_fails(rows, columns):
 def test_rail_resistance_chains_the_rows():
     lines = array("col", 3, 1, leaves(), rail_ohms=2.0).splitlines()
     assert "xr2c0 BLB0 WL2 WA0 WAB0 VC0_2 VDDA VSS bitcell" in lines
-    assert "xheader0 CSB0 VC0 VDDA header" in lines
+    assert "xheader0 CSB0 VC0 VDDA VSS header" in lines
     chain = [line for line in lines if line.startswith("rvc")]
     assert chain == ["rvcr0c0 VC0 VC0_0 2", "rvcr1c0 VC0_0 VC0_1 2", "rvcr2c0 VC0_1 VC0_2 2"]
 
@@ -129,6 +129,17 @@ def test_header_schematic_has_one_instance_per_finger():
     assert fingers == [f"XMH{n} VC CSB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15" for n in range(1, 5)]
     assert "XMK VC VC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2" in text
     assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_nmos_keeper_hangs_from_vdda_with_its_body_on_vss():
+    text = header_schematic(6, 2.0, 0.15, "nfet", 0.42, 16.0)
+    assert ".subckt header CSB VC VDDA VSS" in text
+    assert "XMK VDDA VDDA VC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16" in text
+
+
+def test_unknown_keeper_device_fails():
+    with pytest.raises(NetlistError, match="unknown keeper device"):
+        header_schematic(6, 2.0, 0.15, "nokit", 0.42, 16.0)
 
 
 def test_header_without_fingers_fails():

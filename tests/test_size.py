@@ -517,7 +517,7 @@ def test_header_current_per_micrometre_by_hand(sized):
 def test_idle_current_against_a_32_cell_column(sized):
     point, table, folder = sized
     stored = point["i_idl_state"]
-    sense = parse_leaf(".subckt header CSB VC VDDA\nvsense VDDA VC 0\n.ends\n", "header")
+    sense = parse_leaf(".subckt header CSB VC VDDA VSS\nvsense VDDA VC 0\n.ends\n", "header")
     column = array("sram_32x1", 32, 1, {
         "bitcell": read_leaf(size.EXTRACTED / "bitcell.spice", "bitcell"),
         "predischarge": read_leaf(size.EXTRACTED / "predischarge.spice", "predischarge"),
@@ -577,7 +577,7 @@ def test_droop_against_a_resistor_header(sized, operation):
     # only to about 30 %, since the MOS header is not linear, but a factor of 2 falls outside.
     point, table, folder = sized
     leaves = size.ensure_extracted()
-    resistor = parse_leaf(f".subckt header CSB VC VDDA\nrheader VDDA VC {header_ohms(point, table):.6g}\n.ends\n",
+    resistor = parse_leaf(f".subckt header CSB VC VDDA VSS\nrheader VDDA VC {header_ohms(point, table):.6g}\n.ends\n",
                           "header")
     column = array("sram_32x1", 32, 1, {"bitcell": parse_leaf(leaves["bitcell"], "bitcell"),
                                         "predischarge": parse_leaf(leaves["predischarge"], "predischarge"),

@@ -2,7 +2,7 @@ import argparse
 import sys
 from functools import partial
 
-from orogate import __version__, coldhold, netlist, periphery, size, study
+from orogate import __version__, coldhold, netlist, periphery, retention, size, study
 from orogate.kit import KitError
 
 UNWRITTEN = {"compile": "tile an array and write its views",
@@ -21,6 +21,7 @@ def build_parser():
     periphery.add_parser(commands)
     netlist.add_parser(commands)
     coldhold.add_parser(commands)
+    retention.add_parser(commands)
     for name, purpose in UNWRITTEN.items():
         command = commands.add_parser(name, help=f"{purpose} (not written yet)")
         command.set_defaults(run=partial(not_written, name))

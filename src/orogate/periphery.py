@@ -12,7 +12,6 @@ from orogate.spice import SpiceError, fill, number, run_log
 
 STUDY = ROOT / "benches" / "study"
 ROWS = 32
-KEEPER_LENGTHS = (0.75, 1.0, 1.5, 2.0)
 LEAK_CORNER = "tt_1v80_85"
 RAMP_FLOOR = 0.3
 RAMP_END_V = 0.001
@@ -58,10 +57,11 @@ class KeeperPoint:
     reduction: float
 
 
-def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS, max_step=5):
-    finger_width, finger_length, keeper_device, _, _ = header_sizes()
+def keeper_deck(corner, lengths, fingers, keeper_width, rows=ROWS, max_step=5, keeper_device=None):
+    finger_width, finger_length, drawn_device, _, _ = header_sizes()
+    keeper_device = keeper_device or drawn_device
     pair = header_devices(fingers, finger_width, finger_length, keeper_device, keeper_width, "{lk}",
-                          nets=("vc", "csb", "vdda"))
+                          nets=("vc", "csb", "vdda", "0"))
     columns = {"off": [], "on": []}
     for name in columns:
         for row in range(rows):
@@ -196,18 +196,23 @@ def worst_margin(points):
 
 
 def keeper_corner(job):
-    corner, bitcell, folder, lengths, fingers, keeper_width = job
+    """The keeper points of one corner. The job is the corner, the bitcell netlist, the run
+    folder, the keeper lengths, the header fingers and the keeper width, and optionally the
+    keeper device (that of design/cells.toml if not given)."""
+    corner, bitcell, folder, lengths, fingers, keeper_width, *rest = job
+    keeper_device = rest[0] if rest else None
     folder = Path(folder) / corner.name
     (folder / "ramp.txt").unlink(missing_ok=True)
     try:
-        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width), folder, {"bitcell.inc": bitcell})
+        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width, keeper_device=keeper_device), folder,
+                      {"bitcell.inc": bitcell})
     except SpiceError as error:
         # ngspice ties its least step to the maximum step, and the first nanoseconds of
         # a column released from its stored levels can need smaller steps than 5 s allows
         if "timestep too small" not in str(error).lower():
             raise
-        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width, max_step=1), folder,
-                      {"bitcell.inc": bitcell})
+        log = run_log(keeper_deck(corner, lengths, fingers, keeper_width, max_step=1,
+                                  keeper_device=keeper_device), folder, {"bitcell.inc": bitcell})
     found = parse_keeper(log, lengths)
     try:
         ramp = (folder / "ramp.txt").read_text()
@@ -216,14 +221,14 @@ def keeper_corner(job):
     return keeper_points(corner.name, found, parse_ramp(ramp), lengths)
 
 
-def run_keeper(bitcell, folder, jobs, fingers, keeper_width, lengths=KEEPER_LENGTHS):
+def run_keeper(bitcell, folder, jobs, fingers, keeper_width, lengths, keeper_device=None):
     pdk_root()
     try:
         cell = Path(bitcell).read_text()
     except FileNotFoundError:
         raise KitError(f"no bitcell netlist at {bitcell}") from None
     corners = locked_corners()
-    work = [(corner, cell, folder, lengths, fingers, keeper_width) for corner in corners]
+    work = [(corner, cell, folder, lengths, fingers, keeper_width, keeper_device) for corner in corners]
     points = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for result in tqdm(pool.map(keeper_corner, work), total=len(work), desc="keeper", unit="corner"):
@@ -246,6 +251,22 @@ def format_keeper(points, choice):
     return "\n".join(lines)
 
 
+def length_list(text):
+    """Keeper lengths in um, comma-separated, each positive and given once."""
+    parts = [part.strip() for part in text.split(",")]
+    if not all(parts):
+        raise KitError(f"the keeper length list {text!r} has an empty entry")
+    try:
+        lengths = tuple(float(part) for part in parts)
+    except ValueError:
+        raise KitError(f"the keeper length list {text!r} holds something that is not a number") from None
+    if not all(math.isfinite(length) and length > 0 for length in lengths):
+        raise KitError(f"the keeper length list {text!r} holds a length that is not positive")
+    if len(set(lengths)) != len(lengths):
+        raise KitError(f"the keeper length list {text!r} gives a length twice")
+    return lengths
+
+
 def add_parser(commands):
     parser = commands.add_parser("keeper", help="idle rail, hold margin and leakage reduction against "
                                                 "the keeper length",
@@ -261,6 +282,10 @@ def add_parser(commands):
                         help="header fingers (default: those of design/sizing.toml)")
     parser.add_argument("--keeper-width", type=float,
                         help="keeper width in um (default: that of design/cells.toml)")
+    parser.add_argument("--keeper-device", choices=("pfet", "pfethvt", "nfet", "nfetlvt"),
+                        help="keeper device (default: that of design/cells.toml)")
+    parser.add_argument("--keeper-lengths",
+                        help="keeper lengths in um, comma-separated (default: that of design/cells.toml)")
     parser.set_defaults(run=run)
 
 
@@ -270,7 +295,11 @@ def run(args):
             raise KitError("--jobs must be at least 1")
         fingers = args.header_fingers if args.header_fingers is not None else header_fingers()
         keeper_width = args.keeper_width if args.keeper_width is not None else header_sizes()[3]
-        points, corners = run_keeper(args.bitcell, args.folder, args.jobs, fingers, keeper_width)
+        if not keeper_width > 0:
+            raise KitError("--keeper-width must be positive")
+        lengths = (header_sizes()[4],) if args.keeper_lengths is None else length_list(args.keeper_lengths)
+        points, corners = run_keeper(args.bitcell, args.folder, args.jobs, fingers, keeper_width, lengths,
+                                     args.keeper_device)
         choice = keeper_choice(points, corners)
     except (KitError, SpiceError) as error:
         print(f"orogate keeper: {error}", file=sys.stderr)

@@ -49,7 +49,8 @@ LONG_CELLS = 16
 WRITE_LIMIT_NS = limit("write_time_corners", "max")
 # The hold margin and the leakage reduction also depend on the keeper, which is chosen
 # after the cell, so the cell is held to a retention voltage at sf_1v62_m40 that leaves
-# the margin of the specification below the idle rail of the drawn keeper there (0.917 V).
+# the margin of the specification below the idle rail there of the 0.42/1.0 hvt PMOS
+# keeper of the cell drawn before the resize (0.917 V).
 RETENTION_TARGET_V = 0.797
 WINDOW_NS = 10.0
 WL_HALF_NS = 0.525

@@ -1,6 +1,6 @@
 # orogate
 
-orogate sizes, compiles and trims a single-ended 6T SRAM column with word-line-gated supply selection on the sky130A process. The cell and the column scheme follow "Ultra Low Power Single-ended 6T SRAM Using 40 nm CMOS Technology" (sections II.A to II.C). Every idle column holds its cells at a reduced rail set by a diode-connected PMOS keeper, and a high-threshold header lifts the accessed column to full VDD.
+orogate sizes, compiles and trims a single-ended 6T SRAM column with word-line-gated supply selection on the sky130A process. The cell and the column scheme follow "Ultra Low Power Single-ended 6T SRAM Using 40 nm CMOS Technology" (sections II.A to II.C). Every idle column holds its cells at a reduced rail set by a diode-connected keeper, and a high-threshold header lifts the accessed column to full VDD. The source design's keeper is a PMOS. Here it is an NMOS (nfet_01v8, 0.42/16 um, drain and gate on VDDA), because the drop of a PMOS keeper grows at slow PMOS and -40 C, where the retention voltage of this cell is highest (column periphery page, Keeper and idle rail).
 
 ## Set-up
 
@@ -18,7 +18,8 @@ On a fresh machine with the tools below, two commands are needed:
 | `orogate size` | sizes the column header from the extracted bitcell and writes design/sizing.toml |
 | `orogate study` | sizes the bitcell against read, write, retention and hold under the kit's mismatch, and writes design/bitcell_sweep.csv and design/bitcell_mismatch.csv |
 | `orogate coldhold` | gives the currents into QB of a settled stored 1 and its flip point at the corners named |
-| `orogate keeper` | runs the idle column against the keeper length at every locked corner |
+| `orogate keeper` | runs the idle column against the keeper length (and, with --keeper-device, the keeper type) at every locked corner |
+| `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
 | `orogate compile`, `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
