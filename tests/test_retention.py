@@ -251,7 +251,8 @@ def test_drawn_candidate_is_the_schematic_of_the_cell():
     drawn = [line for line in (folder / "bitcell_drawn.spice").read_text().splitlines() if not line.startswith("*")]
     assert drawn == written
     for name, device in (("bitcell_mn3_svt.spice", "XMN3"), ("bitcell_mn5_svt.spice", "XMN5"),
-                         ("bitcell_mp1_short.spice", "XMP1")):
+                         ("bitcell_mn6_l025.spice", "XMN6"), ("bitcell_mn6_l035.spice", "XMN6"),
+                         ("bitcell_mn6_l05.spice", "XMN6"), ("bitcell_mp1_short.spice", "XMP1")):
         lines = [line for line in (folder / name).read_text().splitlines() if not line.startswith("*")]
         changed = [line.split()[0] for line, other in zip(lines, drawn) if line != other]
         assert changed == [device]

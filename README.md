@@ -19,7 +19,7 @@ On a fresh machine with the tools below, two commands are needed:
 | `orogate study` | sizes the bitcell against read, write, retention and hold under the kit's mismatch, and writes design/bitcell_sweep.csv and design/bitcell_mismatch.csv |
 | `orogate coldhold` | gives the currents into QB of a settled stored 1 and its flip point at the corners named |
 | `orogate keeper` | runs the idle column against the keeper length (and, with --keeper-device, the keeper type) at every locked corner |
-| `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell |
+| `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell; with --hold-seeds it also holds mismatched stored 1s at the idle rail of the first keeper |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
 | `orogate compile`, `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
