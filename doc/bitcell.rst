@@ -49,12 +49,16 @@ read, lowest QB                 0.345 V                              sf_1v62_m40
 read, BLB at WL fall            0.852 V                              fs_1v62_85, WL = VDD
 write, t_write                  0.578 ns                             ss_1v62_m40, write 1
 retention of the stored 1       0.783 V                              sf_1v62_m40
-hold margin, 0.42/1.0 keeper    169.0 mV                             sf_1v62_m40
+hold margin, 0.42/1.0 PMOS      169.0 mV                             sf_1v62_m40
 leakage reduction, same keeper  1.267 (limit 1.5, missed)            tt_1v80_85
 =============================== ==================================== ==========================
 
 The retention and the reduction come from the keeper run of each size with the
-header of design/sizing.toml (6 fingers).
+header of design/sizing.toml (6 fingers) and the keeper of that study, a
+diode-connected hvt PMOS of 0.42/1.0 um. The keeper has since been replaced by
+an NMOS, and under the kit's mismatch the margin of the PMOS keeper at
+sf_1v62_m40 is only 44 mV. The column periphery page gives the hold margin and
+the reduction of the drawn keeper.
 
 Hold under mismatch
 ~~~~~~~~~~~~~~~~~~~
@@ -66,7 +70,10 @@ stored levels, held by ``.ic`` while the starting point is solved, and run
 while its high node leads its low node by more than half the rail. The
 figures below are from the confirmation stage of ``orogate study --jobs 7``
 (design/bitcell_mismatch.csv), with VC at VDD (the header held on) and at the
-idle rail of the keeper run at that corner.
+idle rail of the keeper run at that corner with the 0.42/1.0 hvt PMOS keeper
+of the study. The idle rails of the NMOS keeper that replaced it are held in
+the same way by ``orogate retention --hold-seeds 20`` (column periphery page,
+Keeper and idle rail).
 
 =================== ======= =========================== ==================== ====================
 Corner              VC (V)  stored 1 lost               highest QB of a 1    stored 0 lost
@@ -216,8 +223,8 @@ Case                                     Figure                                 
 stored 1 under mismatch, ff_1v98_m40,    2 of 2560 lost; first flip of 128 cells at   ``orogate study``
 VC = VDD (header held on)                between 1.31 and 1.47 times the kit's
                                          mismatch (seed 1)
-leakage reduction at tt_1v80_85          1.267 with the 0.42/1.0 keeper, 1.305 with   keeper runs of
-                                         a 4 um keeper                                ``orogate study``
+leakage reduction at tt_1v80_85          1.272 with the NMOS 0.42/16 keeper; no       ``orogate keeper``
+                                         keeper or cell tried reaches 1.5
 flip level at fs_1v98_m40 (crossing)     1 of 128 cells undecided, 47 mV least over   ``orogate study``
                                          the other 127
 ======================================== ============================================ ==============================
@@ -233,11 +240,14 @@ the sizes with MN4 at 1.0/0.15, whose highest kept QB there on 128 cells was
 confirmed on 2560 cells and have the larger outlines of 12.2 to 12.6 um2.
 
 The reduction is the keeper's row of the specification, and its cause is in
-the cell's leakage. Below VDDA the drains and sources of the latch PMOS are
-reverse biased against their VDDA well, and one cell of each stored value draws
-4.4 pA from VDDA at tt_1v80_85 once VC is below VDDA, against 1.3 pA at VC =
-VDDA, while the current from VC falls only from 14.9 pA at 1.8 V to 8.4 pA at
-1.24 V. The keeper page takes it up.
+the cell's leakage. Whatever enters an idle cell through VC and through its
+VDDA well leaves it through BLB and VSS, and at tt_1v80_85 one cell of each
+stored value sends 15.97 pA into them at VC = 1.8 V and still 12.55 pA at
+1.24 V, a ratio of 1.27: the low-threshold switches leak from the high node
+through X into the grounded BLB, and that leakage falls little with the drain
+voltage. The ratio reaches 1.5 only near VC = 0.8 V (benches/study/leak_parts.sp,
+column periphery page). That page gives the keeper and cell candidates and the
+three best attempts at both figures.
 
 Sizing study
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -155,13 +155,13 @@ Findings
    * - E2
      - The long MP1 raises the retention voltage of the stored 1 at sf_1v62_m40 to 0.82 V, where it can no longer hold Q up against the fast NMOS leakage, so the hold margin falls to 100 mV with the 0.42/1.0 keeper. The study judged hold at fixed rails and missed it.
      - high
-     - None yet. MP1 at 0.35 um would give 120 to 133 mV but brings the read and the write 0 back to their limits. A keeper or a cell whose margin holds at slow PMOS and -40 C is needed.
-     - ``orogate keeper``; listed on signoff/pending under hold_margin_corners
+     - The keeper is a diode-connected NMOS (nfet_01v8 0.42/16, drain and gate on VDDA), whose drop follows the fast NMOS of the sf corner and shrinks at -40 C. Its idle rail at sf_1v62_m40 is 1.172 V against 0.952 V for the 0.42/1.0 hvt PMOS, and the least hold margin under mismatch over the locked corners is 220 mV at sf_1v62_85 (stored 1, cell 141) (W1).
+     - ``orogate retention`` and ``orogate keeper`` (column periphery page, Keeper and idle rail); hold_margin_corners stays on signoff/pending until the hold bench (step 4)
    * - E3
-     - The retention voltage at tt_1v80_27 is about 0.68 V against the 400 mV stretch row.
+     - The retention voltage at tt_1v80_27 is 0.693 V under mismatch (the worst of 128 cells of each stored value) against the 400 mV stretch row.
      - low
      - None. The row is a stretch row.
-     - retention_voltage (step 4)
+     - ``orogate retention``; retention_voltage (step 4)
    * - P1
      - No latch with equal PMOS devices reads a stored 0 without upset, writes 0 within 3 ns with VC at VDD at every corner and keeps the stored 1 at least 200 mV below the footer threshold. The first study wrote 0 at VC = VDD - 100 mV, which hides the worst case, since the header's droop helps a write 0.
      - high
@@ -215,8 +215,8 @@ Findings
    * - S3
      - The retention of the stored 1 at sf_1v62_m40 (0.817 V) left 100 mV of hold margin, and widening MN4 and MN5 does not touch it.
      - high
-     - MN3 at 0.42/0.18 um lowers the retention to 0.783 V, and the margin with the 0.42/1.0 keeper to 169 mV. The leakage reduction of that keeper is 1.267 against 1.5 (U4).
-     - ``orogate study`` (nominal stage); hold_margin_corners and leak_reduction (steps 2a and 4)
+     - MN3 at 0.42/0.18 um lowers the nominal retention to 0.783 V, and the nominal margin with the 0.42/1.0 keeper to 169 mV. Under mismatch that margin was 44 mV (W1). With the NMOS keeper it is 263 mV there under mismatch. The leakage reduction stays at 1.272 against 1.5 (U4, W2).
+     - ``orogate study`` (nominal stage) and ``orogate retention``; hold_margin_corners and leak_reduction (steps 2a and 4)
    * - S4
      - Mismatch hold was planned at the slow corners only, while stored 1s have been lost at fs_1v98_85, sf_1v62_m40, ss_1v98_m40 and fs_1v98_m40.
      - medium
@@ -248,8 +248,47 @@ Findings
      - None yet. Every loss and thin margin is at VC = 1.98 V and -40 C, so the lever left is the rail that an accessed column holds, or the flip point that MP1 and MN6 set. Listed under hold_flips_corners and unbuilt:study:corner_crossings.
      - ``orogate study`` (bitcell page, Known misses)
    * - U4
-     - With the resized cell the leakage reduction at tt_1v80_85 is 1.267 with the 0.42/1.0 keeper and 1.305 with a 4 um keeper. Below VDDA the PMOS drains and sources of the latch are reverse biased against the shared VDDA well, so a pair of cells draws 4.4 pA from VDDA against 1.3 pA at VC = VDDA, while the current from VC falls only from 14.9 to 8.4 pA between 1.8 and 1.24 V.
+     - With the resized cell the leakage reduction at tt_1v80_85 is 1.267 with the 0.42/1.0 keeper and 1.305 with a 4 um keeper. The first reading blamed the PMOS junctions of the latch against the shared VDDA well. benches/study/leak_parts.sp shows that the well carries only 1.25 of 15.97 pA into a pair of cells at VC = 1.8 V and 2.51 of 12.55 pA at 1.24 V, while half the leakage leaves through the low-threshold switches into the grounded BLB and falls by only 15 % over that step.
      - high
-     - None yet. It is the subject of the keeper and hold margin step.
-     - leak_reduction; the keeper runs of ``orogate study``
-
+     - None. No keeper reaches 1.5 with this cell (W2).
+     - tests/test_periphery_checks.py (test_where_the_hold_leakage_goes); leak_reduction
+   * - W1
+     - Under the kit's mismatch the worst of 256 cells at sf_1v62_m40 keeps its stored 1 down to 0.888 V, against 0.782 V for the nominal cell, and the mismatched column on the 0.42/1.0 hvt PMOS keeper idles at 0.932 V. The margin there was 44 mV, where every nominal run gave 169 or 170 mV.
+     - high
+     - The keeper is replaced by the NMOS 0.42/16 (E2). Its least margin under mismatch is 220 mV at sf_1v62_85 (stored 1, cell 141). The hold at the new idle rails is run again on 2560 mismatched cells at five corners (0 of 2560 lost at each).
+     - ``orogate retention`` with --hold-seeds 20 (column periphery page); tests/test_retention.py and the retention tests of tests/test_periphery_checks.py
+   * - W2
+     - No diode keeper meets the hold margin and the reduction of 1.5 together with this cell. The reduction needs the idle rail near 0.8 V at tt_1v80_85, while the margin under mismatch at sf_1v62_m40 needs at least 1.008 V at 1.62 V. The keeper would have to drop 1.0 V at tt_1v80_85 and at most 0.61 V at sf_1v62_m40, where the NMOS drops 0.56 and 0.45 V and the hvt PMOS 0.57 and 0.67 V.
+     - high
+     - None yet. The three best attempts are the NMOS keeper on the drawn cell (reduction 1.272), MN6 at 0.42/0.25 (1.388, not confirmed under mismatch) and MN5 at standard threshold (1.586, but every stored 1 lost at ff_1v98_m40 with the header held on). The row stays open with its best figure.
+     - leak_reduction on signoff/pending; ``orogate keeper`` runs of the candidates (column periphery page)
+   * - X1
+     - Two tests of tests/test_size.py built a header leaf with three ports, which the array netlister refuses once the header has a VSS port.
+     - medium
+     - The test leaves have the VSS port.
+     - tests/test_size.py (test_idle_current_against_a_32_cell_column, test_droop_against_a_resistor_header)
+   * - X2
+     - The column periphery page, the bitcell page, the design review and the reasons of signoff/pending still described the PMOS keeper, its figures and second simulations.
+     - medium
+     - Rewritten with the NMOS figures and the runs that made them.
+     - reading; the figures name their runs
+   * - X3
+     - A PMOS keeper could no longer be drawn: the schematic always has a VSS port, which the drawing gave only to the NMOS keeper.
+     - low
+     - The VSS rail, its P+ tap and the VSS pin are drawn for every keeper device. A header with the 0.42/1.0 hvt PMOS keeper, drawn from a trial cells file, passes DRC and LVS with the four ports (3.5 x 6.79 um), and the NMOS header's GDS is unchanged.
+     - a trial run of ``signoff run --only drc,lvs`` on that header; the NMOS header in signoff/sram.toml
+   * - X4
+     - Run without --keeper-lengths, ``orogate keeper`` swept the drawn NMOS over the PMOS lengths of 0.75 to 2.0 um. The study's retention target of 0.797 V and the sweep table rest on the PMOS keeper.
+     - low
+     - The default length is that of design/cells.toml. The target's comment and the bitcell page name the PMOS keeper that the sweep table was made with.
+     - tests/test_keeper.py
+   * - X5
+     - The ramped cells of ``orogate retention`` come after the keeper columns in the deck, so their mismatch draws depend on how many keepers run. Two keepers instead of four gave 0.908 V at sf_1v62_m40 instead of 0.888 V.
+     - low
+     - None yet. A figure is reproduced by the command line that the page gives, which names the keepers. Moving the ramped cells first changes every sample and needs the runs again.
+     - column periphery page (Retention under mismatch)
+   * - X6
+     - The 16 um keeper raises the header from 6.17 to 21.92 um (76.7 um2 at the 3.5 um pitch), about 9 % of a 32-row column at the resized pitch, and BLB must cross the taller header to reach the pre-discharge cell.
+     - low
+     - Not made yet. The keeper can be folded into two 0.42/8 devices in series side by side, and a BLB track through the header fits between VC and CSB, when the periphery is redrawn at the bitcell pitch (S2).
+     - DRC and LVS of sram_32x1 (step 3)

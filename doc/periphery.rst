@@ -13,26 +13,33 @@ Header pair
 -----------
 
 The header PMOS lifts an accessed column to VDDA, and the diode-connected keeper
-sets the level of an idle column. Both sit in one n-well tied to VDDA, which
-is shared with the bitcell well above.
+sets the level of an idle column. The header fingers sit in an n-well tied to
+VDDA, which is shared with the bitcell well above. The keeper is an NMOS below
+that well, with its drain and gate on VDDA, its source on VC and its body on
+the substrate, which a p-tap under the VSS rail ties to VSS. The cell is 3.5 um
+wide and 21.92 um high (76.7 um2), of which the 16 um keeper gate takes most of
+the height.
 
 ====== ========= ==========================================================
 Port   Direction Function
 ====== ========= ==========================================================
 CSB    input     header gate, low for every column of the accessed word
 VC     inout     column rail
-VDDA   supply    array supply, header and keeper sources, n-well
+VDDA   supply    array supply, header sources, keeper drain and gate, n-well
+VSS    supply    substrate tap, keeper body
 ====== ========= ==========================================================
 
-=========== ============================ ======== ======== ======= =======
-Device      Type                         Drain    Gate     W (um)  L (um)
-=========== ============================ ======== ======== ======= =======
-MH1 to MH4  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      2.0     0.15
-MK          sky130_fd_pr__pfet_01v8_hvt  VC       VC       0.42    1.0
-=========== ============================ ======== ======== ======= =======
+=========== ============================ ======== ======== ======== ======= =======
+Device      Type                         Drain    Gate     Source   W (um)  L (um)
+=========== ============================ ======== ======== ======== ======= =======
+MH1 to MH6  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      VDDA     2.0     0.15
+MK          sky130_fd_pr__nfet_01v8      VDDA     VDDA     VC       0.42    16.0
+=========== ============================ ======== ======== ======== ======= =======
 
-Each header finger is a separate instance in the schematic. Sources and bodies
-are on VDDA. The finger count is that of design/sizing.toml.
+Each header finger is a separate instance in the schematic, with its body on
+VDDA. The finger count is that of design/sizing.toml. The keeper's drain end
+lies more than 15 um from the VSS rail's tap, so it has a p-tap of its own,
+strapped down to the rail.
 
 Header width
 ~~~~~~~~~~~~
@@ -63,62 +70,210 @@ Keeper and idle rail
 An idle column settles where the keeper current and the off current of the
 header equal the leakage of its cells. The rail must be low enough at
 tt_1v80_85 for the leakage reduction of 1.5, and high enough above the
-retention voltage of the cell at every corner for the hold margin of 120 mV.
-The two pull the keeper length apart, and the weak PMOS keeper meets the
-strong NMOS leakage at sf_1v62_m40, where the rail is lowest.
+retention voltage of the worst mismatched cell at every corner for the hold
+margin of 120 mV. The retention of this cell is highest at sf_1v62_m40, where
+the slow latch PMOS MP1 holds Q against the fast NMOS leakage of MN6 and MN3. A
+PMOS keeper drops most there, because its threshold is slow and rises at
+-40 C. A diode-connected NMOS follows the fast NMOS of the sf corner instead,
+and its drop shrinks from 85 C to -40 C as the column leakage falls, so the
+keeper is an NMOS (nfet_01v8, 0.42/16 um) with its drain and gate on VDDA. It
+holds the idle rail at sf_1v62_m40 at 1.172 V against 0.952 V for the 0.42/1.0
+hvt PMOS it replaced, at nearly the same rail at tt_1v80_85 (1.240 against
+1.231 V).
 
-The table below was run on the cell drawn before the resize (MP1 1.0/0.5, MP2
-1.0/0.35, every switch 0.42/0.15) with 4 header fingers. With the resized cell
-and 6 fingers the 0.42/1.0 keeper leaves 169 mV of margin at sf_1v62_m40 but a
-reduction of only 1.267 at tt_1v80_85, and keepers up to 4 um long reach 1.305
-(bitcell page, Known misses).
+Retention under mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^
 
-``orogate keeper --jobs 6`` runs
-benches/study/keeper.sp on the extracted bitcell (build/extracted/bitcell.spice),
-with the header fingers of design/sizing.toml and the keeper width of
-design/cells.toml,
-at every corner of the locked list, in build/study/keeper. Each run holds a
-32-cell column storing a checkerboard with the header off, the same column with
-the header held on, and two cells on a rail ramped from VDD to 0.3 V over
-1000 s. The states are the ends of 1000 s transients from the stored levels,
-with gmin and abstol at 1e-18. An operating point or a DC sweep is not used,
-because at the cold corners the leakage that holds a low node is below what
-Newton resolves, and they reported every cell lost at ss_1v62_m40 where the
-transient keeps them. A cell counts as lost when its high node leads its low
-node by no more than half its rail, and the retention voltage is the ramp's rail
-where either ramped cell is first lost. The margin is the idle rail less that
-voltage. The reduction is the current into VDDA of the header-on column over
-that of the idle column.
+``orogate retention`` runs benches/study/retention_mc.sp at every locked
+corner on the extracted bitcell. Each run ramps VC from VDD to 0.3 V over
+1000 s under 256 mismatched cells of each stored value at ss_1v62_m40,
+ss_1v62_85, sf_1v62_m40 and sf_1v62_85, and 128 at the other corners, each an
+independent draw of the kit's ``_mm`` section with seed 1. The same deck holds
+a mismatched 32-cell column storing a checkerboard for each keeper, with the
+header off and its own six fingers, and the idle rail of each corner is read
+from that column. The states are the ends of 1000 s Gear transients with gmin
+and abstol at 1e-18, from the stored levels held by ``.ic`` while the starting
+point is solved. A cell counts as lost when its high node leads its low node by
+no more than half its rail. The retention voltage of a cell is the highest
+ramped rail at which it is lost, and that of a corner is the worst cell of
+either stored value. The hold margin is the column's idle rail less that
+voltage. The table is from::
 
-============= ============ ============ ============ ============ ===========
-Keeper        idle VC      margin at    margin at    least margin reduction
-(0.42 um W)   sf_1v62_m40  sf_1v62_m40  sf_1v62_85   elsewhere    tt_1v80_85
-============= ============ ============ ============ ============ ===========
-L = 0.75 um   0.928 V      111 mV       158 mV       440 mV       1.498
-L = 1.0 um    0.917 V      100 mV       139 mV       428 mV       1.519
-L = 1.5 um    0.898 V      81 mV        123 mV       411 mV       1.537
-L = 2.0 um    0.885 V      68 mV        lost         398 mV       1.550
-============= ============ ============ ============ ============ ===========
+    orogate retention --keepers nfet:0.42:16,pfethvt:0.42:1,pfet:0.42:8,nfet:0.42:8 --jobs 7
 
-The retention voltage at sf_1v62_m40 is 0.817 V. At L = 2.0 um the idle column
-at sf_1v62_85 sits at 0.838 V and loses its stored 1s. Every other column keeps
-its checkerboard at every corner with the header on and off. The keeper is
-0.42/1.0 um, the shortest that meets the reduction, and the hold margin at
-sf_1v62_m40 stays a miss at 100 mV. Other keepers do not help. A width of 0.84
-or 1.5 um lowers the rail at sf_1v62_m40 (83 mV at best), and the kit has no
-valid model of the 0.42 um hvt device at L = 0.5 or 0.6 um in the ss section,
-where ngspice stops on its parameter check. The margin needs a lower retention
-voltage at slow PMOS and -40 C, or a keeper whose drop falls at that corner.
+The worst cell is the stored value and index of the ramped cell that sets the
+retention.
+
+============ ===== =========== =========== ============== ============ ============
+Corner       cells retention 1 retention 0 worst cell     idle VC,     margin,
+                                                          NMOS 0.42/16 NMOS 0.42/16
+============ ===== =========== =========== ============== ============ ============
+tt_1v80_27   128   0.693 V     0.591 V     1, cell 24     1.288 V      596 mV
+tt_1v80_85   128   0.666 V     0.554 V     1, cell 24     1.234 V      569 mV
+ss_1v62_m40  256   0.670 V     0.589 V     1, cell 136    1.319 V      649 mV
+ss_1v62_85   256   0.614 V     0.550 V     1, cell 136    1.125 V      511 mV
+ff_1v98_m40  128   0.794 V     0.636 V     1, cell 24     1.374 V      580 mV
+ff_1v98_85   128   0.738 V     0.571 V     1, cell 24     1.343 V      605 mV
+sf_1v62_m40  256   0.888 V     0.715 V     1, cell 141    1.151 V      263 mV
+sf_1v62_85   256   0.815 V     0.639 V     1, cell 141    1.035 V      **220 mV**
+fs_1v62_m40  128   0.507 V     0.448 V     1, cell 116    1.285 V      779 mV
+fs_1v62_85   128   0.496 V     0.423 V     1, cell 107    1.300 V      804 mV
+sf_1v98_85   128   0.846 V     0.688 V     1, cell 24     1.335 V      489 mV
+fs_1v98_85   128   0.551 V     0.474 V     1, cell 107    1.560 V      1009 mV
+============ ===== =========== =========== ============== ============ ============
+
+Every column of the run keeps its checkerboard at every corner. The worst cell
+is a stored 1 at every corner. The retention voltage at tt_1v80_27, the corner
+of the stretch row, is 0.693 V against its 400 mV.
+
+The other keepers of the same run, on the same mismatched cells:
+
+================== =========== =========== =========== ======================
+Keeper             idle VC,    margin,     margin,     least margin
+                   sf_1v62_m40 sf_1v62_m40 sf_1v62_85
+================== =========== =========== =========== ======================
+NMOS 0.42/16       1.151 V     263 mV      220 mV      220 mV at sf_1v62_85
+hvt PMOS 0.42/1.0  0.932 V     **44 mV**   **84 mV**   44 mV at sf_1v62_m40
+PMOS 0.42/8        0.995 V     **107 mV**  **63 mV**   63 mV at sf_1v62_85
+NMOS 0.42/8        1.170 V     282 mV      253 mV      253 mV at sf_1v62_85
+================== =========== =========== =========== ======================
+
+The nominal figures of the PMOS keeper hid its miss. Its nominal keeper run
+leaves 170 mV at sf_1v62_m40, where the retention of the nominal cell is
+0.782 V, while the worst of 256 mismatched cells there retains down to
+0.888 V and the mismatched column idles 20 mV lower.
+
+The same 256 cells ramped ten times slower (``--corners sf_1v62_m40 --seconds
+10000``) give 0.893 V at sf_1v62_m40, set by the same cell 141, against
+0.888 V. The same command with two keepers instead of four, which puts other
+mismatch draws on the ramped cells, gave 0.908 V there (design review X5), so
+the worst of 256 cells moves by about 20 mV from one set of draws to another.
+
+The hold under mismatch of the bitcell page ran at the idle rails of the PMOS
+keeper. ``--hold-seeds 20`` holds 20 runs of 128 mismatched stored 1s for
+1000 s at the rail that the NMOS 0.42/16 column reached in the same retention
+run, at the five corners where the bitcell study held 2560 cells:
+
+============ ======== ============== ======================
+Corner       VC       stored 1 lost  highest QB of a kept 1
+============ ======== ============== ======================
+ss_1v62_m40  1.319 V  0 of 2560      0.309 V
+ss_1v62_85   1.125 V  0 of 2560      0.058 V
+sf_1v62_m40  1.151 V  0 of 2560      0.109 V
+ff_1v98_m40  1.374 V  0 of 2560      0.315 V
+fs_1v98_85   1.560 V  0 of 2560      0.071 V
+============ ======== ============== ======================
+
+Keeper and cell candidates
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``orogate keeper --keeper-device DEVICE --keeper-lengths L`` runs
+benches/study/keeper.sp at every locked corner without mismatch. Each run holds
+a 32-cell column storing a checkerboard with the header off, the same column
+with the header held on, and two cells on a rail ramped from VDD to 0.3 V over
+1000 s, with the settings of the retention run. The reduction is the current
+into VDDA of the header-on column over that of the idle column. On the
+extracted cell:
+
+================ ============ ============ ============ ==================== ===========
+Keeper           idle VC,     idle VC,     idle VC,     least nominal        reduction
+(0.42 um wide)   tt_1v80_85   sf_1v62_m40  sf_1v62_85   margin               tt_1v80_85
+================ ============ ============ ============ ==================== ===========
+hvt PMOS 0.75    1.255 V      0.963 V      0.926 V      182 mV, sf_1v62_m40  1.265
+hvt PMOS 1.0     1.231 V      0.952 V      0.907 V      170 mV, sf_1v62_m40  1.277
+PMOS 8           1.221 V      1.011 V      0.885 V      174 mV, sf_1v62_85   1.282
+PMOS 16          1.179 V      1.004 V      0.838 V      127 mV, sf_1v62_85   1.304
+NMOS 8           1.264 V      1.180 V      1.074 V      362 mV, sf_1v62_85   1.260
+NMOS 16          1.240 V      1.172 V      1.048 V      336 mV, sf_1v62_85   1.272
+================ ============ ============ ============ ==================== ===========
+
+The cell candidates change one device of the drawn cell. They are schematics
+with drain and source areas of W x 0.29 um in benches/study/candidates, typed
+from the schematic of design/cells.toml, and run with the NMOS 0.42/16 keeper
+without mismatch (``--bitcell benches/study/candidates/bitcell_NAME.spice``).
+The drawn cell's schematic gives the idle rail and the retention of its
+extraction to within 7 mV and the reduction to within 0.01 at the tt, sf and
+-40 C corners and at ff_1v98_85, but its idle rail lies 56 to 312 mV higher at
+ss_1v62_85 and at fs_1v62_85 and fs_1v98_85, where every margin is above
+500 mV.
+
+===================== =========== ========================= ===========
+Cell                  retention,  least nominal margin      reduction
+                      sf_1v62_m40                           tt_1v80_85
+===================== =========== ========================= ===========
+as drawn              0.781 V     337 mV at sf_1v62_85      1.263
+MN3 nfet_01v8         0.710 V     434 mV at sf_1v62_85      1.165
+MN5 nfet_01v8         0.895 V     every stored 1 of the     1.586
+                                  header-on column lost at
+                                  ff_1v98_m40
+MN6 0.42/0.25         0.803 V     304 mV at sf_1v62_85      1.388
+MN6 0.42/0.35         0.798 V     315 mV at sf_1v62_85      1.288
+MN6 0.42/0.5          0.792 V     336 mV at sf_1v62_85      1.211
+MP1 1.26/0.3          0.748 V     373 mV at sf_1v62_85      1.259
+===================== =========== ========================= ===========
+
+The MN5 run stopped at fs_1v62_m40 with a collapsed time step (``orogate
+keeper`` does not repeat a run), after the other eleven corners had finished,
+and its figures are read from their logs. A run with the PMOS 0.42/16 keeper
+also lost 16 cells at ff_1v98_m40.
+
+No keeper and no cell tried meets the reduction of 1.5, so the NMOS 0.42/16
+keeper is chosen for the margin, on the cell as drawn. A reduction of 1.5 needs
+the idle rail near 0.8 V at tt_1v80_85, where the worst mismatched cell
+retains down to 0.666 V, but at sf_1v62_m40 the rail must stay above 1.008 V.
+A diode keeper would have to drop 1.0 V at tt_1v80_85 and at most 0.61 V at
+sf_1v62_m40, while the NMOS drops 0.56 and 0.45 V and the hvt PMOS 0.57 and
+0.67 V. The three best attempts at both figures are:
+
+* the NMOS 0.42/16 keeper on the drawn cell: least margin 220 mV at sf_1v62_85 under
+  mismatch, reduction 1.272
+* MN6 at 0.42/0.25 with the same keeper: reduction 1.388 and 304 mV of
+  nominal margin, not confirmed under mismatch. The reduction falls again at
+  0.35 and 0.5 um, which points at the kit's length bins more than at the
+  device, and a weaker footer lowers the flip point of the stored 1 that
+  design review U3 leaves open.
+* MN5 at standard threshold: reduction 1.586, but the stored 1 at ff_1v98_m40
+  with the header held on is lost in every row, because MN5 no longer carries
+  the leakage that holds QB low against the GIDL of MP2 at -40 C.
+
+Where the leakage goes
+^^^^^^^^^^^^^^^^^^^^^^
+
+benches/study/leak_parts.sp holds one extracted cell of each stored value at
+tt_1v80_85 with VC from a source and BLB, VSS and the well on probes of their
+own. ``pytest -s tests/test_periphery_checks.py -k leakage_goes`` prints:
+
+========= ======== ========= ========= ========= ========= ===========
+VC        from VC  from well into BLB  into VSS  total     ratio to
+                                                           VC = 1.8 V
+========= ======== ========= ========= ========= ========= ===========
+1.80 V    14.72 pA 1.25 pA   7.97 pA   8.00 pA   15.97 pA  1.000
+1.24 V    10.04 pA 2.51 pA   6.80 pA   5.75 pA   12.55 pA  1.272
+1.00 V    8.86 pA  2.51 pA   6.27 pA   5.11 pA   11.38 pA  1.404
+0.80 V    7.94 pA  2.51 pA   5.82 pA   4.64 pA   10.45 pA  1.528
+========= ======== ========= ========= ========= ========= ===========
+
+Half the leakage leaves through the low-threshold switches into the grounded
+BLB, and that part falls by only 15 % from 1.8 to 1.24 V. The well current of
+the latch PMOS doubles below VDDA but stays a fifth of the total.
+
+Checks
+^^^^^^
 
 tests/test_periphery_checks.py runs the keeper run at tt_1v80_85 and
-sf_1v62_m40 for the 0.42/1.0 keeper and compares it with second simulations.
-A column of one cell of each state whose currents into VC and VDDA are mirrored
-15 times more (tests/cases/idle_mirror.sp) gives the same idle rail, 1.2241 V,
-the same currents with the header on and off, 334.4 and 220.1 pA, and so the
-same reduction, 1.519. A retention ramp ten times slower
-(tests/cases/retention_slow.sp) gives 0.8214 V at sf_1v62_m40 against the
-keeper run's 0.8207 V. The test holds the rail and the retention within 10 mV
-and the currents within 5 %.
+sf_1v62_m40 for the drawn keeper and compares it with second simulations. The
+figures below are from ``pytest -s tests/test_periphery_checks.py`` with the
+NMOS 0.42/16 keeper. A column of one cell of each state whose currents into VC
+and VDDA are mirrored 15 times more (tests/cases/idle_mirror.sp) gives the same
+idle rail, 1.2400 V, the same currents with the header on and off, 255.6 and
+200.9 pA, and so the same reduction, 1.272. A retention ramp ten times slower
+(tests/cases/retention_slow.sp) gives 0.7843 V at sf_1v62_m40 against the
+keeper run's 0.7811 V. The retention run without mismatch gives a margin of
+389.6 mV there, against 390.5 mV from the idle rail (1.1715 V) and the
+retention (0.7811 V) of the keeper run, a deck with its own ramp reader. Eight
+mismatched cells of each value ramped over 1000 and 10000 s retain to 0.8413
+and 0.8459 V. The tests hold rails and retentions within 10 mV, the margin
+within 5 mV and the currents within 5 %.
 
 Pre-discharge device
 --------------------
@@ -163,10 +318,12 @@ writes to GDS as layer 235/4.
 ============= ======== ======== ============ ================================
 Cell          Width    Height   Area (um2)   Rails and tracks
 ============= ======== ======== ============ ================================
-header        3.5 um   6.17 um  21.595       VDDA rails at both edges,
-                                             VC (metal 2, x = 1.45 um, 0.5 um
-                                             wide), CSB (metal 2, x = 2.90 um,
-                                             from the bottom edge to the gate)
+header        3.5 um   21.92 um 76.72        VSS rail at the bottom edge,
+                                             VDDA rails above the keeper and
+                                             at the top edge, VC (metal 2,
+                                             x = 1.45 um, 0.5 um wide), CSB
+                                             (metal 2, x = 2.90 um, from the
+                                             bottom edge to the gate)
 predischarge  3.5 um   2.01 um  7.035        VSS rail at the bottom edge, PD
                                              rail at the top edge, BLB (metal
                                              2, x = 2.20 um, 0.3 um wide)
@@ -177,15 +334,17 @@ The areas are the figures header.area_um2 and predischarge.area_um2 of
 x, a later feed-through of either net in the other cell needs no change to the
 tracks.
 
-The header has an N+ tap under each VDDA rail, as nwell.4 and LU.3 require.
-Magic's LU.2 rule applies to N diffusion only, and the header has none, so the
-header has no P+ tap and no VSS port. The pre-discharge cell has a P+ tap under
-its VSS rail. Every diffusion lies within 3 um of a tap of its well.
+The header has an N+ tap under each VDDA rail, as nwell.4 and LU.3 require,
+and a P+ tap under its VSS rail and beside the keeper's drain end, because
+Magic's LU.2 rule keeps N diffusion within 15 um of a P+ tap. The pre-discharge
+cell has a P+ tap under its VSS rail. Every diffusion in the pre-discharge cell
+and in the header's n-well lies within 3 um of a tap of its well. The keeper's
+channel runs 16 um between its two taps.
 
 The rails touch the top and bottom edges. Cells stacked in a column must
 therefore meet rail to rail on the same net, or be placed apart, since the
-header's VDDA rail would short the PD or VSS rail of a pre-discharge cell placed
-directly against it.
+header's top VDDA rail or bottom VSS rail would short the PD rail of a
+pre-discharge cell placed directly against it.
 
 Sign-off
 --------
@@ -194,5 +353,6 @@ signoff/sram.toml lists both cells with the layout build/gds/CELL.gds and the
 schematic cells/CELL.spice. The layouts are built by
 ``make build/gds/header.gds build/gds/predischarge.gds``. In
 ``signoff run signoff/sram.toml`` both cells pass drc with no violation in the
-kit's KLayout deck and in Magic's full rules, lvs (9 devices for the header at
-6 fingers and 1 for the pre-discharge cell, with all ports matched) and pex.
+kit's KLayout deck and in Magic's full rules, lvs (7 devices and 4 ports for
+the header at 6 fingers, 1 device and 3 ports for the pre-discharge cell) and
+pex.

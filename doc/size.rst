@@ -218,8 +218,9 @@ Result
 ------
 
 The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
-0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the 0.42/1.0 keeper. It
-took 586 seconds of wall time with ``--jobs 2`` and ended with status 0.
+0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header with the NMOS
+keeper (nfet_01v8 0.42/16). It took 487 seconds of wall time with ``--jobs 2``,
+beside other runs on the same machine, and ended with status 0.
 
 ::
 
@@ -231,8 +232,8 @@ Figure               Value
 worst point          ff_1v98_m40: I_act 218.8 uA, I_idl 0.90 uA, I_D 246.8 uA,
                      21.96 uA/um, 11.24 um needed
 header               6 fingers of 2.0/0.15 um, 12.0 um, over 45 of 45 points
-worst droop          55.4 mV at sf_1v98_85, write 1
-droop at ss, fs, sf  16.1 to 40.0 mV at 1.62 V
+worst droop          49.1 mV at sf_1v98_85, write 1
+droop at ss, fs, sf  16.0 to 38.9 mV at 1.62 V
 largest I_act        218.8 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
@@ -246,7 +247,13 @@ design/sizing.toml.
 The run before the bitcell was resized (MP1 1.0/0.5, MP2 1.0/0.35, switches
 0.42/0.15) gave 4 fingers over 43 of 45 points, with the stored 1 lost at
 ss_1v98_m40 and fs_1v98_m40. The wider access devices of the resized cell draw
-more current, so the header grew by two fingers.
+more current, so the header grew by two fingers. The run with the 0.42/1.0 hvt
+PMOS keeper gave the same 6 fingers and a worst droop of 55.4 mV at
+sf_1v98_85. The column of the droop bench starts idle, and at the sf points
+the NMOS keeper holds the idle rail higher (1.350 against 1.256 V at
+sf_1v98_85 in the keeper runs), so the header has less to lift. The droops at
+the sf points fell by up to 6.3 mV, and those of the other processes moved by
+at most 1.2 mV.
 
 Checks
 ------
