@@ -241,7 +241,7 @@ Findings
      - A 1000 s hold run stopped with the time step too small, a stored 0 at fs_1v62_m40 at 10 s and cells started near their flip point after nanoseconds, because ngspice ties its least step to the 50 s maximum step.
      - medium
      - Such a run is repeated with a 1 s maximum step, and if that collapses too (a stored 0 of the runner-up at fs_1v62_m40, at 8 s), once more with 200 Newton iterations a time point. No tolerance is changed, any other error still fails the run, and a third collapse fails it. The repeat of the chosen size's fs_1v62_m40 run agreed with a run at a tighter truncation tolerance to 1e-16 V.
-     - tests/test_mismatch.py (test_collapsed_time_step_is_run_again_with_a_shorter_maximum_step, test_a_second_collapse_adds_newton_iterations_and_a_third_fails, test_other_errors_are_not_run_again)
+     - tests/test_mismatch.py (test_collapsed_time_step_is_run_again_with_a_shorter_maximum_step, test_a_second_collapse_adds_newton_iterations_and_a_third_fails, test_other_errors_are_not_run_again); the retention ramps of ``orogate retention`` go through the same runner (tests/test_retention.py, test_collapsed_ramp_is_run_again_with_smaller_steps_then_more_iterations, test_other_errors_of_a_ramp_are_not_run_again)
    * - U3
      - The resized cell loses 2 of 2560 stored 1s at ff_1v98_m40 with the header held on (VC = VDD = 1.98 V), and the first of the 128 cells of seed 1 flips between 1.31 and 1.47 times the kit's mismatch there. The flip-level search at fs_1v98_m40 leaves 1 of 128 cells undecided, because it recovers from its settled QB but not from a lower start.
      - high

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from orogate import mismatch
+from orogate import mismatch, spice
 from orogate.kit import corner
 from orogate.mismatch import Count, Hold, count, factor_margin, flip_levels, merge, parse_cells, worse
 from orogate.spice import TOKEN, SpiceError
@@ -167,7 +167,7 @@ def test_collapsed_time_step_is_run_again_with_a_shorter_maximum_step(monkeypatc
             raise SpiceError("ngspice in seed1 reported: doAnalyses: TRAN:  Timestep too small; time = 10.0475")
         return "current 1e-15\ncell 0 0.0 1.62\n"
 
-    monkeypatch.setattr(mismatch, "run_log", run_log)
+    monkeypatch.setattr(spice, "run_log", run_log)
     monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     states, current = mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)
     assert states == [(0.0, 1.62)] and current == 1e-15
@@ -181,7 +181,7 @@ def test_a_second_collapse_adds_newton_iterations_and_a_third_fails(monkeypatch,
         decks.append(deck)
         raise SpiceError("ngspice in retry reported: doAnalyses: TRAN:  Timestep too small; time = 8.1")
 
-    monkeypatch.setattr(mismatch, "run_log", run_log)
+    monkeypatch.setattr(spice, "run_log", run_log)
     monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     with pytest.raises(SpiceError, match="too small"):
         mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)
@@ -193,7 +193,7 @@ def test_other_errors_are_not_run_again(monkeypatch, tmp_path):
     def run_log(deck, folder, files, reuse):
         raise SpiceError("ngspice exited with status 1 in seed1")
 
-    monkeypatch.setattr(mismatch, "run_log", run_log)
+    monkeypatch.setattr(spice, "run_log", run_log)
     monkeypatch.setattr(mismatch, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
     with pytest.raises(SpiceError, match="status 1"):
         mismatch.hold_run(Hold(corner("fs_1v62_m40"), 1.62, 0), "* cell\n", 1, 1, tmp_path)

@@ -23,7 +23,7 @@ def keeper_runs(bitcell, tmp_path_factory):
     fingers = periphery.header_fingers()
     points = {}
     for name in ("tt_1v80_85", "sf_1v62_m40"):
-        job = (corner(name), bitcell, folder, (LENGTH,), fingers, periphery.header_sizes()[3])
+        job = (corner(name), bitcell, folder, (LENGTH,), fingers, periphery.header_sizes()[3], None)
         (points[name],) = periphery.keeper_corner(job)
     return points, folder
 

@@ -256,3 +256,39 @@ def test_drawn_candidate_is_the_schematic_of_the_cell():
         lines = [line for line in (folder / name).read_text().splitlines() if not line.startswith("*")]
         changed = [line.split()[0] for line, other in zip(lines, drawn) if line != other]
         assert changed == [device]
+
+
+def test_collapsed_ramp_is_run_again_with_smaller_steps_then_more_iterations(monkeypatch, tmp_path):
+    from orogate import spice
+    decks, folders = [], []
+    checkerboard = [(0.95, 0.0) if periphery.stored(row) else (0.0, 0.95) for row in range(periphery.ROWS)]
+
+    def run_log(deck, folder, files, reuse):
+        decks.append(deck)
+        folders.append(folder.name)
+        if len(decks) < 3:
+            raise SpiceError("ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3.1")
+        return run_text(ones=(0.8, 0.0), zeros=(0.0, 0.7), columns={0: checkerboard})
+
+    monkeypatch.setattr(spice, "run_log", run_log)
+    monkeypatch.setattr(retention, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
+    result = retention.retention_run(corner("sf_1v62_m40"), "* cell\n", 2, (K1,), 6, tmp_path / "sf")
+    assert result.worst_one == pytest.approx(0.8)
+    assert folders == ["sf", "retry", "retry2"]
+    assert "tran 10m 1000 0 5\n" in decks[0] and "tran 10m 1000 0 1\n" in decks[1]
+    assert ".option itl4" not in decks[1] and ".option itl4=200" in decks[2]
+
+
+def test_other_errors_of_a_ramp_are_not_run_again(monkeypatch, tmp_path):
+    from orogate import spice
+    calls = []
+
+    def run_log(deck, folder, files, reuse):
+        calls.append(folder)
+        raise SpiceError("ngspice exited with status 1 in sf")
+
+    monkeypatch.setattr(spice, "run_log", run_log)
+    monkeypatch.setattr(retention, "lib_line", lambda section: f'.lib "kit.lib.spice" {section}')
+    with pytest.raises(SpiceError, match="sf_1v62_m40: ngspice exited with status 1"):
+        retention.retention_run(corner("sf_1v62_m40"), "* cell\n", 2, (K1,), 6, tmp_path / "sf")
+    assert len(calls) == 1

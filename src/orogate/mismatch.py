@@ -5,7 +5,7 @@ from pathlib import Path
 
 from orogate.kit import ROOT, lib_line
 from orogate.netlist import bitcell_schematic
-from orogate.spice import SpiceError, fill, number, run_log
+from orogate.spice import SpiceError, fill, number, run_retried
 
 STUDY = ROOT / "benches" / "study"
 HOLD_SECONDS = 1000.0
@@ -164,15 +164,9 @@ def hold_run(hold, cell, seed, cells, folder, factor=1.0, starts=None, seconds=H
     least step to the maximum step, and a cell started near its flip point, or a stored 0
     at fs -40 C on the fA current of VC, needs steps of nanoseconds in a run of 1000 s.
     Neither repeat changes a tolerance."""
-    attempts = ((folder, {}), (Path(folder) / "retry", {"steps": RETRY_STEPS}),
-                (Path(folder) / "retry2", {"steps": RETRY_STEPS, "iterations": RETRY_ITERATIONS}))
-    for index, (path, settings) in enumerate(attempts):
-        deck = hold_deck(hold, seed, cells, factor, starts, seconds, **settings)
-        try:
-            return parse_cells(run_log(deck, path, {"cell.inc": cell}, reuse=True), cells)
-        except SpiceError as error:
-            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
-                raise
+    attempts = ({}, {"steps": RETRY_STEPS}, {"steps": RETRY_STEPS, "iterations": RETRY_ITERATIONS})
+    decks = [hold_deck(hold, seed, cells, factor, starts, seconds, **settings) for settings in attempts]
+    return parse_cells(run_retried(decks, folder, {"cell.inc": cell}), cells)
 
 
 def hold_count(hold, cell, seeds, folder, jobs, cells=CELLS_PER_RUN, factor=1.0):

@@ -197,10 +197,9 @@ def worst_margin(points):
 
 def keeper_corner(job):
     """The keeper points of one corner. The job is the corner, the bitcell netlist, the run
-    folder, the keeper lengths, the header fingers and the keeper width, and optionally the
-    keeper device (that of design/cells.toml if not given)."""
-    corner, bitcell, folder, lengths, fingers, keeper_width, *rest = job
-    keeper_device = rest[0] if rest else None
+    folder, the keeper lengths, the header fingers, the keeper width and the keeper device
+    (None for that of design/cells.toml)."""
+    corner, bitcell, folder, lengths, fingers, keeper_width, keeper_device = job
     folder = Path(folder) / corner.name
     (folder / "ramp.txt").unlink(missing_ok=True)
     try:

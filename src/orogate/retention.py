@@ -12,7 +12,7 @@ from orogate.kit import KitError, corner as find_corner, lib_line, limit, locked
 from orogate.mismatch import CELLS_PER_RUN, RETRY_ITERATIONS, Hold, cell_text, hold_count
 from orogate.netlist import MODELS, header_devices, header_fingers, header_sizes
 from orogate.periphery import ROWS, STUDY, pattern_errors, stored
-from orogate.spice import SpiceError, fill, number, run_log
+from orogate.spice import SpiceError, fill, number, run_retried
 
 SECONDS = 1000.0
 FLOOR = 0.3
@@ -209,16 +209,14 @@ def meets(result, keeper, margin_limit_mv):
 def retention_run(corner, cell, cells, keepers, fingers, folder, seed=SEED, seconds=SECONDS, nominal=False):
     """One corner's retention run, repeated with smaller steps and then with more Newton
     iterations a time point if its time step collapses; no tolerance changes."""
-    attempts = ((Path(folder), {}), (Path(folder) / "retry", {"steps": STEPS[1]}),
-                (Path(folder) / "retry2", {"steps": STEPS[1], "iterations": RETRY_ITERATIONS}))
-    for index, (path, settings) in enumerate(attempts):
-        deck = retention_deck(corner, cells, keepers, fingers, seed, seconds, nominal=nominal, **settings)
-        try:
-            log = run_log(deck, path, {"cell.inc": cell}, reuse=True)
-            return parse_retention(log, corner.name, corner.vdd, cells, keepers, seconds)
-        except SpiceError as error:
-            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
-                raise SpiceError(f"{corner.name}: {error}") from None
+    attempts = ({}, {"steps": STEPS[1]}, {"steps": STEPS[1], "iterations": RETRY_ITERATIONS})
+    decks = [retention_deck(corner, cells, keepers, fingers, seed, seconds, nominal=nominal, **settings)
+             for settings in attempts]
+    try:
+        log = run_retried(decks, folder, {"cell.inc": cell})
+    except SpiceError as error:
+        raise SpiceError(f"{corner.name}: {error}") from None
+    return parse_retention(log, corner.name, corner.vdd, cells, keepers, seconds)
 
 
 def run_retention(bitcell, folder, jobs, keepers, fingers, corners=None, cells=None, seconds=SECONDS):

@@ -111,3 +111,17 @@ def run_deck(deck, folder, wanted, files=None):
 
 
 __all__ = ["KitError", "SpiceError", "check_log", "fill", "number", "parse_figures", "run_deck", "run_log"]
+
+
+def run_retried(decks, folder, files=None):
+    """Run the first deck in folder and, each time the time step collapses, the next deck
+    in folder/retry, folder/retry2 and so on; return the log of the first that finishes.
+    Any other error, or a collapse of the last deck, fails."""
+    decks = list(decks)
+    for index, deck in enumerate(decks):
+        path = Path(folder) if index == 0 else Path(folder) / ("retry" if index == 1 else f"retry{index}")
+        try:
+            return run_log(deck, path, files, reuse=True)
+        except SpiceError as error:
+            if "timestep too small" not in str(error).lower() or index == len(decks) - 1:
+                raise

@@ -519,7 +519,7 @@ def keeper_cell(size):
 def keeper_point(size, name, folder):
     fingers = header_fingers()
     keeper_width, keeper_length = header_sizes()[3:]
-    job = (corner(name), keeper_cell(size), Path(folder), (keeper_length,), fingers, keeper_width)
+    job = (corner(name), keeper_cell(size), Path(folder), (keeper_length,), fingers, keeper_width, None)
     try:
         (point,) = keeper_corner(job)
     except SpiceError as error:
