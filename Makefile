@@ -4,14 +4,14 @@ BIN := $(VENV)/bin
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := bitcell bitcell_2x2 header predischarge
+CELLS := bitcell bitcell_2x2 header predischarge sense
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice
+NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice cells/sense.spice
 JOBS ?= 2
 
-.PHONY: all venv cells study retention size test unit signoff clean bitcell-trial
+.PHONY: all venv cells compile views study retention size test unit signoff clean bitcell-trial
 
-all: venv cells
+all: venv cells compile
 
 venv: $(VENV)/.installed
 
@@ -31,7 +31,8 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl design/cells.toml
 	test -s $@ || { tail -n 30 build/magic/$*/magic.log; exit 1; }
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
-build/gds/header.gds: design/sizing.toml
+build/gds/header.gds: design/sizing.toml build/gds/bitcell.gds
+build/gds/predischarge.gds build/gds/sense.gds: build/gds/bitcell.gds
 
 # schematics at the sizes of design/cells.toml; the header follows the finger count of design/sizing.toml
 $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.installed
@@ -39,6 +40,18 @@ $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.in
 	mv $@.new $@
 
 cells/header.spice: design/sizing.toml
+
+# the 32-row column and the views of its cells
+COLUMN := build/sram_32x1
+compile: $(COLUMN)/sram_32x1.gds
+
+$(COLUMN)/sram_32x1.gds: $(GDS) $(NETLISTS) $(wildcard src/orogate/layout/*.py) src/orogate/compile.py src/orogate/netlist.py
+	$(BIN)/orogate compile --rows 32 --cols 1 --out $(COLUMN)
+
+# commit what this copies; signoff compares views/ with the rebuilt files
+views: compile
+	mkdir -p views
+	cp $(COLUMN)/*.lef $(COLUMN)/*.v views/
 
 # DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
 # make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.5 wn4 0.84 ln4 0.2 wn5 0.84 ln5 0.2 wf 0.84"

@@ -336,6 +336,10 @@ rect mcon $xvc_cut [expr {$cut_top - 0.17}] [expr {$xvc_cut + $cut}] $cut_top
 via_pad $vc_mid $vc_via_y
 rect m1 [expr {min($xvc_cut - 0.03, $vc_mid - 0.13)}] [expr {$vc_via_y - 0.16}] [expr {max($xvc_cut + $cut + 0.03, $vc_mid + 0.13)}] [expr {$cut_top + 0.06}]
 
+# probed storage nodes
+probe Q li $xq0 $yq $xq1 $row_u1
+probe QB m1 $qb_x0 [expr {$pc6_y0 - 0.03}] $qb_x1 [expr {$qb_mcon_y + $cut + 0.03}]
+
 # ports
 pin BLB m2 [expr {$blb_x - $track_half}] 0 [expr {$blb_x + $track_half}] $height
 pin WL m3 0 [expr {$wl_mid - 0.165}] $width [expr {$wl_mid + 0.165}]

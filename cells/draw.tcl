@@ -23,6 +23,11 @@ proc pin {name layer x0 y0 x1 y1 {class inout} {use signal}} {
     port use $use
 }
 
+# an inner net that the tiler labels for the benches; it is no port
+proc probe {name layer x0 y0 x1 y1} {
+    lappend ::probe_shapes [list $name $layer $x0 $y0 $x1 $y1]
+}
+
 proc begin_cell {name} {
     drc off
     snap internal
@@ -311,6 +316,12 @@ proc write_shapes {file} {
         lassign $shape name layer x0 y0 x1 y1
         puts $out [list lappend pins [list $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3f $value}]]]
     }
+    if {[info exists ::probe_shapes]} {
+        foreach shape $::probe_shapes {
+            lassign $shape name layer x0 y0 x1 y1
+            puts $out [list lappend probes [list $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3f $value}]]]
+        }
+    }
     close $out
 }
 
@@ -323,4 +334,29 @@ proc read_shapes {file} {
         error "$file holds no boundary or no pins"
     }
     return [dict create boundary $boundary pins $pins]
+}
+
+# column pitch and metal 2 tracks of the bitcell, each track as {left right} from
+# the column's left edge
+proc column_tracks {file} {
+    set shapes [read_shapes $file]
+    lassign [dict get $shapes boundary] left bottom right top
+    set tracks [dict create pitch [expr {$right - $left}]]
+    foreach shape [dict get $shapes pins] {
+        lassign $shape name layer x0 y0 x1 y1
+        if {$layer eq "m2"} {
+            dict set tracks $name [list [expr {$x0 - $left}] [expr {$x1 - $left}]]
+        }
+    }
+    foreach name {BLB VC WAB WA} {
+        if {![dict exists $tracks $name]} {
+            error "$file has no metal 2 track $name"
+        }
+    }
+    return $tracks
+}
+
+# the bitcell's shapes, written when the bitcell is drawn
+proc bitcell_shapes {script} {
+    return [file join [file dirname $script] .. build magic bitcell shapes.tcl]
 }

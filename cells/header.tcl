@@ -1,10 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# column pitch and rail tracks
-set pitch 3.5
 set rail 0.48
-set vc_x 1.45
-set vc_width 0.5
 
 # header fingers; the finger count comes from design/sizing.toml
 set header [toml_numbers $cells_file header {finger_width finger_length keeper_width keeper_length}]
@@ -18,8 +14,8 @@ set header_length [dict get $header finger_length]
 set keeper_device [toml_string $cells_file header keeper_device]
 set keeper_width [dict get $header keeper_width]
 set keeper_length [dict get $header keeper_length]
-if {$keeper_device ni {pfet pfethvt nfet}} {
-    error "$cells_file gives the keeper the device $keeper_device; the header draws pfet, pfethvt or nfet"
+if {$keeper_device ne "nfet"} {
+    error "$cells_file gives the keeper the device $keeper_device; the header draws only the nfet keeper"
 }
 
 # the keeper is a diode-connected NMOS: its drop follows the fast NMOS leakage of
@@ -47,128 +43,130 @@ if {![string is integer -strict $header_fingers] || $header_fingers < 1} {
 
 begin_cell header
 
-set x0 0.58
+# column pitch and tracks
+set tracks [column_tracks [bitcell_shapes [info script]]]
+set pitch [dict get $tracks pitch]
+lassign [dict get $tracks VC] vc0 vc1
+set vc_x [expr {($vc0 + $vc1) / 2.0}]
+set csb0 0.14
+set csb1 0.28
+set csb_x [expr {($csb0 + $csb1) / 2.0}]
+
+# The gate comb sits on the CSB track, so the fingers start a poly contact's
+# spacing to p diffusion right of it. The source spine keeps a metal 1 space to
+# the next column's CSB contacts.
+set comb0 [expr {$csb_x - 0.135}]
+set comb1 [expr {$csb_x + 0.135}]
+set x0 [expr {$csb_x + 0.085 + 0.235}]
 set x1 [expr {$x0 + $header_width}]
 set strap0 [expr {$x0 - 0.02}]
-set strap1 [expr {$x1 + 0.02}]
-set spine0 0.10
-set spine1 0.40
-set csb_x [expr {$x1 + 0.32}]
-set keeper_x1 [expr {$x0 + $keeper_width}]
-if {$csb_x + 0.145 > $pitch - 0.07} {
-    error "the header fingers leave no room for the CSB contact in the pitch"
+set spine1 [expr {$pitch + $csb_x - 0.16 - 0.14}]
+set spine0 [expr {$spine1 - 0.23}]
+set drain1 [expr {$spine0 - 0.14}]
+if {$x1 + 0.13 + 0.21 > $pitch + $comb0} {
+    error "a header finger of $header_width um leaves no poly space to the next column's gate comb"
 }
-if {$vc_x - 0.16 < $x0 || $vc_x + 0.16 > $x1} {
+if {$vc0 < $x0 || $vc_x + 0.16 > $drain1} {
     error "the VC track must lie over the header drains"
 }
-if {$keeper_device eq "nfet" && $keeper_x1 + 0.90 > $pitch - 0.30} {
-    error "the NMOS keeper leaves no room for its tap in the pitch"
-}
-if {$keeper_device ne "nfet" && $vc_x - 0.16 < $keeper_x1 + 0.235} {
-    error "the VC track must lie clear of the PMOS keeper"
+
+# keeper under the VC track, with its gate contacted on the left
+set keeper_x0 [expr {$vc_x - $keeper_width / 2.0}]
+set keeper_x1 [expr {$keeper_x0 + $keeper_width}]
+set keeper_gate_x [expr {$keeper_x0 - 0.32}]
+set tap_x0 [expr {$keeper_x1 + 0.27}]
+set tap_x1 [expr {$pitch - 0.2}]
+if {$keeper_gate_x - 0.135 < 0.07 || $tap_x1 - $tap_x0 < 0.6} {
+    error "the keeper of $keeper_width um leaves no room for its gate contact and tap in the pitch"
 }
 
-# substrate rail and tap
+# Substrate rail and tap. Tap implants span the pitch and reach the shared
+# edge, so those of neighbouring cells merge instead of leaving a gap.
 rect m1 0 0 $pitch $rail
-tap_row psd 0.30 0.13 [expr {$pitch - 0.30}] 0.40
+tap_row psd 0.30 0.20 [expr {$pitch - 0.30}] 0.47
+implant PSDM 0 0 $pitch 0.595
 
-# without the NMOS keeper the well starts a metal 1 space above the substrate
-# rail, which keeps the p+ tap 0.22 from the well where 0.13 would do
-set well_y [expr {$rail + 0.14}]
-set spine_y0 $well_y
+# NMOS keeper, source to VC
+set stack [mos_stack $keeper_x0 0.74 $keeper_width $keeper_length 1 nfet ndiff ndc]
+lassign [lindex $stack 0] source_y drain_y
+set keeper_gate1 [lindex $stack 1 0 1]
+set keeper_top [lindex $stack 2]
+row_strap [expr {$keeper_x0 - 0.02}] [expr {$keeper_x1 + 0.02}] $source_y
+via1_at $vc_x $source_y
 
-# NMOS keeper below the well
-if {$keeper_device eq "nfet"} {
-    set stack [mos_stack $x0 0.68 $keeper_width $keeper_length 1 nfet ndiff ndc]
-    set krows [lindex $stack 0]
-    set kgate [lindex $stack 1 0]
-    set keeper_top [lindex $stack 2]
-    set source_y [lindex $krows 0]
-    set drain_y [lindex $krows 1]
-    row_strap $strap0 [expr {$keeper_x1 + 0.02}] $source_y
-    rect m1 [expr {$keeper_x1 + 0.02}] [expr {$source_y - 0.115}] [expr {$vc_x + 0.16}] [expr {$source_y + 0.115}]
-    via1_at $vc_x $source_y
-    row_strap $strap0 [expr {$keeper_x1 + 0.02}] $drain_y
-    rect m1 $spine0 [expr {$drain_y - 0.115}] $strap0 [expr {$drain_y + 0.115}]
+# keeper gate and drain to VDDA
+set keeper_gate_y [expr {$keeper_gate1 - 0.3}]
+poly_contact $keeper_gate_x $keeper_gate_y
+rect poly $keeper_gate_x [expr {$keeper_gate_y - 0.165}] $keeper_x0 [expr {$keeper_gate_y + 0.165}]
+contact_stack $keeper_gate_x $keeper_gate_y m1
+row_strap [expr {$keeper_x0 - 0.02}] [expr {$keeper_x1 + 0.02}] $drain_y
+rect m1 [expr {$keeper_gate_x - 0.145}] [expr {$drain_y - 0.115}] $keeper_x0 [expr {$drain_y + 0.115}]
+set well_y [expr {$keeper_top + 0.34}]
+rect m1 [expr {$keeper_gate_x - 0.145}] [expr {$keeper_gate_y - 0.16}] [expr {$keeper_gate_x + 0.145}] [expr {$well_y + $rail}]
 
-    set keeper_gate_x [expr {($spine0 + $spine1) / 2.0}]
-    set keeper_gate_y [expr {[lindex $kgate 1] - 0.3}]
-    poly_contact $keeper_gate_x $keeper_gate_y
-    rect poly $keeper_gate_x [expr {$keeper_gate_y - 0.165}] $x0 [expr {$keeper_gate_y + 0.165}]
-    contact_stack $keeper_gate_x $keeper_gate_y m1
-    set spine_y0 [expr {$keeper_gate_y - 0.16}]
+# the drain end lies beyond the 15 um latch-up reach of the rail tap, so it
+# gets a tap of its own, strapped down to the rail
+set tap_y [expr {$keeper_top - 0.135}]
+tap_row psd $tap_x0 [expr {$keeper_top - 0.27}] $tap_x1 $keeper_top
+rect m1 [expr {$tap_x0 + 0.06}] [expr {$tap_y - 0.145}] $tap_x1 [expr {$tap_y + 0.145}]
+rect m1 [expr {$tap_x1 - 0.30}] 0 $tap_x1 [expr {$tap_y + 0.145}]
 
-    # the drain end lies beyond the 15 um latch-up reach of the rail tap, so it
-    # gets a tap of its own, strapped down to the rail
-    set tap_x0 [expr {$keeper_x1 + 0.30}]
-    set tap_x1 [expr {$pitch - 0.30}]
-    set tap_y [expr {$keeper_top - 0.135}]
-    tap_row psd $tap_x0 [expr {$keeper_top - 0.27}] $tap_x1 $keeper_top
-    rect m1 [expr {$tap_x0 + 0.06}] [expr {$tap_y - 0.145}] $tap_x1 [expr {$tap_y + 0.145}]
-    rect m1 [expr {$tap_x1 - 0.30}] 0 $tap_x1 [expr {$tap_y + 0.145}]
-
-    set well_y [expr {$keeper_top + 0.34}]
-}
-
-# VDDA rail and tap
+# VDDA rail and well tap
 rect m1 0 $well_y $pitch [expr {$well_y + $rail}]
 tap_row nsd 0.30 [expr {$well_y + 0.18}] [expr {$pitch - 0.30}] [expr {$well_y + 0.45}]
+implant NSDM 0 [expr {$well_y + 0.055}] $pitch [expr {$well_y + 0.575}]
 
-# header fingers
+# header fingers, sources on even rows
 set header_y0 [expr {$well_y + 0.72}]
 set stack [mos_stack $x0 $header_y0 $header_width $header_length $header_fingers \
-    pfethvt pdiff pdc 0.13 [expr {$csb_x + 0.14 - $x1}]]
+    pfethvt pdiff pdc [expr {$x0 - $comb0}] 0.13]
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
-strap_fingers $rows $strap0 $strap1 $spine0 $vc_x
-
-# gate comb and CSB track
-set comb0 [lindex $gates 0 0]
-set comb1 [lindex $gates end 1]
-rect poly [expr {$csb_x - 0.14}] $comb0 [expr {$csb_x + 0.14}] $comb1
-set gate_y [lindex $rows 1]
-poly_contact $csb_x $gate_y
-contact_stack $csb_x $gate_y m2
-rect m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] [expr {$gate_y + 0.16}]
 set top [lindex $stack 2]
-
-# PMOS keeper, gate tied to its drain through the VC track
-if {$keeper_device ne "nfet"} {
-    set keeper_y0 [expr {$top + 0.27}]
-    set keeper_gate_x $vc_x
-    set stack [mos_stack $x0 $keeper_y0 $keeper_width $keeper_length 1 \
-        $keeper_device pdiff pdc 0.13 [expr {$keeper_gate_x + 0.135 - $keeper_x1}]]
-    set krows [lindex $stack 0]
-    set kgate [lindex $stack 1 0]
-    set top [lindex $stack 2]
-    set source_y [lindex $krows 0]
-    set drain_y [lindex $krows 1]
-    row_strap $strap0 [expr {$keeper_x1 + 0.02}] $source_y
-    rect m1 $spine0 [expr {$source_y - 0.115}] $strap0 [expr {$source_y + 0.115}]
-    row_strap $strap0 [expr {$keeper_x1 + 0.02}] $drain_y
-    rect m1 [expr {$keeper_x1 + 0.02}] [expr {$drain_y - 0.115}] [expr {$vc_x + 0.16}] [expr {$drain_y + 0.115}]
-    via1_at $vc_x $drain_y
-    set keeper_gate_y [expr {([lindex $kgate 0] + [lindex $kgate 1]) / 2.0}]
-    poly_contact $keeper_gate_x $keeper_gate_y
-    contact_stack $keeper_gate_x $keeper_gate_y m2
+set index 0
+foreach y $rows {
+    if {$index % 2 == 0} {
+        row_strap $strap0 [expr {$x1 + 0.02}] $y
+        rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.115}] $spine1 [expr {$y + 0.115}]
+    } else {
+        row_strap $strap0 $drain1 $y
+        via1_at $vc_x $y
+    }
+    incr index
 }
 
-# top rail and tap
-set height [expr {$top + 0.27 + 0.45}]
+# gate comb, contacted to CSB on every other finger
+rect poly $comb0 [lindex $gates 0 0] $comb1 [lindex $gates end 1]
+set index 0
+foreach gate $gates {
+    if {$index % 2 == 0} {
+        set gate_y [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
+        poly_contact $csb_x $gate_y
+        contact_stack $csb_x $gate_y m2
+    }
+    incr index
+}
+set csb_top [expr {$gate_y + 0.16}]
+rect m2 $csb0 0 $csb1 $csb_top
+
+# Top rail, met by the VDDA rail of the mirrored bitcell row. A source row on
+# top joins the rail, and the diffusion keeps its spacing to the bitcell's N+
+# tap, which reaches 0.145 um below the edge.
+set height [expr {$top + 0.145 + 0.27}]
+if {[llength $rows] % 2 == 0} {
+    set height [expr {[lindex $rows end] + 0.13 + 0.14 + $rail}]
+}
 set height [expr {ceil($height * 100.0) / 100.0}]
 rect m1 0 [expr {$height - $rail}] $pitch $height
-tap_row nsd 0.30 [expr {$height - 0.45}] [expr {$pitch - 0.30}] [expr {$height - 0.18}]
-
-# source spine and VC track
-rect m1 $spine0 $spine_y0 $spine1 $height
-rect m2 [expr {$vc_x - $vc_width / 2.0}] 0 [expr {$vc_x + $vc_width / 2.0}] $height
+rect m1 $spine0 $well_y $spine1 $height
+rect m2 $vc0 [expr {$source_y - 0.16}] $vc1 $height
 
 # well up to the top edge, shared with the bitcell well above
 rect nwell 0 $well_y $pitch $height
 
-pin VDDA m1 0 $well_y $pitch [expr {$well_y + $rail}] inout power
+pin VDDA m1 0 [expr {$height - $rail}] $pitch $height inout power
 pin VSS m1 0 0 $pitch $rail inout ground
-pin VC m2 [expr {$vc_x - $vc_width / 2.0}] 0 [expr {$vc_x + $vc_width / 2.0}] $height
-pin CSB m2 [expr {$csb_x - 0.13}] 0 [expr {$csb_x + 0.13}] 0.3 input
+pin VC m2 $vc0 [expr {$source_y - 0.16}] $vc1 $height
+pin CSB m2 $csb0 0 $csb1 $csb_top input
 boundary 0 0 $pitch $height
 finish_cell header

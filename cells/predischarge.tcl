@@ -1,10 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# column pitch and tracks
-set pitch 3.5
 set rail 0.48
-set blb_x 2.20
-set blb_width 0.3
 
 # pre-discharge device, sized by the hand estimate below
 set predischarge [toml_numbers $cells_file predischarge {width length}]
@@ -13,63 +9,99 @@ check_grid $predischarge length
 set predischarge_width [dict get $predischarge width]
 set predischarge_length [dict get $predischarge length]
 set predischarge_fingers 1
+set entries [toml_table $cells_file predischarge]
+if {[dict exists $entries fingers]} {
+    set predischarge_fingers [toml_entry $cells_file predischarge $entries fingers number]
+}
+if {![string is integer -strict $predischarge_fingers] || $predischarge_fingers < 1} {
+    error "$cells_file gives the pre-discharge device $predischarge_fingers fingers"
+}
+set predischarge_finger [expr {$predischarge_width / $predischarge_fingers}]
+check_grid [dict create finger $predischarge_finger] finger
 
-# holding BLB during a write, the device is linear. it carries 41.7 uA/um at
-# Vds = 50 mV and Vgs = 1.62 V at ss 85 C (benches/study/periphery_dc.sp),
-# which is 1.20 kohm um, so 2.0 um has 600 ohm and a 50 uA write current
-# lifts BLB by about 30 mV.
-# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 316 uA/um
-# at ss 85 C, 2.0 um removes it in about 76 ps, and the linear tail down to
-# 20 mV (600 ohm x 30 fF x ln 25) adds 58 ps, so BLB is at 0 within 0.14 ns.
+# holding BLB during a write, the device is linear. a 1.0 um finger carries
+# 38.5 uA/um at Vds = 50 mV and Vgs = 1.62 V at ss 85 C
+# (benches/study/periphery_dc.sp), which is 1.30 kohm um, so the two fingers
+# have 650 ohm together and a 50 uA write current lifts BLB by about 33 mV.
+# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 292 uA/um
+# at ss 85 C, 2.0 um removes it in about 82 ps, and the linear tail down to
+# 20 mV (650 ohm x 30 fF x ln 25) adds 63 ps, so BLB is at 0 within 0.15 ns.
 
 begin_cell predischarge
 
-set x0 0.58
-set x1 [expr {$x0 + $predischarge_width}]
+# column pitch and tracks
+set tracks [column_tracks [bitcell_shapes [info script]]]
+set pitch [dict get $tracks pitch]
+lassign [dict get $tracks BLB] blb0 blb1
+set blb_x [expr {($blb0 + $blb1) / 2.0}]
+
+# The gate comb runs left of the fingers, under the CSB track, down to its
+# contact on the PD rail.
+set gate_x 0.2
+set comb0 [expr {$gate_x - 0.135}]
+set comb1 [expr {$gate_x + 0.135}]
+set x0 [expr {$gate_x + 0.085 + 0.19}]
+set x1 [expr {$x0 + $predischarge_finger}]
 set strap0 [expr {$x0 - 0.02}]
 set strap1 [expr {$x1 + 0.02}]
-set spine0 0.10
-set spine1 0.40
-set gate_x [expr {$x1 + 0.37}]
-if {$gate_x + 0.145 > $pitch - 0.07} {
-    error "the pre-discharge fingers leave no room for the PD contact in the pitch"
+set spine0 [expr {$strap1 + 0.14}]
+set spine1 [expr {$spine0 + 0.3}]
+if {$spine1 > $pitch + $blb_x - 0.16 - 0.14 || $x1 + 0.13 + 0.21 > $pitch + $comb0} {
+    error "a pre-discharge finger of $predischarge_finger um does not fit in the pitch"
 }
-if {$blb_x - 0.16 < $x0 || $blb_x + 0.16 > $x1} {
+if {$blb0 < $x0 || $blb1 > $x1} {
     error "the BLB track must lie over the drains"
 }
 
-# bottom rail and tap
+# Bottom rail and tap, clear of the gate contact. The tap implant spans the
+# pitch and reaches the edge, so it merges with that of the cell below.
 rect m1 0 0 $pitch $rail
-tap_row psd 0.30 0.13 [expr {$pitch - 0.30}] 0.40
+tap_row psd [expr {$gate_x + 0.085 + 0.235}] 0.20 [expr {$pitch - 0.30}] 0.47
+implant PSDM 0 0 $pitch 0.595
+
+# PD rail across the pitch, with the gate contact under it
+set pd_y0 [expr {$rail + 0.14}]
+set pd_y1 [expr {$pd_y0 + 0.32}]
+set pd_y [expr {($pd_y0 + $pd_y1) / 2.0}]
+rect m1 0 $pd_y0 $pitch $pd_y1
+poly_contact $gate_x $pd_y
+contact_stack $gate_x $pd_y m1
 
 # device fingers, sources on even rows
-set stack [mos_stack $x0 0.68 $predischarge_width $predischarge_length $predischarge_fingers \
-    nfet ndiff ndc 0.13 [expr {$gate_x + 0.14 - $x1}]]
+set stack [mos_stack $x0 [expr {$pd_y1 + 0.105}] $predischarge_finger $predischarge_length $predischarge_fingers \
+    nfet ndiff ndc [expr {$x0 - $comb0}] 0.13]
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
-strap_fingers $rows $strap0 $strap1 $spine0 $blb_x
-set source_top [lindex $rows [expr {2 * ($predischarge_fingers / 2)}]]
+set top [lindex $stack 2]
+set index 0
+foreach y $rows {
+    row_strap $strap0 $strap1 $y
+    if {$index % 2 == 0} {
+        rect m1 $strap1 [expr {$y - 0.115}] $spine1 [expr {$y + 0.115}]
+    } else {
+        via1_at $blb_x $y
+    }
+    incr index
+}
+rect poly $comb0 [expr {$pd_y - 0.165}] $comb1 [lindex $gates end 1]
 
-# gate comb, contacted on the top finger
-set comb0 [lindex $gates 0 0]
-set comb1 [lindex $gates end 1]
-rect poly [expr {$gate_x - 0.14}] $comb0 [expr {$gate_x + 0.14}] $comb1
-set gate_y [expr {([lindex $gates end 0] + [lindex $gates end 1]) / 2.0}]
-poly_contact $gate_x $gate_y
-contact_stack $gate_x $gate_y m1
+# The PD rail cuts the bottom rail off from the sources on metal 1, so local
+# interconnect joins the tap to the first source row under the PD rail.
+set source_y [lindex $rows 0]
+rect li [expr {$strap1 - 0.22}] 0.25 $strap1 [expr {$source_y - 0.085}]
 
-# top rail for PD
-set height [expr {[lindex $rows end] + 0.13 + 0.14 + $rail}]
+# top rail, shared with the header's substrate rail
+set height [expr {$top + 0.2}]
+if {[llength $rows] % 2 == 0} {
+    set height [expr {max($height, [lindex $rows end] + 0.13 + 0.14 + $rail)}]
+}
 set height [expr {ceil($height * 100.0) / 100.0}]
 rect m1 0 [expr {$height - $rail}] $pitch $height
-rect m1 [expr {$gate_x - 0.145}] $gate_y [expr {$gate_x + 0.145}] $height
-
-# source spine and BLB track
-rect m1 $spine0 0 $spine1 [expr {$source_top + 0.115}]
-rect m2 [expr {$blb_x - $blb_width / 2.0}] 0 [expr {$blb_x + $blb_width / 2.0}] $height
+rect m1 $spine0 [expr {$source_y - 0.115}] $spine1 $height
+rect m2 $blb0 0 $blb1 $height
 
 pin VSS m1 0 0 $pitch $rail inout ground
-pin PD m1 0 [expr {$height - $rail}] $pitch $height input
-pin BLB m2 [expr {$blb_x - $blb_width / 2.0}] 0 [expr {$blb_x + $blb_width / 2.0}] $height
+pin PD m1 0 $pd_y0 $pitch $pd_y1 input
+pin BLB m2 $blb0 0 $blb1 $height
 boundary 0 0 $pitch $height
 finish_cell predischarge

@@ -54,7 +54,7 @@ leakage reduction, same keeper  1.267 (limit 1.5, missed)            tt_1v80_85
 =============================== ==================================== ==========================
 
 The retention and the reduction come from the keeper run of each size with the
-header of design/sizing.toml (6 fingers) and the keeper of that study, a
+header of design/sizing.toml at that time (6 fingers of 2.0 um) and the keeper of that study, a
 diode-connected hvt PMOS of 0.42/1.0 um. The keeper has since been replaced by
 an NMOS, and under the kit's mismatch the margin of the PMOS keeper at
 sf_1v62_m40 is only 44 mV. The column periphery page gives the hold margin and

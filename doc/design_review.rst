@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -210,8 +210,8 @@ Findings
    * - S2
      - The header and pre-discharge fingers across a column need more than the column pitch, and their CSB and BLB tracks lie outside the bitcell's.
      - high
-     - Not made yet. The periphery is redrawn at the column pitch of the resized cell (2.315 um) with the tiler.
-     - DRC and LVS of sram_32x1 (step 3)
+     - The header (8 fingers of 1.5 um, 12.0 um as before), the pre-discharge device (2 fingers of 1.0 um) and the sense inverter are drawn exactly one bitcell pitch (2.315 um) wide, with CSB, BLB, VC, WAB, WA and SO on fixed metal 2 tracks that line up with the bitcell's. orogate size was run again on the new header and gives the same 12.0 um.
+     - signoff drc, lvs, pex and lef of sram_32x1, header, predischarge and sense in CI
    * - S3
      - The retention of the stored 1 at sf_1v62_m40 (0.817 V) left 100 mV of hold margin, and widening MN4 and MN5 does not touch it.
      - high
@@ -290,5 +290,20 @@ Findings
    * - X6
      - The 16 um keeper raises the header from 6.17 to 21.92 um (76.7 um2 at the 3.5 um pitch), about 9 % of a 32-row column at the resized pitch, and BLB must cross the taller header to reach the pre-discharge cell.
      - low
-     - Not made yet. The keeper can be folded into two 0.42/8 devices in series side by side, and a BLB track through the header fits between VC and CSB, when the periphery is redrawn at the bitcell pitch (S2).
-     - DRC and LVS of sram_32x1 (step 3)
+     - Partly made. At the bitcell pitch the header is 22.54 um high (52.2 um2), 11.9 % of the 189.1 um of sram_32x1, and BLB crosses it on its own metal 2 track, which the tiler draws. The keeper is not folded.
+     - DRC and LVS of sram_32x1 in CI; the BLB capacitance of the column (Y2)
+   * - Y1
+     - The rc extraction of sram_32x1 puts 337 ohm between the VC track and the latch sources of row 31 (``orogate column``), and 42.35 ohm between the header drains and the track at row 0. The latch source is one column of P+ contacts, which the kit's extraction takes at 585 ohm each, under one mcon and one via. At the write 1 current of 219 uA (ff_1v98_m40) that path drops about 74 mV inside the cell, and the header drains to the track at row 31 (107.62 ohm) about 24 mV, more than the 20 mV rail share. orogate size saw neither on cells extracted with capacitance only.
+     - medium
+     - None yet. More contacts on the VC source and a second via in the bitcell, and a metal 4 strap over VC, if the droop, write or read rows miss on the extracted column.
+     - write_time_*, read_time and droop on the rc-extracted sram_32x1 (step 4)
+   * - Y2
+     - The BLB wiring of the extracted column is 46.3 fF against 40.1 fF for 32 bitcells, the pre-discharge device and the sense inverter extracted alone, and 38.8 fF for the load of orogate size, which leaves out the sense inverter. BLB crosses the 22.5 um header beside CSB and VC.
+     - low
+     - None. The header width is set by the write 1 current, which flows into the pre-discharged bitline and hardly depends on its capacitance.
+     - read_time and read_high_margin on the extracted column (step 4)
+   * - Y3
+     - The sizing study's bitline carries a stand-in sense inverter (nfet 1.0/0.15, pfet 0.42/0.15), which switches at 0.804 V at fs_1v62_m40, while the drawn inverter (nfetlvt 1.0/0.35, pfethvt 0.42/1.0) switches at 0.453 to 0.640 V over the locked corners and adds about 7.3 fF of gate load. The study's read figures are therefore for another load.
+     - medium
+     - None in the study, which was not run again. The read bench judges the drawn inverter on the extracted column.
+     - read_* rows (step 4)

@@ -16,9 +16,9 @@ The header PMOS lifts an accessed column to VDDA, and the diode-connected keeper
 sets the level of an idle column. The header fingers sit in an n-well tied to
 VDDA, which is shared with the bitcell well above. The keeper is an NMOS below
 that well, with its drain and gate on VDDA, its source on VC and its body on
-the substrate, which a p-tap under the VSS rail ties to VSS. The cell is 3.5 um
-wide and 21.92 um high (76.7 um2), of which the 16 um keeper gate takes most of
-the height.
+the substrate, which a p-tap under the VSS rail ties to VSS. The cell is one
+bitcell pitch wide (2.315 um) and 22.54 um high (52.18 um2), of which the 16 um
+keeper gate takes most of the height.
 
 ====== ========= ==========================================================
 Port   Direction Function
@@ -32,14 +32,18 @@ VSS    supply    substrate tap, keeper body
 =========== ============================ ======== ======== ======== ======= =======
 Device      Type                         Drain    Gate     Source   W (um)  L (um)
 =========== ============================ ======== ======== ======== ======= =======
-MH1 to MH6  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      VDDA     2.0     0.15
+MH1 to MH8  sky130_fd_pr__pfet_01v8_hvt  VC       CSB      VDDA     1.5     0.15
 MK          sky130_fd_pr__nfet_01v8      VDDA     VDDA     VC       0.42    16.0
 =========== ============================ ======== ======== ======== ======= =======
 
 Each header finger is a separate instance in the schematic, with its body on
-VDDA. The finger count is that of design/sizing.toml. The keeper's drain end
-lies more than 15 um from the VSS rail's tap, so it has a p-tap of its own,
-strapped down to the rail.
+VDDA. The finger count is that of design/sizing.toml. A finger drawn across the
+column fits only up to the pitch less 0.47 um (two poly endcaps and the poly
+space to the next column), and the gate comb on the CSB track lowers that to
+1.52 um here, so the fingers are 1.5 um wide. The 8 fingers keep the 12.0 um total of the 6 fingers
+of 2.0 um that the former 3.5 um wide cell held. The keeper's drain end lies
+more than 15 um from the VSS rail's tap, so it has a p-tap of its own, strapped
+down to the rail.
 
 Header width
 ~~~~~~~~~~~~
@@ -47,22 +51,26 @@ Header width
 The header must carry I_D = I_act + (n - 1) I_idl with at most 80 mV across
 itself, for n = 32. ``orogate size`` measures both currents and the header
 current per micrometre at every corner and sets the finger count, as the
-header sizing page describes. Its run on the resized bitcell gives 6 fingers of
-2.0 um.
+header sizing page describes. On the 1.5 um finger the header needs
+11.39 um at sf_1v98_m40, so it gets 8 fingers (12.0 um). The 32-row column,
+netlisted with the extracted header, droops by at most 49.4 mV (sf_1v98_85,
+write 1) against the limit of 100 mV. The figures are from::
+
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98
 
 The table below comes from benches/study/periphery_dc.sp, which
-``pytest -s tests/test_periphery_checks.py -k orogate_size`` runs and prints.
-The test holds its header figures within 0.5 % of those that ``orogate size``
-finds at ss_1v62_m40 and ss_1v62_85 with a deck of its own (14.07 and
-14.48 uA/um in design/sizing.toml).
+``pytest -s tests/test_periphery_checks.py -k orogate_size`` runs and prints,
+at one finger of each device. The test holds its header figures within 0.5 % of
+those that ``orogate size`` finds at ss_1v62_m40 and ss_1v62_85 with a deck of
+its own (13.81 and 14.22 uA/um in design/sizing.toml).
 
-=================================== ============== ==============
-Figure (2.0 um finger, ss, 1.62 V)  -40 C (uA/um)  85 C (uA/um)
-=================================== ============== ==============
-header, Vsd = 80 mV                 14.07          14.48
-pre-discharge, Vds = 50 mV          61.36          41.74
-pre-discharge, Vds = 1.5 V          380.13         315.53
-=================================== ============== ==============
+=============================================== ============== ==============
+Figure (ss, 1.62 V)                             -40 C (uA/um)  85 C (uA/um)
+=============================================== ============== ==============
+header, 1.5 um finger, Vsd = 80 mV              13.81          14.22
+pre-discharge, 1.0 um finger, Vds = 50 mV       57.05          38.46
+pre-discharge, 1.0 um finger, Vds = 1.5 V       350.37         292.18
+=============================================== ============== ==============
 
 Keeper and idle rail
 ~~~~~~~~~~~~~~~~~~~~
@@ -263,17 +271,21 @@ Checks
 tests/test_periphery_checks.py runs the keeper run at tt_1v80_85 and
 sf_1v62_m40 for the drawn keeper and compares it with second simulations. The
 figures below are from ``pytest -s tests/test_periphery_checks.py`` with the
-NMOS 0.42/16 keeper. A column of one cell of each state whose currents into VC
-and VDDA are mirrored 15 times more (tests/cases/idle_mirror.sp) gives the same
-idle rail, 1.2400 V, the same currents with the header on and off, 255.6 and
-200.9 pA, and so the same reduction, 1.272. A retention ramp ten times slower
+NMOS 0.42/16 keeper and the header of 8 fingers of 1.5 um. A column of one cell
+of each state whose currents into VC and VDDA are mirrored 15 times more
+(tests/cases/idle_mirror.sp) gives the same idle rail, 1.2402 V, nearly the
+same currents with the header on and off, 255.6 against 255.5 pA and 200.9 pA,
+and so the same reduction, 1.272. A retention ramp ten times slower
 (tests/cases/retention_slow.sp) gives 0.7843 V at sf_1v62_m40 against the
 keeper run's 0.7811 V. The retention run without mismatch gives a margin of
-389.6 mV there, against 390.5 mV from the idle rail (1.1715 V) and the
+392.7 mV there, against 393.1 mV from the idle rail (1.1742 V) and the
 retention (0.7811 V) of the keeper run, a deck with its own ramp reader. Eight
-mismatched cells of each value ramped over 1000 and 10000 s retain to 0.8413
-and 0.8459 V. The tests hold rails and retentions within 10 mV, the margin
-within 5 mV and the currents within 5 %.
+mismatched cells of each value ramped over 1000 and 10000 s retain to 0.7881
+and 0.7926 V, against 0.8413 and 0.8459 V with the 6-finger header. The
+ramped cells follow the keeper columns in the deck, so their mismatch draws
+change with the number of header devices (design review X5). No separate run
+checked that this is the whole cause. The tests hold rails and retentions within
+10 mV, the margin within 5 mV and the currents within 5 %.
 
 Pre-discharge device
 --------------------
@@ -289,70 +301,86 @@ BLB    inout     bitline
 VSS    supply    source, substrate tap
 ====== ========= ==========================================================
 
-====== ========================== ======== ======== ======= =======
-Device Type                       Drain    Gate     W (um)  L (um)
-====== ========================== ======== ======== ======= =======
-MN1    sky130_fd_pr__nfet_01v8    BLB      PD       2.0     0.15
-====== ========================== ======== ======== ======= =======
+=========== ========================== ======== ======== ======= =======
+Device      Type                       Drain    Gate     W (um)  L (um)
+=========== ========================== ======== ======== ======= =======
+MN1, MN2    sky130_fd_pr__nfet_01v8    BLB      PD       1.0     0.15
+=========== ========================== ======== ======== ======= =======
 
-The width comes from a hand estimate on the figures of the table above, at
-ss 85 C where the device is weakest. During a write the device is linear, at
-1.20 kohm um, so 2.0 um has 600 ohm and a 50 uA write current lifts BLB by
-about 30 mV. To discharge a 32-row bitline of 30 fF from a read level of 1.6 V,
-48 fC must be removed. The saturated current of 631 uA does this in about
-76 ps, and the linear tail down to 20 mV (600 ohm times 30 fF times ln 25) adds
-58 ps, so BLB reaches 0 in about 0.14 ns against the 0.5 ns allowed. The hold
-condition during a write therefore sets the width.
+The device is 2.0 um wide in total, drawn as two fingers of 1.0 um that are
+separate instances in the schematic (``width`` and ``fingers`` of
+design/cells.toml). The width comes from a hand estimate on the figures of the
+table above, at ss 85 C where the device is weakest. During a write the device
+is linear, at 1.30 kohm um, so the two fingers have 650 ohm together and a
+50 uA write current lifts BLB by about 33 mV. To discharge a 32-row bitline of
+30 fF from a read level of 1.6 V, 48 fC must be removed. The saturated current
+of 584 uA does this in about 82 ps, and the linear tail down to 20 mV (650 ohm
+times 30 fF times ln 25) adds 63 ps, so BLB reaches 0 in about 0.15 ns against
+the 0.5 ns allowed. The hold condition during a write therefore sets the width.
 
 Layout
 ------
 
-Both cells take the column pitch as the parameter ``pitch`` (3.5 um until the
-bitcell is final). Every device width and length comes from design/cells.toml,
-and the header's finger count from design/sizing.toml. Fingers are stacked upwards with the channel
-width across the cell. The supplies run as horizontal metal 1 rails along the
-bottom and top edges, inside the boundary, and the column nets run as vertical
-metal 2 tracks. The boundary is the FIXED_BBOX property of each cell, which Magic
-writes to GDS as layer 235/4.
+Both cells are one bitcell pitch wide. The scripts read the pitch and the
+bitcell's track positions from build/magic/bitcell/shapes.tcl, which the
+bitcell's script writes, so a resized bitcell needs no edit here. Every device
+width and length comes from design/cells.toml, and the header's finger count
+from design/sizing.toml. Fingers are stacked upwards with the channel width
+across the column, and the gate comb of each cell runs up its left side under
+the CSB track. The supplies run as horizontal metal 1 rails, 0.48 um tall,
+along the bottom and top edges inside the boundary, and the column nets run as
+vertical metal 2 tracks. The boundary is the FIXED_BBOX property of each cell,
+which Magic writes to GDS as layer 235/4.
 
 ============= ======== ======== ============ ================================
 Cell          Width    Height   Area (um2)   Rails and tracks
 ============= ======== ======== ============ ================================
-header        3.5 um   21.92 um 76.72        VSS rail at the bottom edge,
+header        2.315 um 22.54 um 52.18        VSS rail at the bottom edge,
                                              VDDA rails above the keeper and
                                              at the top edge, VC (metal 2,
-                                             x = 1.45 um, 0.5 um wide), CSB
-                                             (metal 2, x = 2.90 um, from the
-                                             bottom edge to the gate)
-predischarge  3.5 um   2.01 um  7.035        VSS rail at the bottom edge, PD
-                                             rail at the top edge, BLB (metal
-                                             2, x = 2.20 um, 0.3 um wide)
+                                             x = 0.83 to 1.13 um, from the
+                                             keeper source to the top edge),
+                                             CSB (metal 2, x = 0.14 to
+                                             0.28 um, from the bottom edge to
+                                             the top gate contact)
+predischarge  2.315 um 2.41 um  5.58         VSS rails at both edges, PD rail
+                                             (metal 1, y = 0.62 to 0.94 um)
+                                             across the pitch, BLB (metal 2,
+                                             x = 0.49 to 0.63 um, full height)
 ============= ======== ======== ============ ================================
 
 The areas are the figures header.area_um2 and predischarge.area_um2 of
-``signoff run signoff/sram.toml``. Since the VC and BLB tracks do not overlap in
-x, a later feed-through of either net in the other cell needs no change to the
+signoff's lvs check. The header drains drop onto the VC track and the
+pre-discharge drains onto the BLB track. The tiler draws BLB, WAB, WA and CSB
+on metal 2 through the periphery, so the header holds no metal 2 on the BLB,
+WAB and WA tracks, and the pre-discharge cell none on the CSB, WAB and WA
 tracks.
 
-The header has an N+ tap under each VDDA rail, as nwell.4 and LU.3 require,
-and a P+ tap under its VSS rail and beside the keeper's drain end, because
-Magic's LU.2 rule keeps N diffusion within 15 um of a P+ tap. The pre-discharge
-cell has a P+ tap under its VSS rail. Every diffusion in the pre-discharge cell
-and in the header's n-well lies within 3 um of a tap of its well. The keeper's
+The header has an N+ tap under its lower VDDA rail, as nwell.4 and LU.3
+require, and a P+ tap under its VSS rail and beside the keeper's drain end,
+because Magic's LU.2 rule keeps N diffusion within 15 um of a P+ tap. Its top
+VDDA rail has no tap of its own, since the N+ tap of the mirrored bitcell row
+lies on that edge. Every header finger lies within 4.1 um of the lower N+ tap.
+The pre-discharge cell has a P+ tap under its bottom rail, within 1.8 um of
+every diffusion. The PD rail lies just above that rail, so a strip of local
+interconnect under the PD rail joins the tap to the sources. The keeper's
 channel runs 16 um between its two taps.
 
-The rails touch the top and bottom edges. Cells stacked in a column must
-therefore meet rail to rail on the same net, or be placed apart, since the
-header's top VDDA rail or bottom VSS rail would short the PD rail of a
-pre-discharge cell placed directly against it.
+Abutting cells put the same net on both sides of their shared edge, so the
+rails merge. The pre-discharge cell's top and the header's bottom are both
+VSS, and the header's top VDDA rail and n-well meet the VDDA rail and well of
+the mirrored bitcell row 0. Tap implants span the pitch and reach the edge they lie
+on, so those of abutting cells and of neighbouring columns merge. Every other
+shape stays at least 0.2 um inside the top and bottom edges.
 
 Sign-off
 --------
 
 signoff/sram.toml lists both cells with the layout build/gds/CELL.gds and the
 schematic cells/CELL.spice. The layouts are built by
-``make build/gds/header.gds build/gds/predischarge.gds``. In
-``signoff run signoff/sram.toml`` both cells pass drc with no violation in the
-kit's KLayout deck and in Magic's full rules, lvs (7 devices and 4 ports for
-the header at 6 fingers, 1 device and 3 ports for the pre-discharge cell) and
-pex.
+``make build/gds/header.gds build/gds/predischarge.gds``. A configuration that
+includes signoff/sram.limits.toml and lists the two cells, run by
+``signoff run CONFIG --only drc,lvs,pex``, passes drc with no violation in the
+kit's KLayout deck and in Magic's full rules, lvs (9 devices and 4 ports for
+the header at 8 fingers, 2 devices and 3 ports for the pre-discharge cell) and
+pex (12.28 and 1.73 fF of wiring).

@@ -128,7 +128,7 @@ Header width
 
 The header current per micrometre comes from a DC run of one
 sky130_fd_pr__pfet_01v8_hvt finger of the width and length of
-design/cells.toml (``finger_width`` 2.0 um, ``finger_length`` 0.15 um) at
+design/cells.toml (``finger_width`` 1.5 um, ``finger_length`` 0.15 um) at
 Vsd = 80 mV and Vsg = VDD, at every point. At every point
 
     I_D = I_act + (N - 1) I_idl
@@ -218,27 +218,29 @@ Result
 ------
 
 The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
-0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header with the NMOS
-keeper (nfet_01v8 0.42/16). It took 487 seconds of wall time with ``--jobs 2``,
-beside other runs on the same machine, and ended with status 0.
+0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
+bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
+The droop column also holds the sense inverter's schematic on BLB and VDD. The
+run took 184 seconds of wall time with ``--jobs 6``, beside other runs on the
+same machine, and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 2
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 6
 
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
-worst point          ff_1v98_m40: I_act 218.8 uA, I_idl 0.90 uA, I_D 246.8 uA,
-                     21.96 uA/um, 11.24 um needed
-header               6 fingers of 2.0/0.15 um, 12.0 um, over 45 of 45 points
-worst droop          49.1 mV at sf_1v98_85, write 1
-droop at ss, fs, sf  16.0 to 38.9 mV at 1.62 V
-largest I_act        218.8 uA at ff_1v98_m40, write 1
+worst point          sf_1v98_m40: I_act 179.5 uA, I_idl 1.03 uA, I_D 211.4 uA,
+                     18.56 uA/um, 11.39 um needed
+header               8 fingers of 1.5/0.15 um, 12.0 um, over 45 of 45 points
+worst droop          49.4 mV at sf_1v98_85, write 1
+droop at ss, fs, sf  16.7 to 39.2 mV at 1.62 V
+largest I_act        218.5 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
 The width is set by the access current and by the idle current at -40 C and
-1.98 V, where a stored 1 settles with QB at 0.55 to 0.81 V, the footer
+1.98 V, where a stored 1 settles with QB at 0.61 to 0.81 V, the footer
 conducts and the cell draws up to 1.03 uA (sf_1v98_m40). Every stored state is
 kept at every point, ss_1v98_m40 and fs_1v98_m40 included, every access
 completes and no idle cell of the column flips. The per-point table is in
@@ -253,7 +255,12 @@ sf_1v98_85. The column of the droop bench starts idle, and at the sf points
 the NMOS keeper holds the idle rail higher (1.350 against 1.256 V at
 sf_1v98_85 in the keeper runs), so the header has less to lift. The droops at
 the sf points fell by up to 6.3 mV, and those of the other processes moved by
-at most 1.2 mV.
+at most 1.2 mV. The 6 fingers of 2.0 um of that run did not fit across the
+bitcell pitch, and the header drawn at the pitch takes 8 fingers of 1.5 um,
+the same 12.0 um. The current per micrometre of the narrower finger fell
+from 19.09 to 18.56 uA/um at sf_1v98_m40 and rose from 21.96 to 22.05 uA/um at
+ff_1v98_m40, so the width needed rose from 11.24 to 11.39 um and the worst
+point moved from ff_1v98_m40 to sf_1v98_m40.
 
 Checks
 ------

@@ -143,20 +143,45 @@ def test_header_sizes_are_those_of_cells_toml_and_sizing_toml(tmp_path):
 
 def test_header_keeper_of_another_cells_file_is_used(tmp_path):
     sizes = header_sizes(tmp_path, CASES / "draw_cells.toml")
-    assert (sizes["keeper_device"], sizes["keeper_width"], sizes["keeper_length"]) == ("pfet", "0.42", "0.8")
+    assert (sizes["keeper_device"], sizes["keeper_width"], sizes["keeper_length"]) == ("nfet", "0.42", "8.0")
+
+
+@pytest.mark.parametrize("device", ["pfethvt", "pfet"])
+def test_header_with_a_pmos_keeper_fails(tmp_path, device):
+    text = (CASES / "draw_cells.toml").read_text().replace('keeper_device = "nfet"', f'keeper_device = "{device}"')
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match=f"gives the keeper the device {device}; the header draws only"):
+        header_sizes(tmp_path, path)
 
 
 def test_header_finger_unlike_that_of_the_sizing_table_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="was made for another header finger than 1.5/0.15"):
+    with pytest.raises(RuntimeError, match="was made for another header finger than 2.0/0.15"):
         header_sizes(tmp_path, CASES / "draw_other_finger.toml")
+
+
+def predischarge_sizes(tmp_path, cells):
+    text = tcl(tmp_path, f"{preamble('predischarge')}\n"
+                         "puts \"$predischarge_width $predischarge_length $predischarge_fingers\"", cells=cells)
+    width, length, fingers = text.split()
+    return float(width), float(length), int(fingers)
 
 
 @pytest.mark.parametrize("cells", [DESIGN / "cells.toml", CASES / "draw_cells.toml"])
 def test_predischarge_sizes_are_those_of_the_cells_file(tmp_path, cells):
-    text = tcl(tmp_path, f"{preamble('predischarge')}\nputs \"$predischarge_width $predischarge_length\"",
-               cells=cells)
     device = table(cells, "predischarge")
-    assert list(map(float, text.split())) == [device["width"], device["length"]]
+    assert predischarge_sizes(tmp_path, cells) == (device["width"], device["length"], device.get("fingers", 1))
+
+
+@pytest.mark.parametrize("fingers, message", [("0", "gives the pre-discharge device 0 fingers"),
+                                              ("1.5", "gives the pre-discharge device 1.5 fingers"),
+                                              ('"two"', "sets fingers in its \\[predischarge\\] table to a string"),
+                                              ("3", "finger = 0.666.* is off the 5 nm grid")])
+def test_predischarge_fingers_unusable_fail(tmp_path, fingers, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = {fingers}\n")
+    with pytest.raises(RuntimeError, match=message):
+        predischarge_sizes(tmp_path, path)
 
 
 @pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.75", (0.15, 0.75)),
@@ -225,6 +250,22 @@ def test_shapes_are_read_back(tmp_path):
 def test_shapes_without_pins_or_file_fail(tmp_path, name):
     with pytest.raises(RuntimeError):
         tcl(tmp_path, f"read_shapes {{{CASES / name}}}")
+
+
+def test_column_tracks_are_read_from_the_left_edge(tmp_path):
+    text = tcl(tmp_path, f"set tracks [column_tracks {{{CASES / 'shapes_offset.tcl'}}}]\n"
+                         "foreach name {pitch BLB VC WAB WA WL VDDA} {puts [list $name [dict exists $tracks $name]]}\n"
+                         "puts [dict get $tracks pitch]\nputs [dict get $tracks VC]")
+    lines = text.split("\n")
+    assert lines[:7] == ["pitch 1", "BLB 1", "VC 1", "WAB 1", "WA 1", "WL 0", "VDDA 0"]
+    assert float(lines[7]) == pytest.approx(2.315)
+    assert [float(value) for value in lines[8].split()] == pytest.approx([0.83, 1.13])
+
+
+@pytest.mark.parametrize("name, missing", [("shapes_rail.tcl", "WAB"), ("shapes_two_pins.tcl", "VC")])
+def test_column_tracks_without_a_track_fail_naming_it(tmp_path, name, missing):
+    with pytest.raises(RuntimeError, match=f"has no metal 2 track {missing}\n"):
+        tcl(tmp_path, f"column_tracks {{{CASES / name}}}")
 
 
 def schematic_devices(path):

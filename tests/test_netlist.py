@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 
 def leaves():
     return {cell: read_leaf(CASES / f"leaf_{cell}.spice", cell)
-            for cell in ("bitcell", "header", "predischarge")}
+            for cell in ("bitcell", "header", "predischarge", "sense")}
 
 
 def test_leaf_ports_in_order_across_continuation_lines():
@@ -41,9 +41,11 @@ def test_instance_names_and_mirroring():
     placed = instances(4, 2)
     names = [instance.name for instance in placed]
     assert names[:3] == ["xr0c0", "xr0c1", "xr1c0"]
-    assert names[-4:] == ["xheader0", "xpredischarge0", "xheader1", "xpredischarge1"]
+    assert names[-6:] == ["xsense0", "xpredischarge0", "xheader0", "xsense1", "xpredischarge1", "xheader1"]
     mirrored = {instance.row: instance.mirrored for instance in placed if instance.cell == "bitcell"}
     assert mirrored == {0: True, 1: False, 2: True, 3: False}
+    levels = {instance.name: instance.level for instance in placed}
+    assert [levels[name] for name in ("xsense1", "xpredischarge1", "xheader1", "xr0c1", "xr3c1")] == [0, 1, 2, 3, 6]
 
 
 def test_row_zero_is_the_mirrored_row_of_the_tile():
@@ -57,8 +59,7 @@ def test_bitcells_wired_as_in_the_tile():
             if line.startswith("xr")]
     leaf = read_leaf(ROOT / "cells" / "bitcell.spice", "bitcell")
     others = leaves()
-    text = array("tile", 2, 2, {"bitcell": leaf, "header": others["header"],
-                                "predischarge": others["predischarge"]})
+    text = array("tile", 2, 2, dict(others, bitcell=leaf))
     written = [line for line in text.splitlines() if line.startswith("xr")]
     assert sorted(written) == sorted(tile)
 
@@ -72,6 +73,7 @@ def test_column_netlist():
     assert "xr31c0 BLB0 WL31 WA0 WAB0 VC0 VDDA VSS bitcell" in lines
     assert "xheader0 CSB0 VC0 VDDA VSS header" in lines
     assert "xpredischarge0 PD BLB0 VSS predischarge" in lines
+    assert "xsense0 BLB0 SO0 VDD VSS sense" in lines
     assert not re.search(r"\bm\s*=", text, re.I)
     assert lines[-1] == ".ends sram_32x1"
 
@@ -95,11 +97,17 @@ def test_a_leaf_without_a_wired_port_fails():
         array("col", 2, 1, dict(leaves(), header=short))
 
 
-def test_missing_leaf_fails():
+@pytest.mark.parametrize("cell", ["predischarge", "sense"])
+def test_missing_leaf_fails(cell):
     parts = leaves()
-    del parts["predischarge"]
+    del parts[cell]
     with pytest.raises(NetlistError):
         array("col", 2, 1, parts)
+
+
+def test_column_ports_in_order():
+    assert ports(2, 1) == ["WL0", "WL1", "WA0", "WAB0", "CSB0", "SO0", "PD", "VDDA", "VDD", "VSS"]
+    assert ports(1, 2)[1:9] == ["WA0", "WAB0", "CSB0", "SO0", "WA1", "WAB1", "CSB1", "SO1"]
 
 
 @pytest.mark.parametrize("rows, columns", [(0, 1), (1, 0)])
@@ -147,7 +155,7 @@ def test_header_without_fingers_fails():
         header_schematic(0, 2.0, 0.15, "pfethvt", 0.42, 2.0)
 
 
-@pytest.mark.parametrize("cell", ["bitcell", "header", "predischarge"])
+@pytest.mark.parametrize("cell", ["bitcell", "header", "predischarge", "sense"])
 def test_committed_schematics_are_those_of_the_generator(capsys, cell):
     assert main(["netlist", cell]) == 0
     assert (ROOT / "cells" / f"{cell}.spice").read_text() == capsys.readouterr().out
@@ -182,7 +190,7 @@ def test_a_device_outside_the_kit_fails():
 
 def test_sizing_table_for_another_finger_fails(tmp_path):
     sizing = tmp_path / "sizing.toml"
-    sizing.write_text("[header]\nfingers = 3\nfinger_width_um = 1.5\nlength_um = 0.15\n")
+    sizing.write_text("[header]\nfingers = 3\nfinger_width_um = 2.0\nlength_um = 0.15\n")
     with pytest.raises(KitError, match="run orogate size"):
         header_fingers(sizing)
 

@@ -88,7 +88,8 @@ def test_header_current_per_micrometre_against_orogate_size(tmp_path):
     predischarge = cell_sizes("predischarge")
     deck = fill((ROOT / "benches" / "study" / "periphery_dc.sp").read_text(), LIB=lib_line("ss"),
                 HEADER_WIDTH=f"{width:g}", HEADER_LENGTH=f"{length:g}", HEADER_DROP=f"{size.HEADER_DROP:g}",
-                PREDISCHARGE_WIDTH=f"{predischarge['width']:g}", PREDISCHARGE_LENGTH=f"{predischarge['length']:g}")
+                PREDISCHARGE_WIDTH=f"{predischarge['width'] / predischarge.get('fingers', 1):g}",
+                PREDISCHARGE_LENGTH=f"{predischarge['length']:g}")
     names = [f"{kind}_ua_per_um_{temp}" for kind in ("header", "predischarge_linear", "predischarge_saturated")
              for temp in ("m40", "85")]
     figures = parse_figures(run_log(deck, tmp_path / "periphery_dc"), names)

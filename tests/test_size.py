@@ -521,8 +521,9 @@ def test_idle_current_against_a_32_cell_column(sized):
     column = array("sram_32x1", 32, 1, {
         "bitcell": read_leaf(size.EXTRACTED / "bitcell.spice", "bitcell"),
         "predischarge": read_leaf(size.EXTRACTED / "predischarge.spice", "predischarge"),
+        "sense": read_leaf(size.SENSE, "sense"),
         "header": sense})
-    nets = {"BLB0": "0", "CSB0": "csb", "PD": "pd", "VDDA": "vdda", "VSS": "0"}
+    nets = {"CSB0": "csb", "SO0": "so", "PD": "pd", "VDDA": "vdda", "VDD": "vdda", "VSS": "0"}
     lines = [f"xcol {' '.join(nets.get(port, 'off') for port in ports(32, 1))} sram_32x1"]
     for row in range(32):
         lines.append(f".nodeset v(xcol.xr{row}c0.q)={{{stored}*vdd}} v(xcol.xr{row}c0.qb)={{{1 - stored}*vdd}} "
@@ -581,6 +582,7 @@ def test_droop_against_a_resistor_header(sized, operation):
                           "header")
     column = array("sram_32x1", 32, 1, {"bitcell": parse_leaf(leaves["bitcell"], "bitcell"),
                                         "predischarge": parse_leaf(leaves["predischarge"], "predischarge"),
+                                        "sense": read_leaf(size.SENSE, "sense"),
                                         "header": resistor}, rail_ohms=table["rail_ohms_per_row"])
     spec = size.OPERATIONS[operation]
     deck = case_deck("droop_resistor.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],

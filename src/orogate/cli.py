@@ -2,11 +2,11 @@ import argparse
 import sys
 from functools import partial
 
-from orogate import __version__, coldhold, netlist, periphery, retention, size, study
+from orogate import __version__, coldhold, column, compile as compiler, netlist, periphery, retention, size, study
+from orogate import sense
 from orogate.kit import KitError
 
-UNWRITTEN = {"compile": "tile an array and write its views",
-             "trim": "choose the boost trim code of each corner",
+UNWRITTEN = {"trim": "choose the boost trim code of each corner",
              "spec": "run sign-off and render the datasheet"}
 
 
@@ -22,6 +22,9 @@ def build_parser():
     netlist.add_parser(commands)
     coldhold.add_parser(commands)
     retention.add_parser(commands)
+    compiler.add_parser(commands)
+    column.add_parser(commands)
+    sense.add_parser(commands)
     for name, purpose in UNWRITTEN.items():
         command = commands.add_parser(name, help=f"{purpose} (not written yet)")
         command.set_defaults(run=partial(not_written, name))

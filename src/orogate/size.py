@@ -22,6 +22,8 @@ BENCHES = ROOT / "benches" / "size"
 TIMING = ROOT / "benches" / "timing.inc"
 SIZING = ROOT / "design" / "sizing.toml"
 HEADER_SCRIPT = ROOT / "cells" / "header.tcl"
+# the sense inverter loads only BLB and VDD, so its schematic serves the droop bench
+SENSE = ROOT / "cells" / "sense.spice"
 LIMITS = ROOT / "signoff" / "sram.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 MAX_ROWS = 32
@@ -30,7 +32,8 @@ TEMPERATURES = (-40.0, 27.0, 85.0)
 HEADER_DROP = 0.08
 PARTIAL = ROOT / "build" / "size" / "sizing.toml"
 SOURCES = ("design/cells.toml", "cells/bitcell.tcl", "cells/bitcell.spice", "cells/predischarge.tcl",
-           "cells/predischarge.spice", "cells/header.tcl", "cells/draw.tcl", "benches/timing.inc")
+           "cells/predischarge.spice", "cells/header.tcl", "cells/draw.tcl", "cells/sense.spice",
+           "benches/timing.inc")
 
 # stored is the far row's state before the access, written its state after it
 OPERATIONS = {
@@ -228,8 +231,8 @@ def load_include(rows, operation):
 
 
 def column_include(rows, name, operation):
-    wiring = {f"WL{rows - 1}": "wl", "BLB0": "blb", "WA0": "wa", "WAB0": "wab", "CSB0": "csb",
-              "PD": "pd", "VDDA": "vdda", "VSS": "0"}
+    wiring = {f"WL{rows - 1}": "wl", "WA0": "wa", "WAB0": "wab", "CSB0": "csb", "SO0": "so",
+              "PD": "pd", "VDDA": "vdda", "VDD": "vdda", "VSS": "0"}
     nets = [wiring.get(port, "wloff") for port in ports(rows, 1)]
     lines = [f"xcol {' '.join(nets)} {name}"]
     for row in range(rows):
@@ -796,6 +799,7 @@ def size(rows, processes, supplies, temps, jobs, folder):
         "bitcell": parse_leaf(leaves["bitcell"], "bitcell"),
         "predischarge": parse_leaf(leaves["predischarge"], "predischarge"),
         "header": read_leaf(header, "header"),
+        "sense": read_leaf(SENSE, "sense"),
     }, rail_ohms=rail)
 
     runs = {((process, vdd), operation): partial(

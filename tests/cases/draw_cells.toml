@@ -18,11 +18,11 @@ wf = 0.84
 lf = 0.2
 
 [header]
-finger_width = 2.0
+finger_width = 1.5
 finger_length = 0.15
-keeper_device = "pfet"  # not hvt
+keeper_device = "nfet"  # standard threshold
 keeper_width = 0.42
-keeper_length = 0.8
+keeper_length = 8.0
 
 [predischarge]
 width = 1.8

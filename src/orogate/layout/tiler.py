@@ -1,0 +1,307 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from orogate.netlist import PERIPHERY, instances
+
+# GDS layer and datatype of the kit
+DRAWING = {"li": (67, 20), "m1": (68, 20), "m2": (69, 20), "m3": (70, 20), "m4": (71, 20)}
+PIN_TYPE = 16
+TEXT_TYPE = 5
+CUTS = {"via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
+BOUNDARY = (235, 4)
+LAYER_NAMES = {number: name for name, (number, _) in DRAWING.items()}
+
+# metal 2 tracks that the tiler runs through the periphery, each from the cell named
+TRACKS = {"BLB": "bitcell", "WAB": "bitcell", "WA": "bitcell", "CSB": "header"}
+FOOT_PIN = 0.5
+
+
+class LayoutError(Exception):
+    """A leaf layout that can't be tiled."""
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    box: db.DBox
+
+
+@dataclass
+class LeafLayout:
+    name: str
+    cell: db.Cell
+    boundary: db.DBox
+    pins: dict = field(default_factory=dict)
+    probes: dict = field(default_factory=dict)
+
+    def pin(self, name):
+        shapes = self.pins.get(name)
+        if not shapes:
+            raise LayoutError(f"the {self.name} layout has no pin {name}")
+        return shapes[0]
+
+
+def read_boundary(cell, layout, where):
+    index = layout.find_layer(*BOUNDARY)
+    boxes = [] if index is None else [shape.dbox for shape in cell.shapes(index).each()]
+    if len(boxes) != 1:
+        raise LayoutError(f"{where} has {len(boxes) or 'no'} boundary shapes on {BOUNDARY[0]}/{BOUNDARY[1]}, "
+                          "not one")
+    return boxes[0]
+
+
+def read_pins(cell, layout):
+    """Port shapes: a text on a metal's label datatype inside a rectangle on its pin datatype."""
+    pins = {}
+    for name, (number, _) in DRAWING.items():
+        text_index = layout.find_layer(number, TEXT_TYPE)
+        pin_index = layout.find_layer(number, PIN_TYPE)
+        if text_index is None or pin_index is None:
+            continue
+        boxes = [shape.dbox for shape in cell.shapes(pin_index).each() if shape.is_box()]
+        for shape in cell.shapes(text_index).each():
+            if not shape.is_text():
+                continue
+            point = shape.dtext.position()
+            for box in boxes:
+                if box.contains(point):
+                    pins.setdefault(shape.dtext.string, []).append(Pin(shape.dtext.string, name, box))
+                    break
+    return pins
+
+
+SHAPE_LINE = re.compile(r"^lappend probes \{(\S+) (\S+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)\}$")
+
+
+def read_probes(path):
+    """Probe shapes of a leaf, from the shapes file that its drawing script wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise LayoutError(f"no shapes file at {path}") from None
+    probes = {}
+    for line in lines:
+        if not line.startswith("lappend probes"):
+            continue
+        match = SHAPE_LINE.match(line.strip())
+        if not match or match.group(2) not in DRAWING:
+            raise LayoutError(f"{path}: unreadable probe line: {line}")
+        name, layer, *numbers = match.groups()
+        probes[name] = Pin(name, layer, db.DBox(*(float(number) for number in numbers)))
+    return probes
+
+
+def load_leaf(layout, name, gds, shapes=None):
+    """Copy the one top cell of a leaf GDS into layout, with its boundary, pins and probes."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LayoutError(f"no leaf layout at {gds}")
+    source = db.Layout()
+    try:
+        source.read(str(gds))
+    except RuntimeError as error:
+        raise LayoutError(f"{gds} can't be read: {error}") from None
+    tops = [cell for cell in source.top_cells() if cell.name == name]
+    if len(tops) != 1:
+        raise LayoutError(f"{gds} holds no top cell {name}")
+    if abs(source.dbu - layout.dbu) > 1e-12:
+        raise LayoutError(f"{gds} has a database unit of {source.dbu} um, not {layout.dbu}")
+    boundary = read_boundary(tops[0], source, gds)
+    cell = layout.create_cell(name)
+    cell.copy_tree(tops[0])
+    leaf = LeafLayout(name, cell, boundary, read_pins(tops[0], source))
+    if shapes is not None:
+        leaf.probes = read_probes(shapes)
+    return leaf
+
+
+def layer(layout, name, datatype=None):
+    number, drawing = DRAWING[name] if name in DRAWING else CUTS[name]
+    return layout.layer(number, drawing if datatype is None else datatype)
+
+
+@dataclass
+class Placement:
+    instance: object
+    trans: db.DCplxTrans
+    box: db.DBox
+
+
+def place(rows, columns, leaves):
+    """Origin and orientation of every instance of the netlister's list. A column is
+    stacked from its foot: the periphery cells by their heights, then the rows at
+    the bitcell's height, with row 0 and every second row after it mirrored."""
+    bitcell = leaves["bitcell"].boundary
+    pitch = bitcell.width()
+    for cell in PERIPHERY:
+        width = leaves[cell].boundary.width()
+        if abs(width - pitch) > 1e-6:
+            raise LayoutError(f"the {cell} cell is {width:.3f} um wide, not the column pitch of {pitch:.3f} um")
+    bottoms = [0.0]
+    for cell in PERIPHERY:
+        bottoms.append(bottoms[-1] + leaves[cell].boundary.height())
+    placements = []
+    for instance in instances(rows, columns):
+        boundary = leaves[instance.cell].boundary
+        x = instance.column * pitch - boundary.left
+        if instance.row is None:
+            y = bottoms[instance.level] - boundary.bottom
+            trans = db.DCplxTrans(1.0, 0.0, False, x, y)
+        else:
+            row_bottom = bottoms[-1] + instance.row * bitcell.height()
+            if instance.mirrored:
+                trans = db.DCplxTrans(1.0, 0.0, True, x, row_bottom + boundary.top)
+            else:
+                trans = db.DCplxTrans(1.0, 0.0, False, x, row_bottom - boundary.bottom)
+        placements.append(Placement(instance, trans, trans * boundary))
+    return placements, pitch, bottoms
+
+
+def draw(cell, layout, name, box, datatype=None):
+    cell.shapes(layer(layout, name, datatype)).insert(box)
+
+
+def label(cell, layout, name, layer_name, box, port):
+    """Metal under a label in the top cell; a port also gets its pin shape."""
+    number = DRAWING[layer_name][0]
+    draw(cell, layout, layer_name, box)
+    if port:
+        draw(cell, layout, layer_name, box, PIN_TYPE)
+    centre = box.center()
+    cell.shapes(layout.layer(number, TEXT_TYPE)).insert(db.DText(name, db.DTrans(db.DVector(centre.x, centre.y))))
+
+
+def via_stack(cell, layout, x, y, top):
+    """Cuts from the metal 1 rail at x y up to top (m2 or m4), with their landing pads."""
+    draw(cell, layout, "via1", db.DBox(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
+    if top == "m2":
+        draw(cell, layout, "m2", db.DBox(x - 0.13, y - 0.16, x + 0.13, y + 0.16))
+        return
+    draw(cell, layout, "m2", db.DBox(x - 0.14, y - 0.185, x + 0.14, y + 0.185))
+    draw(cell, layout, "via2", db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    draw(cell, layout, "m3", db.DBox(x - 0.165, y - 0.365, x + 0.165, y + 0.365))
+    draw(cell, layout, "via3", db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+@dataclass
+class Column:
+    layout: db.Layout
+    top: db.Cell
+    placements: list
+    pitch: float
+    rows_bottom: float
+    height: float
+    ports: dict
+    probes: dict
+
+
+def tile(name, rows, columns, gds_folder, shapes_folder):
+    """The array layout: leaf instances of the netlister's list, column tracks and
+    straps, ports and probe labels in the top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    leaves = {}
+    for cell in ("bitcell", *PERIPHERY):
+        shapes = Path(shapes_folder) / "bitcell" / "shapes.tcl" if cell == "bitcell" else None
+        leaves[cell] = load_leaf(layout, cell, Path(gds_folder) / f"{cell}.gds", shapes)
+    for probe in ("Q", "QB"):
+        if probe not in leaves["bitcell"].probes:
+            raise LayoutError(f"the bitcell's shapes file has no probe {probe}")
+
+    placements, pitch, bottoms = place(rows, columns, leaves)
+    for placement in placements:
+        top.insert(db.DCellInstArray(leaves[placement.instance.cell].cell.cell_index(), placement.trans))
+    rows_bottom = bottoms[-1]
+    row_height = leaves["bitcell"].boundary.height()
+    height = rows_bottom + rows * row_height
+    width = columns * pitch
+    ports, probes = {}, {}
+
+    def local(cell, pin):
+        return leaves[cell].pin(pin).box
+
+    header_bottom = bottoms[PERIPHERY.index("header")]
+    for column in range(columns):
+        x = column * pitch
+
+        # column tracks through the periphery
+        for net, cell in TRACKS.items():
+            box = local(cell, net)
+            if cell == "header":
+                top_y = header_bottom + box.top
+            else:
+                top_y = rows_bottom
+            draw(top, layout, "m2", db.DBox(x + box.left, 0.0, x + box.right, top_y))
+
+        # VSS strap on metal 2 beside WA, from the header's substrate rail to the last VSS line
+        wa = local("bitcell", "WA")
+        strap_x = x + wa.right + 0.28
+        vss_lines = [header_bottom + 0.24] + [rows_bottom + line * row_height
+                                              for line in range(1, rows + 1, 2)]
+        draw(top, layout, "m2", db.DBox(strap_x - 0.07, vss_lines[0], strap_x + 0.07, vss_lines[-1]))
+        for y in vss_lines:
+            via_stack(top, layout, strap_x, y, "m2")
+
+        # VDDA strap on metal 4 over the rows, down to the header's top rail
+        blb = local("bitcell", "BLB")
+        vdda_x = x + blb.left - 0.28
+        vdda_lines = [rows_bottom + line * row_height for line in range(0, rows + 1, 2)]
+        for y in vdda_lines:
+            via_stack(top, layout, vdda_x, y, "m4")
+        draw(top, layout, "m4", db.DBox(vdda_x - 0.165, vdda_lines[0] - 0.365,
+                                        vdda_x + 0.165, vdda_lines[-1] + 0.365))
+
+        # ports at the column foot
+        for net in ("WA", "WAB", "CSB"):
+            box = local(TRACKS[net], net)
+            ports[f"{net}{column}"] = ("m2", db.DBox(x + box.left, 0.0, x + box.right, FOOT_PIN))
+        so = local("sense", "SO")
+        ports[f"SO{column}"] = ("m2", db.DBox(x + so.left, 0.0, x + so.right, FOOT_PIN))
+
+        # probes at the far end of the column and on every cell
+        vc = local("bitcell", "VC")
+        far = rows_bottom + (rows - 0.5) * row_height
+        probes[f"VC_{column}"] = ("m2", db.DBox(x + vc.left, far, x + vc.right, far + 0.4))
+        probes[f"BLB_{column}"] = ("m2", db.DBox(x + blb.left, far, x + blb.right, far + 0.4))
+        for placement in placements:
+            instance = placement.instance
+            if instance.cell != "bitcell" or instance.column != column:
+                continue
+            for probe in ("Q", "QB"):
+                shape = leaves["bitcell"].probes[probe]
+                probes[f"{probe}_{instance.row}_{column}"] = (shape.layer, placement.trans * shape.box)
+
+    # word lines across the row, rails and shared controls across the array
+    wl = local("bitcell", "WL")
+    for placement in placements:
+        instance = placement.instance
+        if instance.cell == "bitcell" and instance.column == 0:
+            box = placement.trans * wl
+            ports[f"WL{instance.row}"] = ("m3", db.DBox(0.0, box.bottom, width, box.top))
+    for net, cell in (("PD", "predischarge"), ("VDD", "sense"), ("VSS", "predischarge"), ("VDDA", "header")):
+        box = local(cell, net)
+        bottom = bottoms[PERIPHERY.index(cell)]
+        ports[net] = ("m1", db.DBox(0.0, bottom + box.bottom, width, bottom + box.top))
+
+    for net, (layer_name, box) in ports.items():
+        label(top, layout, net, layer_name, box, True)
+    for net, (layer_name, box) in probes.items():
+        label(top, layout, net, layer_name, box, False)
+    top.shapes(layout.layer(*BOUNDARY)).insert(db.DBox(0.0, 0.0, width, height))
+    return Column(layout, top, placements, pitch, rows_bottom, height, ports, probes)
+
+
+def write_gds(layout, path):
+    """Write the GDS beside its final name and move it into place once complete."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(partial), options)
+    os.replace(partial, path)

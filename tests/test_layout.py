@@ -1,0 +1,202 @@
+import os
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from orogate.cli import main
+from orogate.layout import lef, tiler
+from orogate.netlist import PERIPHERY
+
+# leaf outlines and pins of a made-up kit of cells, in um
+WIDTH = 2.0
+HEIGHTS = {"bitcell": 5.0, "sense": 3.0, "predischarge": 2.0, "header": 10.0}
+PINS = {
+    "bitcell": [("BLB", "m2", (0.49, 0, 0.63, 5)), ("VC", "m2", (0.83, 0, 1.13, 5)),
+                ("WAB", "m2", (1.0, 0, 1.1, 5)), ("WA", "m2", (1.3, 0, 1.44, 5)),
+                ("WL", "m3", (0, 0.9, 2, 1.2)), ("VDDA", "m1", (0, 4.84, 2, 5.16)),
+                ("VSS", "m1", (0, -0.16, 2, 0.16))],
+    "sense": [("BLB", "m2", (0.49, 0, 0.63, 3)), ("SO", "m2", (1.6, 0, 1.74, 1)),
+              ("VDD", "m1", (0, 0, 2, 0.48)), ("VSS", "m1", (0, 2.52, 2, 3))],
+    "predischarge": [("BLB", "m2", (0.49, 0, 0.63, 2)), ("PD", "m1", (0, 0.8, 2, 1.1)),
+                     ("VSS", "m1", (0, 0, 2, 0.48))],
+    "header": [("CSB", "m2", (0.14, 0, 0.28, 3)), ("VC", "m2", (0.83, 0, 1.13, 10)),
+               ("VSS", "m1", (0, 0, 2, 0.48)), ("VDDA", "m1", (0, 9.52, 2, 10))],
+}
+PROBES = "lappend probes {Q li 0.7 0.8 0.9 3.4}\nlappend probes {QB m1 0.9 0.4 1.0 3.0}\n"
+
+
+def write_leaf(folder, name, width=WIDTH, boundary=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    if boundary:
+        cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, HEIGHTS[name]))
+    for net, layer_name, box in PINS[name]:
+        number = tiler.DRAWING[layer_name][0]
+        shape = db.DBox(*box)
+        cell.shapes(layout.layer(number, 20)).insert(shape)
+        cell.shapes(layout.layer(number, 16)).insert(shape)
+        centre = shape.center()
+        cell.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(centre.x, centre.y))))
+    layout.write(str(Path(folder) / f"{name}.gds"))
+
+
+@pytest.fixture
+def kit(tmp_path):
+    gds = tmp_path / "gds"
+    shapes = tmp_path / "magic" / "bitcell"
+    gds.mkdir()
+    shapes.mkdir(parents=True)
+    for name in HEIGHTS:
+        write_leaf(gds, name)
+    (shapes / "shapes.tcl").write_text("set boundary {0 0 2 5}\n" + PROBES)
+    return gds, tmp_path / "magic"
+
+
+def origins(column):
+    return {placement.instance.name: (placement.trans.disp.x, placement.trans.disp.y, placement.trans.is_mirror())
+            for placement in column.placements}
+
+
+def test_three_rows_placed_by_boundary(kit):
+    column = tiler.tile("col", 3, 1, *kit)
+    # periphery stacked from the foot: sense 3 um, pre-discharge 2 um, header 10 um
+    # the rows start at 15 um; a mirrored row is placed by its top edge
+    assert origins(column) == {"xsense0": (0, 0, False), "xpredischarge0": (0, 3, False),
+                               "xheader0": (0, 5, False), "xr0c0": (0, 20, True),
+                               "xr1c0": (0, 20, False), "xr2c0": (0, 30, True)}
+    boxes = {placement.instance.name: placement.box for placement in column.placements}
+    assert boxes["xr0c0"] == db.DBox(0, 15, 2, 20)
+    assert boxes["xr2c0"] == db.DBox(0, 25, 2, 30)
+    assert column.height == pytest.approx(30)
+
+
+def test_mirrored_row_puts_its_word_line_near_the_shared_vss(kit):
+    column = tiler.tile("col", 2, 1, *kit)
+    assert column.ports["WL0"][1] == db.DBox(0, 18.8, 2, 19.1)
+    assert column.ports["WL1"][1] == db.DBox(0, 20.9, 2, 21.2)
+
+
+def test_second_column_is_translated_by_the_pitch(kit):
+    placements, pitch, bottoms = tiler.place(1, 2, {name: tiler.load_leaf(db.Layout(), name, kit[0] / f"{name}.gds")
+                                                   for name in HEIGHTS})
+    assert pitch == 2
+    assert bottoms == [0, 3, 5, 15]
+    moved = {placement.instance.name: placement.box.left for placement in placements}
+    assert moved["xr0c1"] == moved["xheader1"] == 2
+
+
+def test_ports_and_probes_in_the_top_cell(kit, tmp_path):
+    column = tiler.tile("col", 2, 1, *kit)
+    path = tmp_path / "col.gds"
+    tiler.write_gds(column.layout, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("col")
+    pins = tiler.read_pins(top, layout)
+    assert sorted(pins) == sorted(["WL0", "WL1", "WA0", "WAB0", "CSB0", "SO0", "PD", "VDDA", "VDD", "VSS"])
+    texts = set()
+    for number, _ in tiler.DRAWING.values():
+        index = layout.find_layer(number, 5)
+        if index is not None:
+            texts |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    probes = {"Q_0_0", "QB_0_0", "Q_1_0", "QB_1_0", "VC_0", "BLB_0"}
+    assert probes <= texts
+    assert not probes & set(pins)
+    assert not path.with_name("col.gds.partial").exists()
+
+
+def test_lef_has_the_ports_and_no_probe(kit):
+    column = tiler.tile("col", 2, 1, *kit)
+    pins = {net: [shape] for net, shape in column.ports.items()}
+    boundary = column.top.dbbox_per_layer(column.layout.layer(235, 4))
+    text = lef.write_lef("col", column.layout, column.top, boundary, pins)
+    assert "  SIZE 2 BY 25 ;" in text
+    named = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert sorted(named) == sorted(pins)
+    assert not any(name.startswith(("Q_", "QB_", "VC_", "BLB_")) for name in named)
+    assert "    DIRECTION OUTPUT ;" in text.split("  PIN SO0")[1].split("END SO0")[0]
+    assert "USE GROUND" in text.split("  PIN VSS")[1].split("END VSS")[0]
+    assert "  OBS" in text
+
+
+def test_leaf_without_a_boundary_fails(kit):
+    write_leaf(kit[0], "header", boundary=False)
+    with pytest.raises(tiler.LayoutError, match="boundary"):
+        tiler.tile("col", 2, 1, *kit)
+
+
+def test_missing_leaf_layout_fails(kit):
+    os.remove(kit[0] / "sense.gds")
+    with pytest.raises(tiler.LayoutError, match="no leaf layout"):
+        tiler.tile("col", 2, 1, *kit)
+
+
+def test_periphery_off_the_pitch_fails(kit):
+    write_leaf(kit[0], "predischarge", width=3.5)
+    with pytest.raises(tiler.LayoutError, match="not the column pitch"):
+        tiler.tile("col", 2, 1, *kit)
+
+
+@pytest.mark.parametrize("text", ["lappend probes {Q li 0.7 0.8}\n", "lappend probes {Q m9 0 0 1 1}\n"])
+def test_garbled_probe_line_fails(kit, text):
+    (kit[1] / "bitcell" / "shapes.tcl").write_text(text)
+    with pytest.raises(tiler.LayoutError):
+        tiler.tile("col", 2, 1, *kit)
+
+
+def test_missing_probe_fails(kit):
+    (kit[1] / "bitcell" / "shapes.tcl").write_text("lappend probes {Q li 0.7 0.8 0.9 3.4}\n")
+    with pytest.raises(tiler.LayoutError, match="no probe QB"):
+        tiler.tile("col", 2, 1, *kit)
+
+
+# compile: refusals leave the output folder as it was
+
+def compile_args(kit, out, *more):
+    return ["compile", "--gds", str(kit[0]), "--shapes", str(kit[1]), "--out", str(out), *more]
+
+
+@pytest.fixture
+def previous(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "kept.txt").write_text("earlier compile\n")
+    return out
+
+
+@pytest.mark.parametrize("more, problem", [
+    (["--rows", "0"], "--rows must be 1 to 32, not 0"),
+    (["--rows", "33"], "--rows must be 1 to 32, not 33"),
+    (["--rows", "32", "--cols", "2"], "2 columns need the row and column drivers"),
+    (["--rows", "32", "--cols", "0"], "--cols must be 1, not 0"),
+])
+def test_refused_requests(capsys, kit, previous, more, problem):
+    assert main(compile_args(kit, previous, *more)) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and problem in lines[0]
+    assert [path.name for path in previous.iterdir()] == ["kept.txt"]
+    assert sorted(path.name for path in previous.parent.iterdir() if path.name.startswith(".out")) == []
+
+
+@pytest.mark.parametrize("missing", ["gds", "schematic", "shapes"])
+def test_missing_leaf_is_refused(capsys, kit, previous, tmp_path, missing):
+    arguments = compile_args(kit, previous, "--rows", "2")
+    if missing == "gds":
+        os.remove(kit[0] / "header.gds")
+    elif missing == "shapes":
+        os.remove(kit[1] / "bitcell" / "shapes.tcl")
+    else:
+        (tmp_path / "cells").mkdir()
+        arguments += ["--schematics", str(tmp_path / "cells")]
+    assert main(arguments) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert [path.name for path in previous.iterdir()] == ["kept.txt"]
+
+
+def test_output_under_a_file_is_refused(capsys, kit, tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert main(compile_args(kit, blocker / "out", "--rows", "2")) == 2
+    assert "is not a folder" in capsys.readouterr().err

@@ -21,11 +21,14 @@ On a fresh machine with the tools below, two commands are needed:
 | `orogate keeper` | runs the idle column against the keeper length (and, with --keeper-device, the keeper type) at every locked corner |
 | `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell; with --hold-seeds it also holds mismatched stored 1s at the idle rail of the first keeper |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
-| `orogate compile`, `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
+| `orogate sense` | gives the switching voltage of the extracted sense inverter at every locked corner and the bitline capacitance it adds |
+| `orogate compile --rows R --cols 1 --out DIR` | tiles a column of R rows (1 to 32) from the leaf GDS and writes DIR/NAME.gds, DIR/NAME.spice and one LEF and one Verilog model per cell; more columns need the drivers of the next step and are refused |
+| `orogate column` | gives the VC rail resistance and the BLB wiring capacitance of the column that signoff extracted |
+| `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
 The device sizes of every leaf cell are in design/cells.toml, from which the drawing scripts, the schematics and the benches take them.
 
-The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make` also compiles the 32-row column sram_32x1 into build/sram_32x1 (`make compile`), and `make views` copies its LEF and Verilog views into views/, where they are committed and compared with each rebuild by signoff. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
@@ -33,6 +36,7 @@ The header's finger count comes from design/sizing.toml, which `make size` write
 |---|---|
 | Python 3.11 or newer, with klayout, numpy and tqdm from PyPI | the package |
 | ngspice | every simulation, one thread per run |
+| Icarus Verilog | the simulation test of the Verilog models |
 | Magic | drawing the leaf cells from cells/CELL.tcl |
 | netgen and KLayout | called by signoff for LVS and DRC |
 | signoff | the project's sign-off |
@@ -45,7 +49,8 @@ signoff is a tool that the project needs and does not provide. It judges DRC, LV
 | Path | Contents |
 |---|---|
 | src/orogate/ | the package |
-| cells/ | Magic drawing scripts and hand-written schematics of the leaf cells |
+| cells/ | Magic drawing scripts of the leaf cells and their schematics, which `orogate netlist` writes from design/cells.toml |
+| views/ | the committed LEF and Verilog views of sram_32x1 and its leaf cells, written by `orogate compile` |
 | benches/ | ngspice decks |
 | signoff/ | sram.toml, the locked sram.limits.toml and the pending list |
 | design/ | generated sizing tables |
