@@ -113,13 +113,15 @@ proc mos_stack {x0 y0 width length fingers device diffusion contact {poly_left 0
 }
 
 # a strap over every contact row of a stacked device; even rows join the metal 1
-# spine on the left, odd rows drop a via to the metal 2 track at track_x
-proc strap_fingers {rows strap0 strap1 spine0 track_x} {
+# spine at x spine, on either side, odd rows drop a via to the metal 2 track at track_x
+proc strap_fingers {rows strap0 strap1 spine track_x} {
     set index 0
     foreach y $rows {
         row_strap $strap0 $strap1 $y
-        if {$index % 2 == 0} {
-            rect m1 $spine0 [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
+        if {$index % 2 == 0 && $spine < $strap0} {
+            rect m1 $spine [expr {$y - 0.115}] $strap0 [expr {$y + 0.115}]
+        } elseif {$index % 2 == 0} {
+            rect m1 $strap1 [expr {$y - 0.115}] $spine [expr {$y + 0.115}]
         } else {
             via1_at $track_x $y
         }

@@ -73,16 +73,7 @@ set stack [mos_stack $x0 [expr {$pd_y1 + 0.105}] $predischarge_finger $predischa
 set rows [lindex $stack 0]
 set gates [lindex $stack 1]
 set top [lindex $stack 2]
-set index 0
-foreach y $rows {
-    row_strap $strap0 $strap1 $y
-    if {$index % 2 == 0} {
-        rect m1 $strap1 [expr {$y - 0.115}] $spine1 [expr {$y + 0.115}]
-    } else {
-        via1_at $blb_x $y
-    }
-    incr index
-}
+strap_fingers $rows $strap0 $strap1 $spine1 $blb_x
 rect poly $comb0 [expr {$pd_y - 0.165}] $comb1 [lindex $gates end 1]
 
 # The PD rail cuts the bottom rail off from the sources on metal 1, so local

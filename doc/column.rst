@@ -13,8 +13,10 @@ and writes the layout, the schematic and the views of every cell:
 the cell sram_32x1. Rows of 1 to 32 are compiled. More than one column needs
 the row and column drivers of the next step, so any other column count is
 refused, as are rows of 0 or above 32, a missing leaf GDS, shapes file or
-schematic, and an output folder that can't be written. Each refusal is one line
-with exit status 2, and the output folder is left as it was. The files are
+schematic, a name that is no identifier or that of a leaf cell, an output
+folder that can't be written, and one that holds the leaf inputs, the
+repository or the current folder. Each refusal is one line with exit status 2,
+and the output folder is left as it was. The files are
 written to a folder beside the output folder and moved into its place only
 when every file is complete.
 
@@ -98,10 +100,26 @@ VSS          supply    ground
 ============ ========= ==========================================================
 
 The nets that a bench reads are labelled in the top cell without a pin shape,
-so they are neither LEF pins nor LVS ports: Q_r_0 (on local interconnect) and
-QB_r_0 (on metal 1) of every row r, VC_0 and BLB_0 at the row R-1 end. A
-trial tile of two rows with these labels matched its schematic with its
-8 ports and no more in ``signoff run --only lvs``.
+so they are neither LEF pins nor LVS ports: Q and QB of every row (on local
+interconnect and metal 1), and VC and BLB at the row R-1 end (metal 2). Each
+label is the net's name in the flattened schematic, which is also the name
+that signoff gives the net of a clean extraction (a net n of instance x1
+becomes x1_n). A bench therefore probes the same node with and without a
+layout fault, and under a fault only these labels survive.
+
+============ ====================================== ==========
+Probe        Net                                    Layer
+============ ====================================== ==========
+xr{r}c0_q    Q of row r                             li
+xr{r}c0_qb   QB of row r                            metal 1
+VC0          column rail at the row R-1 end         metal 2
+BLB0         bitline at the row R-1 end             metal 2
+============ ====================================== ==========
+
+The architecture names these probes VC_C, Q_R_C and QB_R_C. With those names a
+bench could not read one node by one name in both runs: a layout with its
+VDDA strap cut extracted the nets as vc_0 and q_31_0, while the clean
+extraction names them vc0 and xr31c0_q (design review Z1).
 
 Views
 -----
@@ -109,10 +127,22 @@ Views
 The compile writes one LEF abstract and one behavioural Verilog model for the
 column and for every leaf cell (src/orogate/layout/lef.py and
 src/orogate/layout/verilog.py). A LEF takes SIZE from the cell's boundary, a
-PIN from each pin shape and OBS from every other shape of local interconnect
-and metal 1 to 4. The committed copies are in views/, which ``make views``
-refreshes, and signoff compares them with the rebuilt ones and judges the LEF
-files against their layouts.
+PIN from each pin shape, its direction from the cell's Verilog model, and OBS
+from every other shape of local interconnect and metal 1 to 4. A leaf's
+boundary is its placement pitch, and its rails overhang it by half their width
+as a row cell's do. The column's boundary is widened to hold every shape (the
+last row's VDDA rail and the pad of the VDDA strap reach 0.365 um past the last
+row), and its LEF writer refuses metal outside it. The committed copies are in
+views/, which ``make views`` refreshes, and signoff compares them with the
+rebuilt ones and judges the LEF files against their layouts.
+
+The Verilog model of the column reads and writes as the access table of the
+bitcell page gives, and treats as unknown (x) every case that the transistor
+column does not define: two rows or more with WA or WAB high, WA and WAB high
+together (with or without a word line, since MN3 and MN4 then join Q to QB),
+a write with PD low, an access with CSB high, and a supply off. The clear of
+every row with WA and WAB low and PD high keeps every bit.
+tests/test_verilog.py simulates it with Icarus Verilog.
 
 Figures
 -------
@@ -124,11 +154,11 @@ extract signoff/sram.toml sram_32x1`` writes with resistance.
 ======================================== ===========================================
 Figure                                   sram_32x1
 ======================================== ===========================================
-outline (boundary)                       2.315 x 189.14 um (437.9 um2)
+outline (boundary)                       2.315 x 189.505 um (438.7 um2)
 stack                                    sense 4.51, pre-discharge 2.41, header
-                                         22.54 and 32 rows of 4.99 um
-area (signoff, bounding box)             438.7 um2
-devices matched by LVS                   205, with 40 ports
+                                         22.54 and 32 rows of 4.99 um (189.14 um),
+                                         and 0.365 um of overhang at the top
+devices matched by LVS                   205, with 40 ports (no probe among them)
 VC, header drains to the track at row 0  42.35 ohm
 VC, header drains to the track at row 31 107.62 ohm
 VC track per row                         2.105 ohm (2.079 ohm by hand from the

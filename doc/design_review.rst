@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -307,3 +307,48 @@ Findings
      - medium
      - None in the study, which was not run again. The read bench judges the drawn inverter on the extracted column.
      - read_* rows (step 4)
+   * - Z1
+     - The probes were labelled VC_0, BLB_0, Q_r_0 and QB_r_0. A clean extraction names the nets after the schematic (vc0, xr31c0_q), while a copy of the column with its VDDA strap cut extracted them as vc_0 and q_31_0, so a bench probing either form is void in the other run and a layout fault would catch nothing.
+     - high
+     - Each probe is labelled with the net's flat schematic name (VC0, BLB0, xr{r}c0_q, xr{r}c0_qb), which departs from the architecture's names. The clean column matched its schematic again with 205 devices and 40 ports.
+     - tests/test_layout.py (every probe names a net of the flattened schematic); the clean ``signoff run --only spec`` before each fault entry (step 4)
+   * - Z2
+     - ``orogate compile --out`` onto its own ``--gds`` folder passed and replaced every leaf GDS with its output; ``--out cells`` would have replaced the drawing scripts.
+     - medium
+     - An output folder that is or holds an input folder, the repository or the current folder is refused with status 2.
+     - tests/test_layout.py (output onto an input folder)
+   * - Z3
+     - ``--out .`` and ``--out ../X`` run from inside X gave status 2 but left X moved into a hidden folder or a partial folder behind.
+     - low
+     - The output path is resolved before any folder is made, an output holding the current folder is refused, and the swap puts the earlier output back if it fails.
+     - tests/test_layout.py (output holding the current folder, compile replaces the earlier output)
+   * - Z4
+     - ``--name sense`` passed and overwrote the leaf's views with the array's, and a name that is no identifier ended in a traceback after tiling.
+     - medium
+     - A name that is not an identifier or is a leaf's name is refused before tiling.
+     - tests/test_layout.py (bad names)
+   * - Z5
+     - The LEF SIZE of sram_32x1 stopped at the last row's boundary (189.14 um), while its VDDA rail, the n-well and the VDDA strap's pad reach 189.505 um. signoff's lef check passed it.
+     - medium
+     - The column's boundary is widened to hold every shape, on the 5 nm grid, and its LEF writer refuses metal outside it.
+     - tests/test_layout.py (boundary holds every shape at 1, 2 and 3 rows; metal outside a block fails)
+   * - Z6
+     - With WL low and WA and WAB high, the bitcell's Verilog model kept a stored 1, while the transistor cell lost it (Q from 1.8 to 0.0 V in 3 ns at tt, 27 C, 1.8 V).
+     - medium
+     - The model makes Q unknown whenever WA and WAB are high together.
+     - tests/test_verilog.py (leaves on one bitline, the crossed step)
+   * - Z7
+     - The VC rail from the header drains to row 31 is 107.62 ohm on the extraction, while orogate size puts 32 x 2.079 ohm on its droop column and leaves out the header's own 42.35 ohm. At ff_1v98_m40 the 218.5 uA access current drops 23.5 mV on it, more than the 20 mV rail share; at the droop corners (120.1 uA at fs_1v62_m40) 12.9 mV.
+     - low
+     - None in orogate size. The droop row on the rc-extracted column decides (design review Y1).
+     - droop on sram_32x1 (step 4)
+   * - Z8
+     - The study's read deck at 1.564 fF a row of bitline wiring, as extracted, in place of 1.10 fF gives BLB at WL fall of 0.790 V against 0.799 V at fs_1v62_m40 and QB minimum 0.502 against 0.537 V, so the read figures were taken on a lighter bitline (see Y3).
+     - low
+     - None in the study. The read rows on the extracted column decide.
+     - read_* rows on sram_32x1 (step 4)
+   * - Z9
+     - The LEF gave the pre-discharge BLB as INOUT and the sense BLB as INOUT while their Verilog models declare output and input. The column page also cited a two-row tile from a script outside the repository.
+     - low
+     - The LEF writer takes every direction from the cell's Verilog model and refuses a pin that the model lacks. The page cites the compiled column's match.
+     - tests/test_layout.py (leaf directions, pin without a model port)

@@ -6,7 +6,10 @@ import pytest
 
 from orogate.cli import main
 from orogate.layout import lef, tiler
-from orogate.netlist import PERIPHERY
+from orogate.layout.verilog import MODELS, column_directions
+from orogate.netlist import PERIPHERY, array, instances, read_leaf
+
+CASES = Path(__file__).parent / "cases"
 
 # leaf outlines and pins of a made-up kit of cells, in um
 WIDTH = 2.0
@@ -101,21 +104,46 @@ def test_ports_and_probes_in_the_top_cell(kit, tmp_path):
         index = layout.find_layer(number, 5)
         if index is not None:
             texts |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
-    probes = {"Q_0_0", "QB_0_0", "Q_1_0", "QB_1_0", "VC_0", "BLB_0"}
+    probes = {"xr0c0_q", "xr0c0_qb", "xr1c0_q", "xr1c0_qb", "VC0", "BLB0"}
     assert probes <= texts
     assert not probes & set(pins)
     assert not path.with_name("col.gds.partial").exists()
 
 
+def flat_names(rows):
+    """Net names of the flattened schematic as signoff gives them (x1/n as x1_n)."""
+    leaves = {name: read_leaf(CASES / f"leaf_{name}.spice", name) for name in ("bitcell", *PERIPHERY)}
+    top = array("col", rows, 1, leaves).split(".subckt col")[1]
+    names = {word for line in top.splitlines()[1:] for word in line.split()[1:-1]}
+    for instance in instances(rows, 1):
+        if instance.cell == "bitcell":
+            names |= {f"{instance.name}_q", f"{instance.name}_qb"}
+    return names
+
+
+def test_every_probe_names_a_net_of_the_schematic(kit):
+    # signoff names the nets of a clean extraction after the schematic, and those
+    # of a layout under a fault after the labels, so the two must agree
+    column = tiler.tile("col", 3, 1, *kit)
+    assert len(column.probes) == 2 * 3 + 2
+    assert set(column.probes) <= flat_names(3)
+    assert {"VC0", "BLB0", "xr2c0_q"} <= flat_names(3)
+
+
+def lef_of(column, rows):
+    pins = {net: [shape] for net, shape in column.ports.items()}
+    return lef.write_lef("col", column.layout, column.top, column.boundary, pins, column_directions(rows),
+                         enclosed=True)
+
+
 def test_lef_has_the_ports_and_no_probe(kit):
     column = tiler.tile("col", 2, 1, *kit)
-    pins = {net: [shape] for net, shape in column.ports.items()}
-    boundary = column.top.dbbox_per_layer(column.layout.layer(235, 4))
-    text = lef.write_lef("col", column.layout, column.top, boundary, pins)
-    assert "  SIZE 2 BY 25 ;" in text
+    text = lef_of(column, 2)
+    # the last row's VDDA rail overhangs its cell by 0.16 um, and the VDDA strap's pad by 0.365 um
+    assert "  SIZE 2 BY 25.365 ;" in text
     named = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
-    assert sorted(named) == sorted(pins)
-    assert not any(name.startswith(("Q_", "QB_", "VC_", "BLB_")) for name in named)
+    assert sorted(named) == sorted(column.ports)
+    assert not set(named) & set(column.probes)
     assert "    DIRECTION OUTPUT ;" in text.split("  PIN SO0")[1].split("END SO0")[0]
     assert "USE GROUND" in text.split("  PIN VSS")[1].split("END VSS")[0]
     assert "  OBS" in text
@@ -200,3 +228,72 @@ def test_output_under_a_file_is_refused(capsys, kit, tmp_path):
     blocker.write_text("")
     assert main(compile_args(kit, blocker / "out", "--rows", "2")) == 2
     assert "is not a folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3])
+def test_array_boundary_holds_every_shape(kit, rows):
+    column = tiler.tile("col", rows, 1, *kit)
+    assert column.top.dbbox().inside(column.boundary)
+    lef_of(column, rows)
+
+
+def test_metal_outside_a_block_boundary_fails(kit):
+    column = tiler.tile("col", 2, 1, *kit)
+    column.boundary = db.DBox(0, 0, 2, 25)
+    with pytest.raises(tiler.LayoutError, match="outside its boundary"):
+        lef_of(column, 2)
+
+
+def test_leaf_lef_directions_are_those_of_its_model(kit):
+    layout = db.Layout()
+    leaf = tiler.load_leaf(layout, "sense", kit[0] / "sense.gds")
+    pins = {net: [(pin.layer, pin.box) for pin in shapes] for net, shapes in leaf.pins.items()}
+    text = lef.write_lef("sense", layout, leaf.cell, leaf.boundary, pins, MODELS["sense"][0])
+    for net, direction in MODELS["sense"][0].items():
+        assert f"  PIN {net}\n    DIRECTION {direction.upper()} ;" in text
+
+
+def test_pin_without_a_model_port_fails(kit):
+    layout = db.Layout()
+    leaf = tiler.load_leaf(layout, "sense", kit[0] / "sense.gds")
+    pins = {net: [(pin.layer, pin.box) for pin in shapes] for net, shapes in leaf.pins.items()}
+    with pytest.raises(tiler.LayoutError, match="differ from the ports"):
+        lef.write_lef("sense", layout, leaf.cell, leaf.boundary, pins, MODELS["predischarge"][0])
+
+
+@pytest.mark.parametrize("name, problem", [("sense", "name of a leaf cell"), ("sram-2x1", "identifier"),
+                                           ("2sram", "identifier"), ("a b", "identifier")])
+def test_bad_names_are_refused(capsys, kit, previous, name, problem):
+    assert main(compile_args(kit, previous, "--rows", "2", "--name", name)) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and problem in lines[0]
+    assert [path.name for path in previous.iterdir()] == ["kept.txt"]
+
+
+@pytest.mark.parametrize("target", ["gds", "shapes"])
+def test_output_onto_an_input_folder_is_refused(capsys, kit, target):
+    folder = kit[0] if target == "gds" else kit[1]
+    before = sorted(path.name for path in folder.iterdir())
+    assert main(compile_args(kit, folder, "--rows", "2")) == 2
+    assert "which the compile would replace" in capsys.readouterr().err
+    assert sorted(path.name for path in folder.iterdir()) == before
+
+
+def test_output_holding_the_current_folder_is_refused(capsys, kit, previous, monkeypatch):
+    monkeypatch.chdir(previous)
+    for out in (".", "../out"):
+        assert main(compile_args(kit, out, "--rows", "2")) == 2
+        assert "the current folder" in capsys.readouterr().err
+        assert [path.name for path in previous.iterdir()] == ["kept.txt"]
+        assert sorted(path.name for path in previous.parent.iterdir() if path.name.startswith(".")) == []
+
+
+def test_compile_replaces_the_earlier_output(capsys, kit, previous, tmp_path):
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    for name in ("bitcell", *PERIPHERY):
+        (schematics / f"{name}.spice").write_text((CASES / f"leaf_{name}.spice").read_text())
+    assert main(compile_args(kit, previous, "--rows", "2", "--schematics", str(schematics))) == 0
+    names = sorted(path.name for path in previous.iterdir())
+    assert "kept.txt" not in names and "sram_2x1.gds" in names and "sram_2x1.lef" in names
+    assert sorted(path.name for path in previous.parent.iterdir() if path.name.startswith(".")) == []

@@ -81,7 +81,7 @@ def test_leaves_on_one_bitline(tmp_path):
     printed = simulate(tmp_path, "verilog_leaves.v", {cell: leaf_model(cell) for cell in LEAVES})
     assert printed == ["rest 1", "write 1", "read 1", "write 1", "read 0", "idle x", "read x",
                        "write 1", "vdd x", "pd x", "rail 1", "rail x", "rail x", "read x",
-                       "write 1", "bitline x", "read x"]
+                       "write 1", "bitline x", "read x", "write 1", "read 1", "read x"]
 
 
 @pytest.mark.parametrize("cell", LEAVES)

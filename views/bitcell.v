@@ -15,6 +15,10 @@ module bitcell (
   always @* begin
     if (VDDA !== 1'b1 || VSS !== 1'b0 || VC !== 1'b1 && VC !== 1'bx)
       Q = 1'bx;
+
+    // WA with WAB joins Q to QB through X, with or without WL
+    else if ((WA & WAB) !== 1'b0)
+      Q = 1'bx;
     else if (!hold && !access)
       Q = 1'bx;
     else if (access && BLB !== 1'bz)

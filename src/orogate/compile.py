@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -9,13 +10,18 @@ from orogate.layout import lef, tiler
 from orogate.netlist import MAX_ROWS, PERIPHERY, NetlistError, array, read_leaf
 
 LEAVES = ("bitcell", *PERIPHERY)
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
 class CompileError(Exception):
     """A compile request that is refused before anything is written."""
 
 
-def check(rows, columns, out, gds, shapes, schematics):
+def check(rows, columns, out, gds, shapes, schematics, name):
+    if not IDENTIFIER.match(name):
+        raise CompileError(f"--name must be a SPICE and Verilog identifier, not {name!r}")
+    if name in LEAVES:
+        raise CompileError(f"--name {name} is the name of a leaf cell")
     if not 1 <= rows <= MAX_ROWS:
         raise CompileError(f"--rows must be 1 to {MAX_ROWS}, not {rows}")
     if columns > 1:
@@ -30,7 +36,13 @@ def check(rows, columns, out, gds, shapes, schematics):
             raise CompileError(f"no leaf schematic {Path(schematics) / f'{cell}.spice'}")
     if not (Path(shapes) / "bitcell" / "shapes.tcl").is_file():
         raise CompileError(f"no {Path(shapes) / 'bitcell' / 'shapes.tcl'}; run make cells")
-    out = Path(out)
+    out = Path(out).resolve()
+    for role, folder in (("the leaf layouts (--gds)", gds), ("the shapes files (--shapes)", shapes),
+                         ("the leaf schematics (--schematics)", schematics), ("the repository", ROOT),
+                         ("the current folder", Path.cwd())):
+        folder = Path(folder).resolve()
+        if folder == out or out in folder.parents:
+            raise CompileError(f"{out} holds {role}, which the compile would replace")
     if out.exists() and not out.is_dir():
         raise CompileError(f"{out} is not a folder")
     parent = out.parent
@@ -59,27 +71,36 @@ def build(name, rows, columns, folder, gds, shapes, schematics, progress=None):
     say("views")
     from orogate.layout import verilog
     pins = {net: [(layer_name, box)] for net, (layer_name, box) in column.ports.items()}
-    boundary = column.top.dbbox_per_layer(column.layout.layer(*tiler.BOUNDARY))
-    (folder / f"{name}.lef").write_text(lef.write_lef(name, column.layout, column.top, boundary, pins))
+    (folder / f"{name}.lef").write_text(lef.write_lef(name, column.layout, column.top, column.boundary, pins,
+                                                      verilog.column_directions(rows), enclosed=True))
     (folder / f"{name}.v").write_text(verilog.column_model(name, rows))
     for cell in LEAVES:
         layout = tiler.db.Layout()
         leaf = tiler.load_leaf(layout, cell, Path(gds) / f"{cell}.gds")
-        (folder / f"{cell}.lef").write_text(lef.write_lef(cell, layout, leaf.cell, leaf.boundary, leaf_pins(leaf)))
+        (folder / f"{cell}.lef").write_text(lef.write_lef(cell, layout, leaf.cell, leaf.boundary, leaf_pins(leaf),
+                                                          verilog.MODELS[cell][0]))
         (folder / f"{cell}.v").write_text(verilog.leaf_model(cell, Path(schematics) / f"{cell}.spice"))
     return column
 
 
 def install(partial, out):
     """Put the finished folder in place of out, which is left as it was until then."""
-    out = Path(out)
-    if out.exists():
-        old = Path(tempfile.mkdtemp(dir=out.parent, prefix=f".{out.name}.old."))
-        os.rename(out, old / out.name)
+    if not out.exists():
         os.rename(partial, out)
-        shutil.rmtree(old)
-    else:
-        os.rename(partial, out)
+        return
+    old = Path(tempfile.mkdtemp(dir=out.parent, prefix=f".{out.name}.old."))
+    moved = old / out.name
+    try:
+        os.rename(out, moved)
+        try:
+            os.rename(partial, out)
+        except OSError:
+            os.rename(moved, out)
+            raise
+    finally:
+        # keep the earlier output only if it could not be put back
+        if out.exists() or not moved.exists():
+            shutil.rmtree(old, ignore_errors=True)
 
 
 def add_parser(commands):
@@ -100,9 +121,9 @@ def add_parser(commands):
 
 def run(args):
     name = args.name or f"sram_{args.rows}x{args.cols}"
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     try:
-        check(args.rows, args.cols, out, args.gds, args.shapes, args.schematics)
+        check(args.rows, args.cols, out, args.gds, args.shapes, args.schematics, name)
         partial = Path(tempfile.mkdtemp(dir=out.parent, prefix=f".{out.name}.partial."))
         mask = os.umask(0)
         os.umask(mask)
@@ -120,5 +141,5 @@ def run(args):
     except OSError as error:
         print(f"orogate compile: can't write {out}: {error.strerror or error}", file=sys.stderr)
         return 2
-    print(f"{name}: {out / (name + '.gds')}")
+    print(f"{name}: {Path(args.out) / (name + '.gds')}")
     return 0

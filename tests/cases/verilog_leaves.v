@@ -51,6 +51,13 @@ module leaves_tb;
     #1 $display("bitline %b", blb);
     vss = 0;
     cycle("read", 4'b1000);
+
+    // WA with WAB and no word line joins Q to QB through X
+    cycle("write", 4'b1010);
+    cycle("read", 4'b1000);
+    {wa, wab} = 2'b11;
+    #1 {wa, wab} = 2'b00;
+    cycle("read", 4'b1000);
     $finish;
   end
 endmodule

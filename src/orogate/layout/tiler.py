@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -198,6 +199,7 @@ class Column:
     height: float
     ports: dict
     probes: dict
+    boundary: db.DBox
 
 
 def tile(name, rows, columns, gds_folder, shapes_folder):
@@ -264,18 +266,20 @@ def tile(name, rows, columns, gds_folder, shapes_folder):
         so = local("sense", "SO")
         ports[f"SO{column}"] = ("m2", db.DBox(x + so.left, 0.0, x + so.right, FOOT_PIN))
 
-        # probes at the far end of the column and on every cell
+        # Probes carry the flat schematic name of their net (x1/n as x1_n), which is
+        # also the name that signoff gives the net of a clean extraction, so a bench
+        # finds the same node with and without a layout fault.
         vc = local("bitcell", "VC")
         far = rows_bottom + (rows - 0.5) * row_height
-        probes[f"VC_{column}"] = ("m2", db.DBox(x + vc.left, far, x + vc.right, far + 0.4))
-        probes[f"BLB_{column}"] = ("m2", db.DBox(x + blb.left, far, x + blb.right, far + 0.4))
+        probes[f"VC{column}"] = ("m2", db.DBox(x + vc.left, far, x + vc.right, far + 0.4))
+        probes[f"BLB{column}"] = ("m2", db.DBox(x + blb.left, far, x + blb.right, far + 0.4))
         for placement in placements:
             instance = placement.instance
             if instance.cell != "bitcell" or instance.column != column:
                 continue
             for probe in ("Q", "QB"):
                 shape = leaves["bitcell"].probes[probe]
-                probes[f"{probe}_{instance.row}_{column}"] = (shape.layer, placement.trans * shape.box)
+                probes[f"{instance.name}_{probe.lower()}"] = (shape.layer, placement.trans * shape.box)
 
     # word lines across the row, rails and shared controls across the array
     wl = local("bitcell", "WL")
@@ -293,8 +297,15 @@ def tile(name, rows, columns, gds_folder, shapes_folder):
         label(top, layout, net, layer_name, box, True)
     for net, (layer_name, box) in probes.items():
         label(top, layout, net, layer_name, box, False)
-    top.shapes(layout.layer(*BOUNDARY)).insert(db.DBox(0.0, 0.0, width, height))
-    return Column(layout, top, placements, pitch, rows_bottom, height, ports, probes)
+
+    # The rails of the last row and the straps' pads reach past the leaf boundaries,
+    # so the array's boundary is widened to hold every shape, on the 5 nm grid.
+    drawn = top.dbbox() + db.DBox(0.0, 0.0, width, height)
+    grid = 0.005
+    boundary = db.DBox(math.floor(drawn.left / grid + 1e-6) * grid, math.floor(drawn.bottom / grid + 1e-6) * grid,
+                       math.ceil(drawn.right / grid - 1e-6) * grid, math.ceil(drawn.top / grid - 1e-6) * grid)
+    top.shapes(layout.layer(*BOUNDARY)).insert(boundary)
+    return Column(layout, top, placements, pitch, rows_bottom, height, ports, probes, boundary)
 
 
 def write_gds(layout, path):

@@ -23,6 +23,10 @@ MODELS = {
   always @* begin
     if (VDDA !== 1'b1 || VSS !== 1'b0 || VC !== 1'b1 && VC !== 1'bx)
       Q = 1'bx;
+
+    // WA with WAB joins Q to QB through X, with or without WL
+    else if ((WA & WAB) !== 1'b0)
+      Q = 1'bx;
     else if (!hold && !access)
       Q = 1'bx;
     else if (access && BLB !== 1'bz)
@@ -131,14 +135,19 @@ def column_ports(rows):
     return [f"WL{row}" for row in range(rows)] + ["WA0", "WAB0", "CSB0", "SO0", "PD", "VDDA", "VDD", "VSS"]
 
 
+def column_directions(rows):
+    directions = {port: "input" for port in column_ports(rows)}
+    directions.update(SO0="output", VDDA="inout", VDD="inout", VSS="inout")
+    return directions
+
+
 def column_model(name, rows):
     """Behavioural model of a one-column array of rows cells."""
     if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= MAX_ROWS:
         raise ValueError(f"a column has 1 to {MAX_ROWS} rows, not {rows!r}")
     if not isinstance(name, str) or not IDENTIFIER.match(name):
         raise ValueError(f"{name!r} is not a Verilog module name")
-    directions = {port: "input" for port in column_ports(rows)}
-    directions.update(SO0="output", VDDA="inout", VDD="inout", VSS="inout")
+    directions = column_directions(rows)
     lines = wrapped([f"WL{row}" for row in reversed(range(rows))], "    ")
     body = COLUMN.format(top=rows - 1, rows=rows, lines=lines)
     return module(f"behavioural model of {name}, {rows} rows by 1 column", name, directions, body)
