@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := bitcell bitcell_2x2 header predischarge sense
+CELLS := bitcell bitcell_2x2 header predischarge sense wldriver
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice cells/sense.spice
+NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice cells/sense.spice cells/wldriver.spice
 JOBS ?= 2
 
 .PHONY: all venv cells compile views study retention size test unit signoff clean bitcell-trial
@@ -32,7 +32,7 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl design/cells.toml
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
 build/gds/header.gds: design/sizing.toml build/gds/bitcell.gds
-build/gds/predischarge.gds build/gds/sense.gds: build/gds/bitcell.gds
+build/gds/predischarge.gds build/gds/sense.gds build/gds/wldriver.gds: build/gds/bitcell.gds
 
 # schematics at the sizes of design/cells.toml; the header follows the finger count of design/sizing.toml
 $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.installed

@@ -1,8 +1,17 @@
-* access timing, in seconds from the start of each 10 ns cycle
+* access timing, in seconds from the start of each 10 ns cycle, every edge a ramp of tedge
+* WLIN_B falls at tlead and rises twrite or tread later, and ACC rises tboost after its fall
+* ACC, PD, CSB and CS return trecover after WLIN_B rises
+* After every write, every word line is pulsed for tclear, starting tsettle after that return,
+* with WA and WAB low (CS low) and PD high, to empty X of every cell. This clear is the one
+* exception to one-hot row select.
 .param tcycle=10n tedge=50p tlead=1n twrite=3n tread=5n trecover=0.5n
+.param tboost=0.6n tsettle=1n tclear=1n
 .csparam tcycle={tcycle}
 .csparam tedge={tedge}
 .csparam tlead={tlead}
 .csparam twrite={twrite}
 .csparam tread={tread}
 .csparam trecover={trecover}
+.csparam tboost={tboost}
+.csparam tsettle={tsettle}
+.csparam tclear={tclear}

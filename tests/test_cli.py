@@ -16,12 +16,3 @@ def test_unknown_argument_of_a_written_command_fails(capsys):
         main(["size", "--rows", "32", "--corners", "tt", "--vdd", "1.8", "--colour", "red"])
     assert stop.value.code == 2
     assert "--colour" in capsys.readouterr().err
-
-
-def test_the_customers_array_needs_the_drivers(capsys, tmp_path):
-    out = tmp_path / "col16x16"
-    assert main(["compile", "--rows", "16", "--cols", "16", "--out", str(out)]) == 2
-    lines = capsys.readouterr().err.strip().splitlines()
-    assert len(lines) == 1
-    assert "16 columns need the row and column drivers of the next step" in lines[0]
-    assert not out.exists()

@@ -197,8 +197,11 @@ def previous(tmp_path):
 @pytest.mark.parametrize("more, problem", [
     (["--rows", "0"], "--rows must be 1 to 32, not 0"),
     (["--rows", "33"], "--rows must be 1 to 32, not 33"),
-    (["--rows", "32", "--cols", "2"], "2 columns need the row and column drivers"),
-    (["--rows", "32", "--cols", "0"], "--cols must be 1, not 0"),
+    (["--rows", "16", "--cols", "17"], "17 columns are more than any signed-off array has (16)"),
+    (["--rows", "32", "--cols", "0"], "--cols must be 1 to 16, not 0"),
+    (["--rows", "16", "--cols", "6", "--word", "4"], "--word 4 does not divide 6 columns"),
+    (["--rows", "16", "--cols", "16", "--word", "0"], "--word 0 does not divide 16 columns"),
+    (["--rows", "16", "--cols", "1", "--word", "2"], "--word 2 needs at least 2 columns"),
 ])
 def test_refused_requests(capsys, kit, previous, more, problem):
     assert main(compile_args(kit, previous, *more)) == 2
@@ -297,3 +300,81 @@ def test_compile_replaces_the_earlier_output(capsys, kit, previous, tmp_path):
     names = sorted(path.name for path in previous.iterdir())
     assert "kept.txt" not in names and "sram_2x1.gds" in names and "sram_2x1.lef" in names
     assert sorted(path.name for path in previous.parent.iterdir() if path.name.startswith(".")) == []
+
+
+# the array with its drivers
+
+ARRAY_HEIGHTS = dict(HEIGHTS, coldriver=4.0, wldriver=5.0)
+ARRAY_PINS = dict(PINS, coldriver=[("CS", "m2", (0.49, 0, 0.63, 0.5)), ("WE", "m2", (0.91, 0, 1.05, 0.5)),
+                                   ("DIN", "m2", (1.33, 0, 1.47, 0.5)), ("DOUT", "m2", (1.68, 0, 1.82, 0.5)),
+                                   ("WAB", "m2", (1.0, 3.5, 1.1, 4)), ("WA", "m2", (1.3, 3.5, 1.44, 4)),
+                                   ("SO", "m2", (1.6, 3.5, 1.74, 4)), ("VDD", "m1", (0, 3.52, 2, 4)),
+                                   ("VSS", "m1", (0, 0, 2, 0.48))],
+                  wldriver=[("WLIN_B", "m3", (0, 3.0, 0.5, 3.3)), ("WL", "m3", (2.5, 0.9, 3.0, 1.2)),
+                            ("VDDB", "m2", (0.2, 0, 0.34, 5)), ("VSS", "m1", (0, -0.16, 3, 0.16))])
+
+
+def write_array_leaf(folder, name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    width = 3.0 if name == "wldriver" else WIDTH
+    cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, ARRAY_HEIGHTS[name]))
+    for net, layer_name, box in ARRAY_PINS[name]:
+        number = tiler.DRAWING[layer_name][0]
+        shape = db.DBox(*box)
+        cell.shapes(layout.layer(number, 20)).insert(shape)
+        cell.shapes(layout.layer(number, 16)).insert(shape)
+        centre = shape.center()
+        cell.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(centre.x, centre.y))))
+    layout.write(str(Path(folder) / f"{name}.gds"))
+
+
+@pytest.fixture
+def array_kit(kit):
+    for name in ("coldriver", "wldriver"):
+        write_array_leaf(kit[0], name)
+    return kit
+
+
+def test_two_by_two_array_placed_by_boundary(array_kit):
+    array_layout = tiler.tile("tile", 2, 2, *array_kit, word=2)
+    # column drivers 4 um at the foot, then sense 3, pre-discharge 2 and header 10 um;
+    # the rows start at 19 um and each driver takes its row's orientation left of column 0
+    assert origins(array_layout) == {
+        "xcoldriver0": (0, 0, False), "xsense0": (0, 4, False), "xpredischarge0": (0, 7, False),
+        "xheader0": (0, 9, False), "xcoldriver1": (2, 0, False), "xsense1": (2, 4, False),
+        "xpredischarge1": (2, 7, False), "xheader1": (2, 9, False),
+        "xr0c0": (0, 24, True), "xr0c1": (2, 24, True), "xr1c0": (0, 24, False), "xr1c1": (2, 24, False),
+        "xwldriver0": (-3, 24, True), "xwldriver1": (-3, 24, False)}
+
+
+def test_array_channel_and_ports(array_kit):
+    array_layout = tiler.tile("tile", 2, 2, *array_kit, word=2)
+    ports = array_layout.ports
+    assert sorted(ports) == sorted(["WLIN_B0", "WLIN_B1", "CSB0", "CSB1", "CS0", "WE", "PD", "DIN0", "DIN1",
+                                    "DOUT0", "DOUT1", "VDDA", "VDD", "VDDB", "VSS"])
+    # lines from the top: WE, CS0, DIN0, DIN1, DOUT0, DOUT1, 0.8 um apart, from the drivers' left edge
+    assert ports["WE"][1] == db.DBox(-3, -1.0, 2 + 0.98 + 0.2, -0.6)
+    assert ports["DIN1"][1] == db.DBox(-3, -3.4, 2 + 1.4 + 0.2, -3.0)
+    assert ports["DOUT0"][1] == db.DBox(-3, -4.2, 1.75 + 0.2, -3.8)
+    # CSB reaches the foot of the channel, 6.5 line pitches down
+    assert ports["CSB1"][1] == db.DBox(2.14, -5.2, 2.28, -4.7)
+    assert ports["WLIN_B0"][1] == db.DBox(-3, 20.7, -2.5, 21.0)
+    assert array_layout.top.dbbox().inside(array_layout.boundary)
+
+
+def test_customers_array_compiles(capsys, array_kit, tmp_path):
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    for name in ("bitcell", "coldriver", "wldriver", *PERIPHERY):
+        (schematics / f"{name}.spice").write_text((CASES / f"leaf_{name}.spice").read_text())
+    out = tmp_path / "col16x16"
+    assert main(compile_args(array_kit, out, "--rows", "16", "--cols", "16", "--schematics", str(schematics))) == 0
+    names = sorted(path.name for path in out.iterdir())
+    assert "sram_16x16.gds" in names and "sram_16x16.lef" in names and "sram_16x16.v" in names
+    assert {"coldriver.lef", "wldriver.lef", "coldriver.v", "wldriver.v"} <= set(names)
+    text = (out / "sram_16x16.spice").read_text()
+    assert sum(line.startswith("xr") for line in text.splitlines()) == 256
+    pins = [line.split()[1] for line in (out / "sram_16x16.lef").read_text().splitlines() if line.startswith("  PIN ")]
+    assert len(pins) == 16 + 16 + 4 + 2 + 4 + 4 + 4

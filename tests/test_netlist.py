@@ -219,3 +219,35 @@ def test_garbled_cell_sizes_fail(capsys, tmp_path, cell, text, problem):
     assert main(["netlist", cell, "--cells", str(cells)]) == 2
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and problem in error[0]
+
+
+def array_leaves():
+    return dict(leaves(), **{cell: read_leaf(CASES / f"leaf_{cell}.spice", cell) for cell in ("coldriver", "wldriver")})
+
+
+def test_array_ports_in_order():
+    assert ports(2, 4, 2) == ["WLIN_B0", "WLIN_B1", "CSB0", "CSB1", "CSB2", "CSB3", "CS0", "CS1", "WE", "PD",
+                              "DIN0", "DIN1", "DOUT0", "DOUT1", "VDDA", "VDD", "VDDB", "VSS"]
+
+
+def test_array_drivers_are_wired_by_word_and_bit():
+    lines = array("arr", 2, 4, array_leaves(), word=2).splitlines()
+    assert f".subckt arr {' '.join(ports(2, 4, 2))}" in lines
+    # column 3 is bit 1 of word 1
+    assert "xcoldriver3 CS1 WE DIN1 SO3 DOUT1 WA3 WAB3 VDD VSS coldriver" in lines
+    assert "xcoldriver0 CS0 WE DIN0 SO0 DOUT0 WA0 WAB0 VDD VSS coldriver" in lines
+    assert "xwldriver1 WLIN_B1 WL1 VDDB VSS wldriver" in lines
+    assert "xr1c3 BLB3 WL1 WA3 WAB3 VC3 VDDA VSS bitcell" in lines
+    assert sum(line.startswith("xwldriver") for line in lines) == 2
+    assert sum(line.startswith("xcoldriver") for line in lines) == 4
+
+
+@pytest.mark.parametrize("word", [0, 3])
+def test_word_that_does_not_divide_fails(word):
+    with pytest.raises(NetlistError, match="does not divide"):
+        array("arr", 2, 4, array_leaves(), word=word)
+
+
+def test_array_without_driver_leaves_fails():
+    with pytest.raises(NetlistError, match="no coldriver leaf"):
+        array("arr", 2, 4, leaves(), word=2)

@@ -6,12 +6,18 @@ from pathlib import Path
 import pytest
 
 from orogate.kit import ROOT
-from orogate.layout.verilog import LEAVES, column_model, leaf_model
+from orogate.layout.verilog import LEAVES, array_model, column_model, leaf_model
 from orogate.netlist import NetlistError, ports, read_leaf
 
 CASES = Path(__file__).parent / "cases"
 HEADER = re.compile(r"^module\s+(\w+)\s*\(([^)]*)\);", re.M)
 DECLARATION = re.compile(r"^\s*(input|output|inout)\s+([^;]+);", re.M)
+TIMING = ROOT / "benches" / "timing.inc"
+COLUMN_LEAVES = ("bitcell", "header", "predischarge", "sense")
+DRIVER_PORTS = {"wldriver": ["WLIN_B", "WL", "VDDB", "VSS"],
+                "coldriver": ["CS", "WE", "DIN", "SO", "DOUT", "WA", "WAB", "VDD", "VSS"]}
+# cells/wldriver.spice and cells/coldriver.spice are not written yet, so their ports come from here
+DRIVER_FIXTURE = CASES / "verilog_drivers.spice"
 
 
 def header(text):
@@ -26,6 +32,15 @@ def directions(text):
         for name in names.split(","):
             found[name.strip()] = direction
     return found
+
+
+def schematic_of(cell):
+    drawn = ROOT / "cells" / f"{cell}.spice"
+    return drawn if cell not in DRIVER_PORTS or drawn.is_file() else DRIVER_FIXTURE
+
+
+def leaf(cell):
+    return leaf_model(cell, schematic_of(cell))
 
 
 def simulate(tmp_path, testbench, models, defines=()):
@@ -78,7 +93,7 @@ def test_column_reads_and_writes(tmp_path, rows, defines, first, second):
 
 
 def test_leaves_on_one_bitline(tmp_path):
-    printed = simulate(tmp_path, "verilog_leaves.v", {cell: leaf_model(cell) for cell in LEAVES})
+    printed = simulate(tmp_path, "verilog_leaves.v", {cell: leaf_model(cell) for cell in COLUMN_LEAVES})
     assert printed == ["rest 1", "write 1", "read 1", "write 1", "read 0", "idle x", "read x",
                        "write 1", "vdd x", "pd x", "rail 1", "rail x", "rail x", "read x",
                        "write 1", "bitline x", "read x", "write 1", "read 1", "read x"]
@@ -86,14 +101,75 @@ def test_leaves_on_one_bitline(tmp_path):
 
 @pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_ports_are_those_of_the_schematic(cell):
-    text = leaf_model(cell)
+    text = leaf(cell)
     name, named = header(text)
     assert name == cell
-    assert named == list(read_leaf(ROOT / "cells" / f"{cell}.spice", cell).ports)
+    assert named == list(read_leaf(schematic_of(cell), cell).ports)
     declared = directions(text)
     assert list(declared) != [] and sorted(declared) == sorted(named)
-    for supply in {"VC", "VDDA", "VDD", "VSS"} & set(named):
+    for supply in {"VC", "VDDA", "VDD", "VDDB", "VSS"} & set(named):
         assert declared[supply] == "inout"
+
+
+@pytest.mark.parametrize("cell", DRIVER_PORTS)
+def test_driver_ports_are_in_the_planned_order(cell):
+    assert list(read_leaf(DRIVER_FIXTURE, cell).ports) == DRIVER_PORTS[cell]
+    assert header(leaf(cell))[1] == DRIVER_PORTS[cell]
+    declared = directions(leaf(cell))
+    assert [port for port in DRIVER_PORTS[cell] if declared[port] == "output"] == (
+        ["WL"] if cell == "wldriver" else ["DOUT", "WA", "WAB"])
+
+
+def test_driver_with_other_ports_fails(tmp_path):
+    schematic = tmp_path / "coldriver.spice"
+    schematic.write_text(".subckt coldriver CS WE DIN SO WA WAB VDD VSS\n.ends\n")
+    with pytest.raises(NetlistError):
+        leaf_model("coldriver", schematic)
+
+
+def level(value):
+    return value if value in "01" else "x"
+
+
+def inverted(value):
+    return {"0": "1", "1": "0"}.get(value, "x")
+
+
+def both(first, second):
+    if "0" in (first, second):
+        return "0"
+    return "1" if first == second == "1" else "x"
+
+
+def either(first, second):
+    if "1" in (first, second):
+        return "1"
+    return "0" if first == second == "0" else "x"
+
+
+def drivers_expected():
+    levels = "01xz"
+    lines = [f"wldriver {line} {supply} {inverted(line) if supply == '1' else 'x'}"
+             for line in levels for supply in levels]
+    for cs in levels:
+        for we in levels:
+            for din in levels:
+                for so in levels:
+                    for vdd in "10":
+                        if vdd == "0":
+                            outputs = "xxx"
+                        else:
+                            wa = both(cs, either(inverted(we), din))
+                            wab = both(both(cs, we), inverted(din))
+                            dout = "z" if cs == "0" else level(so) if cs == "1" else "x"
+                            outputs = wa + wab + dout
+                        lines.append(f"coldriver {cs}{we}{din}{so} {vdd} {outputs}")
+    return lines + ["ground x xxx"]
+
+
+def test_drivers_over_every_level(tmp_path):
+    printed = simulate(tmp_path, "verilog_drivers.v", {cell: leaf(cell) for cell in DRIVER_PORTS})
+    assert printed == drivers_expected()
 
 
 def test_leaf_follows_a_reordered_schematic(tmp_path):
@@ -143,7 +219,7 @@ def test_column_name_must_be_an_identifier(name):
 
 
 def test_every_text_says_where_it_came_from():
-    texts = [leaf_model(cell) for cell in LEAVES] + [column_model("sram_32x1", 32)]
+    texts = [leaf(cell) for cell in LEAVES] + [column_model("sram_32x1", 32), array_model("sram_16x16", 16, 16, 4)]
     for text in texts:
         first = text.splitlines()[0]
         assert first.startswith("//") and "generated by orogate compile" in first
@@ -153,11 +229,144 @@ def test_models_pass_verilator_lint(tmp_path):
     verilator = shutil.which("verilator")
     if not verilator:
         pytest.skip("verilator is not installed, so the models are not linted")
-    models = {cell: leaf_model(cell) for cell in LEAVES}
+    models = {cell: leaf(cell) for cell in LEAVES}
     models.update({f"sram_{rows}x1": column_model(f"sram_{rows}x1", rows) for rows in (1, 2, 32)})
+    for rows, columns, word in ARRAY_LIMITS:
+        name = f"sram_{rows}x{columns}w{word}"
+        models[name] = array_model(name, rows, columns, word)
     for name, text in models.items():
         source = tmp_path / f"{name}.v"
         source.write_text(text)
         lint = subprocess.run([verilator, "--lint-only", "-Wall", str(source)], capture_output=True, text=True,
                               cwd=tmp_path)
         assert lint.returncode == 0, f"{name}: {lint.stdout}{lint.stderr}"
+
+
+# the access cycle
+
+EDGES = {"tcycle": 10e-9, "tedge": 50e-12, "tlead": 1e-9, "twrite": 3e-9, "tread": 5e-9, "trecover": 0.5e-9}
+SCALE = {"": 1.0, "p": 1e-12, "n": 1e-9}
+TIME = re.compile(r"([0-9]+(?:\.[0-9]+)?)([pn]?)\Z")
+UNIT = 10e-12
+
+
+def cycle():
+    """The edges of benches/timing.inc in seconds, each given once by .param and once by .csparam."""
+    times, copied = {}, []
+    for line in TIMING.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == ".param":
+            for field in fields[1:]:
+                name, _, value = field.partition("=")
+                match = TIME.match(value)
+                assert match and name not in times, f"benches/timing.inc: {field}"
+                times[name] = float(match.group(1)) * SCALE[match.group(2)]
+        elif fields and fields[0] == ".csparam":
+            name = fields[1].partition("=")[0]
+            assert fields[1:] == [f"{name}={{{name}}}"], f"benches/timing.inc: {line}"
+            copied.append(name)
+    assert sorted(copied) == sorted(times) and len(set(copied)) == len(copied)
+    return times
+
+
+def cycle_defines():
+    defines = []
+    for name, value in cycle().items():
+        units = round(value / UNIT)
+        assert abs(value / UNIT - units) < 1e-6, f"{name} is no whole number of 10 ps"
+        defines.append(f"{name.upper()}={units}")
+    return defines
+
+
+def test_cycle_keeps_the_edges_that_benches_read():
+    times = cycle()
+    for name, value in EDGES.items():
+        assert times[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_cycle_orders_its_edges():
+    times = cycle()
+    returned = times["tlead"] + times["twrite"] + times["trecover"]
+
+    # ACC inside the shortest word line, and the clear 0.3 ns past the ramps of CS and ACC
+    assert times["tedge"] < times["tboost"] < times["twrite"] - times["tedge"]
+    assert times["tsettle"] >= times["tedge"] + 0.3e-9
+    assert returned + times["tsettle"] + times["tclear"] + times["trecover"] <= times["tcycle"]
+    assert times["tlead"] + times["tread"] + times["trecover"] + times["tedge"] <= times["tcycle"]
+
+
+# the array with its drivers
+
+ARRAY_LIMITS = [(1, 2, 1), (2, 2, 2), (16, 16, 4), (32, 16, 16), (32, 16, 1)]
+PATTERNS = {16: {0: ["1010", "1001", "0110", "0101"], 7: ["1111", "0000", "1000", "0001"],
+                 15: ["1100", "0111", "1110", "0011"]},
+            2: {0: ["10"], 1: ["01"]}}
+
+
+def complement(bits):
+    return bits.translate(str.maketrans("01", "10"))
+
+
+def array_expected(size, word):
+    unknown, ones, zeros = "x" * word, "1" * word, "0" * word
+    last_row, last_word, spare = size - 1, size // word - 1, 1 if size == 16 else 0
+    stuck = zeros[:word - 2] + "x" + zeros[word - 1:]
+    lines = ["idle " + "z" * word]
+    for change in (lambda bits: bits, complement):
+        lines += [f"read {row} {group} {change(bits)}"
+                  for row, words in PATTERNS[size].items() for group, bits in enumerate(words)]
+
+    # CSB high, PD low in a write, two rows, CS at x
+    lines += [f"read 0 0 {stuck}", f"read {last_row} 0 {unknown}"]
+    lines += [f"double 0 {last_word} {unknown}", f"read 0 {last_word} {unknown}",
+              f"read {last_row} {last_word} {unknown}"]
+    if size == 16:
+        lines += [f"read 0 0 {stuck}", f"read {last_row} 1 1000"]
+    lines += [f"select 0 {last_word} {unknown}", f"read 0 {last_word} {unknown}"]
+
+    # shared DOUT lines, VDDB off in a read, VDD and VDDA off while idle
+    if size == 16:
+        lines += ["shared 7 1 0xx1", "read 7 1 0011", "read 7 2 0101"]
+    lines += [f"read 0 {spare} {unknown}", f"read {last_row} {spare} {unknown}"]
+    if size == 16:
+        lines += ["read 7 1 xxxx", "read 7 2 0101"]
+    lines += [f"vdd {unknown}", f"read 0 0 {unknown}", f"read 0 0 {ones}", f"read 0 0 {unknown}",
+              "idle " + "z" * word]
+    return lines
+
+
+@pytest.mark.parametrize("size, word, defines", [(16, 4, ["ARRAY16"]), (2, 2, [])])
+def test_array_reads_and_writes(tmp_path, size, word, defines):
+    name = f"sram_{size}x{size}"
+    printed = simulate(tmp_path, "verilog_array.v", {name: array_model(name, size, size, word)},
+                       defines + cycle_defines())
+    assert printed == array_expected(size, word)
+
+
+@pytest.mark.parametrize("rows, columns, word", ARRAY_LIMITS)
+def test_array_ports_are_flat_and_in_order(rows, columns, word):
+    name = f"sram_{rows}x{columns}"
+    expected = ([f"WLIN_B{row}" for row in range(rows)] + [f"CSB{column}" for column in range(columns)]
+                + [f"CS{index}" for index in range(columns // word)] + ["WE", "PD"]
+                + [f"DIN{bit}" for bit in range(word)] + [f"DOUT{bit}" for bit in range(word)]
+                + ["VDDA", "VDD", "VDDB", "VSS"])
+    text = array_model(name, rows, columns, word)
+    assert header(text) == (name, expected)
+    declared = directions(text)
+    assert sorted(declared) == sorted(expected)
+    assert [port for port in expected if declared[port] == "output"] == [f"DOUT{bit}" for bit in range(word)]
+    assert [port for port in expected if declared[port] == "inout"] == ["VDDA", "VDD", "VDDB", "VSS"]
+
+
+@pytest.mark.parametrize("rows, columns, word", [(16, 16, 3), (16, 16, 0), (16, 16, -4), (16, 16, 32),
+                                                 (16, 1, 1), (16, 17, 1), (16, 0, 1), (0, 16, 4), (33, 16, 4),
+                                                 (16, 16, True), (16, 16.0, 4), ("16", 16, 4), (16, 16, None)])
+def test_array_out_of_range_fails(rows, columns, word):
+    with pytest.raises(ValueError):
+        array_model("sram_array", rows, columns, word)
+
+
+@pytest.mark.parametrize("name", ["", "2sram", "sram 16x16", "sram-16x16", None])
+def test_array_name_must_be_an_identifier(name):
+    with pytest.raises(ValueError):
+        array_model(name, 16, 16, 4)

@@ -3,13 +3,18 @@ import re
 import shutil
 import sys
 import tempfile
+import time
+from functools import partial
 from pathlib import Path
+
+from tqdm import tqdm
 
 from orogate.kit import ROOT
 from orogate.layout import lef, tiler
-from orogate.netlist import MAX_ROWS, PERIPHERY, NetlistError, array, read_leaf
+from orogate.netlist import DRIVEN, MAX_COLUMNS, MAX_ROWS, PERIPHERY, NetlistError, array, read_leaf
 
 LEAVES = ("bitcell", *PERIPHERY)
+ARRAY_LEAVES = ("bitcell", *DRIVEN, "wldriver")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
@@ -17,19 +22,27 @@ class CompileError(Exception):
     """A compile request that is refused before anything is written."""
 
 
-def check(rows, columns, out, gds, shapes, schematics, name):
+def leaves_of(columns):
+    return LEAVES if columns == 1 else ARRAY_LEAVES
+
+
+def check(rows, columns, out, gds, shapes, schematics, name, word=None):
     if not IDENTIFIER.match(name):
         raise CompileError(f"--name must be a SPICE and Verilog identifier, not {name!r}")
-    if name in LEAVES:
+    if name in ARRAY_LEAVES:
         raise CompileError(f"--name {name} is the name of a leaf cell")
     if not 1 <= rows <= MAX_ROWS:
         raise CompileError(f"--rows must be 1 to {MAX_ROWS}, not {rows}")
-    if columns > 1:
-        raise CompileError(f"{columns} columns need the row and column drivers of the next step; "
-                           "this version compiles one column (--cols 1)")
     if columns < 1:
-        raise CompileError(f"--cols must be 1, not {columns}")
-    for cell in LEAVES:
+        raise CompileError(f"--cols must be 1 to {MAX_COLUMNS}, not {columns}")
+    if columns > MAX_COLUMNS:
+        raise CompileError(f"{columns} columns are more than any signed-off array has ({MAX_COLUMNS}); a larger "
+                           "array needs its own drivers, timing and sign-off run")
+    if columns == 1 and word not in (None, 1):
+        raise CompileError(f"--word {word} needs at least {word} columns")
+    if word is not None and (word < 1 or columns % word):
+        raise CompileError(f"--word {word} does not divide {columns} columns")
+    for cell in leaves_of(columns):
         if not (Path(gds) / f"{cell}.gds").is_file():
             raise CompileError(f"no leaf layout {Path(gds) / f'{cell}.gds'}; run make cells")
         if not (Path(schematics) / f"{cell}.spice").is_file():
@@ -56,25 +69,35 @@ def leaf_pins(leaf):
     return {net: [(pin.layer, pin.box) for pin in shapes] for net, shapes in leaf.pins.items()}
 
 
-def build(name, rows, columns, folder, gds, shapes, schematics, progress=None):
-    """Write the layout, netlist and views of the array into folder."""
+def build(name, rows, columns, folder, gds, shapes, schematics, word=None, progress=None):
+    """Write the layout, netlist and views of the array into folder: the bare column
+    for one column, and the array with its drivers for more."""
+    from orogate.layout import verilog
     folder = Path(folder)
     say = progress or (lambda text: None)
-    say(f"tiling {name}: {rows} rows, {columns} column")
-    column = tiler.tile(name, rows, columns, gds, shapes)
+    word = None if columns == 1 else word or min(4, columns)
+    say(f"tiling {name}: {rows} rows by {columns} column{'s' if columns > 1 else ''}")
+    bar = partial(tqdm, desc="orogate compile: placing", unit=" cells", file=sys.stderr, leave=False,
+                  disable=progress is None)
+    column = tiler.tile(name, rows, columns, gds, shapes, word, progress=bar)
     tiler.write_gds(column.layout, folder / f"{name}.gds")
 
     say("netlist")
-    leaves = {cell: read_leaf(Path(schematics) / f"{cell}.spice", cell) for cell in LEAVES}
-    (folder / f"{name}.spice").write_text(array(name, rows, columns, leaves))
+    cells = leaves_of(columns)
+    leaves = {cell: read_leaf(Path(schematics) / f"{cell}.spice", cell) for cell in cells}
+    (folder / f"{name}.spice").write_text(array(name, rows, columns, leaves, word=word))
 
     say("views")
-    from orogate.layout import verilog
     pins = {net: [(layer_name, box)] for net, (layer_name, box) in column.ports.items()}
+    if word is None:
+        directions, model = verilog.column_directions(rows), verilog.column_model(name, rows)
+    else:
+        directions = verilog.array_directions(rows, columns, word)
+        model = verilog.array_model(name, rows, columns, word)
     (folder / f"{name}.lef").write_text(lef.write_lef(name, column.layout, column.top, column.boundary, pins,
-                                                      verilog.column_directions(rows), enclosed=True))
-    (folder / f"{name}.v").write_text(verilog.column_model(name, rows))
-    for cell in LEAVES:
+                                                      directions, enclosed=True))
+    (folder / f"{name}.v").write_text(model)
+    for cell in cells:
         layout = tiler.db.Layout()
         leaf = tiler.load_leaf(layout, cell, Path(gds) / f"{cell}.gds")
         (folder / f"{cell}.lef").write_text(lef.write_lef(cell, layout, leaf.cell, leaf.boundary, leaf_pins(leaf),
@@ -109,7 +132,9 @@ def add_parser(commands):
                                              "and writes NAME.gds, NAME.spice and one LEF and one Verilog "
                                              "model per cell into the output folder.")
     parser.add_argument("--rows", type=int, required=True)
-    parser.add_argument("--cols", type=int, default=1)
+    parser.add_argument("--cols", type=int, default=1,
+                        help="columns; one gives the bare column, more the array with its drivers (default: 1)")
+    parser.add_argument("--word", type=int, help="columns of a word (default: 4, or the columns if fewer)")
     parser.add_argument("--out", required=True, help="output folder, replaced whole when the compile completes")
     parser.add_argument("--name", help="array name (default: sram_RxC)")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="leaf layouts (default: build/gds)")
@@ -121,25 +146,28 @@ def add_parser(commands):
 
 def run(args):
     name = args.name or f"sram_{args.rows}x{args.cols}"
+    if args.cols > 1 and args.word is None:
+        args.word = min(4, args.cols)
     out = Path(args.out).resolve()
     try:
-        check(args.rows, args.cols, out, args.gds, args.shapes, args.schematics, name)
-        partial = Path(tempfile.mkdtemp(dir=out.parent, prefix=f".{out.name}.partial."))
+        check(args.rows, args.cols, out, args.gds, args.shapes, args.schematics, name, args.word)
+        started = time.monotonic()
+        folder = Path(tempfile.mkdtemp(dir=out.parent, prefix=f".{out.name}.partial."))
         mask = os.umask(0)
         os.umask(mask)
-        os.chmod(partial, 0o777 & ~mask)
+        os.chmod(folder, 0o777 & ~mask)
         try:
-            build(name, args.rows, args.cols, partial, args.gds, args.shapes, args.schematics,
+            build(name, args.rows, args.cols, folder, args.gds, args.shapes, args.schematics, args.word,
                   progress=lambda text: print(f"orogate compile: {text}", file=sys.stderr))
-            install(partial, out)
+            install(folder, out)
         finally:
-            if partial.exists():
-                shutil.rmtree(partial)
+            if folder.exists():
+                shutil.rmtree(folder)
     except (CompileError, tiler.LayoutError, NetlistError) as error:
         print(f"orogate compile: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"orogate compile: can't write {out}: {error.strerror or error}", file=sys.stderr)
         return 2
-    print(f"{name}: {Path(args.out) / (name + '.gds')}")
+    print(f"{name}: {Path(args.out) / (name + '.gds')} in {time.monotonic() - started:.1f} s")
     return 0

@@ -62,13 +62,22 @@ def parse_leaf(text, name, where="the leaf netlist"):
     raise NetlistError(f"{where} holds no subcircuit {name}")
 
 
-# periphery of a column from its foot up to row 0
+# periphery of a column from its foot up to row 0; an array with drivers has the
+# column driver below the sense inverter and a word-line driver left of each row
 PERIPHERY = ("sense", "predischarge", "header")
+DRIVEN = ("coldriver", *PERIPHERY)
 MAX_ROWS = 32
+MAX_COLUMNS = 16
 
 
-def ports(rows, columns):
-    """Ports of the array subcircuit, in order."""
+def ports(rows, columns, word=None):
+    """Ports of the array subcircuit, in order: of the bare column without word, and of
+    the array with its drivers with word."""
+    if word is not None:
+        return ([f"WLIN_B{row}" for row in range(rows)] + [f"CSB{column}" for column in range(columns)]
+                + [f"CS{index}" for index in range(columns // word)] + ["WE", "PD"]
+                + [f"DIN{bit}" for bit in range(word)] + [f"DOUT{bit}" for bit in range(word)]
+                + ["VDDA", "VDD", "VDDB", "VSS"])
     names = [f"WL{row}" for row in range(rows)]
     for column in range(columns):
         names += [f"WA{column}", f"WAB{column}", f"CSB{column}", f"SO{column}"]
@@ -79,21 +88,34 @@ def rail_node(row, column, split):
     return f"VC{column}_{row}" if split else f"VC{column}"
 
 
-def periphery_nets(cell, column):
+def periphery_nets(cell, column, word=None):
     nets = {"sense": {"BLB": f"BLB{column}", "SO": f"SO{column}", "VDD": "VDD", "VSS": "VSS"},
             "predischarge": {"PD": "PD", "BLB": f"BLB{column}", "VSS": "VSS"},
             "header": {"CSB": f"CSB{column}", "VC": f"VC{column}", "VDDA": "VDDA", "VSS": "VSS"}}
+    if word is not None:
+        nets["coldriver"] = {"CS": f"CS{column // word}", "WE": "WE", "DIN": f"DIN{column % word}",
+                             "SO": f"SO{column}", "DOUT": f"DOUT{column % word}", "WA": f"WA{column}",
+                             "WAB": f"WAB{column}", "VDD": "VDD", "VSS": "VSS"}
     return nets[cell]
 
 
-def instances(rows, columns, split_rail=False):
+def check_word(columns, word):
+    if word is not None and (word < 1 or columns % word):
+        raise NetlistError(f"a word of {word} does not divide {columns} columns")
+
+
+def instances(rows, columns, split_rail=False, word=None):
     """Every leaf instance of the array, the list that both the netlist and the layout
     are made from. level counts the cells of a column from its foot: the periphery
     first, then row 0 to the last row. Row 0 is mirrored about the VDDA edge it
     shares with the header, and every second row after it, so adjacent rows share
-    their VSS and VDDA lines."""
+    their VSS and VDDA lines. With word, the array has a column driver at the foot
+    of every column and a word-line driver (column -1) beside every row, which takes
+    its row's orientation."""
     if rows < 1 or columns < 1:
         raise NetlistError(f"an array needs at least one row and one column, not {rows} x {columns}")
+    check_word(columns, word)
+    periphery = PERIPHERY if word is None else DRIVEN
     placed = []
     for row in range(rows):
         for column in range(columns):
@@ -101,11 +123,15 @@ def instances(rows, columns, split_rail=False):
                     "WAB": f"WAB{column}", "VC": rail_node(row, column, split_rail),
                     "VDDA": "VDDA", "VSS": "VSS"}
             placed.append(Instance(f"xr{row}c{column}", "bitcell", row, column, row % 2 == 0,
-                                   len(PERIPHERY) + row, nets))
+                                   len(periphery) + row, nets))
     for column in range(columns):
-        for level, cell in enumerate(PERIPHERY):
+        for level, cell in enumerate(periphery):
             placed.append(Instance(f"x{cell}{column}", cell, None, column, False, level,
-                                   periphery_nets(cell, column)))
+                                   periphery_nets(cell, column, word)))
+    if word is not None:
+        for row in range(rows):
+            placed.append(Instance(f"xwldriver{row}", "wldriver", row, -1, row % 2 == 0, len(periphery) + row,
+                                   {"WLIN_B": f"WLIN_B{row}", "WL": f"WL{row}", "VDDB": "VDDB", "VSS": "VSS"}))
     return placed
 
 
@@ -122,20 +148,22 @@ def instance_line(instance, leaf):
     return f"{instance.name} {' '.join(nets)} {leaf.name}"
 
 
-def array(name, rows, columns, leaves, rail_ohms=None):
-    """Hierarchical SPICE of a rows x columns array over the leaf netlists.
+def array(name, rows, columns, leaves, rail_ohms=None, word=None):
+    """Hierarchical SPICE of a rows x columns array over the leaf netlists, the bare
+    column without word and the array with its drivers with word.
 
     rail_ohms puts that resistance on VC between the header and row 0 and
     between every pair of rows, for benches run before the array is extracted
     with resistance. The netlist for layout versus schematic leaves it out."""
-    for cell in ("bitcell", *PERIPHERY):
+    cells = ("bitcell", *PERIPHERY) if word is None else ("bitcell", *DRIVEN, "wldriver")
+    for cell in cells:
         if cell not in leaves:
             raise NetlistError(f"no {cell} leaf given")
     split = rail_ohms is not None
     if split and not rail_ohms > 0:
         raise NetlistError(f"the rail resistance must be positive, not {rail_ohms}")
     body = []
-    for instance in instances(rows, columns, split):
+    for instance in instances(rows, columns, split, word):
         body.append(instance_line(instance, leaves[instance.cell]))
     if split:
         for column in range(columns):
@@ -144,9 +172,9 @@ def array(name, rows, columns, leaves, rail_ohms=None):
                 body.append(f"rvcr{row}c{column} {below} {rail_node(row, column, True)} {rail_ohms:.6g}")
                 below = rail_node(row, column, True)
     text = [f"* {name}: {rows} rows by {columns} columns over the leaf netlists, written by orogate.netlist"]
-    for cell in ("bitcell", *PERIPHERY):
+    for cell in cells:
         text.append(leaves[cell].text)
-    text.append(f".subckt {name} {' '.join(ports(rows, columns))}")
+    text.append(f".subckt {name} {' '.join(ports(rows, columns, word))}")
     text += body
     text.append(f".ends {name}")
     return "\n".join(text) + "\n"
@@ -218,6 +246,48 @@ def predischarge_schematic(width, length, fingers=1):
              ".subckt predischarge PD BLB VSS"]
     lines += [device(f"XMN{index}", "BLB", "PD", "VSS", "VSS", MODELS["nfet"], finger, length)
               for index in range(1, fingers + 1)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def wldriver_schematic(sizes):
+    """The word-line driver of one row, WLIN_B to WL on VDDB."""
+    pmos = [size_value(sizes, f"pmos_{key}", "wldriver") for key in ("width", "length")]
+    nmos = [size_value(sizes, f"nmos_{key}", "wldriver") for key in ("width", "length")]
+    lines = ["* word-line driver of one row, generated by orogate netlist wldriver from design/cells.toml",
+             ".subckt wldriver WLIN_B WL VDDB VSS",
+             device("XMP1", "WL", "WLIN_B", "VDDB", "VDDB", MODELS["pfet"], *pmos),
+             device("XMN1", "WL", "WLIN_B", "VSS", "VSS", MODELS["nfet"], *nmos),
+             ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def coldriver_schematic(sizes):
+    """The column driver: WA and WAB from CS, WE and DIN, and SO onto DOUT while CS is high."""
+    nmos = (size_value(sizes, "nmos_width", "coldriver"), size_value(sizes, "length", "coldriver"))
+    pmos = (size_value(sizes, "pmos_width", "coldriver"), nmos[1])
+    fingers = sizes.get("driver_fingers")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise NetlistError(f"the coldriver driver_fingers must be a whole number of at least 1, not {fingers!r}")
+    # drain, gate and source; each series stack runs from the output as the layout does
+    pullups = [("din_n", "DIN", "VDD"), ("wa_sel", "din_n", "VDD"), ("wa_sel", "WE", "VDD"),
+               ("wab_sel", "wa_sel", "VDD"), ("wa_n", "CS", "VDD"), ("wa_n", "wa_sel", "VDD"),
+               ("wab_n", "wab_sel", "VDD"), ("wab_n", "CS", "VDD"),
+               *[("WA", "wa_n", "VDD")] * fingers, *[("WAB", "wab_n", "VDD")] * fingers,
+               ("cs_n", "CS", "VDD"), ("so_n", "SO", "VDD"), ("dout_up", "so_n", "VDD"),
+               ("DOUT", "cs_n", "dout_up")]
+    pulldowns = [("din_n", "DIN", "VSS"), ("wa_sel", "din_n", "wa_sel_stack"), ("wa_sel_stack", "WE", "VSS"),
+                 ("wab_sel", "wa_sel", "VSS"), ("wa_n", "CS", "wa_stack"), ("wa_stack", "wa_sel", "VSS"),
+                 ("wab_n", "CS", "wab_stack"), ("wab_stack", "wab_sel", "VSS"),
+                 *[("WA", "wa_n", "VSS")] * fingers, *[("WAB", "wab_n", "VSS")] * fingers,
+                 ("cs_n", "CS", "VSS"), ("so_n", "SO", "VSS"), ("dout_down", "so_n", "VSS"),
+                 ("DOUT", "CS", "dout_down")]
+    lines = ["* column driver of one column, generated by orogate netlist coldriver from design/cells.toml",
+             ".subckt coldriver CS WE DIN SO DOUT WA WAB VDD VSS"]
+    for prefix, body, model, size, devices in (("XMP", "VDD", MODELS["pfet"], pmos, pullups),
+                                               ("XMN", "VSS", MODELS["nfet"], nmos, pulldowns)):
+        lines += [device(f"{prefix}{index}", drain, gate, source, body, model, *size)
+                  for index, (drain, gate, source) in enumerate(devices, 1)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -321,7 +391,7 @@ def add_parser(commands):
                                  description="Prints the schematic of a leaf cell at the sizes of "
                                              "design/cells.toml, and the header at the fingers of "
                                              "design/sizing.toml.")
-    parser.add_argument("cell", choices=("bitcell", "header", "predischarge", "sense"))
+    parser.add_argument("cell", choices=("bitcell", "header", "predischarge", "sense", "wldriver", "coldriver"))
     parser.add_argument("--cells", default=str(CELLS), help="cell sizes (default: design/cells.toml)")
     parser.add_argument("--sizes", help="bitcell sizes in place of those of the file, as name and value pairs")
     parser.set_defaults(run=run)
@@ -342,6 +412,10 @@ def run(args):
                                           size_value(sizes, "length", "predischarge"), fingers)
         elif args.cell == "sense":
             text = sense_schematic(cell_sizes("sense", args.cells))
+        elif args.cell == "wldriver":
+            text = wldriver_schematic(cell_sizes("wldriver", args.cells))
+        elif args.cell == "coldriver":
+            text = coldriver_schematic(cell_sizes("coldriver", args.cells))
         else:
             text = header_schematic(header_fingers(cells=args.cells), *header_sizes(args.cells))
     except (KitError, NetlistError) as error:

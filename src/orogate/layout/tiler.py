@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from orogate.netlist import PERIPHERY, instances
+from orogate.netlist import DRIVEN, PERIPHERY, instances
 
 # GDS layer and datatype of the kit
 DRAWING = {"li": (67, 20), "m1": (68, 20), "m2": (69, 20), "m3": (70, 20), "m4": (71, 20)}
@@ -133,23 +133,32 @@ class Placement:
     box: db.DBox
 
 
-def place(rows, columns, leaves):
+def place(rows, columns, leaves, word=None):
     """Origin and orientation of every instance of the netlister's list. A column is
     stacked from its foot: the periphery cells by their heights, then the rows at
-    the bitcell's height, with row 0 and every second row after it mirrored."""
+    the bitcell's height, with row 0 and every second row after it mirrored. The
+    word-line drivers of an array stand left of column 0 in their rows'
+    orientation."""
+    periphery = PERIPHERY if word is None else DRIVEN
     bitcell = leaves["bitcell"].boundary
     pitch = bitcell.width()
-    for cell in PERIPHERY:
+    for cell in periphery:
         width = leaves[cell].boundary.width()
         if abs(width - pitch) > 1e-6:
             raise LayoutError(f"the {cell} cell is {width:.3f} um wide, not the column pitch of {pitch:.3f} um")
+    if word is not None and abs(leaves["wldriver"].boundary.height() - bitcell.height()) > 1e-6:
+        raise LayoutError(f"the wldriver cell is {leaves['wldriver'].boundary.height():.3f} um high, "
+                          f"not the row pitch of {bitcell.height():.3f} um")
     bottoms = [0.0]
-    for cell in PERIPHERY:
+    for cell in periphery:
         bottoms.append(bottoms[-1] + leaves[cell].boundary.height())
     placements = []
-    for instance in instances(rows, columns):
+    for instance in instances(rows, columns, word=word):
         boundary = leaves[instance.cell].boundary
-        x = instance.column * pitch - boundary.left
+        if instance.cell == "wldriver":
+            x = -boundary.width() - boundary.left
+        else:
+            x = instance.column * pitch - boundary.left
         if instance.row is None:
             y = bottoms[instance.level] - boundary.bottom
             trans = db.DCplxTrans(1.0, 0.0, False, x, y)
@@ -202,44 +211,75 @@ class Column:
     boundary: db.DBox
 
 
-def tile(name, rows, columns, gds_folder, shapes_folder):
+# control lines of an array's routing channel below the column drivers, from the top
+CHANNEL_PITCH = 0.8
+CHANNEL_LINE = 0.4
+
+
+def channel_lines(columns, word):
+    """Each line of the channel with the column driver pin it collects and the columns on it."""
+    lines = [("WE", "WE", list(range(columns)))]
+    lines += [(f"CS{index}", "CS", list(range(index * word, (index + 1) * word))) for index in range(columns // word)]
+    for pin in ("DIN", "DOUT"):
+        lines += [(f"{pin}{bit}", pin, list(range(bit, columns, word))) for bit in range(word)]
+    return lines
+
+
+def tile(name, rows, columns, gds_folder, shapes_folder, word=None, progress=None):
     """The array layout: leaf instances of the netlister's list, column tracks and
-    straps, ports and probe labels in the top cell."""
+    straps, ports and probe labels in the top cell. Without word it is the bare
+    column, with word the array with its column and word-line drivers."""
+    driven = word is not None
+    periphery = DRIVEN if driven else PERIPHERY
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
     leaves = {}
-    for cell in ("bitcell", *PERIPHERY):
+    for cell in ("bitcell", *periphery, *(("wldriver",) if driven else ())):
         shapes = Path(shapes_folder) / "bitcell" / "shapes.tcl" if cell == "bitcell" else None
         leaves[cell] = load_leaf(layout, cell, Path(gds_folder) / f"{cell}.gds", shapes)
     for probe in ("Q", "QB"):
         if probe not in leaves["bitcell"].probes:
             raise LayoutError(f"the bitcell's shapes file has no probe {probe}")
 
-    placements, pitch, bottoms = place(rows, columns, leaves)
-    for placement in placements:
+    placements, pitch, bottoms = place(rows, columns, leaves, word)
+    for placement in (progress or iter)(placements):
         top.insert(db.DCellInstArray(leaves[placement.instance.cell].cell.cell_index(), placement.trans))
     rows_bottom = bottoms[-1]
     row_height = leaves["bitcell"].boundary.height()
     height = rows_bottom + rows * row_height
     width = columns * pitch
+    left = -leaves["wldriver"].boundary.width() if driven else 0.0
     ports, probes = {}, {}
 
     def local(cell, pin):
         return leaves[cell].pin(pin).box
 
-    header_bottom = bottoms[PERIPHERY.index("header")]
+    def bottom_of(cell):
+        return bottoms[periphery.index(cell)]
+
+    # the channel's lines, centred below the column drivers
+    lines = channel_lines(columns, word) if driven else []
+    line_y = {line: -(index + 1) * CHANNEL_PITCH for index, (line, _, _) in enumerate(lines)}
+    foot = -(len(lines) + 0.5) * CHANNEL_PITCH if driven else 0.0
+
+    header_bottom = bottom_of("header")
     for column in range(columns):
         x = column * pitch
 
-        # column tracks through the periphery
+        # column tracks through the periphery: CSB down to the foot, WA and WAB from
+        # the column driver or the foot, BLB from the sense inverter
         for net, cell in TRACKS.items():
             box = local(cell, net)
-            if cell == "header":
-                top_y = header_bottom + box.top
+            if net == "CSB":
+                span = (foot, header_bottom + box.top)
+            elif net == "BLB":
+                span = (bottom_of("sense"), rows_bottom)
+            elif driven:
+                span = (bottom_of("sense"), rows_bottom)
             else:
-                top_y = rows_bottom
-            draw(top, layout, "m2", db.DBox(x + box.left, 0.0, x + box.right, top_y))
+                span = (0.0, rows_bottom)
+            draw(top, layout, "m2", db.DBox(x + box.left, span[0], x + box.right, span[1]))
 
         # VSS strap on metal 2 beside WA, from the header's substrate rail to the last VSS line
         wa = local("bitcell", "WA")
@@ -260,11 +300,25 @@ def tile(name, rows, columns, gds_folder, shapes_folder):
                                         vdda_x + 0.165, vdda_lines[-1] + 0.365))
 
         # ports at the column foot
-        for net in ("WA", "WAB", "CSB"):
-            box = local(TRACKS[net], net)
-            ports[f"{net}{column}"] = ("m2", db.DBox(x + box.left, 0.0, x + box.right, FOOT_PIN))
-        so = local("sense", "SO")
-        ports[f"SO{column}"] = ("m2", db.DBox(x + so.left, 0.0, x + so.right, FOOT_PIN))
+        csb = local("header", "CSB")
+        ports[f"CSB{column}"] = ("m2", db.DBox(x + csb.left, foot, x + csb.right, foot + FOOT_PIN))
+        if not driven:
+            for net in ("WA", "WAB"):
+                box = local("bitcell", net)
+                ports[f"{net}{column}"] = ("m2", db.DBox(x + box.left, 0.0, x + box.right, FOOT_PIN))
+            so = local("sense", "SO")
+            ports[f"SO{column}"] = ("m2", db.DBox(x + so.left, 0.0, x + so.right, FOOT_PIN))
+
+        # the column driver's pins down to their lines of the channel
+        for line, pin, on in lines:
+            if column not in on:
+                continue
+            box = local("coldriver", pin)
+            centre = x + box.center().x
+            y = line_y[line]
+            draw(top, layout, "m2", db.DBox(x + box.left, y, x + box.right, box.top))
+            draw(top, layout, "m2", db.DBox(centre - 0.14, y - 0.185, centre + 0.14, y + 0.185))
+            draw(top, layout, "via2", db.DBox(centre - 0.1, y - 0.1, centre + 0.1, y + 0.1))
 
         # Probes carry the flat schematic name of their net (x1/n as x1_n), which is
         # also the name that signoff gives the net of a clean extraction, so a bench
@@ -281,16 +335,27 @@ def tile(name, rows, columns, gds_folder, shapes_folder):
                 shape = leaves["bitcell"].probes[probe]
                 probes[f"{instance.name}_{probe.lower()}"] = (shape.layer, placement.trans * shape.box)
 
-    # word lines across the row, rails and shared controls across the array
+    # channel lines, each from the array's left edge to its last column's pin
+    for line, pin, on in lines:
+        box = local("coldriver", pin)
+        right = on[-1] * pitch + box.center().x + 0.2
+        ports[line] = ("m3", db.DBox(left, line_y[line] - CHANNEL_LINE / 2, right, line_y[line] + CHANNEL_LINE / 2))
+
+    # word lines across the row, or their drivers' inputs; rails and shared controls across the array
     wl = local("bitcell", "WL")
     for placement in placements:
         instance = placement.instance
-        if instance.cell == "bitcell" and instance.column == 0:
+        if driven and instance.cell == "wldriver":
+            ports[f"WLIN_B{instance.row}"] = ("m3", placement.trans * local("wldriver", "WLIN_B"))
+            if instance.row == 0:
+                ports["VDDB"] = (leaves["wldriver"].pin("VDDB").layer, placement.trans * local("wldriver", "VDDB"))
+        elif not driven and instance.cell == "bitcell" and instance.column == 0:
             box = placement.trans * wl
             ports[f"WL{instance.row}"] = ("m3", db.DBox(0.0, box.bottom, width, box.top))
-    for net, cell in (("PD", "predischarge"), ("VDD", "sense"), ("VSS", "predischarge"), ("VDDA", "header")):
+    rails = [("PD", "predischarge"), ("VDD", "sense"), ("VSS", "predischarge"), ("VDDA", "header")]
+    for net, cell in rails:
         box = local(cell, net)
-        bottom = bottoms[PERIPHERY.index(cell)]
+        bottom = bottom_of(cell)
         ports[net] = ("m1", db.DBox(0.0, bottom + box.bottom, width, bottom + box.top))
 
     for net, (layer_name, box) in ports.items():
@@ -300,7 +365,7 @@ def tile(name, rows, columns, gds_folder, shapes_folder):
 
     # The rails of the last row and the straps' pads reach past the leaf boundaries,
     # so the array's boundary is widened to hold every shape, on the 5 nm grid.
-    drawn = top.dbbox() + db.DBox(0.0, 0.0, width, height)
+    drawn = top.dbbox() + db.DBox(left, foot, width, height)
     grid = 0.005
     boundary = db.DBox(math.floor(drawn.left / grid + 1e-6) * grid, math.floor(drawn.bottom / grid + 1e-6) * grid,
                        math.ceil(drawn.right / grid - 1e-6) * grid, math.ceil(drawn.top / grid - 1e-6) * grid)

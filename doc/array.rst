@@ -1,0 +1,157 @@
+Array
+=====
+
+``orogate compile --rows R --cols C --word W --out DIR`` tiles R x C bitcells
+with one column driver, sense inverter, pre-discharge device and header a
+column and one word-line driver a row, from the same instance list as the
+netlister. A word is W adjacent columns (default 4, or C if fewer), so column
+c is bit c mod W of word c div W. One column (``--cols 1``) gives the bare
+column sram_Rx1 of the column page, whose word lines and write controls are
+pins. The boost cell is a later step, so VDDB, the supply of the word-line
+drivers, is a pin of the array until then.
+
+    .venv/bin/orogate compile --rows 16 --cols 16 --out build/sram_16x16
+
+Rows of 0 or above 32, columns of 0 or above 16, a word that does not divide
+the columns and any array larger in rows or in columns than every signed-off
+array (sram_32x1 and sram_16x16) are refused with one line and exit status 2,
+and the output folder is left as it was. The column driver is not drawn yet,
+so a compile of more than one column with the leaves of build/gds ends at its
+missing layout in the same way. The tiler, the netlister and the views of the
+array are tested on made-up leaves (tests/test_layout.py and
+tests/test_netlist.py), and the Verilog model of the array by simulation
+(tests/test_verilog.py).
+
+Floor plan
+----------
+
+The columns stand side by side at the bitcell pitch from x = 0. The column
+driver sits at the foot of each column below the sense inverter, and the
+word-line drivers stand in a column of their own left of column 0, each in its
+row's orientation, so its WL on metal 3 meets the row's word line and its VSS
+rail the row's VSS line. Below the column drivers the tiler draws a routing
+channel of metal 3 lines that collect the column drivers' inputs and outputs,
+each line reached by a metal 2 stub and a via from every column on it. The
+lines are 0.4 um high at a pitch of 0.8 um, from the top: WE, CS0 to CSn, DIN0
+to DINw and DOUT0 to DOUTw. CSB of every column runs on its metal 2 track from
+its header down through the channel to the array's foot.
+
+Ports
+-----
+
+================== ========= ==================================================================
+Port               Direction Function
+================== ========= ==================================================================
+WLIN_B0 to WLIN_Bn input     row select, active low, metal 3 at the drivers' left
+CSB0 to CSBn       input     column header enable, active low, metal 2 at the foot
+CS0 to CSn         input     word select, metal 3 line of the channel
+WE                 input     write enable
+PD                 input     pre-discharge, high except while a read senses
+DIN0 to DINw       input     write data of each bit of the word
+DOUT0 to DOUTw     output    read data of the selected word, high impedance while no CS is high
+VDDA               supply    array supply
+VDD                supply    periphery supply
+VDDB               supply    word-line driver supply, boosted in a later step
+VSS                supply    ground
+================== ========= ==================================================================
+
+Cycle
+-----
+
+The array performs one access in each 10 ns cycle, a read or a write of one
+word in one row. Between accesses every WLIN_B and CSB is high, every CS and
+ACC is low and PD is high, so every column holds its cells at the idle rail
+with its bitline grounded. Every edge is a parameter of benches/timing.inc,
+which the benches and ``orogate size`` include, and each is a linear ramp of
+``tedge`` (50 ps) that starts at the time given. Times are from the start of
+the cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 14 44
+
+   * - Time
+     - Edge
+     - Parameter
+     - Reason
+   * - 0
+     - CSB of the accessed word's columns falls, CS of the word rises, WE and
+       DIN are set, and PD falls for a read
+     - start of the cycle
+     - The header starts to lift VC while the column drivers set WA and WAB
+       from CS, WE and DIN.
+   * - 1 ns
+     - WLIN_B of the accessed row falls, and WL rises to VDDB through its
+       driver
+     - ``tlead`` = 1 ns
+     - The header lifts VC of the accessed columns from the idle rail towards
+       VDDA, and WA and WAB settle, before the row is connected to the
+       bitline. The header sizing benches use the same lead and read the
+       droop from this edge.
+   * - 1.6 ns
+     - ACC rises, and VDDB with WL steps up by dV
+     - ``tboost`` = 0.6 ns
+     - WL has settled at VDD. ACC rising earlier would charge the word line
+       from a floating VDDB, which shrinks the step or makes it negative
+       (design review R5). This leaves 0.2 ns over the assumed settling time
+       of WL.
+   * - 4 ns
+     - WLIN_B rises after a write
+     - ``twrite`` = 3 ns
+     - The write_time rows of signoff/sram.limits.toml allow a 3 ns word-line
+       pulse.
+   * - 6 ns
+     - WLIN_B rises after a read, and DOUT is sampled at this edge
+     - ``tread`` = 5 ns
+     - The read_time row allows 5 ns from the rise of WL to the sense output.
+   * - 4.5 ns after a write, 6.5 ns after a read
+     - ACC falls, PD rises, CSB rises and CS falls, and the column returns to
+       its idle rail
+     - ``trecover`` = 0.5 ns
+     - WL is low before PD grounds the bitline. In a read WA is still high,
+       so PD rising under an open word line would write 1 into the row read.
+       ACC then steps VDDB down only after every word line is closed. CS
+       falls here and not with WL, so DOUT holds from the sample to this edge.
+   * - 5.5 ns, after a write only
+     - every WLIN_B falls, and the clear starts
+     - ``tsettle`` = 1 ns
+     - WA and WAB are below 10 % of VDD by 4.95 ns with the assumed column
+       driver, and the clear must start at least 0.3 ns later (design review
+       D3), that is at 5.25 ns. The 0.25 ns left over allow the column driver
+       0.65 ns from the fall of CS. ACC is low from 4.55 ns, which leaves
+       VDDB 0.95 ns to return to VDD before the clear draws every word line
+       from it (design review D4).
+   * - 6.5 ns, after a write only
+     - every WLIN_B rises, and the clear ends
+     - ``tclear`` = 1 ns
+     - A 1 ns clear empties X so that QB of an idle stored 1 falls to 0.12 V
+       over ten pairs of write 0 and read (benches/review/x_pumping.sp, which
+       tests/test_review.py runs, design review C1).
+   * - 10 ns
+     - start of the next cycle
+     - ``tcycle`` = 10 ns
+     - With the assumed driver every word line is low by 6.9 ns, 3.1 ns
+       before the next cycle.
+
+After every write, every word line is pulsed with WA and WAB low (every CS
+low) and PD high, so X of every cell is emptied onto the grounded bitline.
+Without it, a write 0 charges X of the idle cells of the accessed column from
+Q, and a later read shares that charge onto QB, which can lose a stored 1.
+The clear is the one exception to one-hot row select. It keeps every bit,
+and the columns are at the idle rail while it runs.
+
+Note that WE and DIN change at the start of the cycle while CS rises, so the
+column driver must not let WA and WAB overlap during that edge. Both high
+join Q to QB in every cell of the column, with or without a word line.
+
+The times above assume that the word-line driver brings WL to VDD within
+0.4 ns of the fall of WLIN_B and back to VSS within 0.4 ns of its rise, and
+that the column driver brings WA and WAB below 10 % of VDD within 0.4 ns of
+the fall of CS. The drawn word-line driver takes WL of 16 extracted bitcells
+to 90 % in 259 ps and back to 10 % in 128 ps at ss_1v62_m40, and a row of 32
+cells in 465 and 225 ps (``pytest -s tests/test_wldriver.py``, word-line
+driver page). The column driver is not drawn yet, so its figure is still the
+assumption.
+
+tests/test_verilog.py runs the Verilog model of the array through this cycle,
+with the edges read from benches/timing.inc.

@@ -1,0 +1,4 @@
+[wldriver]
+pmos_width = 3.0
+pmos_length = 0.15
+nmos_width = 1.5

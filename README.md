@@ -22,7 +22,7 @@ On a fresh machine with the tools below, two commands are needed:
 | `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell; with --hold-seeds it also holds mismatched stored 1s at the idle rail of the first keeper |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
 | `orogate sense` | gives the switching voltage of the extracted sense inverter at every locked corner and the bitline capacitance it adds |
-| `orogate compile --rows R --cols 1 --out DIR` | tiles a column of R rows (1 to 32) from the leaf GDS and writes DIR/NAME.gds, DIR/NAME.spice and one LEF and one Verilog model per cell; more columns need the drivers of the next step and are refused |
+| `orogate compile --rows R --cols C --word W --out DIR` | tiles R rows (1 to 32) by C columns (1 to 16) from the leaf GDS and writes DIR/NAME.gds, DIR/NAME.spice and one LEF and one Verilog model per cell; one column is the bare column, more columns get a column driver each and a word-line driver a row (the column driver is not drawn yet, so that compile ends at its missing layout) |
 | `orogate column` | gives the VC rail resistance and the BLB wiring capacitance of the column that signoff extracted |
 | `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
