@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := bitcell bitcell_2x2 header predischarge sense wldriver
+CELLS := bitcell bitcell_2x2 header predischarge sense wldriver coldriver
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice cells/sense.spice cells/wldriver.spice
+NETLISTS := cells/bitcell.spice cells/header.spice cells/predischarge.spice cells/sense.spice cells/wldriver.spice cells/coldriver.spice
 JOBS ?= 2
 
 .PHONY: all venv cells compile views study retention size test unit signoff clean bitcell-trial
@@ -32,7 +32,7 @@ build/gds/%.gds: cells/%.tcl cells/draw.tcl design/cells.toml
 
 build/gds/bitcell_2x2.gds: build/gds/bitcell.gds
 build/gds/header.gds: design/sizing.toml build/gds/bitcell.gds
-build/gds/predischarge.gds build/gds/sense.gds build/gds/wldriver.gds: build/gds/bitcell.gds
+build/gds/predischarge.gds build/gds/sense.gds build/gds/wldriver.gds build/gds/coldriver.gds: build/gds/bitcell.gds
 
 # schematics at the sizes of design/cells.toml; the header follows the finger count of design/sizing.toml
 $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.installed
@@ -41,17 +41,23 @@ $(NETLISTS): cells/%.spice: design/cells.toml src/orogate/netlist.py $(VENV)/.in
 
 cells/header.spice: design/sizing.toml
 
-# the 32-row column and the views of its cells
+# the 32-row column, the 16 x 16 array and the views of their cells
 COLUMN := build/sram_32x1
-compile: $(COLUMN)/sram_32x1.gds
+ARRAY := build/sram_16x16
+LAYOUT_SOURCES := $(GDS) $(NETLISTS) $(wildcard src/orogate/layout/*.py) src/orogate/compile.py src/orogate/netlist.py
+compile: $(COLUMN)/sram_32x1.gds $(ARRAY)/sram_16x16.gds
 
-$(COLUMN)/sram_32x1.gds: $(GDS) $(NETLISTS) $(wildcard src/orogate/layout/*.py) src/orogate/compile.py src/orogate/netlist.py
+$(COLUMN)/sram_32x1.gds: $(LAYOUT_SOURCES)
 	$(BIN)/orogate compile --rows 32 --cols 1 --out $(COLUMN)
+
+$(ARRAY)/sram_16x16.gds: $(LAYOUT_SOURCES)
+	$(BIN)/orogate compile --rows 16 --cols 16 --word 4 --out $(ARRAY)
 
 # commit what this copies; signoff compares views/ with the rebuilt files
 views: compile
-	mkdir -p views
-	cp $(COLUMN)/*.lef $(COLUMN)/*.v views/
+	mkdir -p views/sram_32x1 views/sram_16x16
+	cp $(COLUMN)/*.lef $(COLUMN)/*.v views/sram_32x1/
+	cp $(ARRAY)/*.lef $(ARRAY)/*.v views/sram_16x16/
 
 # DRC and LVS of the bitcell and its 2x2 tile at other sizes, for example
 # make bitcell-trial SIZES="wp 3.0 lp1 0.5 lp2 0.5 wn4 0.84 ln4 0.2 wn5 0.84 ln5 0.2 wf 0.84"

@@ -1,11 +1,15 @@
 * access timing, in seconds from the start of each 10 ns cycle, every edge a ramp of tedge
 * WLIN_B falls at tlead and rises twrite or tread later, and ACC rises tboost after its fall
+* CS rises tsetup after WE and DIN are set, so the column driver never drives WA and WAB together
 * ACC, PD, CSB and CS return trecover after WLIN_B rises
 * After every write, every word line is pulsed for tclear, starting tsettle after that return,
 * with WA and WAB low (CS low) and PD high, to empty X of every cell. This clear is the one
 * exception to one-hot row select.
 .param tcycle=10n tedge=50p tlead=1n twrite=3n tread=5n trecover=0.5n
-.param tboost=0.6n tsettle=1n tclear=1n
+.param tboost=0.6n tsettle=1n tclear=1n tsetup=0.3n
+* the word-line driver must take WL to 90 % within twl of the half-way point of WLIN_B, and the
+* column driver WA and WAB to 90 % on a rise and 10 % on a fall within tdrive of that of CS
+.param twl=0.3n tdrive=0.65n
 .csparam tcycle={tcycle}
 .csparam tedge={tedge}
 .csparam tlead={tlead}
@@ -15,3 +19,6 @@
 .csparam tboost={tboost}
 .csparam tsettle={tsettle}
 .csparam tclear={tclear}
+.csparam tsetup={tsetup}
+.csparam twl={twl}
+.csparam tdrive={tdrive}

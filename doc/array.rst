@@ -15,12 +15,11 @@ drivers, is a pin of the array until then.
 Rows of 0 or above 32, columns of 0 or above 16, a word that does not divide
 the columns and any array larger in rows or in columns than every signed-off
 array (sram_32x1 and sram_16x16) are refused with one line and exit status 2,
-and the output folder is left as it was. The column driver is not drawn yet,
-so a compile of more than one column with the leaves of build/gds ends at its
-missing layout in the same way. The tiler, the netlister and the views of the
-array are tested on made-up leaves (tests/test_layout.py and
-tests/test_netlist.py), and the Verilog model of the array by simulation
-(tests/test_verilog.py).
+and the output folder is left as it was. ``make compile`` builds sram_16x16
+with exactly the command above, and signoff judges it. The tiler, the
+netlister and the views of the array are also tested on made-up leaves
+(tests/test_layout.py and tests/test_netlist.py), and the Verilog model of the
+array by simulation (tests/test_verilog.py).
 
 Floor plan
 ----------
@@ -55,6 +54,41 @@ VDDB               supply    word-line driver supply, boosted in a later step
 VSS                supply    ground
 ================== ========= ==================================================================
 
+Figures
+-------
+
+From ``make compile`` and ``signoff run signoff/sram.toml``:
+
+================================ ===================================================
+Figure                           sram_16x16
+================================ ===================================================
+outline (boundary)               39.35 x 142.515 um (5608 um2)
+area per bit                     21.9 um2
+width                            word-line drivers 2.31 um and 16 columns of 2.315 um
+height                           channel 10.8, column driver 22.05, sense 4.51,
+                                 pre-discharge 2.41, header 22.54 and 16 rows of
+                                 4.99 um, with 0.365 um of overhang at the top
+devices matched by LVS           2416, with 50 ports
+================================ ===================================================
+
+The time of ``orogate compile`` grows about linearly with the bit count, and
+the start of Python and KLayout adds about half a second to each run. The times
+below are one run each on this machine with the leaves of build/gds; the
+compile time is the one that the command prints.
+
+============ ====== ============= ==========
+Array        Bits   Compile (s)   Wall (s)
+============ ====== ============= ==========
+sram_4x4     16     0.06          0.55
+sram_8x8     64     0.13          0.62
+sram_16x8    128    0.18          0.69
+sram_16x16   256    0.22          0.69
+sram_32x16   512    0.46          0.95
+============ ====== ============= ==========
+
+sram_4x4, sram_8x8 and sram_32x16 compiled this way also passed DRC, LVS and
+LEF through a trial configuration of signoff (316, 824 and 3984 devices).
+
 Cycle
 -----
 
@@ -75,11 +109,18 @@ the cycle.
      - Parameter
      - Reason
    * - 0
-     - CSB of the accessed word's columns falls, CS of the word rises, WE and
-       DIN are set, and PD falls for a read
+     - CSB of the accessed word's columns falls, WE and DIN are set, and PD
+       falls for a read
      - start of the cycle
-     - The header starts to lift VC while the column drivers set WA and WAB
-       from CS, WE and DIN.
+     - The header starts to lift VC.
+   * - 0.3 ns
+     - CS of the word rises, and the column drivers set WA and WAB
+     - ``tsetup`` = 0.3 ns
+     - WE and DIN settle first. With CS rising on the same edge, the WAB select
+       of the column driver trails WE and DIN by two or three gates, and WA and
+       WAB of the extracted driver were both above 10 % of VDD for 125 to
+       135 ps at sf_1v62_m40 (design review F2). WA and WAB are then settled
+       0.3 ns + 0.025 ns + ``tdrive`` after the start, before WL rises.
    * - 1 ns
      - WLIN_B of the accessed row falls, and WL rises to VDDB through its
        driver
@@ -93,8 +134,8 @@ the cycle.
      - ``tboost`` = 0.6 ns
      - WL has settled at VDD. ACC rising earlier would charge the word line
        from a floating VDDB, which shrinks the step or makes it negative
-       (design review R5). This leaves 0.2 ns over the assumed settling time
-       of WL.
+       (design review R5). With the word-line driver at its limit ``twl``
+       (0.3 ns) this leaves 0.275 ns.
    * - 4 ns
      - WLIN_B rises after a write
      - ``twrite`` = 3 ns
@@ -115,12 +156,11 @@ the cycle.
    * - 5.5 ns, after a write only
      - every WLIN_B falls, and the clear starts
      - ``tsettle`` = 1 ns
-     - WA and WAB are below 10 % of VDD by 4.95 ns with the assumed column
-       driver, and the clear must start at least 0.3 ns later (design review
-       D3), that is at 5.25 ns. The 0.25 ns left over allow the column driver
-       0.65 ns from the fall of CS. ACC is low from 4.55 ns, which leaves
-       VDDB 0.95 ns to return to VDD before the clear draws every word line
-       from it (design review D4).
+     - With the column driver at its limit ``tdrive`` (0.65 ns), WA and WAB
+       are below 10 % of VDD by 5.175 ns, and the clear must start at least
+       0.3 ns later (design review D3), that is by 5.475 ns. ACC is low from
+       4.55 ns, which leaves VDDB 0.95 ns to return to VDD before the clear
+       draws every word line from it (design review D4).
    * - 6.5 ns, after a write only
      - every WLIN_B rises, and the clear ends
      - ``tclear`` = 1 ns
@@ -130,7 +170,8 @@ the cycle.
    * - 10 ns
      - start of the next cycle
      - ``tcycle`` = 10 ns
-     - With the assumed driver every word line is low by 6.9 ns, 3.1 ns
+     - With the word-line driver at the fall limit of tests/test_wldriver.py
+       (0.2 ns for 16 cells) every word line is low by about 6.75 ns, 3.25 ns
        before the next cycle.
 
 After every write, every word line is pulsed with WA and WAB low (every CS
@@ -144,14 +185,19 @@ Note that WE and DIN change at the start of the cycle while CS rises, so the
 column driver must not let WA and WAB overlap during that edge. Both high
 join Q to QB in every cell of the column, with or without a word line.
 
-The times above assume that the word-line driver brings WL to VDD within
-0.4 ns of the fall of WLIN_B and back to VSS within 0.4 ns of its rise, and
-that the column driver brings WA and WAB below 10 % of VDD within 0.4 ns of
-the fall of CS. The drawn word-line driver takes WL of 16 extracted bitcells
-to 90 % in 259 ps and back to 10 % in 128 ps at ss_1v62_m40, and a row of 32
-cells in 465 and 225 ps (``pytest -s tests/test_wldriver.py``, word-line
-driver page). The column driver is not drawn yet, so its figure is still the
-assumption.
+The drivers are held to two limits that timing.inc states once: ``twl``
+(0.3 ns), in which the word-line driver takes WL to 90 % of VDDB from the
+half-way point of WLIN_B, and ``tdrive`` (0.65 ns), in which the column driver
+takes WA and WAB to 90 % of VDD on a rise and to 10 % on a fall from the
+half-way point of CS. The edges above
+keep every rule of the cycle with the drivers at those limits, which
+tests/test_verilog.py checks, and tests/test_wldriver.py holds the drawn
+word-line driver to ``twl``: it takes WL of 16 extracted bitcells to 90 % in
+259 ps and back to 10 % in 128 ps at ss_1v62_m40 (``pytest -s
+tests/test_wldriver.py``, word-line driver page). The drawn column driver
+takes WA of 16 extracted bitcells to 90 % in 602 ps and to 10 % in 437 ps
+at ss_1v62_m40, and WAB in 541 and 393 ps (``pytest -s
+tests/test_coldriver.py``, column driver page).
 
 tests/test_verilog.py runs the Verilog model of the array through this cycle,
 with the edges read from benches/timing.inc.

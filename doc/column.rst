@@ -133,7 +133,7 @@ boundary is its placement pitch, and its rails overhang it by half their width
 as a row cell's do. The column's boundary is widened to hold every shape (the
 last row's VDDA rail and the pad of the VDDA strap reach 0.365 um past the last
 row), and its LEF writer refuses metal outside it. The committed copies are in
-views/, which ``make views`` refreshes, and signoff compares them with the
+views/sram_32x1, which ``make views`` refreshes, and signoff compares them with the
 rebuilt ones and judges the LEF files against their layouts.
 
 The Verilog model of the column reads and writes as the access table of the

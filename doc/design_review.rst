@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. One reader new to the design then examined the array step (the word-line and column drivers, the routing channel, the cycle's edges, the array compile and its models), ran compiles of 1 x 2 to 32 x 16 with words 1 to 16 through signoff's drc, lvs, pex and lef, the extracted column driver on 16 extracted bitcells and random runs of the array model, and added F1 to F6. It read the column driver while it was still changing and did not read the drivers' drawing scripts line by line. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -352,3 +352,33 @@ Findings
      - low
      - The LEF writer takes every direction from the cell's Verilog model and refuses a pin that the model lacks. The page cites the compiled column's match.
      - tests/test_layout.py (leaf directions, pin without a model port)
+   * - F1
+     - ``orogate compile`` wrote 32 x 16, 17 x 2 and 32 x 2 arrays with status 0, while D6 refuses any array that no signed-off array bounds in rows and in columns. A 32 x 16 array has twice the clear and VDDB load of sram_16x16.
+     - medium
+     - compile refuses an array that neither sram_32x1 nor sram_16x16 bounds in both rows and columns.
+     - tests/test_layout.py (refused requests 32 x 16, 17 x 2, 32 x 2)
+   * - F2
+     - With CS rising on the same edge as a change of WE or DIN, the extracted column driver drove WA and WAB both above 10 % of VDD for 125 to 135 ps at sf_1v62_m40 (WAB up to 0.71 V with WA at 1.62 V) on 16 extracted bitcells, because its WAB select trails WE and DIN by two or three gates. The 16 cells kept their bits, with a 22 mV dip on QB of a stored 0.
+     - medium
+     - CS rises ``tsetup`` (0.3 ns) after WE and DIN are set (benches/timing.inc), so WA and WAB settle by 0.925 ns with the column driver at its limit, before WL rises at 1 ns.
+     - tests/test_verilog.py (the setup rule of the cycle); a run of the column driver with WE and DIN changing at the cycle's offsets is not written yet, a listed miss
+   * - F3
+     - The column driver's limit was stated twice, 0.75 ns in tests/test_coldriver.py and 0.4 ns assumed on the array page, and a driver at 0.7 ns would have left the clear 0.275 ns after WA and WAB fell below 10 %. The drawn driver takes WA to 10 % 439 ps after the half-way point of CS at ss_1v62_m40.
+     - medium
+     - benches/timing.inc states ``tdrive`` (0.65 ns) and ``twl`` (0.3 ns) once, tests/test_coldriver.py and tests/test_wldriver.py hold the drawn drivers to them, and the cycle's rules are checked with the drivers at those limits.
+     - tests/test_verilog.py (broken rules of the cycle), tests/test_wldriver.py, tests/test_coldriver.py
+   * - F4
+     - The test of the cycle passed a timing.inc with ``tsettle`` at 0.4 ns and ``tboost`` at 0.1 ns, which start the clear before WA and WAB are low and ACC before WL has settled.
+     - medium
+     - The test checks every rule against the stated driver limits, and changed copies of the edges that break a rule must fail.
+     - tests/test_verilog.py (edges that break the cycle)
+   * - F5
+     - The array LEF gave VDDB as USE SIGNAL and DOUT as a plain OUTPUT, though DOUT floats while no CS is high.
+     - low
+     - VDDB is USE POWER, and the read data lines are OUTPUT TRISTATE in the LEF of the array and of the column driver.
+     - tests/test_layout.py (supplies and the floating read data)
+   * - F6
+     - The array page said that an array compile ends at the missing column driver after the driver was drawn.
+     - low
+     - The page gives the compile of sram_16x16 that signoff judges.
+     - doc/array.rst

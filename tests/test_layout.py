@@ -29,13 +29,13 @@ PINS = {
 PROBES = "lappend probes {Q li 0.7 0.8 0.9 3.4}\nlappend probes {QB m1 0.9 0.4 1.0 3.0}\n"
 
 
-def write_leaf(folder, name, width=WIDTH, boundary=True):
+def write_leaf(folder, name, width=WIDTH, boundary=True, heights=HEIGHTS, pins=PINS):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     if boundary:
-        cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, HEIGHTS[name]))
-    for net, layer_name, box in PINS[name]:
+        cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, heights[name]))
+    for net, layer_name, box in pins[name]:
         number = tiler.DRAWING[layer_name][0]
         shape = db.DBox(*box)
         cell.shapes(layout.layer(number, 20)).insert(shape)
@@ -202,6 +202,9 @@ def previous(tmp_path):
     (["--rows", "16", "--cols", "6", "--word", "4"], "--word 4 does not divide 6 columns"),
     (["--rows", "16", "--cols", "16", "--word", "0"], "--word 0 does not divide 16 columns"),
     (["--rows", "16", "--cols", "1", "--word", "2"], "--word 2 needs at least 2 columns"),
+    (["--rows", "32", "--cols", "16"], "a 32 x 16 array is larger than every signed-off array"),
+    (["--rows", "17", "--cols", "2"], "a 17 x 2 array is larger than every signed-off array"),
+    (["--rows", "32", "--cols", "2"], "a 32 x 2 array is larger than every signed-off array"),
 ])
 def test_refused_requests(capsys, kit, previous, more, problem):
     assert main(compile_args(kit, previous, *more)) == 2
@@ -315,19 +318,7 @@ ARRAY_PINS = dict(PINS, coldriver=[("CS", "m2", (0.49, 0, 0.63, 0.5)), ("WE", "m
 
 
 def write_array_leaf(folder, name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    width = 3.0 if name == "wldriver" else WIDTH
-    cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, ARRAY_HEIGHTS[name]))
-    for net, layer_name, box in ARRAY_PINS[name]:
-        number = tiler.DRAWING[layer_name][0]
-        shape = db.DBox(*box)
-        cell.shapes(layout.layer(number, 20)).insert(shape)
-        cell.shapes(layout.layer(number, 16)).insert(shape)
-        centre = shape.center()
-        cell.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(centre.x, centre.y))))
-    layout.write(str(Path(folder) / f"{name}.gds"))
+    write_leaf(folder, name, 3.0 if name == "wldriver" else WIDTH, heights=ARRAY_HEIGHTS, pins=ARRAY_PINS)
 
 
 @pytest.fixture
@@ -339,14 +330,22 @@ def array_kit(kit):
 
 def test_two_by_two_array_placed_by_boundary(array_kit):
     array_layout = tiler.tile("tile", 2, 2, *array_kit, word=2)
-    # column drivers 4 um at the foot, then sense 3, pre-discharge 2 and header 10 um;
-    # the rows start at 19 um and each driver takes its row's orientation left of column 0
-    assert origins(array_layout) == {
+    # column drivers 4 um at the foot, then sense 3, pre-discharge 2 and header 10 um, so
+    # the rows start 19 um up, and each word-line driver (3 um wide) takes its row's
+    # orientation left of column 0; below the column drivers the channel holds six lines
+    # 0.8 um apart and reaches 6.5 pitches (5.2 um) down, and the whole array is moved
+    # by (3, 5.2) to put its lower left corner at the origin
+    expected = {
         "xcoldriver0": (0, 0, False), "xsense0": (0, 4, False), "xpredischarge0": (0, 7, False),
         "xheader0": (0, 9, False), "xcoldriver1": (2, 0, False), "xsense1": (2, 4, False),
         "xpredischarge1": (2, 7, False), "xheader1": (2, 9, False),
         "xr0c0": (0, 24, True), "xr0c1": (2, 24, True), "xr1c0": (0, 24, False), "xr1c1": (2, 24, False),
         "xwldriver0": (-3, 24, True), "xwldriver1": (-3, 24, False)}
+    found = origins(array_layout)
+    assert set(found) == set(expected)
+    for name, (x, y, mirrored) in expected.items():
+        assert found[name] == (pytest.approx(x + 3), pytest.approx(y + 5.2), mirrored)
+    assert array_layout.boundary.left == 0 and array_layout.boundary.bottom == pytest.approx(0)
 
 
 def test_array_channel_and_ports(array_kit):
@@ -354,13 +353,15 @@ def test_array_channel_and_ports(array_kit):
     ports = array_layout.ports
     assert sorted(ports) == sorted(["WLIN_B0", "WLIN_B1", "CSB0", "CSB1", "CS0", "WE", "PD", "DIN0", "DIN1",
                                     "DOUT0", "DOUT1", "VDDA", "VDD", "VDDB", "VSS"])
-    # lines from the top: WE, CS0, DIN0, DIN1, DOUT0, DOUT1, 0.8 um apart, from the drivers' left edge
-    assert ports["WE"][1] == db.DBox(-3, -1.0, 2 + 0.98 + 0.2, -0.6)
-    assert ports["DIN1"][1] == db.DBox(-3, -3.4, 2 + 1.4 + 0.2, -3.0)
-    assert ports["DOUT0"][1] == db.DBox(-3, -4.2, 1.75 + 0.2, -3.8)
+    # lines from the top: WE, CS0, DIN0, DIN1, DOUT0, DOUT1, 0.8 um apart, from the drivers'
+    # left edge, in the coordinates before the move by (3, 5.2)
+    moved = {net: box.moved(-3, -5.2) for net, (_, box) in ports.items()}
+    assert moved["WE"] == db.DBox(-3, -1.0, 2 + 0.98 + 0.2, -0.6)
+    assert moved["DIN1"] == db.DBox(-3, -3.4, 2 + 1.4 + 0.2, -3.0)
+    assert moved["DOUT0"] == db.DBox(-3, -4.2, 1.75 + 0.2, -3.8)
     # CSB reaches the foot of the channel, 6.5 line pitches down
-    assert ports["CSB1"][1] == db.DBox(2.14, -5.2, 2.28, -4.7)
-    assert ports["WLIN_B0"][1] == db.DBox(-3, 20.7, -2.5, 21.0)
+    assert moved["CSB1"] == db.DBox(2.14, -5.2, 2.28, -4.7)
+    assert moved["WLIN_B0"] == db.DBox(-3, 20.7, -2.5, 21.0)
     assert array_layout.top.dbbox().inside(array_layout.boundary)
 
 
@@ -378,3 +379,15 @@ def test_customers_array_compiles(capsys, array_kit, tmp_path):
     assert sum(line.startswith("xr") for line in text.splitlines()) == 256
     pins = [line.split()[1] for line in (out / "sram_16x16.lef").read_text().splitlines() if line.startswith("  PIN ")]
     assert len(pins) == 16 + 16 + 4 + 2 + 4 + 4 + 4
+
+
+def test_array_lef_marks_its_supplies_and_the_floating_read_data(capsys, array_kit, tmp_path):
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    for name in ("bitcell", "coldriver", "wldriver", *PERIPHERY):
+        (schematics / f"{name}.spice").write_text((CASES / f"leaf_{name}.spice").read_text())
+    out = tmp_path / "arr"
+    assert main(compile_args(array_kit, out, "--rows", "2", "--cols", "2", "--schematics", str(schematics))) == 0
+    text = (out / "sram_2x2.lef").read_text()
+    assert "  PIN VDDB\n    DIRECTION INOUT ;\n    USE POWER ;" in text
+    assert "  PIN DOUT0\n    DIRECTION OUTPUT TRISTATE ;\n    USE SIGNAL ;" in text

@@ -284,15 +284,32 @@ def test_cycle_keeps_the_edges_that_benches_read():
         assert times[name] == pytest.approx(value, rel=1e-9)
 
 
-def test_cycle_orders_its_edges():
-    times = cycle()
+def broken_rules(times):
+    """The rules of the cycle that a set of edges breaks, with the drivers at their limits."""
+    half = times["tedge"] / 2
     returned = times["tlead"] + times["twrite"] + times["trecover"]
+    rules = {
+        # WA and WAB settled from CS before the word line opens
+        "setup": times["tsetup"] + half + times["tdrive"] <= times["tlead"],
+        # ACC after WL has settled, and inside the shortest word line
+        "boost": half + times["twl"] <= times["tboost"] < times["twrite"] - times["tedge"],
+        # the clear 0.3 ns after WA and WAB are below 10 % and after ACC has fallen
+        "clear": times["tsettle"] >= half + times["tdrive"] + 0.3e-9 and times["tsettle"] >= times["tedge"] + 0.3e-9,
+        "write cycle": returned + times["tsettle"] + times["tclear"] + times["trecover"] <= times["tcycle"],
+        "read cycle": times["tlead"] + times["tread"] + times["trecover"] + times["tedge"] <= times["tcycle"],
+    }
+    return sorted(name for name, held in rules.items() if not held)
 
-    # ACC inside the shortest word line, and the clear 0.3 ns past the ramps of CS and ACC
-    assert times["tedge"] < times["tboost"] < times["twrite"] - times["tedge"]
-    assert times["tsettle"] >= times["tedge"] + 0.3e-9
-    assert returned + times["tsettle"] + times["tclear"] + times["trecover"] <= times["tcycle"]
-    assert times["tlead"] + times["tread"] + times["trecover"] + times["tedge"] <= times["tcycle"]
+
+def test_cycle_orders_its_edges():
+    assert broken_rules(cycle()) == []
+
+
+@pytest.mark.parametrize("change, rule", [({"tsettle": 0.4e-9}, "clear"), ({"tboost": 0.1e-9}, "boost"),
+                                          ({"tsetup": 0.5e-9}, "setup"), ({"tclear": 5e-9}, "write cycle"),
+                                          ({"tdrive": 0.7e-9}, "clear")])
+def test_edges_that_break_the_cycle_are_found(change, rule):
+    assert rule in broken_rules(dict(cycle(), **change))
 
 
 # the array with its drivers

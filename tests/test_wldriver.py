@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -24,7 +25,15 @@ HOLD = {"BLB": "0", "WL": "wl", "WA": "0", "WAB": "0", "VC": "vdda", "VDDA": "vd
 
 # WL of the row to 90 % of VDDB and back to 10 %, in seconds from the input's
 # half-way point, at every corner run
-RISE_LIMIT = {16: 0.30e-9, 32: 0.55e-9}
+def timing_seconds(name):
+    """One edge of benches/timing.inc, given there in ns."""
+    found = re.findall(rf"\b{name}=([0-9.]+)n\b", (ROOT / "benches" / "timing.inc").read_text())
+    assert len(found) == 1, f"benches/timing.inc gives {name} {len(found)} times"
+    return float(found[0]) * 1e-9
+
+
+# a row of 16 cells is held to the cycle's twl; 32 cells are no signed-off row
+RISE_LIMIT = {16: timing_seconds("twl"), 32: 0.55e-9}
 FALL_LIMIT = {16: 0.20e-9, 32: 0.30e-9}
 # largest part by which a time may differ from ln 10 x R x C
 ESTIMATE_TOLERANCE = 0.25

@@ -16,6 +16,9 @@ from orogate.netlist import DRIVEN, MAX_COLUMNS, MAX_ROWS, PERIPHERY, NetlistErr
 LEAVES = ("bitcell", *PERIPHERY)
 ARRAY_LEAVES = ("bitcell", *DRIVEN, "wldriver")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+# rows and columns of the arrays that signoff/sram.toml judges; the word-line clear
+# and the VDDB load grow with rows times columns, so no larger array is compiled
+SIGNED_OFF = ((32, 1), (16, 16))
 
 
 class CompileError(Exception):
@@ -38,6 +41,10 @@ def check(rows, columns, out, gds, shapes, schematics, name, word=None):
     if columns > MAX_COLUMNS:
         raise CompileError(f"{columns} columns are more than any signed-off array has ({MAX_COLUMNS}); a larger "
                            "array needs its own drivers, timing and sign-off run")
+    if not any(rows <= bound_rows and columns <= bound_columns for bound_rows, bound_columns in SIGNED_OFF):
+        names = ", ".join(f"sram_{bound_rows}x{bound_columns}" for bound_rows, bound_columns in SIGNED_OFF)
+        raise CompileError(f"a {rows} x {columns} array is larger than every signed-off array ({names}); it needs "
+                           "its own drivers, timing and sign-off run")
     if columns == 1 and word not in (None, 1):
         raise CompileError(f"--word {word} needs at least {word} columns")
     if word is not None and (word < 1 or columns % word):
@@ -69,6 +76,13 @@ def leaf_pins(leaf):
     return {net: [(pin.layer, pin.box) for pin in shapes] for net, shapes in leaf.pins.items()}
 
 
+def floating_outputs(directions):
+    """The read data lines float while their column is not selected, which LEF calls a
+    tristate output and Verilog a plain one."""
+    return {port: "tristate" if port.rstrip("0123456789") == "DOUT" and direction == "output" else direction
+            for port, direction in directions.items()}
+
+
 def build(name, rows, columns, folder, gds, shapes, schematics, word=None, progress=None):
     """Write the layout, netlist and views of the array into folder: the bare column
     for one column, and the array with its drivers for more."""
@@ -92,7 +106,7 @@ def build(name, rows, columns, folder, gds, shapes, schematics, word=None, progr
     if word is None:
         directions, model = verilog.column_directions(rows), verilog.column_model(name, rows)
     else:
-        directions = verilog.array_directions(rows, columns, word)
+        directions = floating_outputs(verilog.array_directions(rows, columns, word))
         model = verilog.array_model(name, rows, columns, word)
     (folder / f"{name}.lef").write_text(lef.write_lef(name, column.layout, column.top, column.boundary, pins,
                                                       directions, enclosed=True))
@@ -101,7 +115,7 @@ def build(name, rows, columns, folder, gds, shapes, schematics, word=None, progr
         layout = tiler.db.Layout()
         leaf = tiler.load_leaf(layout, cell, Path(gds) / f"{cell}.gds")
         (folder / f"{cell}.lef").write_text(lef.write_lef(cell, layout, leaf.cell, leaf.boundary, leaf_pins(leaf),
-                                                          verilog.MODELS[cell][0]))
+                                                          floating_outputs(verilog.MODELS[cell][0])))
         (folder / f"{cell}.v").write_text(verilog.leaf_model(cell, Path(schematics) / f"{cell}.spice"))
     return column
 
@@ -169,5 +183,5 @@ def run(args):
     except OSError as error:
         print(f"orogate compile: can't write {out}: {error.strerror or error}", file=sys.stderr)
         return 2
-    print(f"{name}: {Path(args.out) / (name + '.gds')} in {time.monotonic() - started:.1f} s")
+    print(f"{name}: {Path(args.out) / (name + '.gds')} in {time.monotonic() - started:.2f} s")
     return 0

@@ -3,7 +3,7 @@ import klayout.db as db
 from orogate.layout.tiler import DRAWING, LayoutError
 
 LEF_LAYERS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
-POWER = {"VDD", "VDDA"}
+POWER = {"VDD", "VDDA", "VDDB"}
 GROUND = {"VSS"}
 
 
@@ -13,9 +13,9 @@ def base(net):
 
 def direction(net, directions):
     found = directions.get(net)
-    if found not in ("input", "output", "inout"):
+    if found not in ("input", "output", "tristate", "inout"):
         raise LayoutError(f"no direction is given for the pin {net}")
-    return found.upper()
+    return "OUTPUT TRISTATE" if found == "tristate" else found.upper()
 
 
 def use(net):
@@ -92,10 +92,12 @@ def write_lef(name, layout, cell, boundary, pins, directions, enclosed=False):
         lines += ["    END", f"  END {net}"]
     blocked = obstructions(layout, cell, pins)
     if enclosed:
+        # half a database unit of slack, for coordinates that went through floats
+        limit = boundary.enlarged(db.DVector(layout.dbu / 2, layout.dbu / 2))
         outside = [layer_name for layer_name, polygons in blocked.items()
-                   if any(not polygon.bbox().inside(boundary) for polygon in polygons)]
+                   if any(not polygon.bbox().inside(limit) for polygon in polygons)]
         outside += [layer_name for shapes in pins.values() for layer_name, box in shapes
-                    if not box.inside(boundary)]
+                    if not box.inside(limit)]
         if outside:
             raise LayoutError(f"the {name} layout has {outside[0]} outside its boundary")
     if blocked:

@@ -352,6 +352,16 @@ def tile(name, rows, columns, gds_folder, shapes_folder, word=None, progress=Non
         elif not driven and instance.cell == "bitcell" and instance.column == 0:
             box = placement.trans * wl
             ports[f"WL{instance.row}"] = ("m3", db.DBox(0.0, box.bottom, width, box.top))
+    # The column drivers' VSS rail at the foot meets no other VSS rail, so a bar
+    # left of column 0 joins it to the sense inverters' VSS rail on metal 1.
+    if driven:
+        foot_rail = local("coldriver", "VSS")
+        sense_rail = local("sense", "VSS")
+        sense_top = bottom_of("sense") + sense_rail.top
+        draw(top, layout, "m1", db.DBox(-0.8, foot_rail.bottom, -0.5, sense_top))
+        draw(top, layout, "m1", db.DBox(-0.8, foot_rail.bottom, 0.0, foot_rail.top))
+        draw(top, layout, "m1", db.DBox(-0.8, bottom_of("sense") + sense_rail.bottom, 0.0, sense_top))
+
     rails = [("PD", "predischarge"), ("VDD", "sense"), ("VSS", "predischarge"), ("VDDA", "header")]
     for net, cell in rails:
         box = local(cell, net)
@@ -370,7 +380,18 @@ def tile(name, rows, columns, gds_folder, shapes_folder, word=None, progress=Non
     boundary = db.DBox(math.floor(drawn.left / grid + 1e-6) * grid, math.floor(drawn.bottom / grid + 1e-6) * grid,
                        math.ceil(drawn.right / grid - 1e-6) * grid, math.ceil(drawn.top / grid - 1e-6) * grid)
     top.shapes(layout.layer(*BOUNDARY)).insert(boundary)
-    return Column(layout, top, placements, pitch, rows_bottom, height, ports, probes, boundary)
+
+    # move the lower left corner to the origin, where the LEF puts it
+    shift = db.DCplxTrans(1.0, 0.0, False, -boundary.left, -boundary.bottom)
+    if boundary.left or boundary.bottom:
+        top.transform(db.DTrans(db.DVector(-boundary.left, -boundary.bottom)))
+        ports = {net: (layer_name, shift * box) for net, (layer_name, box) in ports.items()}
+        probes = {net: (layer_name, shift * box) for net, (layer_name, box) in probes.items()}
+        placements = [Placement(placement.instance, shift * placement.trans, shift * placement.box)
+                      for placement in placements]
+        boundary = shift * boundary
+    return Column(layout, top, placements, pitch, rows_bottom + shift.disp.y, height + shift.disp.y,
+                  ports, probes, boundary)
 
 
 def write_gds(layout, path):

@@ -22,13 +22,13 @@ On a fresh machine with the tools below, two commands are needed:
 | `orogate retention` | ramps VC over mismatched cells of both stored values at every locked corner and gives the hold margin of each keeper with its worst cell; with --hold-seeds it also holds mismatched stored 1s at the idle rail of the first keeper |
 | `orogate netlist CELL` | prints the schematic of a leaf cell from design/cells.toml |
 | `orogate sense` | gives the switching voltage of the extracted sense inverter at every locked corner and the bitline capacitance it adds |
-| `orogate compile --rows R --cols C --word W --out DIR` | tiles R rows (1 to 32) by C columns (1 to 16) from the leaf GDS and writes DIR/NAME.gds, DIR/NAME.spice and one LEF and one Verilog model per cell; one column is the bare column, more columns get a column driver each and a word-line driver a row (the column driver is not drawn yet, so that compile ends at its missing layout) |
+| `orogate compile --rows R --cols C --word W --out DIR` | tiles R rows (1 to 32) by C columns (1 to 16) from the leaf GDS and writes DIR/NAME.gds, DIR/NAME.spice and one LEF and one Verilog model per cell; one column is the bare column, more columns get a column driver each and a word-line driver a row |
 | `orogate column` | gives the VC rail resistance and the BLB wiring capacitance of the column that signoff extracted |
 | `orogate trim`, `orogate spec` | not written yet, and each says so with exit status 2 |
 
 The device sizes of every leaf cell are in design/cells.toml, from which the drawing scripts, the schematics and the benches take them.
 
-The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make` also compiles the 32-row column sram_32x1 into build/sram_32x1 (`make compile`), and `make views` copies its LEF and Verilog views into views/, where they are committed and compared with each rebuild by signoff. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make` also compiles the 32-row column sram_32x1 into build/sram_32x1 and the 16 x 16 array sram_16x16 into build/sram_16x16 (`make compile`), and `make views` copies their LEF and Verilog views into views/sram_32x1 and views/sram_16x16, where they are committed and compared with each rebuild by signoff. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
@@ -50,7 +50,7 @@ signoff is a tool that the project needs and does not provide. It judges DRC, LV
 |---|---|
 | src/orogate/ | the package |
 | cells/ | Magic drawing scripts of the leaf cells and their schematics, which `orogate netlist` writes from design/cells.toml |
-| views/ | the committed LEF and Verilog views of sram_32x1 and its leaf cells, written by `orogate compile` |
+| views/ | the committed LEF and Verilog views of sram_32x1, sram_16x16 and their leaf cells, written by `orogate compile` |
 | benches/ | ngspice decks |
 | signoff/ | sram.toml, the locked sram.limits.toml and the pending list |
 | design/ | generated sizing tables |
