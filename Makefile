@@ -98,7 +98,7 @@ signoff: all
 	signoff run signoff/sram.toml
 
 test: unit all
-	signoff run signoff/sram.toml; status=$$?; \
+	signoff run signoff/sram.toml -v; status=$$?; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

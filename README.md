@@ -28,7 +28,7 @@ On a fresh machine with the tools below, two commands are needed:
 
 The device sizes of every leaf cell are in design/cells.toml, from which the drawing scripts, the schematics and the benches take them.
 
-The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make` also compiles the 32-row column sram_32x1 into build/sram_32x1 and the 16 x 16 array sram_16x16 into build/sram_16x16 (`make compile`), and `make views` copies their LEF and Verilog views into views/sram_32x1 and views/sram_16x16, where they are committed and compared with each rebuild by signoff. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml` whole and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
+The header's finger count comes from design/sizing.toml, which `make size` writes by running `orogate size` over every process section and supply (the header sizing page of the reference manual). `make` also compiles the 32-row column sram_32x1 into build/sram_32x1 and the 16 x 16 array sram_16x16 into build/sram_16x16 (`make compile`), and `make views` copies their LEF and Verilog views into views/sram_32x1 and views/sram_16x16, where they are committed and compared with each rebuild by signoff. `make test` runs the unit tests, builds, runs `signoff run signoff/sram.toml -v` whole (the -v lists every passed item) and prints signoff/pending. CI runs .ci/run, which installs what is missing and calls `make test`.
 
 ## Tools
 
