@@ -292,7 +292,7 @@ ss_1v62_m40 0.422 V        0.701 V       1.212 V
 
 The threshold is that of an nfet_01v8_lvt of MN4's size at the same corner,
 with its gate at 0.5 V and its drain at 50 mV. The peak stays at least 0.2 V
-below it, which the test requires, and every cell of the column keeps its
+below it, as tests/test_coldriver.py checks, and every cell of the column keeps its
 value, with Q and QB apart by more than VDD/2 at the end of the run. The lead
 of a stored 1 is below VDD because the bench has no word-line clear, so the
 charge that X collects while WAB is high ends on QB when WA rises.

@@ -161,7 +161,7 @@ stack                                    sense 4.51, pre-discharge 2.41, header
 devices matched by LVS                   205, with 40 ports (no probe among them)
 VC, header drains to the track at row 0  42.35 ohm
 VC, header drains to the track at row 31 107.62 ohm
-VC track per row                         2.105 ohm (2.079 ohm by hand from the
+VC track per row                         2.105 ohm (2.079 ohm from the metal 2
                                          sheet resistance, design/sizing.toml)
 VC, track to the latch sources of row 31 337.05 ohm
 BLB wiring, extracted column             46.31 fF

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from orogate import sense, size
+from orogate import column, sense, size
 from orogate.cli import main
 from orogate.kit import ROOT, KitError, cell_sizes, corner, lib_line
 from orogate.layout.tiler import load_leaf
@@ -170,19 +170,10 @@ def lost_rows(figures, vdd, rows=ROWS):
 def wiring(text, net):
     """Sum of the capacitors with a terminal on net in the subcircuit coldriver."""
     _, lines = sense.subcircuit(text, "coldriver")
-    total, found = 0.0, 0
-    for line in lines:
-        fields = line.split()
-        if fields[0][0] not in "Cc":
-            continue
-        if len(fields) < 4:
-            raise KitError(f"garbled capacitor: {line}")
-        if net in fields[1:3]:
-            total += sense.spice_value(fields[3], line)
-            found += 1
-    if not found:
+    found = column.elements("\n".join(lines), "the coldriver netlist")
+    if not any(net in (a, b) for a, b, _ in found["C"]):
         raise KitError(f"the netlist has no capacitance on {net}; is it extracted?")
-    return total
+    return column.net_capacitance(found, net)
 
 
 # the bench

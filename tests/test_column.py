@@ -55,7 +55,7 @@ def test_column_without_resistors_fails():
 
 @pytest.mark.parametrize("line", ["R9 VC0", "Cw9 BLB0 VSS lots"])
 def test_garbled_element_fails(line):
-    with pytest.raises(KitError, match="garbled"):
+    with pytest.raises(KitError, match="garbled|not a value"):
         report(column_text().replace(".ends", line + "\n.ends"), leaves(), 2)
 
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,15 +7,16 @@ import numpy as np
 from orogate.kit import ROOT, KitError
 
 EXTRACTED = ROOT / "build" / "extracted"
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
 
 
-def spice_number(text):
-    word = text.lower()
-    for suffix in sorted(SUFFIXES, key=len, reverse=True):
-        if word.endswith(suffix):
-            return float(word[:-len(suffix)]) * SUFFIXES[suffix]
-    return float(word)
+def spice_value(text, line):
+    match = VALUE.match(text)
+    if not match:
+        raise KitError(f"not a value in: {line}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def elements(text, where="the netlist"):
@@ -34,11 +36,7 @@ def elements(text, where="the netlist"):
         if kind in "RC":
             if len(words) < 4:
                 raise KitError(f"{where}: garbled element line: {line.strip()}")
-            try:
-                value = spice_number(words[3])
-            except ValueError:
-                raise KitError(f"{where}: garbled value in: {line.strip()}") from None
-            found[kind].append((words[1], words[2], value))
+            found[kind].append((words[1], words[2], spice_value(words[3], f"{where}: {line.strip()}")))
         elif kind == "X":
             nets = [word for word in words[1:] if "=" not in word]
             if len(nets) < 5:

@@ -4,6 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from orogate import column
+from orogate.column import spice_value
 from orogate.kit import ROOT, KitError, lib_line, locked_corners, require_tools
 from orogate.spice import SpiceError, fill, number, parse_figures, run_log
 
@@ -22,11 +24,6 @@ SETTLED = 0.01
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "a": 1e-18}
-
-
 @dataclass(frozen=True)
 class Cell:
     """The sense subcircuit of a netlist: its text, the instance line of the benches and
@@ -63,29 +60,12 @@ def subcircuit(text, name="sense"):
     raise KitError(f"subcircuit {name} has no .ends")
 
 
-def spice_value(text, line):
-    match = VALUE.match(text)
-    if not match:
-        raise KitError(f"not a value in: {line}")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
 def blb_capacitance(lines):
     """Sum of the capacitors with a terminal on BLB; a netlist without one fails."""
-    total, found = 0.0, 0
-    for line in lines:
-        fields = line.split()
-        if fields[0][0] not in "Cc":
-            continue
-        if len(fields) < 4:
-            raise KitError(f"garbled capacitor: {line}")
-        if "BLB" not in (fields[1].upper(), fields[2].upper()):
-            continue
-        total += spice_value(fields[3], line)
-        found += 1
-    if not found:
+    found = column.elements("\n".join(lines), "the sense netlist")
+    if not any(column.is_piece(a, "BLB") or column.is_piece(b, "BLB") for a, b, _ in found["C"]):
         raise KitError("the netlist has no capacitance on BLB; is it extracted?")
-    return total
+    return column.net_capacitance(found, "BLB")
 
 
 def read_cell(path):

@@ -1,4 +1,4 @@
-* two-row column with resistance, written by hand for the column report tests
+* two-row column with resistance, a test input of the column report
 .subckt sram_2x1 WL0 WL1 WA0 WAB0 CSB0 SO0 PD VDDA VDD VSS
 X0 VC0__1 CSB0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15
 X1 VC0__2 CSB0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15
