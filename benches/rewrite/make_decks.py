@@ -1,0 +1,246 @@
+"""Types out benches/rewrite/column.sp and benches/rewrite/array.sp: runs of accesses of one
+cell or word in consecutive cycles, with every edge taken from benches/timing.inc."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROWS = 32
+ARRAY_ROWS = 16
+ARRAY_COLUMNS = 16
+WORD = 4
+
+# CS and every other return of an access, from the start of its cycle
+RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
+CS_FALL = RETURN
+WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
+CLEAR = "tlead+twrite+trecover+tsettle"
+
+
+class Signal:
+    """A piecewise-linear input that starts at a level and ramps over tedge at each change."""
+
+    def __init__(self, name, high):
+        self.name = name
+        self.points = [("0", high)]
+
+    def set(self, start, high):
+        if start == at(0, "0"):
+            self.points = [("0", high)]
+        elif self.points[-1][1] != high:
+            self.points.append((start, high))
+
+    def source(self, node):
+        level = lambda high: "{vdd}" if high else "0"
+        fields = [f"0 {level(self.points[0][1])}"]
+        for (start, high), (_, was) in zip(self.points[1:], self.points):
+            fields.append(f"{{{start}}} {level(was)} {{{start}+tedge}} {level(high)}")
+        return f"v{self.name} {node} 0 pwl({' '.join(fields)})"
+
+
+def cycle_start(index):
+    return f"{index}*tcycle"
+
+
+def at(index, offset):
+    return f"{cycle_start(index)}+{offset}"
+
+
+def schedule(operations, rows, accessed, columns, word_columns):
+    """The input signals of a run of operations on one row and one word, each a pair of the
+    kind (read or write) and the written bits."""
+    wlin = [Signal(f"wlin_b{row}", True) for row in range(rows)]
+    csb = [Signal(f"csb{column}", True) for column in range(columns)]
+    cs = Signal("cs", False)
+    pd = Signal("pd", True)
+    we = Signal("we", False)
+    din = [Signal(f"din{bit}", False) for bit in range(len(word_columns))]
+    for index, (kind, bits) in enumerate(operations):
+        write = kind == "write"
+        for column in word_columns:
+            csb[column].set(at(index, "0"), False)
+            csb[column].set(at(index, RETURN[kind]), True)
+        we.set(at(index, "0"), write)
+        if write:
+            for bit, value in enumerate(bits):
+                din[bit].set(at(index, "0"), value == "1")
+        else:
+            pd.set(at(index, "0"), False)
+            pd.set(at(index, RETURN[kind]), True)
+        cs.set(at(index, "tsetup"), True)
+        cs.set(at(index, CS_FALL[kind]), False)
+        wlin[accessed].set(at(index, "tlead"), False)
+        wlin[accessed].set(at(index, WORD_LINE[kind]), True)
+        if write:
+            for row in wlin:
+                row.set(at(index, CLEAR), False)
+                row.set(at(index, f"{CLEAR}+tclear"), True)
+    return wlin, csb, cs, pd, we, din
+
+
+def checkerboard(row, column):
+    return (row + column) % 2 == 0
+
+
+def measures(operations, cells, probe, vc, dout, start_state):
+    """The control lines that count wrong values, time every write of the accessed cells and
+    find the lowest QB before each write 0. cells lists (row, column, bit) of the accessed
+    word; probe gives the flat name of a cell's node and vc that of its column's rail."""
+    lines = ["let half = vdd / 2", "let wrong = 0", "let worst = 0", "let lowest = vdd"]
+    stored = dict(start_state)
+    for index, (kind, bits) in enumerate(operations):
+        lines.append(f"* cycle {index}: {kind} {bits}")
+        if kind == "read":
+            lines.append(f"let sample = {index} * tcycle + {CS_FALL[kind]} - tedge")
+            for row, column, bit in cells:
+                lines.append(f"meas tran dout_{index}_{bit} find v({dout(bit)}) at=$&sample")
+                expect = "gt" if stored[row, column] else "lt"
+                lines.append(f"if not(dout_{index}_{bit} {expect} half)")
+                lines.append("  let wrong = wrong + 1")
+                lines.append("end")
+            continue
+        lines.append(f"let start = {index} * tcycle")
+        lines.append(f"let stop = {index + 1} * tcycle")
+        lines.append(f"let opened = {index} * tcycle + tlead")
+        for row, column, bit in cells:
+            value = bits[bit] == "1"
+            q, qb, rail = probe(row, column, "q"), probe(row, column, "qb"), vc(column)
+            name = f"{index}_{row}_{column}"
+            if not value:
+                lines.append(f"meas tran qb_{name} find v({qb}) at=$&opened")
+                lines.append(f"if qb_{name} lt lowest")
+                lines.append(f"  let lowest = qb_{name}")
+                lines.append("end")
+            lines.append(f"meas tran wl_{name} when v({probe(row, column, 'wl')})=$&half rise=1 td=$&start")
+            # distance from the written rails, positive until both nodes are within 10 %
+            if value:
+                apart = (f"0.9 * v({rail}) - v({q})", f"v({qb}) - 0.1 * v({rail})")
+            else:
+                apart = (f"v({q}) - 0.1 * v({rail})", f"0.9 * v({rail}) - v({qb})")
+            lines.append(f"let first = {apart[0]}")
+            lines.append(f"let second = {apart[1]}")
+            lines.append("let apart = (first gt second) * first + (first le second) * second")
+            lines.append(f"meas tran apart_{name} find apart at=$&stop")
+            lines.append(f"if apart_{name} gt 0")
+            lines.append("  let taken = 10n")
+            lines.append("else")
+            lines.append(f"  meas tran done_{name} when apart=0 cross=LAST from=$&wl_{name} to=$&stop")
+            lines.append(f"  let taken = done_{name} - wl_{name}")
+            lines.append("end")
+            lines.append("if taken gt worst")
+            lines.append("  let worst = taken")
+            lines.append("end")
+            lines.append(f"meas tran q_{name} find v({q}) at=$&stop")
+            lines.append(f"meas tran vc_{name} find v({rail}) at=$&stop")
+            expect = "gt" if value else "lt"
+            lines.append(f"if not(q_{name} {expect} vc_{name} / 2)")
+            lines.append("  let wrong = wrong + 1")
+            lines.append("end")
+            stored[row, column] = value
+    lines.append("* every other cell keeps its value")
+    lines.append(f"let stop = {len(operations)} * tcycle - tedge")
+    accessed = {(row, column) for row, column, _ in cells}
+    for (row, column), value in sorted(stored.items()):
+        if (row, column) in accessed:
+            continue
+        name = f"{row}_{column}"
+        lines.append(f"meas tran q_{name} find v({probe(row, column, 'q')}) at=$&stop")
+        lines.append(f"meas tran vc_{name} find v({vc(column)}) at=$&stop")
+        lines.append(f"if not(q_{name} {'gt' if value else 'lt'} vc_{name} / 2)")
+        lines.append("  let wrong = wrong + 1")
+        lines.append("end")
+    lines += ["let t_write_ns = worst * 1e9", "let qb_start_mv = lowest * 1000",
+              "echo wrong = $&wrong", "echo t_write_ns = $&t_write_ns", "echo qb_start_mv = $&qb_start_mv"]
+    return lines
+
+
+COLUMN_OPERATIONS = [("write", "1"), ("read", ""), ("write", "0"), ("write", "1"), ("write", "0")]
+ARRAY_OPERATIONS = [("write", "1111"), ("read", ""), ("write", "0000")]
+
+
+def column_deck():
+    accessed = ROWS - 1
+    wlin, csb, cs, pd, we, din = schedule(COLUMN_OPERATIONS, ROWS, accessed, 1, [0])
+    state = {(row, 0): checkerboard(row, 0) for row in range(ROWS)}
+    probe = lambda row, column, node: f"wl{row}" if node == "wl" else f"xdut.xr{row}c0_{node}"
+    lines = [
+        "* generated by benches/rewrite/make_decks.py: write 0 after a read and after a write 1 of one cell of sram_32x1",
+        ".include ../timing.inc",
+        ".csparam vdd={vdd}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvdda vdda 0 {vdd}",
+        "",
+        "* word lines from the drawn driver on VDDB = VDD, WA and WAB from the drawn column driver",
+        *(f"xwl{row} wlin_b{row} wl{row} vdd 0 wldriver" for row in range(ROWS)),
+        "xdrive cs we din0 so dout wa wab vdd 0 coldriver",
+        "cdout dout 0 5f",
+        "xdut " + " ".join(f"wl{row}" for row in range(ROWS)) + " wa wab csb0 so pd vdda vdd 0 sram_32x1",
+        "",
+        f"* row {accessed}: {', '.join(f'{kind} {bits}'.strip() for kind, bits in COLUMN_OPERATIONS)}",
+        *(signal.source(signal.name) for signal in [*wlin, *csb, cs, pd, we, *din]),
+        "",
+        "* the checkerboard, 1 in even rows",
+        ".ic " + " ".join(f"v(xdut.xr{row}c0_q)={{{'vdd' if state[row, 0] else 0}}} "
+                          f"v(xdut.xr{row}c0_qb)={{{0 if state[row, 0] else 'vdd'}}}" for row in range(ROWS)),
+        "",
+        ".option klu",
+        ".control",
+        f"let finish = {len(COLUMN_OPERATIONS)} * tcycle",
+        "tran 50p $&finish 0 200p",
+        *measures(COLUMN_OPERATIONS, [(accessed, 0, 0)], probe, lambda column: "xdut.vc0", lambda bit: "dout", state),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def array_deck():
+    accessed = ARRAY_ROWS - 1
+    word_columns = list(range(WORD))
+    wlin, csb, cs, pd, we, din = schedule(ARRAY_OPERATIONS, ARRAY_ROWS, accessed, ARRAY_COLUMNS, word_columns)
+    others = [Signal(f"cs{word}", False) for word in range(1, ARRAY_COLUMNS // WORD)]
+    state = {(row, column): checkerboard(row, column) for row in range(ARRAY_ROWS) for column in range(ARRAY_COLUMNS)}
+    probe = lambda row, column, node: f"xdut.wl{row}" if node == "wl" else f"xdut.xr{row}c{column}_{node}"
+    ports = [*(f"wlin_b{row}" for row in range(ARRAY_ROWS)), *(f"csb{column}" for column in range(ARRAY_COLUMNS)),
+             "cs", *(signal.name for signal in others), "we", "pd", *(f"din{bit}" for bit in range(WORD)),
+             *(f"dout{bit}" for bit in range(WORD)), "vdda", "vdd", "vdd", "0"]
+    levels = lambda row, column: (f"v(xdut.xr{row}c{column}_q)={{{'vdd' if state[row, column] else 0}}} "
+                                  f"v(xdut.xr{row}c{column}_qb)={{{0 if state[row, column] else 'vdd'}}}")
+    lines = [
+        "* generated by benches/rewrite/make_decks.py: write 0 after a read of a corner word of sram_16x16",
+        ".include ../timing.inc",
+        ".csparam vdd={vdd}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvdda vdda 0 {vdd}",
+        "",
+        "* VDDB at VDD, DOUT loaded by 5 fF each",
+        "xdut " + " ".join(ports) + " sram_16x16",
+        *(f"cdout{bit} dout{bit} 0 5f" for bit in range(WORD)),
+        "",
+        f"* word 0 of row {accessed}: {', '.join(f'{kind} {bits}'.strip() for kind, bits in ARRAY_OPERATIONS)}",
+        *(signal.source(signal.name) for signal in [*wlin, *csb, cs, *others, pd, we, *din]),
+        "",
+        "* the checkerboard, 1 where the row and column add up to an even number",
+        *(".ic " + " ".join(levels(row, column) for column in range(ARRAY_COLUMNS)) for row in range(ARRAY_ROWS)),
+        "",
+        ".option klu",
+        ".control",
+        f"let finish = {len(ARRAY_OPERATIONS)} * tcycle",
+        "tran 50p $&finish 0 200p",
+        *measures(ARRAY_OPERATIONS, [(accessed, column, column) for column in word_columns], probe,
+                  lambda column: f"xdut.vc{column}", lambda bit: f"dout{bit}", state),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    (HERE / "column.sp").write_text(column_deck())
+    (HERE / "array.sp").write_text(array_deck())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

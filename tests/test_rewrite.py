@@ -1,0 +1,180 @@
+import importlib.util
+import re
+
+import pytest
+
+from orogate.kit import ROOT
+from orogate.spice import SpiceError, fill, parse_figures, run_log
+
+BENCHES = ROOT / "benches" / "rewrite"
+STANDIN = (ROOT / "tests" / "cases" / "rewrite_standin.sp").read_text()
+FIGURES = ("wrong", "t_write_ns", "qb_start_mv")
+VDD = 1.8
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("make_decks", BENCHES / "make_decks.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+DECKS = generator()
+
+
+def timing(name):
+    found = re.findall(rf"\b{name}=([0-9.]+)([np])\b", (ROOT / "benches" / "timing.inc").read_text())
+    assert len(found) == 1, f"benches/timing.inc gives {name} {len(found)} times"
+    value, unit = found[0]
+    return float(value) * {"n": 1e-9, "p": 1e-12}[unit]
+
+
+def edge_time(expression):
+    """An edge of the generator, such as tlead+tread-trelease, in seconds."""
+    names = re.findall(r"[a-z]+", expression)
+    return eval(expression, {}, {name: timing(name) for name in names})
+
+
+def test_committed_decks_are_those_of_the_generator():
+    assert (BENCHES / "column.sp").read_text() == DECKS.column_deck()
+    assert (BENCHES / "array.sp").read_text() == DECKS.array_deck()
+
+
+# the stand-in: one accessed cell with ideal waveforms and one other cell storing 1
+
+class Wave:
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def to(self, time, level):
+        assert time > self.points[-1][0]
+        self.points.append((time, level))
+
+    def hold(self, time):
+        self.to(time, self.points[-1][1])
+
+    def pwl(self):
+        return " ".join(f"{time:.6g} {level:.6g}" for time, level in self.points)
+
+
+def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, lost=False, laggard="q"):
+    """Waveforms of write 1, read, write 0, write 1, write 0 of one cell: writes gives the time
+    of each from the half-way point of WL to both nodes within 10 % in ns (None: never),
+    qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there last."""
+    cycle, edge, lead = timing("tcycle"), timing("tedge"), timing("tlead")
+    opened = {"write": timing("twrite"), "read": timing("tread")}
+    operations = DECKS.COLUMN_OPERATIONS
+    wl, q, qb = Wave(0.0), Wave(0.0), Wave(VDD)
+    dout, other = Wave(0.0), Wave(VDD)
+    pending = iter(writes)
+    starts = iter(qb_starts)
+    for index, (kind, bits) in enumerate(operations):
+        start = index * cycle
+        middle = start + lead + edge / 2
+        wl.hold(start + lead)
+        wl.to(start + lead + edge, VDD)
+        wl.hold(start + lead + opened[kind])
+        wl.to(start + lead + opened[kind] + edge, 0.0)
+        if kind == "read":
+            sample = start + edge_time(DECKS.CS_FALL["read"])
+            dout.hold(sample - 0.5e-9)
+            dout.to(sample - 0.45e-9, read)
+            dout.hold(sample + 0.5e-9)
+            dout.to(sample + 0.55e-9, 0.0)
+            continue
+        taken = next(pending)
+        high = bits == "1"
+        rising, falling = (q, qb) if high else (qb, q)
+        if not high:
+            qb.hold(start + lead - 0.2e-9)
+            qb.to(start + lead - 0.1e-9, next(starts))
+        for node in (q, qb):
+            node.hold(middle)
+        if taken is None:
+            continue
+        taken *= 1e-9
+        slow, fast = (q, qb) if laggard == "q" else (qb, q)
+        for node, span in ((slow, taken), (fast, taken / 2)):
+            if node is rising:
+                node.to(middle + span, 0.9 * VDD)
+                node.to(middle + span * 1.2, VDD)
+            else:
+                node.to(middle + span, 0.1 * VDD)
+                node.to(middle + span * 1.2, 0.0)
+    if lost:
+        other.hold(4.5 * cycle)
+        other.to(4.5 * cycle + 0.1e-9, 0.0)
+    end = len(operations) * cycle
+    for wave in (wl, q, qb, dout, other):
+        wave.hold(end)
+    return dict(WL=wl.pwl(), Q=q.pwl(), QB=qb.pwl(), DOUT=dout.pwl(), OTHER=other.pwl())
+
+
+def measure(tmp_path, waves, standin_text=STANDIN):
+    probe = lambda row, column, node: {"wl": "wl", "q": "q", "qb": "qb"}[node] if row == 0 else f"o{node}"
+    state = {(0, 0): False, (1, 0): True}
+    lines = DECKS.measures(DECKS.COLUMN_OPERATIONS, [(0, 0, 0)], probe, lambda column: "vc",
+                           lambda bit: "dout", state)
+    deck = fill(standin_text, TIMING=ROOT / "benches" / "timing.inc", MEASURES="\n".join(lines), **waves)
+    return parse_figures(run_log(deck, tmp_path), FIGURES)
+
+
+def test_writes_on_time_count_no_error(tmp_path):
+    figures = measure(tmp_path, standin(writes=(1.0, 1.5, 1.0, 1.0)))
+    assert figures["wrong"] == 0
+    assert figures["t_write_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["qb_start_mv"] == pytest.approx(-50, abs=0.5)
+
+
+@pytest.mark.parametrize("taken", [2.95, 3.05])
+def test_a_write_either_side_of_the_limit(tmp_path, taken):
+    figures = measure(tmp_path, standin(writes=(1.0, 1.0, 1.0, taken)))
+    assert figures["t_write_ns"] == pytest.approx(taken, abs=0.01)
+
+
+@pytest.mark.parametrize("writes", [(1.0, 2.0, 1.2, 1.0), (1.0, 1.2, 1.0, 2.0), (2.0, 1.2, 1.0, 1.0)])
+def test_the_slowest_write_is_reported(tmp_path, writes):
+    assert measure(tmp_path, standin(writes=writes))["t_write_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("laggard", ["q", "qb"])
+def test_the_later_node_ends_a_write(tmp_path, laggard):
+    figures = measure(tmp_path, standin(writes=(1.0, 2.4, 1.0, 1.0), laggard=laggard))
+    assert figures["t_write_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+@pytest.mark.parametrize("starts", [(-0.12, -0.03), (-0.03, -0.12)])
+def test_the_lowest_qb_before_a_write_0_is_reported(tmp_path, starts):
+    assert measure(tmp_path, standin(qb_starts=starts))["qb_start_mv"] == pytest.approx(-120, abs=0.5)
+
+
+def test_a_write_that_never_ends_is_printed_as_10_ns(tmp_path):
+    figures = measure(tmp_path, standin(writes=(1.0, None, 1.0, 1.0)))
+    assert figures["t_write_ns"] == pytest.approx(10)
+    assert figures["wrong"] >= 1
+
+
+def test_a_wrong_read_is_an_error(tmp_path):
+    assert measure(tmp_path, standin(read=0.0))["wrong"] == 1
+
+
+def test_a_lost_cell_elsewhere_is_an_error(tmp_path):
+    assert measure(tmp_path, standin(lost=True))["wrong"] == 1
+
+
+def test_a_missing_probe_fails(tmp_path):
+    text = STANDIN.replace("vvc vc 0 {vdd}", "vvc vcc 0 {vdd}")
+    with pytest.raises(SpiceError):
+        measure(tmp_path, standin(), text)
+
+
+def test_a_run_that_prints_no_figure_fails(tmp_path):
+    text = STANDIN.replace("@MEASURES@", "@MEASURES@\necho done")
+    waves = standin()
+    probe_lines = DECKS.measures
+    try:
+        DECKS.measures = lambda *args: [line for line in probe_lines(*args) if not line.startswith("echo t_write_ns")]
+        with pytest.raises(SpiceError, match="t_write_ns"):
+            measure(tmp_path, waves, text)
+    finally:
+        DECKS.measures = probe_lines
