@@ -1,12 +1,15 @@
 * access timing, in seconds from the start of each 10 ns cycle, every edge a ramp of tedge
 * WLIN_B falls at tlead and rises twrite or tread later, and ACC rises tboost after its fall
 * CS rises tsetup after WE and DIN are set, so the column driver never drives WA and WAB together
-* ACC, PD, CSB and CS return trecover after WLIN_B rises
+* CS falls trelease before WLIN_B rises, so WA is low while WL still joins X to the bitline.
+* WA falling after WL has closed leaves QB of a stored 1 near -0.28 V, and a write 0 of that
+* cell in the next cycle then fails.
+* ACC, PD and CSB return trecover after WLIN_B rises
 * After every write, every word line is pulsed for tclear, starting tsettle after that return,
 * with WA and WAB low (CS low) and PD high, to empty X of every cell. This clear is the one
 * exception to one-hot row select.
-.param tcycle=10n tedge=50p tlead=1n twrite=3n tread=5n trecover=0.5n
-.param tboost=0.6n tsettle=1n tclear=1n tsetup=0.3n
+.param tcycle=10n tedge=50p tlead=1n twrite=3n tread=6n trecover=0.5n
+.param trelease=0.8n tboost=0.6n tsettle=1n tclear=1n tsetup=0.3n
 * the word-line driver must take WL to 90 % within twl of the half-way point of WLIN_B, and the
 * column driver WA and WAB to 90 % on a rise and 10 % on a fall within tdrive of that of CS
 .param twl=0.3n tdrive=0.65n
@@ -16,6 +19,7 @@
 .csparam twrite={twrite}
 .csparam tread={tread}
 .csparam trecover={trecover}
+.csparam trelease={trelease}
 .csparam tboost={tboost}
 .csparam tsettle={tsettle}
 .csparam tclear={tclear}

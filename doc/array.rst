@@ -136,29 +136,41 @@ the cycle.
        from a floating VDDB, which shrinks the step or makes it negative
        (design review R5). With the word-line driver at its limit ``twl``
        (0.3 ns) this leaves 0.275 ns.
+   * - 3.2 ns after a write, 6.2 ns after a read
+     - CS falls and the column drivers take WA and WAB low. DOUT of a read
+       is sampled at this edge
+     - ``trelease`` = 0.8 ns
+     - WA must be low while WL still joins X to the bitline. WA falling
+       after WL has closed leaves QB of a stored 1 near -0.28 V, since the
+       charge of MN4 then has nowhere to go, and the write 0 of that cell in
+       the next cycle fails at ss and fs, 1.62 V. With the column driver at
+       its limit ``tdrive`` WA is below 10 % of VDD 0.125 ns before WLIN_B
+       rises. DOUT is enabled by CS, so CS holds it until this edge, 5.2 ns
+       after WLIN_B falls in a read.
    * - 4 ns
      - WLIN_B rises after a write
      - ``twrite`` = 3 ns
      - The write_time rows of signoff/sram.limits.toml allow a 3 ns word-line
        pulse.
-   * - 6 ns
-     - WLIN_B rises after a read, and DOUT is sampled at this edge
-     - ``tread`` = 5 ns
-     - The read_time row allows 5 ns from the rise of WL to the sense output.
-   * - 4.5 ns after a write, 6.5 ns after a read
-     - ACC falls, PD rises, CSB rises and CS falls, and the column returns to
-       its idle rail
+   * - 7 ns
+     - WLIN_B rises after a read
+     - ``tread`` = 6 ns
+     - The read_time row allows 5 ns from the rise of WL to the sense output,
+       and DOUT is held until CS falls ``trelease`` earlier.
+   * - 4.5 ns after a write, 7.5 ns after a read
+     - ACC falls, PD rises and CSB rises, and the column returns to its idle
+       rail
      - ``trecover`` = 0.5 ns
-     - WL is low before PD grounds the bitline. In a read WA is still high,
-       so PD rising under an open word line would write 1 into the row read.
-       ACC then steps VDDB down only after every word line is closed. CS
-       falls here and not with WL, so DOUT holds from the sample to this edge.
+     - WL is low before PD grounds the bitline. In a read of a stored 0, PD
+       rising under an open word line would pull QB towards the grounded
+       bitline. ACC then steps VDDB down only after every word line is
+       closed.
    * - 5.5 ns, after a write only
      - every WLIN_B falls, and the clear starts
      - ``tsettle`` = 1 ns
      - With the column driver at its limit ``tdrive`` (0.65 ns), WA and WAB
-       are below 10 % of VDD by 5.175 ns, and the clear must start at least
-       0.3 ns later (design review D3), that is by 5.475 ns. ACC is low from
+       are below 10 % of VDD by 3.875 ns, and the clear must start at least
+       0.3 ns later (design review D3). ACC is low from
        4.55 ns, which leaves VDDB 0.95 ns to return to VDD before the clear
        draws every word line from it (design review D4).
    * - 6.5 ns, after a write only
@@ -171,8 +183,8 @@ the cycle.
      - start of the next cycle
      - ``tcycle`` = 10 ns
      - With the word-line driver at the fall limit of tests/test_wldriver.py
-       (0.2 ns for 16 cells) every word line is low by about 6.75 ns, 3.25 ns
-       before the next cycle.
+       (0.2 ns for 16 cells) every word line is low by about 6.75 ns after a
+       write and 7.25 ns after a read, 2.75 ns before the next cycle.
 
 After every write, every word line is pulsed with WA and WAB low (every CS
 low) and PD high, so X of every cell is emptied onto the grounded bitline.
@@ -201,3 +213,44 @@ tests/test_coldriver.py``, column driver page).
 
 tests/test_verilog.py runs the Verilog model of the array through this cycle,
 with the edges read from benches/timing.inc.
+
+Consecutive accesses
+~~~~~~~~~~~~~~~~~~~~
+
+benches/rewrite/column.sp runs write 1, read, write 0, write 1 and write 0 of
+row 31 of the extracted sram_32x1 in consecutive cycles, every word line from
+the drawn word-line driver on VDDB = VDD and WA and WAB from the drawn column
+driver, with the other rows holding a checkerboard. benches/rewrite/array.sp
+runs write 1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose
+cells hold a checkerboard. Both are typed out by benches/rewrite/make_decks.py
+with every edge from benches/timing.inc. Each counts the values read or held
+wrong (``wrong``), times every write from the half-way point of WL to both
+storage nodes within 10 % of their rails (``t_write_ns``, 10 ns for a write
+that never gets there) and prints the lowest QB as WL rises for a write 0
+(``qb_start_mv``). Rows of signoff/sram.toml hold them to no wrong value and
+to 3 ns.
+
+As WA falls, the channel and overlap charge of MN4 leaves QB of a stored 1
+below ground, and only leakage restores it. MP1 then has more gate drive
+against the next write 0 of that cell. With WA falling while WL still joins X
+to the bitline, QB starts that write at -90 to -137 mV on the column. The
+write 0 after a read is the slowest, since the release of PD at the start of
+the read leaves the floating bitline, and with it QB, below ground as well.
+
+================================= ======================== =====================
+Row                               Worst                    Where
+================================= ======================== =====================
+rewrite_wrong_corners             0                        every corner
+rewrite_time_corners              1.54 ns                  fs_1v62_85
+rewrite_wrong_mc                  0 in 40 samples          fs_1v62_85
+rewrite_time_mc                   2.32 ns (0.98 to 2.32)   fs_1v62_85, sample 14
+march_wrong                       0                        the four corners
+                                                           at 1.62 V with
+                                                           slow NMOS
+================================= ======================== =====================
+
+The figures are from ``signoff sim signoff/sram.toml rewrite`` and ``signoff
+sim signoff/sram.toml march`` at the change that moved the fall of CS before
+WL. On the array the write 0000 takes at most 1.30 ns (ss_1v62_85), with QB
+at -125 to -154 mV as WL rises. A column run takes 15 to 20 s
+and an array run about 100 s, each on one core.

@@ -60,6 +60,11 @@ an NMOS, and under the kit's mismatch the margin of the PMOS keeper at
 sf_1v62_m40 is only 44 mV. The column periphery page gives the hold margin and
 the reduction of the drawn keeper.
 
+Every write of the study starts from set states, with QB of a stored 1 at
+0 V. In the built column a write 0 in the cycle after a read or a write 1 of
+the same cell starts with QB below ground, left there by the charge of MN4 as
+WA falls, and takes longer. The array page gives those writes.
+
 Hold under mismatch
 ~~~~~~~~~~~~~~~~~~~
 

@@ -52,9 +52,13 @@ The header must carry I_D = I_act + (n - 1) I_idl with at most 80 mV across
 itself, for n = 32. ``orogate size`` measures both currents and the header
 current per micrometre at every corner and sets the finger count, as the
 header sizing page describes. On the 1.5 um finger the header needs
-11.39 um at sf_1v98_m40, so it gets 8 fingers (12.0 um). The 32-row column,
-netlisted with the extracted header, droops by at most 49.4 mV (sf_1v98_85,
-write 1) against the limit of 100 mV. The figures are from::
+11.34 um at sf_1v98_m40, so it gets 8 fingers (12.0 um). The netlist of that
+run, a 32-row column of extracted bitcells, pre-discharge and header cells with
+an estimated rail of 2.079 ohm a row and WA and WAB from the extracted column
+driver, droops by at most 68.4 mV (sf_1v98_m40, write 0) against the limit of
+100 mV. The droop of the extracted sram_32x1, whose rail has 107.6 ohm from
+the header drains to row 31 (column page), is not measured yet. The figures
+are from::
 
     orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98
 

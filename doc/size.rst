@@ -93,16 +93,17 @@ at time 0, so the pattern exists at every corner whether or not the cell holds
 it at DC.
 
 The largest current is the instantaneous peak of the VC source current from
-the start of the WL rise to the start of its fall, with 50 ps input edges. No
-averaging window is used, because no current in that window is shorter than
-the time constant of the rail. The header's linear resistance at the sized
+the start of the WL rise to the start of its fall, with WA and WAB from the
+drawn column driver and 50 ps edges on every other input. No averaging window
+is used, because no current in that window is shorter than the time constant
+of the rail. The header's linear resistance at the sized
 width is 0.3 to 0.5 kohm. The rail holds about 0.2 pF when it is lifted, since
 each cell adds about 4.5 fF of gate of its conducting latch PMOS and 1.5 fF of
-extracted wiring, so the time constant is 60 to 100 ps. At tt_1v80_85 the read
-and write 1 currents stay above half their peak for 0.46 and 0.52 ns, and a
-write 0 at full VDD is a ratioed fight that holds its peak for 2.5 ns of the
-3 ns word line pulse. The coupling spike of the
-WL edge is a few microamperes and is included.
+extracted wiring, so the time constant is 60 to 100 ps. At tt_1v80_85 the VC
+current stays above half its peak for 0.42 ns in a read, 0.24 ns in a write 1
+and 0.31 ns in a write 0, from the first to the last time it is above (the
+size run's access decks at that point, with that span printed). The coupling
+spike of the WL edge is a few microamperes and is included.
 
 Idle current
 ~~~~~~~~~~~~
@@ -158,18 +159,23 @@ and the write 0 of row N - 1 is a separate run. The droop is VDD minus the
 lowest VC at the row N - 1 end of the rail from the start of the WL rise to the
 start of its fall.
 
-The stimuli are sources with 50 ps edges, because the word line and column
-drivers are not built yet. The timing is that of benches/timing.inc.
+WA and WAB come from the extracted column driver, whose CS, WE and DIN are
+sources with 50 ps edges, so the droop window holds the coupling of the WA or
+WAB fall, which comes 0.8 ns before WL falls. WL, PD and CSB are sources with
+50 ps edges, and the word-line driver draws from VDDB, not from the rail. The
+timing is that of benches/timing.inc.
 
-=========================== ================================================
-Time from cycle start       Event
-=========================== ================================================
-0                           CSB falls, PD falls for a read, WA or WAB rises
-1 ns                        WL of row N - 1 rises
-4 ns (write), 6 ns (read)   WL falls
-0.5 ns after WL falls       CSB, PD, WA and WAB return
-10 ns                       end of the cycle
-=========================== ================================================
+============================= ================================================
+Time from cycle start         Event
+============================= ================================================
+0                             CSB falls, PD falls for a read, WE and DIN set
+0.3 ns                        CS rises, and WA or WAB rises
+1 ns                          WL of row N - 1 rises
+3.2 ns (write), 6.2 ns (read) CS falls, and WA or WAB falls
+4 ns (write), 7 ns (read)     WL falls
+0.5 ns after WL falls         CSB and PD return
+10 ns                         end of the cycle
+============================= ================================================
 
 Every run also prints Q and QB of the far row before WL rises and at the end of
 the cycle, and of every idle row at the end. An access bench or column run in
@@ -221,30 +227,36 @@ The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
 The droop column also holds the sense inverter's schematic on BLB and VDD. The
-run took 190 seconds of wall time with ``--jobs 6``, beside other runs on the
+run took 262 seconds of wall time with ``--jobs 7``, beside other runs on the
 same machine, and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 6
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 7
 
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
-worst point          sf_1v98_m40: I_act 179.5 uA, I_idl 1.03 uA, I_D 211.4 uA,
-                     18.56 uA/um, 11.39 um needed
+worst point          sf_1v98_m40: I_act 178.5 uA, I_idl 1.03 uA, I_D 210.4 uA,
+                     18.56 uA/um, 11.34 um needed
 header               8 fingers of 1.5/0.15 um, 12.0 um, over 45 of 45 points
-worst droop          49.4 mV at sf_1v98_85, write 1
-droop at ss, fs, sf  16.7 to 39.2 mV at 1.62 V
-largest I_act        218.5 uA at ff_1v98_m40, write 1
+worst droop          68.4 mV at sf_1v98_m40, write 0
+droop at ss, fs, sf  42.0 to 56.6 mV at 1.62 V
+largest I_act        218.1 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
 The width is set by the access current and by the idle current at -40 C and
 1.98 V, where a stored 1 settles with QB at 0.61 to 0.81 V, the footer
 conducts and the cell draws up to 1.03 uA (sf_1v98_m40). Every stored state is
-kept at every point, ss_1v98_m40 and fs_1v98_m40 included, every access
-completes and no idle cell of the column flips. The per-point table is in
+kept at every point, ss_1v98_m40 and fs_1v98_m40 included, every access from
+the stored states completes and no idle cell of the column flips. Each run
+starts from set states with QB of a stored 1 at 0 V. A write 0 in the cycle
+after a read or a write 1 of the same cell starts with QB below ground and is
+slower, and the array page gives its figures. The per-point table is in
 design/sizing.toml.
+
+The droop of a write 0 is the largest, because the fall of WAB, 0.8 ns before
+WL falls, couples into the rail inside the droop window.
 
 The run before the bitcell was resized (MP1 1.0/0.5, MP2 1.0/0.35, switches
 0.42/0.15) gave 4 fingers over 43 of 45 points, with the stored 1 lost at

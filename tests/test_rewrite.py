@@ -57,14 +57,16 @@ class Wave:
         return " ".join(f"{time:.6g} {level:.6g}" for time, level in self.points)
 
 
-def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, lost=False, laggard="q"):
+def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, lost=False, laggard="q",
+            held=False):
     """Waveforms of write 1, read, write 0, write 1, write 0 of one cell: writes gives the time
     of each from the half-way point of WL to both nodes within 10 % in ns (None: never),
-    qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there last."""
+    qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there last.
+    With held, the cell stores 1 from the start, so the first write 1 changes nothing."""
     cycle, edge, lead = timing("tcycle"), timing("tedge"), timing("tlead")
     opened = {"write": timing("twrite"), "read": timing("tread")}
     operations = DECKS.COLUMN_OPERATIONS
-    wl, q, qb = Wave(0.0), Wave(0.0), Wave(VDD)
+    wl, q, qb = (Wave(0.0), Wave(VDD), Wave(0.0)) if held else (Wave(0.0), Wave(0.0), Wave(VDD))
     dout, other = Wave(0.0), Wave(VDD)
     pending = iter(writes)
     starts = iter(qb_starts)
@@ -83,6 +85,8 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, los
             dout.to(sample + 0.55e-9, 0.0)
             continue
         taken = next(pending)
+        if held and index == 0:
+            continue
         high = bits == "1"
         rising, falling = (q, qb) if high else (qb, q)
         if not high:
@@ -110,9 +114,9 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, los
     return dict(WL=wl.pwl(), Q=q.pwl(), QB=qb.pwl(), DOUT=dout.pwl(), OTHER=other.pwl())
 
 
-def measure(tmp_path, waves, standin_text=STANDIN):
+def measure(tmp_path, waves, standin_text=STANDIN, held=False):
     probe = lambda row, column, node: {"wl": "wl", "q": "q", "qb": "qb"}[node] if row == 0 else f"o{node}"
-    state = {(0, 0): False, (1, 0): True}
+    state = {(0, 0): held, (1, 0): True}
     lines = DECKS.measures(DECKS.COLUMN_OPERATIONS, [(0, 0, 0)], probe, lambda column: "vc",
                            lambda bit: "dout", state)
     deck = fill(standin_text, TIMING=ROOT / "benches" / "timing.inc", MEASURES="\n".join(lines), **waves)
@@ -146,6 +150,12 @@ def test_the_later_node_ends_a_write(tmp_path, laggard):
 @pytest.mark.parametrize("starts", [(-0.12, -0.03), (-0.03, -0.12)])
 def test_the_lowest_qb_before_a_write_0_is_reported(tmp_path, starts):
     assert measure(tmp_path, standin(qb_starts=starts))["qb_start_mv"] == pytest.approx(-120, abs=0.5)
+
+
+def test_a_bit_that_already_holds_its_value_takes_no_time(tmp_path):
+    figures = measure(tmp_path, standin(writes=(None, 1.2, 1.0, 1.0), held=True), held=True)
+    assert figures["wrong"] == 0
+    assert figures["t_write_ns"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_a_write_that_never_ends_is_printed_as_10_ns(tmp_path):

@@ -545,7 +545,8 @@ def test_access_current_against_a_probe_on_a_charged_store(sized, operation):
     deck = case_deck("access_probe.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
                      TWL=f"{{{spec['twl']}}}")
     files = {"timing.inc": size.TIMING.read_text(), "bitcell.spice": leaves["bitcell"],
-             "predischarge.spice": leaves["predischarge"], "load.inc": size.load_include(32, operation)}
+             "predischarge.spice": leaves["predischarge"], "coldriver.spice": leaves["coldriver"],
+             "load.inc": size.load_include(32, operation)}
     figures = parse_figures(run_log(deck, folder / f"probe_{operation}", files),
                             ["peak", "probe_charge", "store_charge"])
     print(f"{operation}: I_act {point[f'i_act_{operation}_ua']:.2f} uA, probe {figures['peak'] * 1e6:.2f} uA; "
@@ -587,7 +588,7 @@ def test_droop_against_a_resistor_header(sized, operation):
     spec = size.OPERATIONS[operation]
     deck = case_deck("droop_resistor.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
                      TWL=f"{{{spec['twl']}}}", FAR="xcol.vc0_31")
-    files = {"timing.inc": size.TIMING.read_text(), "column.spice": column,
+    files = {"timing.inc": size.TIMING.read_text(), "column.spice": column, "coldriver.spice": leaves["coldriver"],
              "column.inc": size.column_include(32, "sram_32x1", operation)}
     second = parse_figures(run_log(deck, folder / f"resistor_{operation}", files), ["droop"])["droop"] * 1e3
     print(f"{operation}: droop {point[f'droop_{operation}_mv']:.1f} mV, resistor header {second:.1f} mV")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from orogate.kit import ROOT
+from orogate.kit import ROOT, limit
 from orogate.layout.verilog import LEAVES, array_model, column_model, leaf_model
 from orogate.netlist import NetlistError, ports, read_leaf
 
@@ -244,7 +244,8 @@ def test_models_pass_verilator_lint(tmp_path):
 
 # the access cycle
 
-EDGES = {"tcycle": 10e-9, "tedge": 50e-12, "tlead": 1e-9, "twrite": 3e-9, "tread": 5e-9, "trecover": 0.5e-9}
+EDGES = {"tcycle": 10e-9, "tedge": 50e-12, "tlead": 1e-9, "twrite": 3e-9, "tread": 6e-9, "trecover": 0.5e-9,
+         "trelease": 0.8e-9}
 SCALE = {"": 1.0, "p": 1e-12, "n": 1e-9}
 TIME = re.compile(r"([0-9]+(?:\.[0-9]+)?)([pn]?)\Z")
 UNIT = 10e-12
@@ -293,8 +294,13 @@ def broken_rules(times):
         "setup": times["tsetup"] + half + times["tdrive"] <= times["tlead"],
         # ACC after WL has settled, and inside the shortest word line
         "boost": half + times["twl"] <= times["tboost"] < times["twrite"] - times["tedge"],
+        # WA below 10 % 0.1 ns before WLIN_B rises, so WL still holds X at the bitline as WA falls
+        "release": times["trelease"] >= half + times["tdrive"] + 0.1e-9,
+        # the sampled DOUT is held by CS at least as long as the read_time row allows
+        "sample": times["tread"] - times["trelease"] >= limit("read_time", "max") * 1e-9,
         # the clear 0.3 ns after WA and WAB are below 10 % and after ACC has fallen
-        "clear": times["tsettle"] >= half + times["tdrive"] + 0.3e-9 and times["tsettle"] >= times["tedge"] + 0.3e-9,
+        "clear": (times["trelease"] + times["trecover"] + times["tsettle"] >= half + times["tdrive"] + 0.3e-9
+                  and times["tsettle"] >= times["tedge"] + 0.3e-9),
         "write cycle": returned + times["tsettle"] + times["tclear"] + times["trecover"] <= times["tcycle"],
         "read cycle": times["tlead"] + times["tread"] + times["trecover"] + times["tedge"] <= times["tcycle"],
     }
@@ -305,9 +311,10 @@ def test_cycle_orders_its_edges():
     assert broken_rules(cycle()) == []
 
 
-@pytest.mark.parametrize("change, rule", [({"tsettle": 0.4e-9}, "clear"), ({"tboost": 0.1e-9}, "boost"),
+@pytest.mark.parametrize("change, rule", [({"tboost": 0.1e-9}, "boost"),
                                           ({"tsetup": 0.5e-9}, "setup"), ({"tclear": 5e-9}, "write cycle"),
-                                          ({"tdrive": 0.7e-9}, "clear")])
+                                          ({"tdrive": 0.8e-9}, "release"), ({"trelease": 0.7e-9}, "release"),
+                                          ({"tread": 5.5e-9}, "sample"), ({"tsettle": 0.2e-9}, "clear")])
 def test_edges_that_break_the_cycle_are_found(change, rule):
     assert rule in broken_rules(dict(cycle(), **change))
 

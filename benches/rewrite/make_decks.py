@@ -10,10 +10,11 @@ ARRAY_ROWS = 16
 ARRAY_COLUMNS = 16
 WORD = 4
 
-# CS and every other return of an access, from the start of its cycle
-RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
-CS_FALL = RETURN
+# edges of an access from the start of its cycle: WLIN_B rising, CS falling before it, and the
+# return of PD and CSB
 WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
+CS_FALL = {"write": "tlead+twrite-trelease", "read": "tlead+tread-trelease"}
+RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
 CLEAR = "tlead+twrite+trecover+tsettle"
 
 
@@ -121,11 +122,18 @@ def measures(operations, cells, probe, vc, dout, start_state):
             lines.append(f"let second = {apart[1]}")
             lines.append("let apart = (first gt second) * first + (first le second) * second")
             lines.append(f"meas tran apart_{name} find apart at=$&stop")
+            # the last time step still apart, then the crossing between it and the next step
+            lines.append(f"let last = vecmax(time * (time ge wl_{name}) * (time le stop) * (apart gt 0))")
+            lines.append("let taken = 0")
             lines.append(f"if apart_{name} gt 0")
             lines.append("  let taken = 10n")
             lines.append("else")
-            lines.append(f"  meas tran done_{name} when apart=0 cross=LAST from=$&wl_{name} to=$&stop")
-            lines.append(f"  let taken = done_{name} - wl_{name}")
+            lines.append("  if last gt 0")
+            lines.append("    let next = vecmin(time + (time le last))")
+            lines.append(f"    meas tran before_{name} find apart at=$&last")
+            lines.append(f"    meas tran after_{name} find apart at=$&next")
+            lines.append(f"    let taken = last + (next - last) * before_{name} / (before_{name} - after_{name}) - wl_{name}")
+            lines.append("  end")
             lines.append("end")
             lines.append("if taken gt worst")
             lines.append("  let worst = taken")

@@ -33,7 +33,7 @@ HEADER_DROP = 0.08
 PARTIAL = ROOT / "build" / "size" / "sizing.toml"
 SOURCES = ("design/cells.toml", "cells/bitcell.tcl", "cells/bitcell.spice", "cells/predischarge.tcl",
            "cells/predischarge.spice", "cells/header.tcl", "cells/draw.tcl", "cells/sense.spice",
-           "benches/timing.inc")
+           "cells/coldriver.tcl", "benches/timing.inc", "benches/size/access.inc")
 
 # stored is the far row's state before the access, written its state after it
 OPERATIONS = {
@@ -369,16 +369,17 @@ def access_run(process, vdd, temps, rows, operation, leaves, folder):
     files = {"timing.inc": TIMING.read_text(), "access.inc": bench("access.inc"),
              "operation.inc": operation_include(operation),
              "bitcell.spice": leaves["bitcell"], "predischarge.spice": leaves["predischarge"],
+             "coldriver.spice": leaves["coldriver"],
              "load.inc": load_include(rows, operation)}
     return parse_access(run_log(deck, folder, files), temps)
 
 
-def droop_run(process, vdd, temps, rows, operation, column, folder):
+def droop_run(process, vdd, temps, rows, operation, column, driver, folder):
     """Droop at the far end of the rail for one operation of the far row."""
     deck = fill(bench("column.sp"), LIB=lib_line(process), VDD=f"{vdd:g}", TEMPS=temperature_list(temps),
                 FAR=f"xcol.vc0_{rows - 1}", ROWS=" ".join(str(row) for row in range(rows)))
     files = {"timing.inc": TIMING.read_text(), "access.inc": bench("access.inc"),
-             "operation.inc": operation_include(operation), "column.spice": column,
+             "operation.inc": operation_include(operation), "column.spice": column, "coldriver.spice": driver,
              "column.inc": column_include(rows, f"sram_{rows}x1", operation)}
     return parse_droop(run_log(deck, folder, files), temps, rows)
 
@@ -483,7 +484,7 @@ def extracted_leaf(cell, folder=EXTRACTED):
     return leaf, None
 
 
-def ensure_extracted(cells=("bitcell", "predischarge"), folder=EXTRACTED):
+def ensure_extracted(cells=("bitcell", "predischarge", "coldriver"), folder=EXTRACTED):
     """Draw the cells where their GDS is out of date and extract where the netlist is.
     A netlist that is up to date but unusable is extracted once more."""
     tool(["make", "-s"] + [f"build/gds/{cell}.gds" for cell in cells], ROOT, "make of " + ", ".join(cells))
@@ -803,7 +804,7 @@ def size(rows, processes, supplies, temps, jobs, folder):
     }, rail_ohms=rail)
 
     runs = {((process, vdd), operation): partial(
-                droop_run, process, vdd, temps, rows, operation, column,
+                droop_run, process, vdd, temps, rows, operation, column, leaves["coldriver"],
                 folder / "confirm" / pair_name(process, vdd) / operation)
             for process, vdd in pairs for operation in OPERATIONS}
     confirmed = run_all("confirm", jobs, runs, len(temps))

@@ -6,6 +6,7 @@
 .include timing.inc
 .include bitcell.spice
 .include predischarge.spice
+.include coldriver.spice
 .param wa_on=@WA_ON@ wab_on=@WAB_ON@ pd_low=@PD_LOW@ twl=@TWL@
 .param wlend={tlead+twl}
 .csparam wlend={wlend}
@@ -15,10 +16,14 @@ rprobe store vc 1
 vload vload 0 {vdd}
 vdda vdda 0 {vdd}
 
-* WA, WAB and PD settle in the first edge and hold past the fall of WL
+* PD settles in the first edge and holds past the fall of WL, and WA or WAB come from the
+* drawn column driver, whose CS falls trelease before WL
 vwl wl 0 pwl(0 0 {tlead} 0 {tlead+tedge} {vdd} {wlend} {vdd} {wlend+tedge} 0)
-vwa wa 0 pwl(0 0 {tedge} {wa_on*vdd})
-vwab wab 0 pwl(0 0 {tedge} {wab_on*vdd})
+vdrive drive 0 {vdd}
+vcs cs 0 pwl(0 0 {tsetup} 0 {tsetup+tedge} {vdd} {wlend-trelease} {vdd} {wlend-trelease+tedge} 0)
+vwe we 0 {(1-pd_low)*vdd}
+vdin din 0 {wa_on*vdd}
+xdrive cs we din 0 dout wa wab drive 0 coldriver
 vpd pd 0 pwl(0 {vdd} {tedge} {(1-pd_low)*vdd})
 
 xacc blb wl wa wab vc vdda 0 bitcell

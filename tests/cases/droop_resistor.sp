@@ -5,6 +5,7 @@
 .temp @TEMP@
 .include timing.inc
 .include column.spice
+.include coldriver.spice
 .param wa_on=@WA_ON@ wab_on=@WAB_ON@ pd_low=@PD_LOW@ twl=@TWL@
 .param wlend={tlead+twl}
 .csparam wlend={wlend}
@@ -12,8 +13,11 @@
 vdda vdda 0 {vdd}
 vwloff wloff 0 0
 vwl wl 0 pwl(0 0 {tlead} 0 {tlead+tedge} {vdd} {wlend} {vdd} {wlend+tedge} 0)
-vwa wa 0 pwl(0 0 {tedge} {wa_on*vdd})
-vwab wab 0 pwl(0 0 {tedge} {wab_on*vdd})
+vdrive drive 0 {vdd}
+vcs cs 0 pwl(0 0 {tsetup} 0 {tsetup+tedge} {vdd} {wlend-trelease} {vdd} {wlend-trelease+tedge} 0)
+vwe we 0 {(1-pd_low)*vdd}
+vdin din 0 {wa_on*vdd}
+xdrive cs we din 0 dout wa wab drive 0 coldriver
 vpd pd 0 pwl(0 {vdd} {tedge} {(1-pd_low)*vdd})
 vcsb csb 0 0
 .include column.inc

@@ -57,27 +57,28 @@ module array_tb;
     end
   endfunction
 
-  // One cycle of benches/timing.inc. A label prints DOUT as WLIN_B rises, and a write ends
-  // with the clear of every row.
+  // One cycle of benches/timing.inc. A label prints DOUT as CS falls, and a write ends with
+  // the clear of every row.
   task access(input [8*8-1:0] label, input [`ROWS-1:0] rows, input [`WORDS-1:0] groups,
               input write, input [`WORD-1:0] data, input level);
     begin
       start = $time;
       for (index = 0; index < `COLUMNS; index = index + 1)
         csb[index] = !groups[index / `WORD] || stuck[index];
-      cs = groups & {`WORDS{select}};
       {we, din, pd} = {write, data, level};
-      #`TLEAD wlin_b = ~rows;
+      #`TSETUP cs = groups & {`WORDS{select}};
+      #(`TLEAD - `TSETUP) wlin_b = ~rows;
       if (write)
-        #`TWRITE;
+        #(`TWRITE - `TRELEASE);
       else
-        #`TREAD;
+        #(`TREAD - `TRELEASE);
       shown_row = lowest(rows);
       shown_group = lowest(groups);
       if (label != 0)
         $display("%0s %0d %0d %b", label, shown_row, shown_group, dout);
-      wlin_b = ~0;
-      #`TRECOVER {cs, csb, pd} = {{`WORDS{1'b0}}, {`COLUMNS{1'b1}}, 1'b1};
+      cs = 0;
+      #`TRELEASE wlin_b = ~0;
+      #`TRECOVER {csb, pd} = {{`COLUMNS{1'b1}}, 1'b1};
       if (write) begin
         #`TSETTLE wlin_b = 0;
         #`TCLEAR wlin_b = ~0;
