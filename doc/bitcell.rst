@@ -228,8 +228,10 @@ Case                                     Figure                                 
 stored 1 under mismatch, ff_1v98_m40,    2 of 2560 lost; first flip of 128 cells at   ``orogate study``
 VC = VDD (header held on)                between 1.31 and 1.47 times the kit's
                                          mismatch (seed 1)
-leakage reduction at tt_1v80_85          1.272 with the NMOS 0.42/16 keeper; no       ``orogate keeper``
-                                         keeper or cell tried reaches 1.5
+leakage reduction at tt_1v80_85          1.272 on a checkerboard column with the      ``orogate keeper``
+                                         NMOS 0.42/16 keeper, lower on a column
+                                         storing all 0; no keeper or cell tried
+                                         reaches 1.5
 flip level at fs_1v98_m40 (crossing)     1 of 128 cells undecided, 47 mV least over   ``orogate study``
                                          the other 127
 ======================================== ============================================ ==============================
@@ -252,7 +254,11 @@ stored value sends 15.97 pA into them at VC = 1.8 V and still 12.55 pA at
 through X into the grounded BLB, and that leakage falls little with the drain
 voltage. The ratio reaches 1.5 only near VC = 0.8 V (benches/study/leak_parts.sp,
 column periphery page). That page gives the keeper and cell candidates and the
-three best attempts at both figures.
+three best attempts at both figures. The leakage of a stored 0 falls less with the
+rail than that of a stored 1. One extracted cell draws 7.55 pA at VC = 1.8 V
+and 6.71 pA at 1.24 V storing 0, against 8.42 and 5.84 pA storing 1 (a copy of
+that bench printing each cell's current), so a column storing all 0 reduces
+less than the checkerboard of the 1.272.
 
 Sizing study
 ------------
