@@ -8,7 +8,7 @@
 * After every write, every word line is pulsed for tclear, starting tsettle after that return,
 * with WA and WAB low (CS low) and PD high, to empty X of every cell. This clear is the one
 * exception to one-hot row select.
-.param tcycle=10n tedge=50p tlead=1n twrite=3n tread=6n trecover=0.5n
+.param tcycle=10n tedge=50p tlead=1n twrite=3n tread=6.5n trecover=0.5n
 .param trelease=0.8n tboost=0.6n tsettle=1n tclear=1n tsetup=0.3n
 * the word-line driver must take WL to 90 % within twl of the half-way point of WLIN_B, and the
 * column driver WA and WAB to 90 % on a rise and 10 % on a fall within tdrive of that of CS

@@ -136,7 +136,7 @@ the cycle.
        from a floating VDDB, which shrinks the step or makes it negative
        (design review R5). With the word-line driver at its limit ``twl``
        (0.3 ns) this leaves 0.275 ns.
-   * - 3.2 ns after a write, 6.2 ns after a read
+   * - 3.2 ns after a write, 6.7 ns after a read
      - CS falls and the column drivers take WA and WAB low. DOUT of a read
        is sampled at this edge
      - ``trelease`` = 0.8 ns
@@ -145,19 +145,21 @@ the cycle.
        charge of MN4 then has nowhere to go, and the write 0 of that cell in
        the next cycle fails at ss and fs, 1.62 V. With the column driver at
        its limit ``tdrive`` WA is below 10 % of VDD 0.125 ns before WLIN_B
-       rises. DOUT is enabled by CS, so CS holds it until this edge, 5.2 ns
+       rises. DOUT is enabled by CS, so CS holds it until this edge, 5.7 ns
        after WLIN_B falls in a read.
    * - 4 ns
      - WLIN_B rises after a write
      - ``twrite`` = 3 ns
      - The write_time rows of signoff/sram.limits.toml allow a 3 ns word-line
        pulse.
-   * - 7 ns
+   * - 7.5 ns
      - WLIN_B rises after a read
-     - ``tread`` = 6 ns
-     - The read_time row allows 5 ns from the rise of WL to the sense output,
-       and DOUT is held until CS falls ``trelease`` earlier.
-   * - 4.5 ns after a write, 7.5 ns after a read
+     - ``tread`` = 6.5 ns
+     - The read_time row allows 5 ns from the rise of WL to DOUT. With the
+       word-line driver at its limit ``twl`` and 0.3 ns for DOUT to reach its
+       rail, DOUT must be held 5.6 ns after WLIN_B falls, and CS falls
+       ``trelease`` before WLIN_B rises.
+   * - 4.5 ns after a write, 8 ns after a read
      - ACC falls, PD rises and CSB rises, and the column returns to its idle
        rail
      - ``trecover`` = 0.5 ns
@@ -184,7 +186,7 @@ the cycle.
      - ``tcycle`` = 10 ns
      - With the word-line driver at the fall limit of tests/test_wldriver.py
        (0.2 ns for 16 cells) every word line is low by about 6.75 ns after a
-       write and 7.25 ns after a read, 2.75 ns before the next cycle.
+       write and 7.75 ns after a read, 2.25 ns before the next cycle.
 
 After every write, every word line is pulsed with WA and WAB low (every CS
 low) and PD high, so X of every cell is emptied onto the grounded bitline.
@@ -217,18 +219,20 @@ with the edges read from benches/timing.inc.
 Consecutive accesses
 ~~~~~~~~~~~~~~~~~~~~
 
-benches/rewrite/column.sp runs write 1, read, write 0, write 1 and write 0 of
-row 31 of the extracted sram_32x1 in consecutive cycles, every word line from
-the drawn word-line driver on VDDB = VDD and WA and WAB from the drawn column
-driver, with the other rows holding a checkerboard. benches/rewrite/array.sp
-runs write 1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose
-cells hold a checkerboard. Both are typed out by benches/rewrite/make_decks.py
-with every edge from benches/timing.inc. Each counts the values read or held
-wrong (``wrong``), times every write from the half-way point of WL to both
-storage nodes within 10 % of their rails (``t_write_ns``, 10 ns for a write
-that never gets there) and prints the lowest QB as WL rises for a write 0
-(``qb_start_mv``). Rows of signoff/sram.toml hold them to no wrong value and
-to 3 ns.
+benches/rewrite/column.sp runs write 1, read, write 0, write 1, write 0 and
+read of row 31 of the extracted sram_32x1 in consecutive cycles, every word
+line from the drawn word-line driver on VDDB = VDD and WA and WAB from the
+drawn column driver, with the other rows holding a checkerboard.
+benches/rewrite/pump.sp runs eight writes 1 of row 31 and then a write 0 of
+row 30, which holds 1, on the same column. benches/rewrite/array.sp runs write
+1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose cells hold a
+checkerboard. All three are typed out by benches/rewrite/make_decks.py with
+every edge from benches/timing.inc. Each counts the values read or held wrong
+(``wrong``), the accessed cells after every access and every other cell at the
+end, times every write from the half-way point of WL to both storage nodes
+within 10 % of their rails (``t_write_ns``, 10 ns for a write that never gets
+there) and prints the lowest QB as WL rises for a write 0 (``qb_start_mv``).
+Rows of signoff/sram.toml hold them to no wrong value and to 3 ns.
 
 As WA falls, the channel and overlap charge of MN4 leaves QB of a stored 1
 below ground, and only leakage restores it. MP1 then has more gate drive
@@ -236,6 +240,13 @@ against the next write 0 of that cell. With WA falling while WL still joins X
 to the bitline, QB starts that write at -90 to -137 mV on the column. The
 write 0 after a read is the slowest, since the release of PD at the start of
 the read leaves the floating bitline, and with it QB, below ground as well.
+
+Idle cells of the accessed column are not covered by that edge. Every word
+line that closes with WA and WAB low, as in the clear after each write, leaves
+X near -0.27 V, and each later rise of WA shares that charge onto QB of the
+idle stored 1s of the column. After eight writes 1 of row 31, QB of row 30
+starts its write 0 at -0.21 to -0.23 V, and the write is lost at ss_1v62_85
+and fs_1v62_85 (design review G2). The pump rows stay on signoff/pending.
 
 ================================= ======================== =====================
 Row                               Worst                    Where
@@ -247,10 +258,14 @@ rewrite_time_mc                   2.32 ns (0.98 to 2.32)   fs_1v62_85, sample 14
 march_wrong                       0                        the four corners
                                                            at 1.62 V with
                                                            slow NMOS
+pump_wrong                        1, missed                ss_1v62_85 and
+                                                           fs_1v62_85
+pump_time                         10 ns, missed (1.74 and  ss_1v62_85 and
+                                  1.80 ns at -40 C)        fs_1v62_85
 ================================= ======================== =====================
 
-The figures are from ``signoff sim signoff/sram.toml rewrite`` and ``signoff
-sim signoff/sram.toml march`` at the change that moved the fall of CS before
-WL. On the array the write 0000 takes at most 1.30 ns (ss_1v62_85), with QB
-at -125 to -154 mV as WL rises. A column run takes 15 to 20 s
-and an array run about 100 s, each on one core.
+The figures are from ``signoff sim signoff/sram.toml`` with the benches
+rewrite, pump and march, at the change that held DOUT for 6.5 ns. On the array
+the write 0000 takes at most 1.26 ns (ss_1v62_85), with QB at -125 to -152 mV as WL
+rises. A column run takes 15 to 20 s and an array run about 100 s, each on one
+core.

@@ -171,8 +171,8 @@ Time from cycle start         Event
 0                             CSB falls, PD falls for a read, WE and DIN set
 0.3 ns                        CS rises, and WA or WAB rises
 1 ns                          WL of row N - 1 rises
-3.2 ns (write), 6.2 ns (read) CS falls, and WA or WAB falls
-4 ns (write), 7 ns (read)     WL falls
+3.2 ns (write), 6.7 ns (read) CS falls, and WA or WAB falls
+4 ns (write), 7.5 ns (read)   WL falls
 0.5 ns after WL falls         CSB and PD return
 10 ns                         end of the cycle
 ============================= ================================================
@@ -227,12 +227,12 @@ The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
 The droop column also holds the sense inverter's schematic on BLB and VDD. The
-run took 262 seconds of wall time with ``--jobs 7``, beside other runs on the
+run took 225 seconds of wall time with ``--jobs 6``, beside other runs on the
 same machine, and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 7
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 6
 
 ==================== ===========================================================
 Figure               Value

@@ -35,9 +35,9 @@ def edge_time(expression):
     return eval(expression, {}, {name: timing(name) for name in names})
 
 
-def test_committed_decks_are_those_of_the_generator():
-    assert (BENCHES / "column.sp").read_text() == DECKS.column_deck()
-    assert (BENCHES / "array.sp").read_text() == DECKS.array_deck()
+@pytest.mark.parametrize("name", ["column.sp", "pump.sp", "array.sp"])
+def test_committed_decks_are_those_of_the_generator(name):
+    assert (BENCHES / name).read_text() == DECKS.DECKS[name]()
 
 
 # the stand-in: one accessed cell with ideal waveforms and one other cell storing 1
@@ -57,12 +57,14 @@ class Wave:
         return " ".join(f"{time:.6g} {level:.6g}" for time, level in self.points)
 
 
-def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, lost=False, laggard="q",
-            held=False):
-    """Waveforms of write 1, read, write 0, write 1, write 0 of one cell: writes gives the time
-    of each from the half-way point of WL to both nodes within 10 % in ns (None: never),
-    qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there last.
-    With held, the cell stores 1 from the start, so the first write 1 changes nothing."""
+def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=False, upset=False, lost=False,
+            laggard="q", held=False):
+    """Waveforms of write 1, read, write 0, write 1, write 0 and read of one cell: writes gives
+    the time of each write from the half-way point of WL to both nodes within 10 % in ns (None:
+    never), qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there
+    last. DOUT gives the stored value at each read, the opposite in the first with wrong_read,
+    and upset flips the cell after the sample of the first read. With held, the cell stores 1
+    from the start, so the first write 1 changes nothing."""
     cycle, edge, lead = timing("tcycle"), timing("tedge"), timing("tlead")
     opened = {"write": timing("twrite"), "read": timing("tread")}
     operations = DECKS.COLUMN_OPERATIONS
@@ -70,7 +72,8 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, los
     dout, other = Wave(0.0), Wave(VDD)
     pending = iter(writes)
     starts = iter(qb_starts)
-    for index, (kind, bits) in enumerate(operations):
+    reads = 0
+    for index, (kind, bits, _) in enumerate(operations):
         start = index * cycle
         middle = start + lead + edge / 2
         wl.hold(start + lead)
@@ -79,16 +82,24 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, los
         wl.to(start + lead + opened[kind] + edge, 0.0)
         if kind == "read":
             sample = start + edge_time(DECKS.CS_FALL["read"])
+            stored = q.points[-1][1] > VDD / 2
+            shown = stored != (wrong_read and reads == 0)
             dout.hold(sample - 0.5e-9)
-            dout.to(sample - 0.45e-9, read)
+            dout.to(sample - 0.45e-9, VDD if shown else 0.0)
             dout.hold(sample + 0.5e-9)
             dout.to(sample + 0.55e-9, 0.0)
+            if upset and reads == 0:
+                q.hold(sample + 0.5e-9)
+                q.to(sample + 0.6e-9, VDD - q.points[-1][1])
+                qb.hold(sample + 0.5e-9)
+                qb.to(sample + 0.6e-9, VDD - qb.points[-1][1])
+            reads += 1
             continue
         taken = next(pending)
         if held and index == 0:
             continue
         high = bits == "1"
-        rising, falling = (q, qb) if high else (qb, q)
+        rising = q if high else qb
         if not high:
             qb.hold(start + lead - 0.2e-9)
             qb.to(start + lead - 0.1e-9, next(starts))
@@ -115,9 +126,9 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), read=VDD, los
 
 
 def measure(tmp_path, waves, standin_text=STANDIN, held=False):
-    probe = lambda row, column, node: {"wl": "wl", "q": "q", "qb": "qb"}[node] if row == 0 else f"o{node}"
-    state = {(0, 0): held, (1, 0): True}
-    lines = DECKS.measures(DECKS.COLUMN_OPERATIONS, [(0, 0, 0)], probe, lambda column: "vc",
+    probe = lambda row, column, node: {"wl": "wl", "q": "q", "qb": "qb"}[node] if row == 31 else f"o{node}"
+    state = {(31, 0): held, (1, 0): True}
+    lines = DECKS.measures(DECKS.COLUMN_OPERATIONS, lambda row: [(row, 0, 0)], probe, lambda column: "vc",
                            lambda bit: "dout", state)
     deck = fill(standin_text, TIMING=ROOT / "benches" / "timing.inc", MEASURES="\n".join(lines), **waves)
     return parse_figures(run_log(deck, tmp_path), FIGURES)
@@ -165,7 +176,20 @@ def test_a_write_that_never_ends_is_printed_as_10_ns(tmp_path):
 
 
 def test_a_wrong_read_is_an_error(tmp_path):
-    assert measure(tmp_path, standin(read=0.0))["wrong"] == 1
+    assert measure(tmp_path, standin(wrong_read=True))["wrong"] == 1
+
+
+def test_a_cell_upset_by_a_read_is_an_error(tmp_path):
+    # the write 0 that follows finds the 0 already there
+    figures = measure(tmp_path, standin(upset=True))
+    assert figures["wrong"] == 1
+
+
+def test_a_node_named_vdd_does_not_stand_in_for_the_supply(tmp_path):
+    # after tran a node vdd shadows a vector of that name, so the decks keep the supply as supply
+    text = STANDIN.replace("vvc vc 0 {vdd}", "vvc vc 0 {vdd}\nvvdd vdd 0 {vdd}")
+    figures = measure(tmp_path, standin(writes=(1.0, 1.5, 1.0, 2.5)), text)
+    assert figures["t_write_ns"] == pytest.approx(2.5, abs=0.01)
 
 
 def test_a_lost_cell_elsewhere_is_an_error(tmp_path):

@@ -244,7 +244,7 @@ def test_models_pass_verilator_lint(tmp_path):
 
 # the access cycle
 
-EDGES = {"tcycle": 10e-9, "tedge": 50e-12, "tlead": 1e-9, "twrite": 3e-9, "tread": 6e-9, "trecover": 0.5e-9,
+EDGES = {"tcycle": 10e-9, "tedge": 50e-12, "tlead": 1e-9, "twrite": 3e-9, "tread": 6.5e-9, "trecover": 0.5e-9,
          "trelease": 0.8e-9}
 SCALE = {"": 1.0, "p": 1e-12, "n": 1e-9}
 TIME = re.compile(r"([0-9]+(?:\.[0-9]+)?)([pn]?)\Z")
@@ -296,8 +296,9 @@ def broken_rules(times):
         "boost": half + times["twl"] <= times["tboost"] < times["twrite"] - times["tedge"],
         # WA below 10 % 0.1 ns before WLIN_B rises, so WL still holds X at the bitline as WA falls
         "release": times["trelease"] >= half + times["tdrive"] + 0.1e-9,
-        # the sampled DOUT is held by CS at least as long as the read_time row allows
-        "sample": times["tread"] - times["trelease"] >= limit("read_time", "max") * 1e-9,
+        # DOUT is sampled as CS falls: WL at half within twl of WLIN_B, then the read_time row's
+        # allowance to DOUT at half, and 0.3 ns for DOUT to reach its rail
+        "sample": times["tread"] - times["trelease"] >= times["twl"] + limit("read_time", "max") * 1e-9 + 0.3e-9,
         # the clear 0.3 ns after WA and WAB are below 10 % and after ACC has fallen
         "clear": (times["trelease"] + times["trecover"] + times["tsettle"] >= half + times["tdrive"] + 0.3e-9
                   and times["tsettle"] >= times["tedge"] + 0.3e-9),
@@ -314,7 +315,7 @@ def test_cycle_orders_its_edges():
 @pytest.mark.parametrize("change, rule", [({"tboost": 0.1e-9}, "boost"),
                                           ({"tsetup": 0.5e-9}, "setup"), ({"tclear": 5e-9}, "write cycle"),
                                           ({"tdrive": 0.8e-9}, "release"), ({"trelease": 0.7e-9}, "release"),
-                                          ({"tread": 5.5e-9}, "sample"), ({"tsettle": 0.2e-9}, "clear")])
+                                          ({"tread": 6e-9}, "sample"), ({"trelease": 1e-9}, "sample"), ({"tsettle": 0.2e-9}, "clear")])
 def test_edges_that_break_the_cycle_are_found(change, rule):
     assert rule in broken_rules(dict(cycle(), **change))
 

@@ -1,5 +1,5 @@
-"""Types out benches/rewrite/column.sp and benches/rewrite/array.sp: runs of accesses of one
-cell or word in consecutive cycles, with every edge taken from benches/timing.inc."""
+"""Types out the decks of benches/rewrite: runs of accesses of sram_32x1 and sram_16x16 in
+consecutive cycles, with every edge taken from benches/timing.inc."""
 
 import sys
 from pathlib import Path
@@ -32,7 +32,7 @@ class Signal:
             self.points.append((start, high))
 
     def source(self, node):
-        level = lambda high: "{vdd}" if high else "0"
+        level = lambda high: "{supply}" if high else "0"
         fields = [f"0 {level(self.points[0][1])}"]
         for (start, high), (_, was) in zip(self.points[1:], self.points):
             fields.append(f"{{{start}}} {level(was)} {{{start}+tedge}} {level(high)}")
@@ -47,16 +47,16 @@ def at(index, offset):
     return f"{cycle_start(index)}+{offset}"
 
 
-def schedule(operations, rows, accessed, columns, word_columns):
-    """The input signals of a run of operations on one row and one word, each a pair of the
-    kind (read or write) and the written bits."""
+def schedule(operations, rows, columns, word_columns):
+    """The input signals of a run of operations on one word of its row, each the kind (read or
+    write), the written bits and the row."""
     wlin = [Signal(f"wlin_b{row}", True) for row in range(rows)]
     csb = [Signal(f"csb{column}", True) for column in range(columns)]
     cs = Signal("cs", False)
     pd = Signal("pd", True)
     we = Signal("we", False)
     din = [Signal(f"din{bit}", False) for bit in range(len(word_columns))]
-    for index, (kind, bits) in enumerate(operations):
+    for index, (kind, bits, accessed) in enumerate(operations):
         write = kind == "write"
         for column in word_columns:
             csb[column].set(at(index, "0"), False)
@@ -83,25 +83,27 @@ def checkerboard(row, column):
     return (row + column) % 2 == 0
 
 
-def measures(operations, cells, probe, vc, dout, start_state):
-    """The control lines that count wrong values, time every write of the accessed cells and
-    find the lowest QB before each write 0. cells lists (row, column, bit) of the accessed
-    word; probe gives the flat name of a cell's node and vc that of its column's rail."""
-    lines = ["let half = vdd / 2", "let wrong = 0", "let worst = 0", "let lowest = vdd"]
+def measures(operations, word, probe, vc, dout, start_state):
+    """The control lines that count wrong values, time every write and find the lowest QB
+    before each write 0. word gives (row, column, bit) of each cell of the word accessed in a
+    row, probe the flat name of a cell's node and vc that of its column's rail."""
+    lines = ["let half = supply / 2", "let wrong = 0", "let worst = 0", "let lowest = supply"]
     stored = dict(start_state)
-    for index, (kind, bits) in enumerate(operations):
-        lines.append(f"* cycle {index}: {kind} {bits}")
+    for index, (kind, bits, accessed) in enumerate(operations):
+        lines.append(f"* cycle {index}: {kind} {bits} row {accessed}")
+        lines.append(f"let stop = {index + 1} * tcycle")
+        cells = word(accessed)
         if kind == "read":
             lines.append(f"let sample = {index} * tcycle + {CS_FALL[kind]} - tedge")
             for row, column, bit in cells:
+                value = stored[row, column]
                 lines.append(f"meas tran dout_{index}_{bit} find v({dout(bit)}) at=$&sample")
-                expect = "gt" if stored[row, column] else "lt"
-                lines.append(f"if not(dout_{index}_{bit} {expect} half)")
+                lines.append(f"if not(dout_{index}_{bit} {'gt' if value else 'lt'} half)")
                 lines.append("  let wrong = wrong + 1")
                 lines.append("end")
+                lines += kept(f"{index}_{row}_{column}", probe(row, column, "q"), vc(column), value)
             continue
         lines.append(f"let start = {index} * tcycle")
-        lines.append(f"let stop = {index + 1} * tcycle")
         lines.append(f"let opened = {index} * tcycle + tlead")
         for row, column, bit in cells:
             value = bits[bit] == "1"
@@ -122,59 +124,67 @@ def measures(operations, cells, probe, vc, dout, start_state):
             lines.append(f"let second = {apart[1]}")
             lines.append("let apart = (first gt second) * first + (first le second) * second")
             lines.append(f"meas tran apart_{name} find apart at=$&stop")
-            # the last time step still apart, then the crossing between it and the next step
+            # the last time step still apart, then the crossing between it and the next step;
+            # a write that is not found done stays at 10 ns
             lines.append(f"let last = vecmax(time * (time ge wl_{name}) * (time le stop) * (apart gt 0))")
-            lines.append("let taken = 0")
-            lines.append(f"if apart_{name} gt 0")
-            lines.append("  let taken = 10n")
-            lines.append("else")
+            lines.append("let taken = 10n")
+            lines.append(f"if apart_{name} le 0")
             lines.append("  if last gt 0")
             lines.append("    let next = vecmin(time + (time le last))")
             lines.append(f"    meas tran before_{name} find apart at=$&last")
             lines.append(f"    meas tran after_{name} find apart at=$&next")
             lines.append(f"    let taken = last + (next - last) * before_{name} / (before_{name} - after_{name}) - wl_{name}")
+            lines.append("  else")
+            # a bit that already holds the written value takes no time
+            lines.append("    let taken = 0")
             lines.append("  end")
             lines.append("end")
             lines.append("if taken gt worst")
             lines.append("  let worst = taken")
             lines.append("end")
-            lines.append(f"meas tran q_{name} find v({q}) at=$&stop")
-            lines.append(f"meas tran vc_{name} find v({rail}) at=$&stop")
-            expect = "gt" if value else "lt"
-            lines.append(f"if not(q_{name} {expect} vc_{name} / 2)")
-            lines.append("  let wrong = wrong + 1")
-            lines.append("end")
+            lines += kept(name, q, rail, value)
             stored[row, column] = value
     lines.append("* every other cell keeps its value")
     lines.append(f"let stop = {len(operations)} * tcycle - tedge")
-    accessed = {(row, column) for row, column, _ in cells}
+    accessed = {(row, column) for _, _, line in operations for row, column, _ in word(line)}
     for (row, column), value in sorted(stored.items()):
-        if (row, column) in accessed:
-            continue
-        name = f"{row}_{column}"
-        lines.append(f"meas tran q_{name} find v({probe(row, column, 'q')}) at=$&stop")
-        lines.append(f"meas tran vc_{name} find v({vc(column)}) at=$&stop")
-        lines.append(f"if not(q_{name} {'gt' if value else 'lt'} vc_{name} / 2)")
-        lines.append("  let wrong = wrong + 1")
-        lines.append("end")
+        if (row, column) not in accessed:
+            lines += kept(f"{row}_{column}", probe(row, column, "q"), vc(column), value)
     lines += ["let t_write_ns = worst * 1e9", "let qb_start_mv = lowest * 1000",
               "echo wrong = $&wrong", "echo t_write_ns = $&t_write_ns", "echo qb_start_mv = $&qb_start_mv"]
     return lines
 
 
-COLUMN_OPERATIONS = [("write", "1"), ("read", ""), ("write", "0"), ("write", "1"), ("write", "0")]
-ARRAY_OPERATIONS = [("write", "1111"), ("read", ""), ("write", "0000")]
+def kept(name, q, rail, value):
+    """Lines that count a cell whose Q is on the wrong side of half its rail at stop."""
+    return [f"meas tran q_{name} find v({q}) at=$&stop",
+            f"meas tran vc_{name} find v({rail}) at=$&stop",
+            f"if not(q_{name} {'gt' if value else 'lt'} vc_{name} / 2)",
+            "  let wrong = wrong + 1",
+            "end"]
 
 
-def column_deck():
-    accessed = ROWS - 1
-    wlin, csb, cs, pd, we, din = schedule(COLUMN_OPERATIONS, ROWS, accessed, 1, [0])
+# write 0 after a read and after a write 1 of row 31, then a read of the stored 0
+COLUMN_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31), ("write", "1", 31),
+                     ("write", "0", 31), ("read", "", 31)]
+# write 0 of row 30, which holds 1, after eight writes 1 of row 31 of the same column
+PUMP_OPERATIONS = [("write", "1", 31)] * 8 + [("write", "0", 30)]
+ARRAY_OPERATIONS = [("write", "1111", 15), ("read", "", 15), ("write", "0000", 15)]
+
+
+def steps(operations):
+    return ", ".join(f"{kind} {bits} row {row}".replace("  ", " ") for kind, bits, row in operations)
+
+
+def column_deck(operations, title):
+    wlin, csb, cs, pd, we, din = schedule(operations, ROWS, 1, [0])
     state = {(row, 0): checkerboard(row, 0) for row in range(ROWS)}
     probe = lambda row, column, node: f"wl{row}" if node == "wl" else f"xdut.xr{row}c0_{node}"
     lines = [
-        "* generated by benches/rewrite/make_decks.py: write 0 after a read and after a write 1 of one cell of sram_32x1",
+        f"* generated by benches/rewrite/make_decks.py: {title}",
         ".include ../timing.inc",
-        ".csparam vdd={vdd}",
+        ".csparam supply={vdd}",
+        ".param supply={vdd}",
         "",
         "vvdd vdd 0 {vdd}",
         "vvdda vdda 0 {vdd}",
@@ -185,7 +195,7 @@ def column_deck():
         "cdout dout 0 5f",
         "xdut " + " ".join(f"wl{row}" for row in range(ROWS)) + " wa wab csb0 so pd vdda vdd 0 sram_32x1",
         "",
-        f"* row {accessed}: {', '.join(f'{kind} {bits}'.strip() for kind, bits in COLUMN_OPERATIONS)}",
+        f"* {steps(operations)}",
         *(signal.source(signal.name) for signal in [*wlin, *csb, cs, pd, we, *din]),
         "",
         "* the checkerboard, 1 in even rows",
@@ -194,9 +204,10 @@ def column_deck():
         "",
         ".option klu",
         ".control",
-        f"let finish = {len(COLUMN_OPERATIONS)} * tcycle",
+        f"let finish = {len(operations)} * tcycle",
         "tran 50p $&finish 0 200p",
-        *measures(COLUMN_OPERATIONS, [(accessed, 0, 0)], probe, lambda column: "xdut.vc0", lambda bit: "dout", state),
+        *measures(operations, lambda row: [(row, 0, 0)], probe, lambda column: "xdut.vc0", lambda bit: "dout",
+                  state),
         ".endc",
         ".end",
     ]
@@ -204,9 +215,8 @@ def column_deck():
 
 
 def array_deck():
-    accessed = ARRAY_ROWS - 1
     word_columns = list(range(WORD))
-    wlin, csb, cs, pd, we, din = schedule(ARRAY_OPERATIONS, ARRAY_ROWS, accessed, ARRAY_COLUMNS, word_columns)
+    wlin, csb, cs, pd, we, din = schedule(ARRAY_OPERATIONS, ARRAY_ROWS, ARRAY_COLUMNS, word_columns)
     others = [Signal(f"cs{word}", False) for word in range(1, ARRAY_COLUMNS // WORD)]
     state = {(row, column): checkerboard(row, column) for row in range(ARRAY_ROWS) for column in range(ARRAY_COLUMNS)}
     probe = lambda row, column, node: f"xdut.wl{row}" if node == "wl" else f"xdut.xr{row}c{column}_{node}"
@@ -218,7 +228,8 @@ def array_deck():
     lines = [
         "* generated by benches/rewrite/make_decks.py: write 0 after a read of a corner word of sram_16x16",
         ".include ../timing.inc",
-        ".csparam vdd={vdd}",
+        ".csparam supply={vdd}",
+        ".param supply={vdd}",
         "",
         "vvdd vdd 0 {vdd}",
         "vvdda vdda 0 {vdd}",
@@ -227,7 +238,7 @@ def array_deck():
         "xdut " + " ".join(ports) + " sram_16x16",
         *(f"cdout{bit} dout{bit} 0 5f" for bit in range(WORD)),
         "",
-        f"* word 0 of row {accessed}: {', '.join(f'{kind} {bits}'.strip() for kind, bits in ARRAY_OPERATIONS)}",
+        f"* word 0: {steps(ARRAY_OPERATIONS)}",
         *(signal.source(signal.name) for signal in [*wlin, *csb, cs, *others, pd, we, *din]),
         "",
         "* the checkerboard, 1 where the row and column add up to an even number",
@@ -237,7 +248,7 @@ def array_deck():
         ".control",
         f"let finish = {len(ARRAY_OPERATIONS)} * tcycle",
         "tran 50p $&finish 0 200p",
-        *measures(ARRAY_OPERATIONS, [(accessed, column, column) for column in word_columns], probe,
+        *measures(ARRAY_OPERATIONS, lambda row: [(row, column, column) for column in word_columns], probe,
                   lambda column: f"xdut.vc{column}", lambda bit: f"dout{bit}", state),
         ".endc",
         ".end",
@@ -245,9 +256,16 @@ def array_deck():
     return "\n".join(lines) + "\n"
 
 
+DECKS = {
+    "column.sp": lambda: column_deck(COLUMN_OPERATIONS, "write 0 after a read and after a write 1 of one cell of sram_32x1"),
+    "pump.sp": lambda: column_deck(PUMP_OPERATIONS, "write 0 of one row of sram_32x1 after writes 1 of another"),
+    "array.sp": array_deck,
+}
+
+
 def main():
-    (HERE / "column.sp").write_text(column_deck())
-    (HERE / "array.sp").write_text(array_deck())
+    for name, deck in DECKS.items():
+        (HERE / name).write_text(deck())
 
 
 if __name__ == "__main__":
