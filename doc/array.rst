@@ -246,7 +246,8 @@ line that closes with WA and WAB low, as in the clear after each write, leaves
 X near -0.27 V, and each later rise of WA shares that charge onto QB of the
 idle stored 1s of the column. After eight writes 1 of row 31, QB of row 30
 starts its write 0 at -0.21 to -0.23 V, and the write is lost at ss_1v62_85
-and fs_1v62_85 (design review G2). The pump rows stay on signoff/pending.
+and fs_1v62_85 (design review G2). The row write_time_corners_pump stays
+under the pending entry of write_time_corners.
 
 ================================= ======================== =====================
 Row                               Worst                    Where
@@ -258,9 +259,7 @@ rewrite_time_mc                   2.32 ns (0.98 to 2.32)   fs_1v62_85, sample 14
 march_wrong                       0                        the four corners
                                                            at 1.62 V with
                                                            slow NMOS
-pump_wrong                        1, missed                ss_1v62_85 and
-                                                           fs_1v62_85
-pump_time                         10 ns, missed (1.74 and  ss_1v62_85 and
+write_time_corners_pump           10 ns, missed (1.74 and  ss_1v62_85 and
                                   1.80 ns at -40 C)        fs_1v62_85
 ================================= ======================== =====================
 

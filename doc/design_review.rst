@@ -390,8 +390,8 @@ Findings
    * - G2
      - Eight writes 1 of row 31, then write 0 of row 30 (holding 1): lost at ss_1v62_85 and fs_1v62_85, QB at -0.22 V. Each clear leaves X near -0.27 V, and every rise of WA shares it onto QB of idle stored 1s.
      - high
-     - None yet. The CS edge of G1 does not reach idle rows, and the case fails with the old edge as well. The rows stay on signoff/pending.
-     - rows pump_wrong and pump_time (benches/rewrite/pump.sp), a listed miss
+     - None yet. The CS edge of G1 does not reach idle rows, and the case fails with the old edge as well. The row stays on signoff/pending.
+     - row write_time_corners_pump (benches/rewrite/pump.sp), a listed miss
    * - G3
      - The rewrite decks read the supply as ``vdd`` after the transient, where a node of that name shadows it, and past about 1000 time points the write time silently read 0 ns.
      - medium
