@@ -542,7 +542,7 @@ def test_access_current_against_a_probe_on_a_charged_store(sized, operation):
     point, table, folder = sized
     leaves = size.ensure_extracted()
     spec = size.OPERATIONS[operation]
-    deck = case_deck("access_probe.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
+    deck = case_deck("access_probe.sp", WA_ON=spec["wa_on"], PD_LOW=spec["pd_low"],
                      TWL=f"{{{spec['twl']}}}")
     files = {"timing.inc": size.TIMING.read_text(), "bitcell.spice": leaves["bitcell"],
              "predischarge.spice": leaves["predischarge"], "coldriver.spice": leaves["coldriver"],
@@ -586,7 +586,7 @@ def test_droop_against_a_resistor_header(sized, operation):
                                         "sense": read_leaf(size.SENSE, "sense"),
                                         "header": resistor}, rail_ohms=table["rail_ohms_per_row"])
     spec = size.OPERATIONS[operation]
-    deck = case_deck("droop_resistor.sp", WA_ON=spec["wa_on"], WAB_ON=spec["wab_on"], PD_LOW=spec["pd_low"],
+    deck = case_deck("droop_resistor.sp", WA_ON=spec["wa_on"], PD_LOW=spec["pd_low"],
                      TWL=f"{{{spec['twl']}}}", FAR="xcol.vc0_31")
     files = {"timing.inc": size.TIMING.read_text(), "column.spice": column, "coldriver.spice": leaves["coldriver"],
              "column.inc": size.column_include(32, "sram_32x1", operation)}

@@ -37,9 +37,9 @@ SOURCES = ("design/cells.toml", "cells/bitcell.tcl", "cells/bitcell.spice", "cel
 
 # stored is the far row's state before the access, written its state after it
 OPERATIONS = {
-    "read": {"stored": 0, "wa_on": 1, "wab_on": 0, "pd_low": 1, "twl": "tread", "written": 0},
-    "write1": {"stored": 0, "wa_on": 1, "wab_on": 0, "pd_low": 0, "twl": "twrite", "written": 1},
-    "write0": {"stored": 1, "wa_on": 0, "wab_on": 1, "pd_low": 0, "twl": "twrite", "written": 0},
+    "read": {"stored": 0, "wa_on": 1, "pd_low": 1, "twl": "tread", "written": 0},
+    "write1": {"stored": 0, "wa_on": 1, "pd_low": 0, "twl": "twrite", "written": 1},
+    "write0": {"stored": 1, "wa_on": 0, "pd_low": 0, "twl": "twrite", "written": 0},
 }
 IDLE_STATES = (1, 0)
 
@@ -204,7 +204,7 @@ def temperature_list(temps):
 
 def operation_include(operation):
     spec = OPERATIONS[operation]
-    return (f".param stored={spec['stored']} wa_on={spec['wa_on']} wab_on={spec['wab_on']} "
+    return (f".param stored={spec['stored']} wa_on={spec['wa_on']} "
             f"pd_low={spec['pd_low']} twl={{{spec['twl']}}}\n")
 
 

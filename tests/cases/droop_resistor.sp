@@ -6,7 +6,7 @@
 .include timing.inc
 .include column.spice
 .include coldriver.spice
-.param wa_on=@WA_ON@ wab_on=@WAB_ON@ pd_low=@PD_LOW@ twl=@TWL@
+.param wa_on=@WA_ON@ pd_low=@PD_LOW@ twl=@TWL@
 .param wlend={tlead+twl}
 .csparam wlend={wlend}
 
