@@ -232,7 +232,8 @@ every edge from benches/timing.inc. Each counts the values read or held wrong
 end, times every write from the half-way point of WL to both storage nodes
 within 10 % of their rails (``t_write_ns``, 10 ns for a write that never gets
 there) and prints the lowest QB as WL rises for a write 0 (``qb_start_mv``).
-Rows of signoff/sram.toml hold them to no wrong value and to 3 ns.
+Rows of signoff/sram.toml hold the column bench to no wrong value and 3 ns,
+the array bench to no wrong value and the pump bench to 3 ns.
 
 As WA falls, the channel and overlap charge of MN4 leaves QB of a stored 1
 below ground, and only leakage restores it. MP1 then has more gate drive

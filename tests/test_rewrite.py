@@ -125,11 +125,12 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=Fa
     return dict(WL=wl.pwl(), Q=q.pwl(), QB=qb.pwl(), DOUT=dout.pwl(), OTHER=other.pwl())
 
 
-def measure(tmp_path, waves, standin_text=STANDIN, held=False):
+def measure(tmp_path, waves, standin_text=STANDIN, held=False, dropped=None):
     probe = lambda row, column, node: {"wl": "wl", "q": "q", "qb": "qb"}[node] if row == 31 else f"o{node}"
     state = {(31, 0): held, (1, 0): True}
     lines = DECKS.measures(DECKS.COLUMN_OPERATIONS, lambda row: [(row, 0, 0)], probe, lambda column: "vc",
                            lambda bit: "dout", state)
+    lines = [line for line in lines if not (dropped and line.startswith(dropped))]
     deck = fill(standin_text, TIMING=ROOT / "benches" / "timing.inc", MEASURES="\n".join(lines), **waves)
     return parse_figures(run_log(deck, tmp_path), FIGURES)
 
@@ -203,12 +204,5 @@ def test_a_missing_probe_fails(tmp_path):
 
 
 def test_a_run_that_prints_no_figure_fails(tmp_path):
-    text = STANDIN.replace("@MEASURES@", "@MEASURES@\necho done")
-    waves = standin()
-    probe_lines = DECKS.measures
-    try:
-        DECKS.measures = lambda *args: [line for line in probe_lines(*args) if not line.startswith("echo t_write_ns")]
-        with pytest.raises(SpiceError, match="t_write_ns"):
-            measure(tmp_path, waves, text)
-    finally:
-        DECKS.measures = probe_lines
+    with pytest.raises(SpiceError, match="t_write_ns"):
+        measure(tmp_path, standin(), dropped="echo t_write_ns")

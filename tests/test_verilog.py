@@ -312,10 +312,10 @@ def test_cycle_orders_its_edges():
     assert broken_rules(cycle()) == []
 
 
-@pytest.mark.parametrize("change, rule", [({"tboost": 0.1e-9}, "boost"),
-                                          ({"tsetup": 0.5e-9}, "setup"), ({"tclear": 5e-9}, "write cycle"),
-                                          ({"tdrive": 0.8e-9}, "release"), ({"trelease": 0.7e-9}, "release"),
-                                          ({"tread": 6e-9}, "sample"), ({"trelease": 1e-9}, "sample"), ({"tsettle": 0.2e-9}, "clear")])
+@pytest.mark.parametrize("change, rule", [({"tboost": 0.1e-9}, "boost"), ({"tsetup": 0.5e-9}, "setup"),
+                                          ({"tclear": 5e-9}, "write cycle"), ({"tdrive": 0.8e-9}, "release"),
+                                          ({"trelease": 0.7e-9}, "release"), ({"tread": 6e-9}, "sample"),
+                                          ({"trelease": 1e-9}, "sample"), ({"tsettle": 0.2e-9}, "clear")])
 def test_edges_that_break_the_cycle_are_found(change, rule):
     assert rule in broken_rules(dict(cycle(), **change))
 
