@@ -1,6 +1,11 @@
 * access timing, in seconds from the start of each 10 ns cycle, every edge a ramp of tedge
 * WLIN_B falls at tlead and rises twrite or tread later, and ACC rises tboost after its fall
-* CS rises tsetup after WE and DIN are set, so the column driver never drives WA and WAB together
+* A write sets DIN with WE low at the start of its cycle, CS rises tsetup later, and WE rises
+* with WLIN_B. WA so joins the written cell to the grounded bitline before WAB takes over, which
+* brings QB of a stored 1 back to ground from wherever the clears of earlier accesses of the
+* column have pumped it (down to -0.22 V, and a write 0 then failed at ss and fs 1.62 V 85 C).
+* CS of a read rises with WLIN_B, so WA joins QB to a bitline that WL has already opened, at the
+* pace of the column driver. With WA first, a read of a stored 0 flipped it at sf 1.98 V 85 C.
 * CS falls trelease before WLIN_B rises, so WA is low while WL still joins X to the bitline.
 * WA falling after WL has closed leaves QB of a stored 1 near -0.28 V, and a write 0 of that
 * cell in the next cycle then fails.

@@ -109,26 +109,28 @@ the cycle.
      - Parameter
      - Reason
    * - 0
-     - CSB of the accessed word's columns falls, WE and DIN are set, and PD
-       falls for a read
+     - CSB of the accessed word's columns falls, DIN is set with WE low, and
+       PD falls for a read
      - start of the cycle
      - The header starts to lift VC.
-   * - 0.3 ns
-     - CS of the word rises, and the column drivers set WA and WAB
+   * - 0.3 ns, in a write
+     - CS of the word rises, and the column drivers raise WA
      - ``tsetup`` = 0.3 ns
-     - WE and DIN settle first. With CS rising on the same edge, the WAB select
-       of the column driver trails WE and DIN by two or three gates, and WA and
-       WAB of the extracted driver were both above 10 % of VDD for 125 to
-       135 ps at sf_1v62_m40 (design review F2). WA and WAB are then settled
-       0.3 ns + 0.025 ns + ``tdrive`` after the start, before WL rises.
+     - DIN and WE settle first, so that WAB does not pulse as CS rises (design
+       review F2). WA is settled 0.3 ns + 0.025 ns + ``tdrive`` after the
+       start, before WL rises.
    * - 1 ns
      - WLIN_B of the accessed row falls, and WL rises to VDDB through its
-       driver
+       driver. WE rises in a write, and CS rises in a read
      - ``tlead`` = 1 ns
      - The header lifts VC of the accessed columns from the idle rail towards
-       VDDA, and WA and WAB settle, before the row is connected to the
-       bitline. The header sizing benches use the same lead and read the
-       droop from this edge.
+       VDDA before the row is connected to the bitline. In a write, WA holds
+       the cell on the grounded bitline for a column-driver delay after WL
+       opens, which brings QB of a stored 1 back to ground, and WAB then
+       takes over in a write 0. In a read, WA joins QB to a bitline that WL
+       has already opened, at the pace of the column driver's edge, which
+       limits the dip of QB of a stored 0. The header sizing benches use the
+       same lead and read the droop from this edge.
    * - 1.6 ns
      - ACC rises, and VDDB with WL steps up by dV
      - ``tboost`` = 0.6 ns
@@ -195,9 +197,16 @@ Q, and a later read shares that charge onto QB, which can lose a stored 1.
 The clear is the one exception to one-hot row select. It keeps every bit,
 and the columns are at the idle rail while it runs.
 
-Note that WE and DIN change at the start of the cycle while CS rises, so the
-column driver must not let WA and WAB overlap during that edge. Both high
-join Q to QB in every cell of the column, with or without a word line.
+Note that WE of a write rises while CS is high, so in a write 0 the column
+driver turns WA off and WAB on under an open word line. Both high join Q to QB
+in every cell of the column. The WAB path of the driver is one gate longer than
+its WA path. On the extracted sram_32x1, WA and WAB were both above 10 % of VDD
+for 156 to 200 ps in each write 0, and the lower of the two peaked at 0.29 V
+(sf_1v62_m40), 0.39 V (ss_1v62_85) and 0.53 V (ff_1v98_m40). Every cell kept
+its value, and QB of the idle stored 1s peaked lower in the write 0 cycles than
+in the write 1 cycles (0.19 V against 0.25 V at ff_1v98_m40). These figures
+come from a copy of benches/rewrite/column.sp that saves WA, WAB and QB, run
+at those three corners.
 
 The drivers are held to two limits that timing.inc states once: ``twl``
 (0.3 ns), in which the word-line driver takes WL to 90 % of VDDB from the
@@ -224,48 +233,57 @@ read of row 31 of the extracted sram_32x1 in consecutive cycles, every word
 line from the drawn word-line driver on VDDB = VDD and WA and WAB from the
 drawn column driver, with the other rows holding a checkerboard.
 benches/rewrite/pump.sp runs eight writes 1 of row 31 and then a write 0 of
-row 30, which holds 1, on the same column. benches/rewrite/array.sp runs write
-1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose cells hold a
-checkerboard. All three are typed out by benches/rewrite/make_decks.py with
+row 30, which holds 1, on the same column. benches/rewrite/buffered.sp runs
+write 1, read and write 0 of row 31 with CS, WE, DIN and PD through
+sky130_fd_sc_hd__buf_2, CSB through sky130_fd_sc_hd__buf_4 and each WLIN_B
+through 200 ohm. benches/rewrite/zeros.sp runs write 1, read, write 0 and read
+of row 31 in a column whose other cells hold 0. benches/rewrite/array.sp runs
+write 1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose cells
+hold a checkerboard. All are typed out by benches/rewrite/make_decks.py with
 every edge from benches/timing.inc. Each counts the values read or held wrong
 (``wrong``), the accessed cells after every access and every other cell at the
 end, times every write from the half-way point of WL to both storage nodes
 within 10 % of their rails (``t_write_ns``, 10 ns for a write that never gets
 there) and prints the lowest QB as WL rises for a write 0 (``qb_start_mv``).
-Rows of signoff/sram.toml hold the column bench to no wrong value and 3 ns,
-the array bench to no wrong value and the pump bench to 3 ns.
 
-As WA falls, the channel and overlap charge of MN4 leaves QB of a stored 1
-below ground, and only leakage restores it. MP1 then has more gate drive
-against the next write 0 of that cell. With WA falling while WL still joins X
-to the bitline, QB starts that write at -90 to -137 mV on the column. The
-write 0 after a read is the slowest, since the release of PD at the start of
-the read leaves the floating bitline, and with it QB, below ground as well.
+The accesses of a column leave QB of its stored 1s below ground, and only
+leakage restores it. As WA falls, the charge of MN4 goes to QB. Every word line
+that closes with WA and WAB low, as in the clear after each write, leaves X
+near -0.27 V, and each later rise of WA shares that charge onto QB of the idle
+stored 1s. After eight writes 1 of row 31, QB of row 30 starts the cycle of
+its write 0 near -0.22 V. MP1 then has enough gate drive to hold Q against MN3
+and MN5, and a write 0 that raised WAB from the start was lost at ss_1v62_85
+and fs_1v62_85 (design review G2). A write therefore starts with WA high and
+WE low. The rise of WA lifts QB to between -0.06 and -0.13 V by the time WL
+rises (``qb_start_mv``), and the opening word line then joins QB to the
+grounded bitline through MN4 and MN5 before WE hands the column driver over to
+WAB.
 
-Idle cells of the accessed column are not covered by that edge. Every word
-line that closes with WA and WAB low, as in the clear after each write, leaves
-X near -0.27 V, and each later rise of WA shares that charge onto QB of the
-idle stored 1s of the column. After eight writes 1 of row 31, QB of row 30
-starts its write 0 at -0.21 to -0.23 V, and the write is lost at ss_1v62_85
-and fs_1v62_85 (design review G2). The row write_time_corners_pump stays
-under the pending entry of write_time_corners.
+A read of a stored 0 is a weak write 1. With WA high before WL, the word line
+joined QB at once to a bitline that the release of PD leaves about 0.1 V below
+ground, and in a column storing 0 the read flipped the cell at sf_1v98_85, with
+QB down to 0.47 V (design review G6). CS of a read therefore rises with
+WLIN_B, and QB of that read now stays above 0.70 V.
 
 ================================= ======================== =====================
 Row                               Worst                    Where
 ================================= ======================== =====================
 rewrite_wrong_corners             0                        every corner
-rewrite_time_corners              1.54 ns                  fs_1v62_85
+rewrite_time_corners              2.00 ns (0.81 to 2.00)   ss_1v62_85
 rewrite_wrong_mc                  0 in 40 samples          fs_1v62_85
-rewrite_time_mc                   2.32 ns (0.98 to 2.32)   fs_1v62_85, sample 14
+rewrite_time_mc                   2.07 ns (1.55 to 2.07)   fs_1v62_85, sample 11
 march_wrong                       0                        the four corners
                                                            at 1.62 V with
                                                            slow NMOS
-write_time_corners_pump           10 ns, missed (1.74 and  ss_1v62_85 and
-                                  1.80 ns at -40 C)        fs_1v62_85
+write_time_corners_pump           1.91 ns (1.36 to 1.91)   ss_1v62_85
+write_time_mc_pump                2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
+write_time_mc_buffered            2.35 ns (1.72 to 2.35)   fs_1v62_85, sample 14
+read_upsets_corners_zeros         0                        every corner
 ================================= ======================== =====================
 
-The figures are from ``signoff sim signoff/sram.toml`` with the benches
-rewrite, pump and march, at the change that held DOUT for 6.5 ns. On the array
-the write 0000 takes at most 1.26 ns (ss_1v62_85), with QB at -125 to -152 mV as WL
-rises. A column run takes 15 to 20 s and an array run about 100 s, each on one
-core.
+The figures are from ``signoff sim signoff/sram.toml rewrite pump buffered
+zeros march`` at the change that raised WE of a write and CS of a read with
+WLIN_B. On the array the write 0000 takes at most 1.55 ns (ss_1v62_85). A
+column run takes 15 to 35 s and an array run about 100 s, each on one core.
+The rows of the pump and zeros benches stand beside write_time_corners,
+write_time_mc and read_upsets_corners, whose own benches are not written yet.

@@ -61,9 +61,9 @@ sf_1v62_m40 is only 44 mV. The column periphery page gives the hold margin and
 the reduction of the drawn keeper.
 
 Every write of the study starts from set states, with QB of a stored 1 at
-0 V. In the built column a write 0 in the cycle after a read or a write 1 of
-the same cell starts with QB below ground, left there by the charge of MN4 as
-WA falls, and takes longer. The array page gives those writes.
+0 V. In the built column the accesses of a column leave QB of its stored 1s
+below ground, and every write starts by joining the cell to the grounded
+bitline through WA, which brings QB back before WAB takes over (array page).
 
 Hold under mismatch
 ~~~~~~~~~~~~~~~~~~~

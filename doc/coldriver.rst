@@ -275,8 +275,9 @@ the driver's drains.
 Access with new data
 ~~~~~~~~~~~~~~~~~~~~
 
-The array sets WE and DIN at the rise of CS (array page). Four accesses of the
-bench change WE or DIN with the rise of CS: write 0 to read, read to write 0,
+In a write the array sets DIN with WE low before CS rises and raises WE under
+CS (array page). Four accesses of the bench change WE or DIN with the rise of
+CS, which is harsher: write 0 to read, read to write 0,
 write 0 to write 1 and write 1 to write 0. The select that held for the
 previous access is still valid for a gate delay or two after CS rises, so the
 line that must stay low starts to rise before it is pulled back. The lower of
@@ -300,12 +301,11 @@ charge that X collects while WAB is high ends on QB when WA rises.
 Not covered
 -----------
 
-* WA and WAB are not kept strictly apart when WE or DIN changes with the rise
-  of CS, as the array page asks. The overlap above stays below the threshold
-  of MN3 and MN4, but a later WE or DIN than CS would widen it. An enable that
-  rises a gate delay after CS and falls with it, as NAND3 pre-drivers on CS,
-  the delayed CS and the select, would keep them apart at the cost of about
-  two gate delays on every rise. It is not drawn.
+* WA and WAB are not kept strictly apart when WE or DIN changes with CS high.
+  The cycle does so in every write 0, when WE turns WA off and WAB on under an
+  open word line, and the array page gives the overlap on the column. A
+  break-before-make stage on the two selects would keep them apart at the
+  cost of a gate delay or two on each write 0. It is not drawn.
 * The fall of WA takes 437 ps at ss_1v62_m40, more than the 0.4 ns that the
   array page assumes and less than the 0.65 ns that it allows.
 * Only the 16-row column is characterised. A 32-row column about doubles the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. One reader new to the design then examined the array step (the word-line and column drivers, the routing channel, the cycle's edges, the array compile and its models), ran compiles of 1 x 2 to 32 x 16 with words 1 to 16 through signoff's drc, lvs, pex and lef, the extracted column driver on 16 extracted bitcells and random runs of the array model, and added F1 to F6. It read the column driver while it was still changing and did not read the drivers' drawing scripts line by line. G1 was found by transistor-level runs of consecutive accesses of one cell on the extracted column and array. One reader new to the design then examined the repair of G1 with runs of copies of the column bench and added G2 to G5. It ran no Monte Carlo sample and seven of the twelve corners of the column bench only through the sign-off run. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. One reader new to the design then examined the array step (the word-line and column drivers, the routing channel, the cycle's edges, the array compile and its models), ran compiles of 1 x 2 to 32 x 16 with words 1 to 16 through signoff's drc, lvs, pex and lef, the extracted column driver on 16 extracted bitcells and random runs of the array model, and added F1 to F6. It read the column driver while it was still changing and did not read the drivers' drawing scripts line by line. G1 was found by transistor-level runs of consecutive accesses of one cell on the extracted column and array. One reader new to the design then examined the repair of G1 with runs of copies of the column bench and added G2 to G5. It ran no Monte Carlo sample and seven of the twelve corners of the column bench only through the sign-off run. G2 was then repaired, and G6 found, by runs of the column with its inputs through kit buffers, under the kit's mismatch and storing 0. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -360,7 +360,7 @@ Findings
    * - F2
      - With CS rising on the same edge as a change of WE or DIN, the extracted column driver drove WA and WAB both above 10 % of VDD for 125 to 135 ps at sf_1v62_m40 (WAB up to 0.71 V with WA at 1.62 V) on 16 extracted bitcells, because its WAB select trails WE and DIN by two or three gates. The 16 cells kept their bits, with a 22 mV dip on QB of a stored 0.
      - medium
-     - CS rises ``tsetup`` (0.3 ns) after WE and DIN are set (benches/timing.inc), so WA and WAB settle by 0.925 ns with the column driver at its limit, before WL rises at 1 ns.
+     - DIN is set with WE low ``tsetup`` (0.3 ns) before CS rises (benches/timing.inc), so only WA rises with CS. WE rises later, with WLIN_B, and WA and WAB then cross under an open word line (array page, G2).
      - tests/test_verilog.py (the setup rule of the cycle); a run of the column driver with WE and DIN changing at the cycle's offsets is not written yet, a listed miss
    * - F3
      - The column driver's limit was stated twice, 0.75 ns in tests/test_coldriver.py and 0.4 ns assumed on the array page, and a driver at 0.7 ns would have left the clear 0.275 ns after WA and WAB fell below 10 %. The drawn driver takes WA to 10 % 439 ps after the half-way point of CS at ss_1v62_m40.
@@ -388,10 +388,10 @@ Findings
      - CS falls ``trelease`` (0.8 ns) before WLIN_B rises, so WA falls while WL still holds X at the bitline.
      - rows rewrite_* and march_wrong (benches/rewrite), tests/test_verilog.py (release rule)
    * - G2
-     - Eight writes 1 of row 31, then write 0 of row 30 (holding 1): lost at ss_1v62_85 and fs_1v62_85, QB at -0.22 V. Each clear leaves X near -0.27 V, and every rise of WA shares it onto QB of idle stored 1s.
+     - After writes 1 of another row, QB of an idle stored 1 sat at -0.22 V, pumped through X by each clear, and its write 0 was lost at 1.62 V 85 C.
      - high
-     - None yet. The CS edge of G1 does not reach idle rows, and the case fails with the old edge as well. The row stays on signoff/pending.
-     - row write_time_corners_pump (benches/rewrite/pump.sp), a listed miss
+     - WE rises with WLIN_B, so WA grounds QB first.
+     - rows write_time_corners_pump, write_time_mc_pump and write_time_mc_buffered (benches/rewrite)
    * - G3
      - The rewrite decks read the supply as ``vdd`` after the transient, where a node of that name shadows it, and past about 1000 time points the write time silently read 0 ns.
      - medium
@@ -407,3 +407,8 @@ Findings
      - low
      - The column deck ends with a read of a stored 0 after a write that drives DOUT high, and every accessed cell is checked after each read.
      - tests/test_rewrite.py (upset by a read); row rewrite_wrong_corners
+   * - G6
+     - A read of a stored 0 in a column storing 0 flipped it at sf_1v98_85. With WA already high, WL joined QB at once to a bitline left below ground.
+     - high
+     - CS of a read rises with WLIN_B.
+     - row read_upsets_corners_zeros (benches/rewrite/zeros.sp)

@@ -55,7 +55,7 @@ header sizing page describes. On the 1.5 um finger the header needs
 11.34 um at sf_1v98_m40, so it gets 8 fingers (12.0 um). The netlist of that
 run, a 32-row column of extracted bitcells, pre-discharge and header cells with
 an estimated rail of 2.079 ohm a row and WA and WAB from the extracted column
-driver, droops by at most 68.4 mV (sf_1v98_m40, write 0) against the limit of
+driver, droops by at most 68.6 mV (sf_1v98_m40, write 0) against the limit of
 100 mV. The droop of the extracted sram_32x1, whose rail has 107.6 ohm from
 the header drains to row 31 (column page), is not measured yet. The figures
 are from::

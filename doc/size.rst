@@ -168,9 +168,11 @@ timing is that of benches/timing.inc.
 ============================= ================================================
 Time from cycle start         Event
 ============================= ================================================
-0                             CSB falls, PD falls for a read, WE and DIN set
-0.3 ns                        CS rises, and WA or WAB rises
-1 ns                          WL of row N - 1 rises
+0                             CSB falls, PD falls for a read, DIN set, WE low
+0.3 ns                        CS of a write rises, and WA rises
+1 ns                          WL of row N - 1 rises. WE of a write rises, and
+                              WAB takes over from WA in a write 0. CS of a
+                              read rises, and WA rises
 3.2 ns (write), 6.7 ns (read) CS falls, and WA or WAB falls
 4 ns (write), 7.5 ns (read)   WL falls
 0.5 ns after WL falls         CSB and PD return
@@ -227,12 +229,12 @@ The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
 The droop column also holds the sense inverter's schematic on BLB and VDD. The
-run took 225 seconds of wall time with ``--jobs 6``, beside other runs on the
+run took 374 seconds of wall time with ``--jobs 7``, beside other runs on the
 same machine, and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 6
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 7
 
 ==================== ===========================================================
 Figure               Value
@@ -240,8 +242,8 @@ Figure               Value
 worst point          sf_1v98_m40: I_act 178.5 uA, I_idl 1.03 uA, I_D 210.4 uA,
                      18.56 uA/um, 11.34 um needed
 header               8 fingers of 1.5/0.15 um, 12.0 um, over 45 of 45 points
-worst droop          68.4 mV at sf_1v98_m40, write 0
-droop at ss, fs, sf  42.0 to 56.6 mV at 1.62 V
+worst droop          68.6 mV at sf_1v98_m40, write 0
+droop at ss, fs, sf  42.2 to 56.9 mV at 1.62 V
 largest I_act        218.1 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
@@ -250,9 +252,8 @@ The width is set by the access current and by the idle current at -40 C and
 conducts and the cell draws up to 1.03 uA (sf_1v98_m40). Every stored state is
 kept at every point, ss_1v98_m40 and fs_1v98_m40 included, every access from
 the stored states completes and no idle cell of the column flips. Each run
-starts from set states with QB of a stored 1 at 0 V. A write 0 in the cycle
-after a read or a write 1 of the same cell starts with QB below ground and is
-slower, and the array page gives its figures. The per-point table is in
+starts from set states with QB of a stored 1 at 0 V. The array page gives the
+writes that follow other accesses of the column. The per-point table is in
 design/sizing.toml.
 
 The droop of a write 0 is the largest, because the fall of WAB, 0.8 ns before
@@ -286,27 +287,27 @@ Result table.
 =============================== ======================================== ==============
 Figure                          Compared with                            Result
 =============================== ======================================== ==============
-header current per micrometre   square law through the saturated current 18.79 against
-                                and threshold of the same finger,        20.85 uA/um
+header current per micrometre   square law through the saturated current 18.67 against
+                                and threshold of the same finger,        20.73 uA/um
                                 2 I_sat (Vov - Vsd/2) Vsd / Vov^2
 I_idl                           DC current of a 32-cell column in hold,  7.84 against
                                 every cell in the worse state, over 32   7.84 pA
 I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 799.7 against
                                                                          790.4 nA
-I_act of each operation         a deck of its own in which VC is fed     read 111.30
-                                from a charged 10 pF capacitor through   against 111.19,
-                                a 1 ohm probe, the peak read across the  write 1 126.90
-                                probe; within it the probe's charge      against 126.69,
-                                against the capacitor's drop             write 0 97.17
-                                                                         against 97.04 uA
-droop of write 1                I_act of write 1 times the header's      46.9 against
-                                linear resistance plus the whole rail    76.0 mV
-droop of each operation         the column again with the header         read 26.3
-                                replaced by its resistance at 80 mV      against 30.8,
-                                                                         write 1 46.9
-                                                                         against 46.3,
-                                                                         write 0 27.6
-                                                                         against 37.3 mV
+I_act of each operation         a deck of its own in which VC is fed     read 89.15
+                                from a charged 10 pF capacitor through   against 88.98,
+                                a 1 ohm probe, the peak read across the  write 1 126.10
+                                probe; within it the probe's charge      against 125.82,
+                                against the capacitor's drop             write 0 99.91
+                                                                         against 99.69 uA
+droop of write 1                I_act of write 1 times the header's      53.3 against
+                                linear resistance plus the whole rail    80.4 mV
+droop of each operation         the column again with the header         read 38.0
+                                replaced by its resistance at 80 mV      against 44.4,
+                                                                         write 1 53.3
+                                                                         against 52.2,
+                                                                         write 0 68.0
+                                                                         against 70.2 mV
 I_D                             the worked example of the source design  39.095 uA
 =============================== ======================================== ==============
 

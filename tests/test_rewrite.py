@@ -35,7 +35,7 @@ def edge_time(expression):
     return eval(expression, {}, {name: timing(name) for name in names})
 
 
-@pytest.mark.parametrize("name", ["column.sp", "pump.sp", "array.sp"])
+@pytest.mark.parametrize("name", ["column.sp", "pump.sp", "buffered.sp", "zeros.sp", "array.sp"])
 def test_committed_decks_are_those_of_the_generator(name):
     assert (BENCHES / name).read_text() == DECKS.DECKS[name]()
 

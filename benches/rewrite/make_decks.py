@@ -10,8 +10,10 @@ ARRAY_ROWS = 16
 ARRAY_COLUMNS = 16
 WORD = 4
 
-# edges of an access from the start of its cycle: WLIN_B rising, CS falling before it, and the
-# return of PD and CSB
+# edges of an access from the start of its cycle: CS rising, WE rising in a write, WLIN_B rising,
+# CS falling before it, and the return of PD and CSB
+CS_RISE = {"write": "tsetup", "read": "tlead"}
+WE_RISE = "tlead"
 WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
 CS_FALL = {"write": "tlead+twrite-trelease", "read": "tlead+tread-trelease"}
 RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
@@ -61,14 +63,15 @@ def schedule(operations, rows, columns, word_columns):
         for column in word_columns:
             csb[column].set(at(index, "0"), False)
             csb[column].set(at(index, RETURN[kind]), True)
-        we.set(at(index, "0"), write)
+        we.set(at(index, "0"), False)
         if write:
+            we.set(at(index, WE_RISE), True)
             for bit, value in enumerate(bits):
                 din[bit].set(at(index, "0"), value == "1")
         else:
             pd.set(at(index, "0"), False)
             pd.set(at(index, RETURN[kind]), True)
-        cs.set(at(index, "tsetup"), True)
+        cs.set(at(index, CS_RISE[kind]), True)
         cs.set(at(index, CS_FALL[kind]), False)
         wlin[accessed].set(at(index, "tlead"), False)
         wlin[accessed].set(at(index, WORD_LINE[kind]), True)
@@ -169,6 +172,10 @@ COLUMN_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31), (
                      ("write", "0", 31), ("read", "", 31)]
 # write 0 of row 30, which holds 1, after eight writes 1 of row 31 of the same column
 PUMP_OPERATIONS = [("write", "1", 31)] * 8 + [("write", "0", 30)]
+# write 0 after a read of the same cell, the inputs through kit buffers
+BUFFERED_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31)]
+# reads of a stored 1 and a stored 0 in a column storing 0
+ZEROS_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31), ("read", "", 31)]
 ARRAY_OPERATIONS = [("write", "1111", 15), ("read", "", 15), ("write", "0000", 15)]
 
 
@@ -181,10 +188,26 @@ def steps(operations):
     return ", ".join(f"{kind} {bits} row {row}".replace("  ", " ") for kind, bits, row in operations)
 
 
-def column_deck(operations, title):
+def buffers(wlin, csb, cs, pd, we, din):
+    """The inputs through kit buffers, each fed by its ramp, and the word-line selects through
+    200 ohm."""
+    lines = [signal.source(f"{signal.name}_in") for signal in [*wlin, *csb, cs, pd, we, *din]]
+    lines += [f"rsel{row} {signal.name}_in {signal.name} 200" for row, signal in enumerate(wlin)]
+    lines += [f"xbuf_{signal.name} {signal.name}_in 0 0 vdd vdd {signal.name} sky130_fd_sc_hd__buf_4" for signal in csb]
+    lines += [f"xbuf_{signal.name} {signal.name}_in 0 0 vdd vdd {signal.name} sky130_fd_sc_hd__buf_2"
+              for signal in [cs, pd, we, *din]]
+    return lines
+
+
+def column_deck(operations, title, stored=checkerboard, pattern="the checkerboard, 1 in even rows", buffered=False):
     wlin, csb, cs, pd, we, din = schedule(operations, ROWS, 1, [0])
-    state = {(row, 0): checkerboard(row, 0) for row in range(ROWS)}
+    state = {(row, 0): stored(row, 0) for row in range(ROWS)}
     probe = lambda row, column, node: f"wl{row}" if node == "wl" else f"xdut.xr{row}c0_{node}"
+    if buffered:
+        inputs = ["* CS, WE, DIN and PD through sky130_fd_sc_hd__buf_2, CSB through sky130_fd_sc_hd__buf_4",
+                  *buffers(wlin, csb, cs, pd, we, din)]
+    else:
+        inputs = [signal.source(signal.name) for signal in [*wlin, *csb, cs, pd, we, *din]]
     lines = [
         *preamble(title),
         "* word lines from the drawn driver on VDDB = VDD, WA and WAB from the drawn column driver",
@@ -194,9 +217,9 @@ def column_deck(operations, title):
         "xdut " + " ".join(f"wl{row}" for row in range(ROWS)) + " wa wab csb0 so pd vdda vdd 0 sram_32x1",
         "",
         f"* {steps(operations)}",
-        *(signal.source(signal.name) for signal in [*wlin, *csb, cs, pd, we, *din]),
+        *inputs,
         "",
-        "* the checkerboard, 1 in even rows",
+        f"* {pattern}",
         ".ic " + " ".join(f"v(xdut.xr{row}c0_q)={{{'vdd' if state[row, 0] else 0}}} "
                           f"v(xdut.xr{row}c0_qb)={{{0 if state[row, 0] else 'vdd'}}}" for row in range(ROWS)),
         "",
@@ -250,6 +273,10 @@ def array_deck():
 DECKS = {
     "column.sp": lambda: column_deck(COLUMN_OPERATIONS, "write 0 after a read and after a write 1 of one cell of sram_32x1"),
     "pump.sp": lambda: column_deck(PUMP_OPERATIONS, "write 0 of one row of sram_32x1 after writes 1 of another"),
+    "buffered.sp": lambda: column_deck(BUFFERED_OPERATIONS, "write 0 after a read of one cell of sram_32x1, inputs buffered",
+                                       buffered=True),
+    "zeros.sp": lambda: column_deck(ZEROS_OPERATIONS, "reads of one cell of sram_32x1 in a column storing 0",
+                                    stored=lambda row, column: False, pattern="every cell holds 0"),
     "array.sp": array_deck,
 }
 
