@@ -412,3 +412,8 @@ Findings
      - high
      - CS of a read rises with WLIN_B.
      - row read_upsets_corners_zeros (benches/rewrite/zeros.sp)
+   * - G7
+     - As WA fell with WL high, the bitcell's Verilog model set Q from BLB, so written 1s and read bits flipped.
+     - low
+     - The always block works out hold and access.
+     - tests/test_verilog.py (leaves keep their bit as WA falls)

@@ -99,6 +99,27 @@ def test_leaves_on_one_bitline(tmp_path):
                        "write 1", "bitline x", "read x", "write 1", "read 1", "read x"]
 
 
+CYCLE_READS = ["rest 1", "write 1", "read 1", "read 1", "write 1", "read 0", "read 0"]
+
+
+def test_leaves_keep_their_bit_as_wa_falls(tmp_path):
+    printed = simulate(tmp_path, "verilog_leaves.v", {cell: leaf_model(cell) for cell in COLUMN_LEAVES},
+                       cycle_defines())
+    assert printed == CYCLE_READS
+
+
+def test_cycle_catches_hold_and_access_on_wires(tmp_path):
+    models = {cell: leaf_model(cell) for cell in COLUMN_LEAVES}
+    lines = models["bitcell"].splitlines(keepends=True)
+    moved = [line for line in lines if line.startswith(("    hold = ", "    access = "))]
+    assert len(moved) == 2 and "  reg Q, hold, access;\n" in lines
+    wires = "  reg Q;\n" + "".join(line.replace("    ", "  wire ", 1) for line in moved)
+    models["bitcell"] = "".join(wires if line == "  reg Q, hold, access;\n" else line
+                                for line in lines if line not in moved)
+    printed = simulate(tmp_path, "verilog_leaves.v", models, cycle_defines())
+    assert printed != CYCLE_READS
+
+
 @pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_ports_are_those_of_the_schematic(cell):
     text = leaf(cell)

@@ -1,4 +1,5 @@
-// testbench of one bitcell with the header, pre-discharge and sense leaves on its bitline
+// testbench of one bitcell with the header, pre-discharge and sense leaves on its bitline, on the
+// edges of benches/timing.inc with TCYCLE defined (in units of 10 ps), else in unit steps
 module leaves_tb;
   reg wl, wa, wab, pd, csb, vdda, vdd, vss;
   wire vdda_net = vdda, vdd_net = vdd, vss_net = vss;
@@ -20,10 +21,51 @@ module leaves_tb;
     end
   endtask
 
+`ifdef TCYCLE
+  time start;
+
+  // A write raises WA tsetup into the cycle and takes WA and WAB to its data a step after WL
+  // rises, as the column driver does when WE rises with WLIN_B. A read raises WA a step after
+  // WL. WA and WAB fall trelease before WL, and every write is followed by the clear.
+  task access(input [8*8-1:0] label, input [3:0] lines);
+    begin
+      start = $time;
+      {pd, csb} = lines[1:0];
+      #`TSETUP if (lines[1]) {wa, wab} = 2'b10;
+      #(`TLEAD - `TSETUP) wl = 1;
+      #1 {wa, wab} = lines[3:2];
+      if (lines[1])
+        #(`TWRITE - `TRELEASE - 1);
+      else
+        #(`TREAD - `TRELEASE - 1);
+      $display("%0s %b", label, so);
+      {wa, wab} = 2'b00;
+      #`TRELEASE wl = 0;
+      #`TRECOVER {pd, csb} = 2'b11;
+      if (lines[1]) begin
+        #`TSETTLE wl = 1;
+        #`TCLEAR wl = 0;
+      end
+      #(start + `TCYCLE - $time);
+    end
+  endtask
+`endif
+
   initial begin
     {wl, wa, wab, pd, csb} = 5'b00011;
     {vdda, vdd, vss} = 3'b110;
     #1 $display("rest %b", so);
+
+`ifdef TCYCLE
+    access("write", 4'b1010);
+    access("read", 4'b1000);
+    access("read", 4'b1000);
+    access("write", 4'b0110);
+    access("read", 4'b1000);
+    access("read", 4'b1000);
+    $finish;
+`endif
+
     cycle("write", 4'b1010);
     cycle("read", 4'b1000);
     cycle("write", 4'b0110);

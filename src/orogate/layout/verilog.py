@@ -12,15 +12,18 @@ MODELS = {
         {"BLB": "inout", "WL": "input", "WA": "input", "WAB": "input",
          "VC": "inout", "VDDA": "inout", "VSS": "inout"},
         """\
-  reg Q;
-  wire hold = WL === 1'b0 || WA === 1'b0 && WAB === 1'b0;
-  wire access = WL === 1'b1 && VC === 1'b1 && (WA ^ WAB) === 1'b1;
+  reg Q, hold, access;
 
   // the cell drives BLB weakly, so the pre-discharge device wins a write
   assign (weak1, weak0) BLB = access ? Q ^ WA : 1'bz;
 
-  // VC at x is the idle rail, which keeps the bit but fails any access
+  // Hold and access are worked out here, because a wire could still hold its old value when
+  // the block runs, and WA falling under an open word line would then set Q from BLB.
   always @* begin
+    hold = WL === 1'b0 || WA === 1'b0 && WAB === 1'b0;
+    access = WL === 1'b1 && VC === 1'b1 && (WA ^ WAB) === 1'b1;
+
+    // VC at x is the idle rail, which keeps the bit but fails any access
     if (VDDA !== 1'b1 || VSS !== 1'b0 || VC !== 1'b1 && VC !== 1'bx)
       Q = 1'bx;
 
