@@ -111,9 +111,12 @@ the cycle.
    * - 0
      - CSB of the accessed word's columns falls, DIN is set with WE low, and
        PD falls for a read
-     - start of the cycle
-     - The header starts to lift VC.
-   * - 0.3 ns, in a write
+     - start of the cycle, PD over ``tpdfall`` = 0.4 ns
+     - The header starts to lift VC. PD falls slowly so that the channel
+       charge of the pre-discharge device drains to ground as it turns off.
+       A 50 ps fall left the floating bitline near -0.1 V, and a read of a
+       stored 0 then flipped the cell at sf_1v98_85 (design review G6).
+   * - 0.3 ns
      - CS of the word rises, and the column drivers raise WA
      - ``tsetup`` = 0.3 ns
      - DIN and WE settle first, so that WAB does not pulse as CS rises (design
@@ -121,16 +124,15 @@ the cycle.
        start, before WL rises.
    * - 1 ns
      - WLIN_B of the accessed row falls, and WL rises to VDDB through its
-       driver. WE rises in a write, and CS rises in a read
+       driver. WE rises in a write
      - ``tlead`` = 1 ns
      - The header lifts VC of the accessed columns from the idle rail towards
        VDDA before the row is connected to the bitline. In a write, WA holds
        the cell on the grounded bitline for a column-driver delay after WL
        opens, which brings QB of a stored 1 back to ground, and WAB then
-       takes over in a write 0. In a read, WA joins QB to a bitline that WL
-       has already opened, at the pace of the column driver's edge, which
-       limits the dip of QB of a stored 0. The header sizing benches use the
-       same lead and read the droop from this edge.
+       takes over in a write 0. A stored 0 is written towards 1 in that time
+       and back by WAB. The header sizing benches use the same lead and read
+       the droop from this edge.
    * - 1.6 ns
      - ACC rises, and VDDB with WL steps up by dV
      - ``tboost`` = 0.6 ns
@@ -201,7 +203,7 @@ Note that WE of a write rises while CS is high, so in a write 0 the column
 driver turns WA off and WAB on under an open word line. Both high join Q to QB
 in every cell of the column. The WAB path of the driver is one gate longer than
 its WA path. On the extracted sram_32x1, WA and WAB were both above 10 % of VDD
-for 156 to 200 ps in each write 0, and the lower of the two peaked at 0.29 V
+for 157 to 200 ps in each write 0, and the lower of the two peaked at 0.29 V
 (sf_1v62_m40), 0.39 V (ss_1v62_85) and 0.53 V (ff_1v98_m40). Every cell kept
 its value, and QB of the idle stored 1s peaked lower in the write 0 cycles than
 in the write 1 cycles (0.19 V against 0.25 V at ff_1v98_m40). These figures
@@ -236,8 +238,8 @@ benches/rewrite/pump.sp runs eight writes 1 of row 31 and then a write 0 of
 row 30, which holds 1, on the same column. benches/rewrite/buffered.sp runs
 write 1, read and write 0 of row 31 with CS, WE, DIN and PD through
 sky130_fd_sc_hd__buf_2, CSB through sky130_fd_sc_hd__buf_4 and each WLIN_B
-through 200 ohm. benches/rewrite/zeros.sp runs write 1, read, write 0 and read
-of row 31 in a column whose other cells hold 0. benches/rewrite/array.sp runs
+through 200 ohm. benches/rewrite/zeros.sp runs write 0, write 1, read, write 0
+and read of row 31 in a column whose cells all hold 0. benches/rewrite/array.sp runs
 write 1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose cells
 hold a checkerboard. All are typed out by benches/rewrite/make_decks.py with
 every edge from benches/timing.inc. Each counts the values read or held wrong
@@ -254,36 +256,54 @@ stored 1s. After eight writes 1 of row 31, QB of row 30 starts the cycle of
 its write 0 near -0.22 V. MP1 then has enough gate drive to hold Q against MN3
 and MN5, and a write 0 that raised WAB from the start was lost at ss_1v62_85
 and fs_1v62_85 (design review G2). A write therefore starts with WA high and
-WE low. The rise of WA lifts QB to between -0.06 and -0.13 V by the time WL
-rises (``qb_start_mv``), and the opening word line then joins QB to the
-grounded bitline through MN4 and MN5 before WE hands the column driver over to
-WAB.
+WE low. In the pump bench the rise of WA lifts QB of row 30 to between -0.06
+and -0.13 V by the time WL rises (``qb_start_mv``), and the opening word line
+then joins QB to the grounded bitline through MN4 and MN5 before WE hands the
+column driver over to WAB. A write 0 of a cell that stores 0 is therefore
+written towards 1 and back, fully at the fast corners (Q peaked at 1.69 V at
+sf_1v98_85 in the runs of design review G9), and the zeros bench times that
+write.
 
-A read of a stored 0 is a weak write 1. With WA high before WL, the word line
-joined QB at once to a bitline that the release of PD leaves about 0.1 V below
-ground, and in a column storing 0 the read flipped the cell at sf_1v98_85, with
-QB down to 0.47 V (design review G6). CS of a read therefore rises with
-WLIN_B, and QB of that read now stays above 0.70 V.
+A read of a stored 0 is a weak write 1. When PD fell in 50 ps, the channel
+charge of the pre-discharge device left the floating bitline about 0.1 V below
+ground, and in a column storing 0 the read flipped the cell at sf_1v98_85,
+with QB down to 0.47 V (design review G6). PD of a read therefore falls over
+``tpdfall`` (0.4 ns), and QB of that read at sf_1v98_85 now stays above
+0.70 V. Raising CS of a read with WLIN_B instead also kept that cell, but
+under the kit's mismatch it lost the read in 2 of 40 samples at ss_1v62_m40
+and slowed the read by 0.9 ns there (design review G8). The slow fall is
+needed at the PD pin. PD through a fast buffer, as in the buffered bench,
+leaves the bitline near -0.1 V again, and that bench reads only a stored 1. A
+driver in the pre-discharge cell that shapes the fall is not drawn.
 
 ================================= ======================== =====================
 Row                               Worst                    Where
 ================================= ======================== =====================
 rewrite_wrong_corners             0                        every corner
-rewrite_time_corners              2.00 ns (0.81 to 2.00)   ss_1v62_85
+rewrite_time_corners              2.00 ns (0.82 to 2.00)   ss_1v62_85
 rewrite_wrong_mc                  0 in 40 samples          fs_1v62_85
 rewrite_time_mc                   2.07 ns (1.55 to 2.07)   fs_1v62_85, sample 11
 march_wrong                       0                        the four corners
                                                            at 1.62 V with
                                                            slow NMOS
 write_time_corners_pump           1.91 ns (1.36 to 1.91)   ss_1v62_85
+write_disturb_corners_pump        0                        the same four corners
 write_time_mc_pump                2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
-write_time_mc_buffered            2.35 ns (1.72 to 2.35)   fs_1v62_85, sample 14
+write_time_mc_buffered            2.38 ns (1.73 to 2.38)   fs_1v62_85, sample 14
+rewrite_wrong_mc_buffered         0 in 40 samples          fs_1v62_85
 read_upsets_corners_zeros         0                        every corner
+write_time_corners_zeros          2.12 ns (0.91 to 2.12)   ss_1v62_85
+read_upsets_mc_zeros              0 in 40 samples          ss_1v62_m40
 ================================= ======================== =====================
 
 The figures are from ``signoff sim signoff/sram.toml rewrite pump buffered
-zeros march`` at the change that raised WE of a write and CS of a read with
-WLIN_B. On the array the write 0000 takes at most 1.55 ns (ss_1v62_85). A
-column run takes 15 to 35 s and an array run about 100 s, each on one core.
-The rows of the pump and zeros benches stand beside write_time_corners,
-write_time_mc and read_upsets_corners, whose own benches are not written yet.
+zeros march`` at the change that let PD of a read fall over 0.4 ns. On the
+array the write 0000 takes at most 1.54 ns (ss_1v62_85). In the zeros bench
+the read of Q = 0 takes 2.87 ns at ss_1v62_m40 and 2.20 ns at ss_1v62_85 from
+WL at half to DOUT at half (a copy that saves WL and DOUT), and the bitline
+is at -23 mV as WL rises at sf_1v98_85. A column run takes 15 to 35 s and an
+array run about 100 s, each on one core.
+
+The rows of the pump, buffered and zeros benches stand beside
+write_time_corners, write_time_mc, write_disturb_corners, read_upsets_corners
+and read_upsets_mc, whose own benches are not written yet.

@@ -277,7 +277,7 @@ Access with new data
 
 In a write the array sets DIN with WE low before CS rises and raises WE under
 CS (array page). Four accesses of the bench change WE or DIN with the rise of
-CS, which is harsher: write 0 to read, read to write 0,
+CS instead: write 0 to read, read to write 0,
 write 0 to write 1 and write 1 to write 0. The select that held for the
 previous access is still valid for a gate delay or two after CS rises, so the
 line that must stay low starts to rise before it is pulled back. The lower of

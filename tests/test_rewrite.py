@@ -40,6 +40,45 @@ def test_committed_decks_are_those_of_the_generator(name):
     assert (BENCHES / name).read_text() == DECKS.DECKS[name]()
 
 
+# order of the edges around the word line
+
+def broken_order(decks):
+    """The rules of the generator's edges that it breaks: WA of a write settled before WL
+    opens, with the column driver at its limit, WE of a write rising no earlier than WLIN_B
+    falls, and PD of a read down before it."""
+    lead = edge_time("tlead")
+    rules = {
+        "write select": edge_time(decks.CS_RISE["write"]) + edge_time("tedge") / 2 + edge_time("tdrive") <= lead,
+        "write enable": edge_time(decks.WE_RISE) >= lead,
+        "read release": edge_time(decks.PD_FALL) <= lead,
+    }
+    return sorted(name for name, held in rules.items() if not held)
+
+
+def test_write_enable_and_discharge_keep_their_order_to_the_word_line():
+    assert broken_order(DECKS) == []
+
+
+@pytest.mark.parametrize("write, enable, fall, rule", [
+    ("tsetup+tedge", "tlead", "tpdfall", "write select"),
+    ("tsetup", "tlead-tedge", "tpdfall", "write enable"),
+    ("tsetup", "tsetup", "tpdfall", "write enable"),
+    ("tsetup", "tlead", "tlead+tedge", "read release")])
+def test_edges_out_of_order_are_found(write, enable, fall, rule):
+    planted = generator()
+    planted.CS_RISE = {"write": write, "read": "tsetup"}
+    planted.WE_RISE = enable
+    planted.PD_FALL = fall
+    assert broken_order(planted) == [rule]
+
+
+def test_edge_of_no_known_name_fails():
+    planted = generator()
+    planted.WE_RISE = "tenable"
+    with pytest.raises(AssertionError, match="tenable"):
+        broken_order(planted)
+
+
 # the stand-in: one accessed cell with ideal waveforms and one other cell storing 1
 
 class Wave:

@@ -311,7 +311,7 @@ def broken_rules(times):
     half = times["tedge"] / 2
     returned = times["tlead"] + times["twrite"] + times["trecover"]
     rules = {
-        # WA and WAB settled from CS before the word line opens
+        # WA of a write settled from CS before the word line opens
         "setup": times["tsetup"] + half + times["tdrive"] <= times["tlead"],
         # ACC after WL has settled, and inside the shortest word line
         "boost": half + times["twl"] <= times["tboost"] < times["twrite"] - times["tedge"],

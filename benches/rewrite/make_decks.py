@@ -12,8 +12,9 @@ WORD = 4
 
 # edges of an access from the start of its cycle: CS rising, WE rising in a write, WLIN_B rising,
 # CS falling before it, and the return of PD and CSB
-CS_RISE = {"write": "tsetup", "read": "tlead"}
+CS_RISE = {"write": "tsetup", "read": "tsetup"}
 WE_RISE = "tlead"
+PD_FALL = "tpdfall"
 WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
 CS_FALL = {"write": "tlead+twrite-trelease", "read": "tlead+tread-trelease"}
 RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
@@ -21,23 +22,24 @@ CLEAR = "tlead+twrite+trecover+tsettle"
 
 
 class Signal:
-    """A piecewise-linear input that starts at a level and ramps over tedge at each change."""
+    """A piecewise-linear input that starts at a level and ramps at each change, over tedge
+    unless the change names its own ramp."""
 
     def __init__(self, name, high):
         self.name = name
-        self.points = [("0", high)]
+        self.points = [("0", high, "tedge")]
 
-    def set(self, start, high):
+    def set(self, start, high, ramp="tedge"):
         if start == at(0, "0"):
-            self.points = [("0", high)]
+            self.points = [("0", high, ramp)]
         elif self.points[-1][1] != high:
-            self.points.append((start, high))
+            self.points.append((start, high, ramp))
 
     def source(self, node):
         level = lambda high: "{supply}" if high else "0"
         fields = [f"0 {level(self.points[0][1])}"]
-        for (start, high), (_, was) in zip(self.points[1:], self.points):
-            fields.append(f"{{{start}}} {level(was)} {{{start}+tedge}} {level(high)}")
+        for (start, high, ramp), (_, was, _) in zip(self.points[1:], self.points):
+            fields.append(f"{{{start}}} {level(was)} {{{start}+{ramp}}} {level(high)}")
         return f"v{self.name} {node} 0 pwl({' '.join(fields)})"
 
 
@@ -69,7 +71,7 @@ def schedule(operations, rows, columns, word_columns):
             for bit, value in enumerate(bits):
                 din[bit].set(at(index, "0"), value == "1")
         else:
-            pd.set(at(index, "0"), False)
+            pd.set(at(index, "0"), False, ramp=PD_FALL)
             pd.set(at(index, RETURN[kind]), True)
         cs.set(at(index, CS_RISE[kind]), True)
         cs.set(at(index, CS_FALL[kind]), False)
@@ -138,7 +140,7 @@ def measures(operations, word, probe, vc, dout, start_state):
             lines.append(f"    meas tran after_{name} find apart at=$&next")
             lines.append(f"    let taken = last + (next - last) * before_{name} / (before_{name} - after_{name}) - wl_{name}")
             lines.append("  else")
-            # a bit that already holds the written value takes no time
+            # a bit that holds the written value throughout takes no time
             lines.append("    let taken = 0")
             lines.append("  end")
             lines.append("end")
@@ -174,8 +176,9 @@ COLUMN_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31), (
 PUMP_OPERATIONS = [("write", "1", 31)] * 8 + [("write", "0", 30)]
 # write 0 after a read of the same cell, the inputs through kit buffers
 BUFFERED_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31)]
-# reads of a stored 1 and a stored 0 in a column storing 0
-ZEROS_OPERATIONS = [("write", "1", 31), ("read", "", 31), ("write", "0", 31), ("read", "", 31)]
+# write 0 of a stored 0, which the cycle writes to 1 and back, then reads of a stored 1 and a
+# stored 0 in a column storing 0
+ZEROS_OPERATIONS = [("write", "0", 31), ("write", "1", 31), ("read", "", 31), ("write", "0", 31), ("read", "", 31)]
 ARRAY_OPERATIONS = [("write", "1111", 15), ("read", "", 15), ("write", "0000", 15)]
 
 
@@ -275,7 +278,7 @@ DECKS = {
     "pump.sp": lambda: column_deck(PUMP_OPERATIONS, "write 0 of one row of sram_32x1 after writes 1 of another"),
     "buffered.sp": lambda: column_deck(BUFFERED_OPERATIONS, "write 0 after a read of one cell of sram_32x1, inputs buffered",
                                        buffered=True),
-    "zeros.sp": lambda: column_deck(ZEROS_OPERATIONS, "reads of one cell of sram_32x1 in a column storing 0",
+    "zeros.sp": lambda: column_deck(ZEROS_OPERATIONS, "writes and reads of one cell of sram_32x1 in a column storing 0",
                                     stored=lambda row, column: False, pattern="every cell holds 0"),
     "array.sp": array_deck,
 }

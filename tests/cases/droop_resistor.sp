@@ -14,11 +14,11 @@ vdda vdda 0 {vdd}
 vwloff wloff 0 0
 vwl wl 0 pwl(0 0 {tlead} 0 {tlead+tedge} {vdd} {wlend} {vdd} {wlend+tedge} 0)
 vdrive drive 0 {vdd}
-vcs cs 0 pwl(0 0 {tsetup+pd_low*(tlead-tsetup)} 0 {tsetup+pd_low*(tlead-tsetup)+tedge} {vdd} {wlend-trelease} {vdd} {wlend-trelease+tedge} 0)
+vcs cs 0 pwl(0 0 {tsetup} 0 {tsetup+tedge} {vdd} {wlend-trelease} {vdd} {wlend-trelease+tedge} 0)
 vwe we 0 pwl(0 0 {tlead} 0 {tlead+tedge} {(1-pd_low)*vdd})
 vdin din 0 {wa_on*vdd}
 xdrive cs we din 0 dout wa wab drive 0 coldriver
-vpd pd 0 pwl(0 {vdd} {tedge} {(1-pd_low)*vdd})
+vpd pd 0 pwl(0 {vdd} {tpdfall} {(1-pd_low)*vdd})
 vcsb csb 0 0
 .include column.inc
 

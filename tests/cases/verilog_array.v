@@ -57,9 +57,8 @@ module array_tb;
     end
   endfunction
 
-  // One cycle of benches/timing.inc. A write raises CS tsetup into the cycle and WE with
-  // WLIN_B, and a read raises CS with WLIN_B. A label prints DOUT as CS falls, and a write ends
-  // with the clear of every row.
+  // One cycle of benches/timing.inc, in which WE of a write rises with WLIN_B. A label prints
+  // DOUT as CS falls, and a write ends with the clear of every row.
   task access(input [8*8-1:0] label, input [`ROWS-1:0] rows, input [`WORDS-1:0] groups,
               input write, input [`WORD-1:0] data, input level);
     begin
@@ -67,12 +66,9 @@ module array_tb;
       for (index = 0; index < `COLUMNS; index = index + 1)
         csb[index] = !groups[index / `WORD] || stuck[index];
       {we, din, pd} = {1'b0, data, level};
-      #`TSETUP if (write) cs = groups & {`WORDS{select}};
+      #`TSETUP cs = groups & {`WORDS{select}};
       #(`TLEAD - `TSETUP) wlin_b = ~rows;
-      if (write)
-        we = 1;
-      else
-        cs = groups & {`WORDS{select}};
+      we = write;
       if (write)
         #(`TWRITE - `TRELEASE);
       else
