@@ -3,11 +3,11 @@
 * WLIN_B falls at tlead and rises twrite or tread later, and ACC rises tboost after its fall
 * A write sets DIN with WE low at the start of its cycle, CS rises tsetup later, and WE rises
 * with WLIN_B. WA so joins the written cell to the grounded bitline before WAB takes over, which
-* brings QB of a stored 1 back to ground from wherever the clears of earlier accesses of the
-* column have pumped it (down to -0.22 V, and a write 0 then failed at ss and fs 1.62 V 85 C).
+* brings QB of a stored 1 back to ground. The clears of earlier accesses of the column can leave
+* it near -0.22 V, where a write 0 through WAB alone fails at ss and fs 1.62 V 85 C.
 * PD of a read falls over tpdfall, so the channel charge of the pre-discharge device drains to
-* ground. A 50 ps fall leaves the floating bitline near -0.1 V, and a read of a stored 0 then
-* flipped the cell at sf 1.98 V 85 C.
+* ground. A 50 ps fall leaves the floating bitline near -0.1 V, where a read of a stored 0 can
+* flip the cell at sf 1.98 V 85 C.
 * CS falls trelease before WLIN_B rises, so WA is low while WL still joins X to the bitline.
 * WA falling after WL has closed leaves QB of a stored 1 near -0.28 V, and a write 0 of that
 * cell in the next cycle then fails.

@@ -48,7 +48,7 @@ def broken_order(decks):
     falls, and PD of a read down before it."""
     lead = edge_time("tlead")
     rules = {
-        "write select": edge_time(decks.CS_RISE["write"]) + edge_time("tedge") / 2 + edge_time("tdrive") <= lead,
+        "write select": edge_time(decks.CS_RISE) + edge_time("tedge") / 2 + edge_time("tdrive") <= lead,
         "write enable": edge_time(decks.WE_RISE) >= lead,
         "read release": edge_time(decks.PD_FALL) <= lead,
     }
@@ -66,7 +66,7 @@ def test_write_enable_and_discharge_keep_their_order_to_the_word_line():
     ("tsetup", "tlead", "tlead+tedge", "read release")])
 def test_edges_out_of_order_are_found(write, enable, fall, rule):
     planted = generator()
-    planted.CS_RISE = {"write": write, "read": "tsetup"}
+    planted.CS_RISE = write
     planted.WE_RISE = enable
     planted.PD_FALL = fall
     assert broken_order(planted) == [rule]

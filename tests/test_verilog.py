@@ -109,6 +109,7 @@ def test_leaves_keep_their_bit_as_wa_falls(tmp_path):
 
 
 def test_cycle_catches_hold_and_access_on_wires(tmp_path):
+    # a deliberate test bug in a copy of the model: hold and access back on wires
     models = {cell: leaf_model(cell) for cell in COLUMN_LEAVES}
     lines = models["bitcell"].splitlines(keepends=True)
     moved = [line for line in lines if line.startswith(("    hold = ", "    access = "))]

@@ -12,7 +12,7 @@ WORD = 4
 
 # edges of an access from the start of its cycle: CS rising, WE rising in a write, WLIN_B rising,
 # CS falling before it, and the return of PD and CSB
-CS_RISE = {"write": "tsetup", "read": "tsetup"}
+CS_RISE = "tsetup"
 WE_RISE = "tlead"
 PD_FALL = "tpdfall"
 WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
@@ -73,7 +73,7 @@ def schedule(operations, rows, columns, word_columns):
         else:
             pd.set(at(index, "0"), False, ramp=PD_FALL)
             pd.set(at(index, RETURN[kind]), True)
-        cs.set(at(index, CS_RISE[kind]), True)
+        cs.set(at(index, CS_RISE), True)
         cs.set(at(index, CS_FALL[kind]), False)
         wlin[accessed].set(at(index, "tlead"), False)
         wlin[accessed].set(at(index, WORD_LINE[kind]), True)
