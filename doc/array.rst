@@ -109,19 +109,23 @@ the cycle.
      - Parameter
      - Reason
    * - 0
-     - CSB of the accessed word's columns falls, DIN is set with WE low, and
-       PD falls for a read
-     - start of the cycle, PD over ``tpdfall`` = 0.4 ns
-     - The header starts to lift VC. PD falls slowly so that the channel
-       charge of the pre-discharge device drains to ground as it turns off.
-       A 50 ps fall left the floating bitline near -0.1 V, and a read of a
-       stored 0 then flipped the cell at sf_1v98_85 (design review G6).
+     - CSB of the accessed word's columns falls, and DIN is set with WE low
+     - start of the cycle
+     - The header starts to lift VC.
    * - 0.3 ns
      - CS of the word rises, and the column drivers raise WA
      - ``tsetup`` = 0.3 ns
      - DIN and WE settle first, so that WAB does not pulse as CS rises (design
        review F2). WA is settled 0.3 ns + 0.025 ns + ``tdrive`` after the
        start, before WL rises.
+   * - 0.4 ns, in a read
+     - PD falls, and the bitline floats
+     - ``tdischarge`` = 0.4 ns
+     - The fall of CSB, whose track runs beside BLB in the header, kicks the
+       bitline below ground, and PD holds it until that has drained. With PD
+       falling together with CSB the kick stayed on the floating bitline
+       (about -0.1 V), and a read of a stored 0 flipped the cell at
+       sf_1v98_85 (design review G6).
    * - 1 ns
      - WLIN_B of the accessed row falls, and WL rises to VDDB through its
        driver. WE rises in a write
@@ -239,7 +243,9 @@ row 30, which holds 1, on the same column. benches/rewrite/buffered.sp runs
 write 1, read and write 0 of row 31 with CS, WE, DIN and PD through
 sky130_fd_sc_hd__buf_2, CSB through sky130_fd_sc_hd__buf_4 and each WLIN_B
 through 200 ohm. benches/rewrite/zeros.sp runs write 0, write 1, read, write 0
-and read of row 31 in a column whose cells all hold 0. benches/rewrite/array.sp runs
+and read of row 31 in a column whose cells all hold 0, and
+benches/rewrite/zeros_buffered.sp runs the same with the inputs buffered as in
+the buffered bench. benches/rewrite/array.sp runs
 write 1111, read and write 0000 of word 0 of row 15 of sram_16x16, whose cells
 hold a checkerboard. All are typed out by benches/rewrite/make_decks.py with
 every edge from benches/timing.inc. Each counts the values read or held wrong
@@ -264,44 +270,46 @@ written towards 1 and back, fully at the fast corners (Q peaked at 1.69 V at
 sf_1v98_85 in the runs of design review G9), and the zeros bench times that
 write.
 
-A read of a stored 0 is a weak write 1. When PD fell in 50 ps, the channel
-charge of the pre-discharge device left the floating bitline about 0.1 V below
-ground, and in a column storing 0 the read flipped the cell at sf_1v98_85,
-with QB down to 0.47 V (design review G6). PD of a read therefore falls over
-``tpdfall`` (0.4 ns), and QB of that read at sf_1v98_85 now stays above
-0.70 V. Raising CS of a read with WLIN_B instead also kept that cell, but
+A read of a stored 0 is a weak write 1. The fall of CSB couples into BLB,
+whose track runs beside it across the header, and when PD fell with CSB that
+kick and the channel charge of the pre-discharge device left the floating
+bitline about 0.1 V below ground. In a column storing 0 the read then flipped
+the cell at sf_1v98_85, with QB down to 0.47 V (design review G6). PD of a
+read therefore falls ``tdischarge`` (0.4 ns) into the cycle, after CSB, and
+QB of that read at sf_1v98_85 now stays above 0.69 V (0.68 V with the inputs buffered). The order holds with
+CSB, PD and the other inputs through kit buffers, which the zeros_buffered
+bench runs. Raising CS of a read with WLIN_B instead also kept that cell, but
 under the kit's mismatch it lost the read in 2 of 40 samples at ss_1v62_m40
-and slowed the read by 0.9 ns there (design review G8). The slow fall is
-needed at the PD pin. PD through a fast buffer, as in the buffered bench,
-leaves the bitline near -0.1 V again, and that bench reads only a stored 1. A
-driver in the pre-discharge cell that shapes the fall is not drawn.
+and slowed the read by 0.9 ns there (design review G8).
 
-================================= ======================== =====================
-Row                               Worst                    Where
-================================= ======================== =====================
-rewrite_wrong_corners             0                        every corner
-rewrite_time_corners              2.00 ns (0.82 to 2.00)   ss_1v62_85
-rewrite_wrong_mc                  0 in 40 samples          fs_1v62_85
-rewrite_time_mc                   2.07 ns (1.55 to 2.07)   fs_1v62_85, sample 11
-march_wrong                       0                        the four corners
-                                                           at 1.62 V with
-                                                           slow NMOS
-write_time_corners_pump           1.91 ns (1.36 to 1.91)   ss_1v62_85
-write_disturb_corners_pump        0                        the same four corners
-write_time_mc_pump                2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
-write_time_mc_buffered            2.38 ns (1.73 to 2.38)   fs_1v62_85, sample 14
-rewrite_wrong_mc_buffered         0 in 40 samples          fs_1v62_85
-read_upsets_corners_zeros         0                        every corner
-write_time_corners_zeros          2.12 ns (0.91 to 2.12)   ss_1v62_85
-read_upsets_mc_zeros              0 in 40 samples          ss_1v62_m40
-================================= ======================== =====================
+=================================== ======================== =====================
+Row                                 Worst                    Where
+=================================== ======================== =====================
+rewrite_wrong_corners               0                        every corner
+rewrite_time_corners                2.00 ns (0.82 to 2.00)   ss_1v62_85
+rewrite_wrong_mc                    0 in 40 samples          fs_1v62_85
+rewrite_time_mc                     2.07 ns (1.55 to 2.07)   fs_1v62_85, sample 11
+march_wrong                         0                        the four corners
+                                                             at 1.62 V with
+                                                             slow NMOS
+write_time_corners_pump             1.91 ns (1.36 to 1.91)   ss_1v62_85
+write_disturb_corners_pump          0                        the same four corners
+write_time_mc_pump                  2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
+write_time_mc_buffered              2.38 ns (1.73 to 2.38)   fs_1v62_85, sample 14
+rewrite_wrong_mc_buffered           0 in 40 samples          fs_1v62_85
+read_upsets_corners_zeros           0                        every corner
+write_time_corners_zeros            2.12 ns (0.91 to 2.12)   ss_1v62_85
+read_upsets_mc_zeros                0 in 40 samples          ss_1v62_m40
+read_upsets_corners_zeros_buffered  0                        every corner
+=================================== ======================== =====================
 
 The figures are from ``signoff sim signoff/sram.toml rewrite pump buffered
-zeros march`` at the change that let PD of a read fall over 0.4 ns. On the
-array the write 0000 takes at most 1.54 ns (ss_1v62_85). In the zeros bench
-the read of Q = 0 takes 2.87 ns at ss_1v62_m40 and 2.20 ns at ss_1v62_85 from
-WL at half to DOUT at half (a copy that saves WL and DOUT), and the bitline
-is at -23 mV as WL rises at sf_1v98_85. A column run takes 15 to 35 s and an
+zeros zeros_buffered march`` at the change that let PD of a read fall
+``tdischarge`` after CSB. On the array the write 0000 takes at most 1.54 ns
+(ss_1v62_85). In the zeros bench the read of Q = 0 takes 2.87 ns at
+ss_1v62_m40 and 2.20 ns at ss_1v62_85 from WL at half to DOUT at half (a copy
+that saves WL and DOUT), and the bitline is at -9 mV as WL crosses half at
+sf_1v98_85. A column run takes 15 to 35 s and an
 array run about 100 s, each on one core.
 
 The rows of the pump, buffered and zeros benches stand beside

@@ -162,15 +162,15 @@ start of its fall.
 WA and WAB come from the extracted column driver, whose CS, WE and DIN are
 sources with 50 ps edges, so the droop window holds the coupling of the WA or
 WAB fall, which comes 0.8 ns before WL falls. WL, PD and CSB are sources with
-50 ps edges, PD falling over 0.4 ns in a read, and the word-line driver draws
-from VDDB, not from the rail. The timing is that of benches/timing.inc.
+50 ps edges, and the word-line driver draws from VDDB, not from the rail. The
+timing is that of benches/timing.inc.
 
 ============================= ================================================
 Time from cycle start         Event
 ============================= ================================================
-0                             CSB falls, PD falls over 0.4 ns for a read, DIN
-                              set, WE low
+0                             CSB falls, DIN set, WE low
 0.3 ns                        CS rises, and WA rises
+0.4 ns                        PD falls for a read
 1 ns                          WL of row N - 1 rises. WE of a write rises, and
                               WAB takes over from WA in a write 0
 3.2 ns (write), 6.7 ns (read) CS falls, and WA or WAB falls
@@ -229,12 +229,12 @@ The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
 The droop column also holds the sense inverter's schematic on BLB and VDD. The
-run took 729 seconds of wall time with ``--jobs 4``, beside other runs on the
+run took 968 seconds of wall time with ``--jobs 3``, beside other runs on the
 same machine, and ended with status 0.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 4
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
 
 ==================== ===========================================================
 Figure               Value
@@ -294,8 +294,8 @@ I_idl                           DC current of a 32-cell column in hold,  7.84 ag
                                 every cell in the worse state, over 32   7.84 pA
 I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 799.7 against
                                                                          790.4 nA
-I_act of each operation         a deck of its own in which VC is fed     read 108.10
-                                from a charged 10 pF capacitor through   against 107.97,
+I_act of each operation         a deck of its own in which VC is fed     read 109.50
+                                from a charged 10 pF capacitor through   against 109.35,
                                 a 1 ohm probe, the peak read across the  write 1 126.10
                                 probe; within it the probe's charge      against 125.82,
                                 against the capacitor's drop             write 0 99.91

@@ -35,7 +35,7 @@ def edge_time(expression):
     return eval(expression, {}, {name: timing(name) for name in names})
 
 
-@pytest.mark.parametrize("name", ["column.sp", "pump.sp", "buffered.sp", "zeros.sp", "array.sp"])
+@pytest.mark.parametrize("name", ["column.sp", "pump.sp", "buffered.sp", "zeros.sp", "zeros_buffered.sp", "array.sp"])
 def test_committed_decks_are_those_of_the_generator(name):
     assert (BENCHES / name).read_text() == DECKS.DECKS[name]()
 
@@ -45,12 +45,14 @@ def test_committed_decks_are_those_of_the_generator(name):
 def broken_order(decks):
     """The rules of the generator's edges that it breaks: WA of a write settled before WL
     opens, with the column driver at its limit, WE of a write rising no earlier than WLIN_B
-    falls, and PD of a read down before it."""
+    falls, and PD of a read falling no earlier than CS rises, since CSB falls at the start of
+    the cycle, and down before WLIN_B falls."""
     lead = edge_time("tlead")
     rules = {
         "write select": edge_time(decks.CS_RISE) + edge_time("tedge") / 2 + edge_time("tdrive") <= lead,
         "write enable": edge_time(decks.WE_RISE) >= lead,
-        "read release": edge_time(decks.PD_FALL) <= lead,
+        "read hold": edge_time(decks.PD_FALL) >= edge_time("tsetup"),
+        "read release": edge_time(decks.PD_FALL) + edge_time("tedge") <= lead,
     }
     return sorted(name for name, held in rules.items() if not held)
 
@@ -60,10 +62,11 @@ def test_write_enable_and_discharge_keep_their_order_to_the_word_line():
 
 
 @pytest.mark.parametrize("write, enable, fall, rule", [
-    ("tsetup+tedge", "tlead", "tpdfall", "write select"),
-    ("tsetup", "tlead-tedge", "tpdfall", "write enable"),
-    ("tsetup", "tsetup", "tpdfall", "write enable"),
-    ("tsetup", "tlead", "tlead+tedge", "read release")])
+    ("tsetup+tedge", "tlead", "tdischarge", "write select"),
+    ("tsetup", "tlead-tedge", "tdischarge", "write enable"),
+    ("tsetup", "tsetup", "tdischarge", "write enable"),
+    ("tsetup", "tlead", "tsetup-tedge", "read hold"),
+    ("tsetup", "tlead", "tlead-tedge+tedge/5", "read release")])
 def test_edges_out_of_order_are_found(write, enable, fall, rule):
     planted = generator()
     planted.CS_RISE = write

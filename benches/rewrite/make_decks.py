@@ -10,11 +10,11 @@ ARRAY_ROWS = 16
 ARRAY_COLUMNS = 16
 WORD = 4
 
-# edges of an access from the start of its cycle: CS rising, WE rising in a write, WLIN_B rising,
-# CS falling before it, and the return of PD and CSB
+# edges of an access from the start of its cycle: CS rising, WE rising in a write, PD falling in
+# a read, WLIN_B rising, CS falling before it, and the return of PD and CSB
 CS_RISE = "tsetup"
 WE_RISE = "tlead"
-PD_FALL = "tpdfall"
+PD_FALL = "tdischarge"
 WORD_LINE = {"write": "tlead+twrite", "read": "tlead+tread"}
 CS_FALL = {"write": "tlead+twrite-trelease", "read": "tlead+tread-trelease"}
 RETURN = {"write": "tlead+twrite+trecover", "read": "tlead+tread+trecover"}
@@ -22,24 +22,23 @@ CLEAR = "tlead+twrite+trecover+tsettle"
 
 
 class Signal:
-    """A piecewise-linear input that starts at a level and ramps at each change, over tedge
-    unless the change names its own ramp."""
+    """A piecewise-linear input that starts at a level and ramps over tedge at each change."""
 
     def __init__(self, name, high):
         self.name = name
-        self.points = [("0", high, "tedge")]
+        self.points = [("0", high)]
 
-    def set(self, start, high, ramp="tedge"):
+    def set(self, start, high):
         if start == at(0, "0"):
-            self.points = [("0", high, ramp)]
+            self.points = [("0", high)]
         elif self.points[-1][1] != high:
-            self.points.append((start, high, ramp))
+            self.points.append((start, high))
 
     def source(self, node):
         level = lambda high: "{supply}" if high else "0"
         fields = [f"0 {level(self.points[0][1])}"]
-        for (start, high, ramp), (_, was, _) in zip(self.points[1:], self.points):
-            fields.append(f"{{{start}}} {level(was)} {{{start}+{ramp}}} {level(high)}")
+        for (start, high), (_, was) in zip(self.points[1:], self.points):
+            fields.append(f"{{{start}}} {level(was)} {{{start}+tedge}} {level(high)}")
         return f"v{self.name} {node} 0 pwl({' '.join(fields)})"
 
 
@@ -71,7 +70,7 @@ def schedule(operations, rows, columns, word_columns):
             for bit, value in enumerate(bits):
                 din[bit].set(at(index, "0"), value == "1")
         else:
-            pd.set(at(index, "0"), False, ramp=PD_FALL)
+            pd.set(at(index, PD_FALL), False)
             pd.set(at(index, RETURN[kind]), True)
         cs.set(at(index, CS_RISE), True)
         cs.set(at(index, CS_FALL[kind]), False)
@@ -280,6 +279,9 @@ DECKS = {
                                        buffered=True),
     "zeros.sp": lambda: column_deck(ZEROS_OPERATIONS, "writes and reads of one cell of sram_32x1 in a column storing 0",
                                     stored=lambda row, column: False, pattern="every cell holds 0"),
+    "zeros_buffered.sp": lambda: column_deck(ZEROS_OPERATIONS, "writes and reads of one cell of sram_32x1 in a column "
+                                             "storing 0, inputs buffered", stored=lambda row, column: False,
+                                             pattern="every cell holds 0", buffered=True),
     "array.sp": array_deck,
 }
 

@@ -18,7 +18,7 @@ vcs cs 0 pwl(0 0 {tsetup} 0 {tsetup+tedge} {vdd} {wlend-trelease} {vdd} {wlend-t
 vwe we 0 pwl(0 0 {tlead} 0 {tlead+tedge} {(1-pd_low)*vdd})
 vdin din 0 {wa_on*vdd}
 xdrive cs we din 0 dout wa wab drive 0 coldriver
-vpd pd 0 pwl(0 {vdd} {tpdfall} {(1-pd_low)*vdd})
+vpd pd 0 pwl(0 {vdd} {tdischarge} {vdd} {tdischarge+tedge} {(1-pd_low)*vdd})
 vcsb csb 0 0
 .include column.inc
 

@@ -57,17 +57,19 @@ module array_tb;
     end
   endfunction
 
-  // One cycle of benches/timing.inc, in which WE of a write rises with WLIN_B. A label prints
-  // DOUT as CS falls, and a write ends with the clear of every row.
+  // One cycle of benches/timing.inc, in which PD of a read falls tdischarge into the cycle and
+  // WE of a write rises with WLIN_B. A label prints DOUT as CS falls, and a write ends with the
+  // clear of every row.
   task access(input [8*8-1:0] label, input [`ROWS-1:0] rows, input [`WORDS-1:0] groups,
               input write, input [`WORD-1:0] data, input level);
     begin
       start = $time;
       for (index = 0; index < `COLUMNS; index = index + 1)
         csb[index] = !groups[index / `WORD] || stuck[index];
-      {we, din, pd} = {1'b0, data, level};
+      {we, din} = {1'b0, data};
       #`TSETUP cs = groups & {`WORDS{select}};
-      #(`TLEAD - `TSETUP) wlin_b = ~rows;
+      #(`TDISCHARGE - `TSETUP) pd = level;
+      #(`TLEAD - `TDISCHARGE) wlin_b = ~rows;
       we = write;
       if (write)
         #(`TWRITE - `TRELEASE);

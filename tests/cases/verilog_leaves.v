@@ -24,15 +24,16 @@ module leaves_tb;
 `ifdef TCYCLE
   time start;
 
-  // WA rises tsetup into the cycle, and a write takes WA and WAB to its data a step after WL
-  // rises, as the column driver does when WE rises with WLIN_B. WA and WAB fall trelease before
-  // WL, and every write is followed by the clear.
+  // WA rises tsetup into the cycle, PD of a read falls tdischarge into it, and a write takes WA
+  // and WAB to its data a step after WL rises, as the column driver does when WE rises with
+  // WLIN_B. WA and WAB fall trelease before WL, and every write is followed by the clear.
   task access(input [8*8-1:0] label, input [3:0] lines);
     begin
       start = $time;
-      {pd, csb} = lines[1:0];
+      csb = lines[0];
       #`TSETUP {wa, wab} = 2'b10;
-      #(`TLEAD - `TSETUP) wl = 1;
+      #(`TDISCHARGE - `TSETUP) pd = lines[1];
+      #(`TLEAD - `TDISCHARGE) wl = 1;
       #1 {wa, wab} = lines[3:2];
       if (lines[1])
         #(`TWRITE - `TRELEASE - 1);
