@@ -45,7 +45,8 @@ WLIN_B0 to WLIN_Bn input     row select, active low, metal 3 at the drivers' lef
 CSB0 to CSBn       input     column header enable, active low, metal 2 at the foot
 CS0 to CSn         input     word select, metal 3 line of the channel
 WE                 input     write enable
-PD                 input     pre-discharge, high except while a read senses
+PD                 input     pre-discharge, high except while a read senses, falling at least
+                             ``tsetup`` after CSB (cycle below)
 DIN0 to DINw       input     write data of each bit of the word
 DOUT0 to DOUTw     output    read data of the selected word, high impedance while no CS is high
 VDDA               supply    array supply
@@ -122,10 +123,8 @@ the cycle.
      - PD falls, and the bitline floats
      - ``tdischarge`` = 0.4 ns
      - The fall of CSB, whose track runs beside BLB in the header, kicks the
-       bitline below ground, and PD holds it until that has drained. With PD
-       falling together with CSB the kick stayed on the floating bitline
-       (about -0.1 V), and a read of a stored 0 flipped the cell at
-       sf_1v98_85 (design review G6).
+       bitline below ground, and PD holds it until that has drained
+       (Consecutive accesses).
    * - 1 ns
      - WLIN_B of the accessed row falls, and WL rises to VDDB through its
        driver. WE rises in a write
