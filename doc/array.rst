@@ -251,7 +251,8 @@ every edge from benches/timing.inc. Each counts the values read or held wrong
 (``wrong``), the accessed cells after every access and every other cell at the
 end, times every write from the half-way point of WL to both storage nodes
 within 10 % of their rails (``t_write_ns``, 10 ns for a write that never gets
-there) and prints the lowest QB as WL rises for a write 0 (``qb_start_mv``).
+there) and prints the lowest QB of a cell written 0 as its WL rises
+(``qb_start_mv``) and while its WL is open (``qb_low_mv``).
 
 The accesses of a column leave QB of its stored 1s below ground, and only
 leakage restores it. As WA falls, the charge of MN4 goes to QB. Every word line
@@ -294,8 +295,10 @@ march_wrong                         0                        the four corners
 write_time_corners_pump             1.91 ns (1.36 to 1.91)   ss_1v62_85
 write_disturb_corners_pump          0                        the same four corners
 write_time_mc_pump                  2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
-write_time_mc_buffered              2.38 ns (1.73 to 2.38)   fs_1v62_85, sample 14
-rewrite_wrong_mc_buffered           0 in 40 samples          fs_1v62_85
+write_time_mc_buffered              **10 ns**, write lost    fs_1v62_85, sample 68
+                                    (1.62 to 2.38 in the
+                                    other 69)
+rewrite_wrong_mc_buffered           **1 in 70 samples**      fs_1v62_85, sample 68
 read_upsets_corners_zeros           0                        every corner
 write_time_corners_zeros            2.12 ns (0.91 to 2.12)   ss_1v62_85
 read_upsets_mc_zeros                0 in 40 samples          ss_1v62_m40
@@ -304,7 +307,9 @@ read_upsets_corners_zeros_buffered  0                        every corner
 
 The figures are from ``signoff sim signoff/sram.toml rewrite pump buffered
 zeros zeros_buffered march`` at the change that let PD of a read fall
-``tdischarge`` after CSB. On the array the write 0000 takes at most 1.54 ns
+``tdischarge`` after CSB, except the two buffered Monte Carlo rows, which are
+from ``signoff sim signoff/sram.toml buffered --corner fs_1v62_85 --samples
+70`` after they were extended to 70 samples (design review H1). On the array the write 0000 takes at most 1.54 ns
 (ss_1v62_85). In the zeros bench the read of Q = 0 takes 2.87 ns at
 ss_1v62_m40 and 2.20 ns at ss_1v62_85 from WL at half to DOUT at half (a copy
 that saves WL and DOUT), and the bitline is at -9 mV as WL crosses half at

@@ -432,3 +432,8 @@ Findings
      - high
      - PD falls ``tdischarge`` after CSB, with a 50 ps edge, and a bench runs the reads with every input buffered.
      - rows read_upsets_corners_zeros_buffered; tests/test_rewrite.py (read hold)
+   * - H1
+     - Under mismatch at fs_1v62_85 a write 0 of a stored 1 stalled with Q near 0.9 V and QB near -0.27 V until WAB fell, and was lost (sample 68).
+     - high
+     - None yet. The row stands on signoff/pending.
+     - rows write_time_mc_buffered and rewrite_wrong_mc_buffered (70 samples)

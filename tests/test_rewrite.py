@@ -8,7 +8,7 @@ from orogate.spice import SpiceError, fill, parse_figures, run_log
 
 BENCHES = ROOT / "benches" / "rewrite"
 STANDIN = (ROOT / "tests" / "cases" / "rewrite_standin.sp").read_text()
-FIGURES = ("wrong", "t_write_ns", "qb_start_mv")
+FIGURES = ("wrong", "t_write_ns", "qb_start_mv", "qb_low_mv")
 VDD = 1.8
 
 
@@ -100,11 +100,11 @@ class Wave:
 
 
 def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=False, upset=False, lost=False,
-            laggard="q", held=False):
+            laggard="q", held=False, qb_dips=(None, None)):
     """Waveforms of write 1, read, write 0, write 1, write 0 and read of one cell: writes gives
     the time of each write from the half-way point of WL to both nodes within 10 % in ns (None:
-    never), qb_starts the QB of each write 0 as WL rises, and laggard the node that gets there
-    last. DOUT gives the stored value at each read, the opposite in the first with wrong_read,
+    never), qb_starts the QB of each write 0 as WL rises, qb_dips a level that QB falls to
+    0.1 ns into each write 0 (None: none), and laggard the node that gets there last. DOUT gives the stored value at each read, the opposite in the first with wrong_read,
     and upset flips the cell after the sample of the first read. With held, the cell stores 1
     from the start, so the first write 1 changes nothing."""
     cycle, edge, lead = timing("tcycle"), timing("tedge"), timing("tlead")
@@ -114,6 +114,7 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=Fa
     dout, other = Wave(0.0), Wave(VDD)
     pending = iter(writes)
     starts = iter(qb_starts)
+    dips = iter(qb_dips)
     reads = 0
     for index, (kind, bits, _) in enumerate(operations):
         start = index * cycle
@@ -147,6 +148,9 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=Fa
             qb.to(start + lead - 0.1e-9, next(starts))
         for node in (q, qb):
             node.hold(middle)
+        dip = None if high else next(dips)
+        if dip is not None:
+            qb.to(middle + 0.1e-9, dip)
         if taken is None:
             continue
         taken *= 1e-9
@@ -182,6 +186,7 @@ def test_writes_on_time_count_no_error(tmp_path):
     assert figures["wrong"] == 0
     assert figures["t_write_ns"] == pytest.approx(1.5, abs=0.01)
     assert figures["qb_start_mv"] == pytest.approx(-50, abs=0.5)
+    assert figures["qb_low_mv"] == pytest.approx(-50, abs=0.5)
 
 
 @pytest.mark.parametrize("taken", [2.95, 3.05])
@@ -204,6 +209,13 @@ def test_the_later_node_ends_a_write(tmp_path, laggard):
 @pytest.mark.parametrize("starts", [(-0.12, -0.03), (-0.03, -0.12)])
 def test_the_lowest_qb_before_a_write_0_is_reported(tmp_path, starts):
     assert measure(tmp_path, standin(qb_starts=starts))["qb_start_mv"] == pytest.approx(-120, abs=0.5)
+
+
+@pytest.mark.parametrize("dips", [(-0.27, -0.1), (-0.1, -0.27)])
+def test_the_lowest_qb_while_written_0_is_reported(tmp_path, dips):
+    figures = measure(tmp_path, standin(qb_dips=dips))
+    assert figures["qb_low_mv"] == pytest.approx(-270, abs=0.5)
+    assert figures["qb_start_mv"] == pytest.approx(-50, abs=0.5)
 
 
 def test_a_bit_that_already_holds_its_value_takes_no_time(tmp_path):
@@ -245,6 +257,12 @@ def test_a_missing_probe_fails(tmp_path):
         measure(tmp_path, standin(), text)
 
 
-def test_a_run_that_prints_no_figure_fails(tmp_path):
-    with pytest.raises(SpiceError, match="t_write_ns"):
-        measure(tmp_path, standin(), dropped="echo t_write_ns")
+@pytest.mark.parametrize("figure", ["t_write_ns", "qb_low_mv"])
+def test_a_run_that_prints_no_figure_fails(tmp_path, figure):
+    with pytest.raises(SpiceError, match=figure):
+        measure(tmp_path, standin(), dropped=f"echo {figure}")
+
+
+def test_a_window_measure_that_fails_voids_the_figure(tmp_path):
+    with pytest.raises(SpiceError):
+        measure(tmp_path, standin(), dropped="let closed")

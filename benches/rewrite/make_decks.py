@@ -89,9 +89,9 @@ def checkerboard(row, column):
 
 def measures(operations, word, probe, vc, dout, start_state):
     """The control lines that count wrong values, time every write and find the lowest QB
-    before each write 0. word gives (row, column, bit) of each cell of the word accessed in a
+    before each write 0 and while its word line is open. word gives (row, column, bit) of each cell of the word accessed in a
     row, probe the flat name of a cell's node and vc that of its column's rail."""
-    lines = ["let half = supply / 2", "let wrong = 0", "let worst = 0", "let lowest = supply"]
+    lines = ["let half = supply / 2", "let wrong = 0", "let worst = 0", "let lowest = supply", "let least = supply"]
     stored = dict(start_state)
     for index, (kind, bits, accessed) in enumerate(operations):
         lines.append(f"* cycle {index}: {kind} {bits} row {accessed}")
@@ -117,6 +117,11 @@ def measures(operations, word, probe, vc, dout, start_state):
                 lines.append(f"meas tran qb_{name} find v({qb}) at=$&opened")
                 lines.append(f"if qb_{name} lt lowest")
                 lines.append(f"  let lowest = qb_{name}")
+                lines.append("end")
+                lines.append(f"let closed = {index} * tcycle + tlead + twrite")
+                lines.append(f"meas tran qblow_{name} min v({qb}) from=$&opened to=$&closed")
+                lines.append(f"if qblow_{name} lt least")
+                lines.append(f"  let least = qblow_{name}")
                 lines.append("end")
             lines.append(f"meas tran wl_{name} when v({probe(row, column, 'wl')})=$&half rise=1 td=$&start")
             # distance from the written rails, positive until both nodes are within 10 %
@@ -154,8 +159,9 @@ def measures(operations, word, probe, vc, dout, start_state):
     for (row, column), value in sorted(stored.items()):
         if (row, column) not in accessed:
             lines += kept(f"{row}_{column}", probe(row, column, "q"), vc(column), value)
-    lines += ["let t_write_ns = worst * 1e9", "let qb_start_mv = lowest * 1000",
-              "echo wrong = $&wrong", "echo t_write_ns = $&t_write_ns", "echo qb_start_mv = $&qb_start_mv"]
+    lines += ["let t_write_ns = worst * 1e9", "let qb_start_mv = lowest * 1000", "let qb_low_mv = least * 1000",
+              "echo wrong = $&wrong", "echo t_write_ns = $&t_write_ns", "echo qb_start_mv = $&qb_start_mv",
+              "echo qb_low_mv = $&qb_low_mv"]
     return lines
 
 
