@@ -19,13 +19,22 @@ if {![string is integer -strict $predischarge_fingers] || $predischarge_fingers 
 set predischarge_finger [expr {$predischarge_width / $predischarge_fingers}]
 check_grid [dict create finger $predischarge_finger] finger
 
-# holding BLB during a write, the device is linear. a 1.0 um finger carries
-# 38.5 uA/um at Vds = 50 mV and Vgs = 1.62 V at ss 85 C
-# (benches/study/periphery_dc.sp), which is 1.30 kohm um, so the two fingers
-# have 650 ohm together and a 50 uA write current lifts BLB by about 33 mV.
-# discharging 30 fF from a 1.6 V read level takes 48 fC. saturated at 292 uA/um
-# at ss 85 C, 2.0 um removes it in about 82 ps, and the linear tail down to
-# 20 mV (650 ohm x 30 fF x ln 25) adds 63 ps, so BLB is at 0 within 0.15 ns.
+# write-0 hold device on WAB, in fingers of the same width and length
+set hold [toml_numbers $cells_file predischarge {hold_width hold_fingers}]
+check_grid $hold hold_width
+set hold_width [dict get $hold hold_width]
+set hold_fingers [dict get $hold hold_fingers]
+if {![string is integer -strict $hold_fingers] || $hold_fingers < 1} {
+    error "$cells_file gives the write-0 hold device $hold_fingers fingers"
+}
+if {abs($hold_width / $hold_fingers - $predischarge_finger) > 1e-6} {
+    error "$cells_file gives the write-0 hold device fingers of [expr {$hold_width / $hold_fingers}] um, not $predischarge_finger um"
+}
+
+# In a write 0 of a stored 1 the cell stalls while drawing about 63 uA into BLB
+# at fs 85 C, and the stall lasts longer the higher BLB sits. The hold device
+# on WAB adds to the pre-discharge device then, and is off in a read, so the
+# fall of PD kicks the bitline only through the narrower device.
 
 begin_cell predischarge
 
@@ -34,6 +43,7 @@ set tracks [column_tracks [bitcell_shapes [info script]]]
 set pitch [dict get $tracks pitch]
 lassign [dict get $tracks BLB] blb0 blb1
 set blb_x [expr {($blb0 + $blb1) / 2.0}]
+lassign [dict get $tracks WAB] wab0 wab1
 
 # The gate comb runs left of the fingers, under the CSB track, down to its
 # contact on the PD rail.
@@ -76,6 +86,30 @@ set top [lindex $stack 2]
 strap_fingers $rows $strap0 $strap1 $spine1 $blb_x
 rect poly $comb0 [expr {$pd_y - 0.165}] $comb1 [lindex $gates end 1]
 
+# WAB stub above the pre-discharge fingers, clear of the VSS spine and the cell
+# edges, with the gate contact of the hold fingers under it and a via up to the
+# WAB track
+set hold_y0 [expr {[lindex $rows end] + 0.115 + 0.14}]
+set hold_y1 [expr {$hold_y0 + 0.32}]
+set hold_y [expr {($hold_y0 + $hold_y1) / 2.0}]
+set hold_via $wab0
+set stub1 [expr {$hold_via + 0.16}]
+if {$stub1 > $spine0 - 0.14} {
+    error "the via to the WAB track does not clear the VSS spine"
+}
+rect m1 [expr {$gate_x - 0.145}] $hold_y0 $stub1 $hold_y1
+poly_contact $gate_x $hold_y
+contact_stack $gate_x $hold_y m1
+via1_at $hold_via $hold_y
+
+set stack [mos_stack $x0 [expr {$hold_y1 + 0.105}] $predischarge_finger $predischarge_length $hold_fingers \
+    nfet ndiff ndc [expr {$x0 - $comb0}] 0.13]
+set hold_rows [lindex $stack 0]
+set hold_gates [lindex $stack 1]
+set top [lindex $stack 2]
+strap_fingers $hold_rows $strap0 $strap1 $spine1 $blb_x
+rect poly $comb0 [expr {$hold_y - 0.165}] $comb1 [lindex $hold_gates end 1]
+
 # The PD rail cuts the bottom rail off from the sources on metal 1, so local
 # interconnect joins the tap to the first source row under the PD rail.
 set source_y [lindex $rows 0]
@@ -83,16 +117,18 @@ rect li [expr {$strap1 - 0.22}] 0.25 $strap1 [expr {$source_y - 0.085}]
 
 # top rail, shared with the header's substrate rail
 set height [expr {$top + 0.2}]
-if {[llength $rows] % 2 == 0} {
-    set height [expr {max($height, [lindex $rows end] + 0.13 + 0.14 + $rail)}]
+if {[llength $hold_rows] % 2 == 0} {
+    set height [expr {max($height, [lindex $hold_rows end] + 0.13 + 0.14 + $rail)}]
 }
 set height [expr {ceil($height * 100.0) / 100.0}]
 rect m1 0 [expr {$height - $rail}] $pitch $height
 rect m1 $spine0 [expr {$source_y - 0.115}] $spine1 $height
 rect m2 $blb0 0 $blb1 $height
+rect m2 $wab0 0 $wab1 $height
 
 pin VSS m1 0 0 $pitch $rail inout ground
 pin PD m1 0 $pd_y0 $pitch $pd_y1 input
+pin WAB m2 $wab0 0 $wab1 $height input
 pin BLB m2 $blb0 0 $blb1 $height
 boundary 0 0 $pitch $height
 finish_cell predischarge

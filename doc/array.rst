@@ -63,13 +63,13 @@ From ``make compile`` and ``signoff run signoff/sram.toml``:
 ================================ ===================================================
 Figure                           sram_16x16
 ================================ ===================================================
-outline (boundary)               39.35 x 142.515 um (5608 um2)
-area per bit                     21.9 um2
+outline (boundary)               39.35 x 145.925 um (5742 um2)
+area per bit                     22.4 um2
 width                            word-line drivers 2.31 um and 16 columns of 2.315 um
 height                           channel 10.8, column driver 22.05, sense 4.51,
-                                 pre-discharge 2.41, header 22.54 and 16 rows of
+                                 pre-discharge 5.82, header 22.54 and 16 rows of
                                  4.99 um, with 0.365 um of overhang at the top
-devices matched by LVS           2416, with 50 ports
+devices matched by LVS           2512, with 50 ports
 ================================ ===================================================
 
 The time of ``orogate compile`` grows about linearly with the bit count, and
@@ -265,7 +265,13 @@ and fs_1v62_85 (design review G2). A write therefore starts with WA high and
 WE low. In the pump bench the rise of WA lifts QB of row 30 to between -0.06
 and -0.13 V by the time WL rises (``qb_start_mv``), and the opening word line
 then joins QB to the grounded bitline through MN4 and MN5 before WE hands the
-column driver over to WAB. A write 0 of a cell that stores 0 is therefore
+column driver over to WAB. Once WA has fallen, QB of a stored 1 being written 0
+floats again, and the falls of WA and Q pull it back below ground (``qb_low_mv``
+from -286 to -245 mV over the 70 samples of the buffered bench at fs_1v62_85). MP1 then
+holds Q near 0.9 V against MN3 and MN5 until MP2 lifts QB, and the time that
+takes grows steeply with the level of BLB at the written row. WAB therefore
+also turns on the write-0 hold device beside the pre-discharge device, which
+keeps BLB lower under that current (column periphery page). A write 0 of a cell that stores 0 is therefore
 written towards 1 and back, fully at the fast corners (Q peaked at 1.69 V at
 sf_1v98_85 in the runs of design review G9), and the zeros bench times that
 write.
@@ -276,7 +282,7 @@ kick and the channel charge of the pre-discharge device left the floating
 bitline about 0.1 V below ground. In a column storing 0 the read then flipped
 the cell at sf_1v98_85, with QB down to 0.47 V (design review G6). PD of a
 read therefore falls ``tdischarge`` (0.4 ns) into the cycle, after CSB, and
-QB of that read at sf_1v98_85 now stays above 0.69 V (0.68 V with the inputs buffered). The order holds with
+QB of that read at sf_1v98_85 stays above 0.67 V, with and without the inputs buffered. The order holds with
 CSB, PD and the other inputs through kit buffers, which the zeros_buffered
 bench runs. Raising CS of a read with WLIN_B instead also kept that cell, but
 under the kit's mismatch it lost the read in 2 of 40 samples at ss_1v62_m40
@@ -286,34 +292,29 @@ and slowed the read by 0.9 ns there (design review G8).
 Row                                 Worst                    Where
 =================================== ======================== =====================
 rewrite_wrong_corners               0                        every corner
-rewrite_time_corners                2.00 ns (0.82 to 2.00)   ss_1v62_85
+rewrite_time_corners                1.92 ns (0.86 to 1.92)   ss_1v62_85
 rewrite_wrong_mc                    0 in 40 samples          fs_1v62_85
-rewrite_time_mc                     2.07 ns (1.55 to 2.07)   fs_1v62_85, sample 11
+rewrite_time_mc                     1.80 ns (1.48 to 1.80)   fs_1v62_85, sample 32
 march_wrong                         0                        the four corners
                                                              at 1.62 V with
                                                              slow NMOS
-write_time_corners_pump             1.91 ns (1.36 to 1.91)   ss_1v62_85
+write_time_corners_pump             1.87 ns (1.37 to 1.87)   ss_1v62_85
 write_disturb_corners_pump          0                        the same four corners
-write_time_mc_pump                  2.04 ns (1.57 to 2.04)   fs_1v62_85, sample 1
-write_time_mc_buffered              **10 ns**, write lost    fs_1v62_85, sample 68
-                                    (1.62 to 2.38 in the
-                                    other 69)
-rewrite_wrong_mc_buffered           **1 in 70 samples**      fs_1v62_85, sample 68
+write_time_mc_pump                  1.87 ns (1.41 to 1.87)   fs_1v62_85, sample 13
+write_time_mc_buffered              1.99 ns (1.58 to 1.99)   fs_1v62_85, sample 70
+rewrite_wrong_mc_buffered           0 in 70 samples          fs_1v62_85
 read_upsets_corners_zeros           0                        every corner
-write_time_corners_zeros            2.12 ns (0.91 to 2.12)   ss_1v62_85
+write_time_corners_zeros            2.05 ns (0.91 to 2.05)   ss_1v62_85
 read_upsets_mc_zeros                0 in 40 samples          ss_1v62_m40
 read_upsets_corners_zeros_buffered  0                        every corner
 =================================== ======================== =====================
 
-The figures are from ``signoff sim signoff/sram.toml rewrite pump buffered
-zeros zeros_buffered march`` at the change that let PD of a read fall
-``tdischarge`` after CSB, except the two buffered Monte Carlo rows, which are
-from ``signoff sim signoff/sram.toml buffered --corner fs_1v62_85 --samples
-70`` after they were extended to 70 samples (design review H1). On the array the write 0000 takes at most 1.54 ns
-(ss_1v62_85). In the zeros bench the read of Q = 0 takes 2.87 ns at
-ss_1v62_m40 and 2.20 ns at ss_1v62_85 from WL at half to DOUT at half (a copy
-that saves WL and DOUT), and the bitline is at -9 mV as WL crosses half at
-sf_1v98_85. A column run takes 15 to 35 s and an
+The figures are from ``signoff run signoff/sram.toml`` at the change that
+added the write-0 hold device (design review H1). On the array the write 0000
+takes at most 1.50 ns (ss_1v62_85). In the zeros bench the read of Q = 0 takes
+3.01 ns at ss_1v62_m40 and 2.33 ns at ss_1v62_85 from WL at half to DOUT at
+half, and the bitline is at -8 mV as WL crosses half at sf_1v98_85 (copies of
+the runs' decks that measure WL, DOUT, BLB and QB). A column run takes 15 to 35 s and an
 array run about 100 s, each on one core.
 
 The rows of the pump, buffered and zeros benches stand beside

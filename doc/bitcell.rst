@@ -64,6 +64,12 @@ Every write of the study starts from set states, with QB of a stored 1 at
 0 V. In the built column the accesses of a column leave QB of its stored 1s
 below ground, and every write starts by joining the cell to the grounded
 bitline through WA, which brings QB back before WAB takes over (array page).
+In a write 0 of a stored 1, QB floats once WA has fallen. The fall of WA and
+the fall of Q, through the gate capacitance of the latch, then pull it to
+about -0.27 V at fs_1v62_85, where MP1 holds Q near 0.9 V against MN3 and MN5
+until MP2 lifts QB. That stall lasts longer the higher the bitline sits under
+the write current, which sets the width of the write-0 hold device beside the
+pre-discharge device (column periphery page).
 
 Hold under mismatch
 ~~~~~~~~~~~~~~~~~~~

@@ -154,18 +154,18 @@ extract signoff/sram.toml sram_32x1`` writes with resistance.
 ======================================== ===========================================
 Figure                                   sram_32x1
 ======================================== ===========================================
-outline (boundary)                       2.315 x 189.505 um (438.7 um2)
-stack                                    sense 4.51, pre-discharge 2.41, header
-                                         22.54 and 32 rows of 4.99 um (189.14 um),
+outline (boundary)                       2.315 x 192.915 um (446.6 um2)
+stack                                    sense 4.51, pre-discharge 5.82, header
+                                         22.54 and 32 rows of 4.99 um (192.55 um),
                                          and 0.365 um of overhang at the top
-devices matched by LVS                   205, with 40 ports (no probe among them)
+devices matched by LVS                   211, with 40 ports (no probe among them)
 VC, header drains to the track at row 0  42.35 ohm
 VC, header drains to the track at row 31 107.62 ohm
 VC track per row                         2.105 ohm (2.079 ohm from the metal 2
                                          sheet resistance, design/sizing.toml)
 VC, track to the latch sources of row 31 337.05 ohm
-BLB wiring, extracted column             46.31 fF
-BLB wiring, leaves extracted alone       40.09 fF (32 x 1.188 fF bitcell, 0.815 fF
+BLB wiring, extracted column             48.38 fF
+BLB wiring, leaves extracted alone       41.99 fF (32 x 1.188 fF bitcell, 2.713 fF
                                          pre-discharge, 1.249 fF sense)
 ======================================== ===========================================
 
@@ -180,8 +180,8 @@ largest access current of orogate size (219 uA, ff_1v98_m40, write 1) is
 the droop budget leaves to the rail and the access transient. The droop bench
 on this netlist decides the droop row (design review Y1).
 
-The BLB wiring of the column is 6.2 fF more than the sum of its leaves, mostly
+The BLB wiring of the column is 6.4 fF more than the sum of its leaves, mostly
 the track through the header beside CSB and VC. orogate size loads its access
-bench with 31 extracted bitcells and the pre-discharge cell, 38.8 fF of
+bench with 31 extracted bitcells and the pre-discharge cell, 39.5 fF of
 wiring, and sizes the header by the write 1 current, which flows into the
 pre-discharged bitline (design review Y2).

@@ -435,5 +435,5 @@ Findings
    * - H1
      - Under mismatch at fs_1v62_85 a write 0 of a stored 1 stalled with Q near 0.9 V and QB near -0.27 V until WAB fell, and was lost (sample 68).
      - high
-     - None yet. The row stands on signoff/pending.
+     - A 6.0 um write-0 hold device on WAB beside the pre-discharge device keeps BLB lower. Sample 68 writes in 1.80 ns.
      - rows write_time_mc_buffered and rewrite_wrong_mc_buffered (70 samples)

@@ -1,8 +1,9 @@
 Column periphery
 ================
 
-Every column ends in a header pair on its rail VC and a pre-discharge device on
-its bitline BLB. Both cells are exactly one column pitch wide, so a row of them
+Every column ends in a header pair on its rail VC and a pre-discharge cell on
+its bitline BLB, which holds the pre-discharge device and a write-0 hold
+device. Both cells are exactly one column pitch wide, so a row of them
 tiles under the bitcell columns. The drawing scripts are cells/header.tcl and
 cells/predischarge.tcl. Their device sizes are in design/cells.toml, and the
 header's finger count is in design/sizing.toml. The schematics
@@ -55,7 +56,7 @@ header sizing page describes. On the 1.5 um finger the header needs
 11.34 um at sf_1v98_m40, so it gets 8 fingers (12.0 um). The netlist of that
 run, a 32-row column of extracted bitcells, pre-discharge and header cells with
 an estimated rail of 2.079 ohm a row and WA and WAB from the extracted column
-driver, droops by at most 68.6 mV (sf_1v98_m40, write 0) against the limit of
+driver, droops by at most 65.6 mV (sf_1v98_m40, write 0) against the limit of
 100 mV. The droop of the extracted sram_32x1, whose rail has 107.6 ohm from
 the header drains to row 31 (column page), is not measured yet. The figures
 are from::
@@ -296,31 +297,52 @@ Pre-discharge device
 
 The pre-discharge NMOS holds BLB at 0 while a write current flows into it
 through MN5, and it discharges BLB from its read level before the next access.
+Beside it, a write-0 hold NMOS gated by WAB holds BLB during a write 0 only.
 
 ====== ========= ==========================================================
 Port   Direction Function
 ====== ========= ==========================================================
-PD     input     gate, high except while a read senses
+PD     input     gate of the pre-discharge device, high except while a read
+                 senses
+WAB    input     gate of the write-0 hold device, the column's WAB
 BLB    inout     bitline
-VSS    supply    source, substrate tap
+VSS    supply    sources, substrate tap
 ====== ========= ==========================================================
 
 =========== ========================== ======== ======== ======= =======
 Device      Type                       Drain    Gate     W (um)  L (um)
 =========== ========================== ======== ======== ======= =======
 MN1, MN2    sky130_fd_pr__nfet_01v8    BLB      PD       1.0     0.15
+MN3 to MN8  sky130_fd_pr__nfet_01v8    BLB      WAB      1.0     0.15
 =========== ========================== ======== ======== ======= =======
 
-The device is 2.0 um wide in total, drawn as two fingers of 1.0 um that are
-separate instances in the schematic (``width`` and ``fingers`` of
-design/cells.toml). The width comes from a hand estimate on the figures of the
-table above, at ss 85 C where the device is weakest. During a write the device
-is linear, at 1.30 kohm um, so the two fingers have 650 ohm together and a
-50 uA write current lifts BLB by about 33 mV. To discharge a 32-row bitline of
-30 fF from a read level of 1.6 V, 48 fC must be removed. The saturated current
-of 584 uA does this in about 82 ps, and the linear tail down to 20 mV (650 ohm
-times 30 fF times ln 25) adds 63 ps, so BLB reaches 0 in about 0.15 ns against
-the 0.5 ns allowed. The hold condition during a write therefore sets the width.
+The pre-discharge device is 2.0 um wide and the hold device 6.0 um, drawn as
+fingers of 1.0 um that are separate instances in the schematic (``width``,
+``fingers``, ``hold_width`` and ``hold_fingers`` of design/cells.toml). In the
+linear region a finger has 1.30 kohm um at ss 85 C (table above), so the
+pre-discharge device has 650 ohm and both together about 160 ohm.
+
+The write 0 of a stored 1 sets the width that holds BLB. That write stalls with
+Q near 0.9 V and QB below ground (bitcell page) while about 63 uA flows into
+BLB at fs_1v62_85, and the stall lasts longer the higher BLB sits at the
+written row. The pre-discharge device alone leaves BLB at 38 mV at the device
+and 62 mV at row 31, where one of 70 mismatch samples of the buffered bench
+loses its write 0 (design review H1). The BLB wiring from row 31 to the cell
+adds about 24 mV of that, which no width removes.
+
+The hold device is on only while WAB is high, so a read sees the pre-discharge
+device alone. As PD falls at the start of a read, its channel charge and gate
+overlap kick the floating bitline below ground, which a wider device would
+deepen. A pre-discharge device of 8.0 um holds the write 0, but its kick
+flips a stored 0 in reads at sf_1v98_85 (design review H1, and G6 for the
+same kick from CSB). WAB rises after PD has grounded the bitline and falls while PD still
+holds it, so the hold device adds no kick of its own.
+
+To discharge a 32-row bitline of 30 fF from a read level of 1.6 V, 48 fC must
+be removed. The saturated current of the pre-discharge device, 584 uA, does
+this in about 82 ps, and the linear tail down to 20 mV (650 ohm times 30 fF
+times ln 25) adds 63 ps, so BLB reaches 0 in about 0.15 ns against the 0.5 ns
+allowed.
 
 Layout
 ------
@@ -347,26 +369,30 @@ header        2.315 um 22.54 um 52.18        VSS rail at the bottom edge,
                                              CSB (metal 2, x = 0.14 to
                                              0.28 um, from the bottom edge to
                                              the top gate contact)
-predischarge  2.315 um 2.41 um  5.58         VSS rails at both edges, PD rail
+predischarge  2.315 um 5.82 um  13.47        VSS rails at both edges, PD rail
                                              (metal 1, y = 0.62 to 0.94 um)
                                              across the pitch, BLB (metal 2,
-                                             x = 0.49 to 0.63 um, full height)
+                                             x = 0.49 to 0.63 um, full height),
+                                             WAB (metal 2, x = 1.33 to
+                                             1.47 um, full height)
 ============= ======== ======== ============ ================================
 
 The areas are the figures header.area_um2 and predischarge.area_um2 of
 signoff's lvs check. The header drains drop onto the VC track and the
 pre-discharge drains onto the BLB track. The tiler draws BLB, WAB, WA and CSB
 on metal 2 through the periphery, so the header holds no metal 2 on the BLB,
-WAB and WA tracks, and the pre-discharge cell none on the CSB, WAB and WA
-tracks.
+WAB and WA tracks, and the pre-discharge cell none on the CSB and WA tracks.
+Its WAB strip lies on the WAB track, and a metal 1 stub between the two
+stacks of fingers joins it to the gate comb of the hold device.
 
 The header has an N+ tap under its lower VDDA rail, as nwell.4 and LU.3
 require, and a P+ tap under its VSS rail and beside the keeper's drain end,
 because Magic's LU.2 rule keeps N diffusion within 15 um of a P+ tap. Its top
 VDDA rail has no tap of its own, since the N+ tap of the mirrored bitcell row
 lies on that edge. Every header finger lies within 4.1 um of the lower N+ tap.
-The pre-discharge cell has a P+ tap under its bottom rail, within 1.8 um of
-every diffusion. The PD rail lies just above that rail, so a strip of local
+The pre-discharge cell has a P+ tap under its bottom rail, and the header's
+P+ tap lies just above its top rail, so every diffusion is within 2.8 um of
+one of them. The PD rail lies just above that rail, so a strip of local
 interconnect under the PD rail joins the tap to the sources. The keeper's
 channel runs 16 um between its two taps.
 

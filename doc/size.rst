@@ -80,14 +80,14 @@ the other N - 1 rows as extracted bitcells, with their rail on a separate
 source, and the extracted pre-discharge cell. The load is therefore the
 extracted BLB wiring of N cells (1.02 fF each, as the bitcell layout page
 gives it, so 32.7 fF for 32 rows), the drains
-of N MN5 devices and the BLB track and drain of the pre-discharge device. The
+of N MN5 devices and the BLB track and drains of the pre-discharge cell. The
 sense inverter and the column driver are not built yet and are not part of
 the load.
 
 Each operation is a separate run that starts from the stored state it needs,
 so no access disturbs the next. The read is of a stored 0, which is the only
 read that draws from VC. The writes are a write 1 over a stored 0 and a write
-0 over a stored 1, with BLB held at 0 by the pre-discharge device. The low node
+0 over a stored 1, with BLB held at 0 by the pre-discharge cell. The low node
 of every cell is held at 0 V while the starting point is solved and released
 at time 0, so the pattern exists at every corner whether or not the cell holds
 it at DC.
@@ -228,9 +228,10 @@ Result
 The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
-The droop column also holds the sense inverter's schematic on BLB and VDD. The
-run took 968 seconds of wall time with ``--jobs 3``, beside other runs on the
-same machine, and ended with status 0.
+The droop column also holds the sense inverter's schematic on BLB and VDD, and
+the pre-discharge cell with its write-0 hold device. The run took 1252 seconds
+of wall time with ``--jobs 3``, beside other runs on the same machine, and
+ended with status 0.
 
 ::
 
@@ -239,12 +240,12 @@ same machine, and ended with status 0.
 ==================== ===========================================================
 Figure               Value
 ==================== ===========================================================
-worst point          sf_1v98_m40: I_act 178.5 uA, I_idl 1.03 uA, I_D 210.4 uA,
+worst point          sf_1v98_m40: I_act 178.6 uA, I_idl 1.03 uA, I_D 210.5 uA,
                      18.56 uA/um, 11.34 um needed
 header               8 fingers of 1.5/0.15 um, 12.0 um, over 45 of 45 points
-worst droop          68.6 mV at sf_1v98_m40, write 0
-droop at ss, fs, sf  42.2 to 56.9 mV at 1.62 V
-largest I_act        218.1 uA at ff_1v98_m40, write 1
+worst droop          65.6 mV at sf_1v98_m40, write 0
+droop at ss, fs, sf  39.5 to 54.7 mV at 1.62 V
+largest I_act        218.3 uA at ff_1v98_m40, write 1
 ==================== ===========================================================
 
 The width is set by the access current and by the idle current at -40 C and

@@ -184,6 +184,16 @@ def test_predischarge_fingers_unusable_fail(tmp_path, fingers, message):
         predischarge_sizes(tmp_path, path)
 
 
+@pytest.mark.parametrize("hold, message", [("hold_width = 5.0\nhold_fingers = 6", "fingers of 0.833.* not 1.0 um"),
+                                           ("hold_width = 6.0\nhold_fingers = 0", "hold device 0 fingers"),
+                                           ("hold_width = 6.0", "hold_fingers")])
+def test_hold_fingers_unusable_fail(tmp_path, hold, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(f"[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = 2\n{hold}\n")
+    with pytest.raises(RuntimeError, match=message):
+        predischarge_sizes(tmp_path, path)
+
+
 @pytest.mark.parametrize("override, lengths", [("lp1 0.15 lp2 0.75", (0.15, 0.75)),
                                                ("lp2 0.15 lp1 0.75", (0.75, 0.15))])
 def test_override_changes_only_the_sizes_named(tmp_path, override, lengths):

@@ -6,7 +6,7 @@ import pytest
 from orogate.cli import main
 from orogate.kit import ROOT, KitError
 from orogate.netlist import (NetlistError, array, bitcell_schematic, bitcell_sizes, device, header_fingers,
-                             header_schematic, instances, parse_leaf, ports, read_leaf)
+                             header_schematic, instances, parse_leaf, ports, predischarge_schematic, read_leaf)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -72,17 +72,17 @@ def test_column_netlist():
     assert sum(line.startswith("xr") for line in lines) == 32
     assert "xr31c0 BLB0 WL31 WA0 WAB0 VC0 VDDA VSS bitcell" in lines
     assert "xheader0 CSB0 VC0 VDDA VSS header" in lines
-    assert "xpredischarge0 PD BLB0 VSS predischarge" in lines
+    assert "xpredischarge0 PD WAB0 BLB0 VSS predischarge" in lines
     assert "xsense0 BLB0 SO0 VDD VSS sense" in lines
     assert not re.search(r"\bm\s*=", text, re.I)
     assert lines[-1] == ".ends sram_32x1"
 
 
 def test_ports_are_wired_by_name_not_position():
-    swapped = parse_leaf(".subckt predischarge VSS BLB PD\nX1 BLB PD VSS VSS nfet\n.ends\n",
+    swapped = parse_leaf(".subckt predischarge VSS BLB WAB PD\nX1 BLB PD VSS VSS nfet\n.ends\n",
                          "predischarge")
     parts = dict(leaves(), predischarge=swapped)
-    assert "xpredischarge0 VSS BLB0 PD predischarge" in array("col", 2, 1, parts).splitlines()
+    assert "xpredischarge0 VSS BLB0 WAB0 PD predischarge" in array("col", 2, 1, parts).splitlines()
 
 
 def test_a_leaf_port_the_array_does_not_know_fails():
@@ -208,9 +208,25 @@ def test_missing_sizing_table_fails(tmp_path):
         header_fingers(tmp_path / "sizing.toml")
 
 
+def test_predischarge_cell_holds_both_devices():
+    text = predischarge_schematic(2.0, 0.15, 2, 6.0, 6)
+    assert ".subckt predischarge PD WAB BLB VSS" in text.splitlines()
+    gates = [line.split()[2] for line in text.splitlines() if line.startswith("XMN")]
+    assert gates == ["PD", "PD"] + ["WAB"] * 6
+    assert all(line.endswith("w=1 l=0.15") for line in text.splitlines() if line.startswith("XMN"))
+
+
+@pytest.mark.parametrize("hold_width, hold_fingers", [(6.0, 5), (6.0, 0), (0.0, 6), (6.0, -1)])
+def test_hold_device_of_other_fingers_fails(hold_width, hold_fingers):
+    with pytest.raises(NetlistError):
+        predischarge_schematic(2.0, 0.15, 2, hold_width, hold_fingers)
+
+
 @pytest.mark.parametrize("cell, text, problem", [
     ("header", "[header]\nfinger_width = 2.0\n", "finger_length"),
     ("predischarge", "[bitcell]\nwp = 1.0\n", "no [predischarge] table"),
+    ("predischarge", "[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = 2\n", "hold_fingers"),
+    ("predischarge", "[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = 2\nhold_fingers = 6\n", "hold_width"),
     ("bitcell", "[bitcell]\nwp = 1.0\nlp1 = 0.5\n", "no lp2"),
     ("bitcell", "[bitcell\n", "does not parse")])
 def test_garbled_cell_sizes_fail(capsys, tmp_path, cell, text, problem):

@@ -196,8 +196,8 @@ def test_drivers_over_every_level(tmp_path):
 
 def test_leaf_follows_a_reordered_schematic(tmp_path):
     schematic = tmp_path / "predischarge.spice"
-    schematic.write_text(".subckt predischarge VSS BLB PD\nXMN1 BLB PD VSS VSS nfet\n.ends\n")
-    assert header(leaf_model("predischarge", schematic))[1] == ["VSS", "BLB", "PD"]
+    schematic.write_text(".subckt predischarge VSS BLB WAB PD\nXMN1 BLB PD VSS VSS nfet\n.ends\n")
+    assert header(leaf_model("predischarge", schematic))[1] == ["VSS", "BLB", "WAB", "PD"]
 
 
 @pytest.mark.parametrize("subckt", [".subckt sense BLB SO VDD VSS EN", ".subckt sense BLB SO VSS",

@@ -13,7 +13,7 @@ vvc vc 0 {vdd}
 vload vload 0 {vdd}
 vdda vdda 0 {vdd}
 xacc blb wl wa wab vc vdda 0 bitcell
-xpd pd blb 0 predischarge
+xpd pd wab blb 0 predischarge
 .include load.inc
 
 .control

@@ -27,7 +27,7 @@ xdrive cs we din 0 dout wa wab drive 0 coldriver
 vpd pd 0 pwl(0 {vdd} {tdischarge} {vdd} {tdischarge+tedge} {(1-pd_low)*vdd})
 
 xacc blb wl wa wab vc vdda 0 bitcell
-xpd pd blb 0 predischarge
+xpd pd wab blb 0 predischarge
 .include load.inc
 .ic v(store)={vdd}
 

@@ -27,6 +27,8 @@ keeper_length = 8.0
 [predischarge]
 width = 1.8
 length = 0.2
+hold_width = 3.6
+hold_fingers = 2
 
 [other]
 list = [1, 2]

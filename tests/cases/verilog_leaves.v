@@ -7,7 +7,7 @@ module leaves_tb;
 
   bitcell store (.BLB(blb), .WL(wl), .WA(wa), .WAB(wab), .VC(vc), .VDDA(vdda_net), .VSS(vss_net));
   header select (.CSB(csb), .VC(vc), .VDDA(vdda_net), .VSS(vss_net));
-  predischarge ground (.PD(pd), .BLB(blb), .VSS(vss_net));
+  predischarge ground (.PD(pd), .WAB(wab), .BLB(blb), .VSS(vss_net));
   sense inverter (.BLB(blb), .SO(so), .VDD(vdd_net), .VSS(vss_net));
 
   task cycle(input [8*8-1:0] label, input [3:0] lines);

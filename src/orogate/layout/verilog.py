@@ -43,9 +43,11 @@ MODELS = {
   assign VC = CSB === 1'b0 && VDDA === 1'b1 && VSS === 1'b0 ? 1'b1 : 1'bx;
 """),
     "predischarge": (
-        {"PD": "input", "BLB": "output", "VSS": "inout"},
+        {"PD": "input", "WAB": "input", "BLB": "output", "VSS": "inout"},
         """\
-  assign BLB = PD === 1'b0 ? 1'bz : PD === 1'b1 && VSS === 1'b0 ? 1'b0 : 1'bx;
+  // the write-0 hold device on WAB grounds BLB beside the pre-discharge device
+  assign BLB = PD === 1'b0 && WAB === 1'b0 ? 1'bz
+             : (PD === 1'b1 || WAB === 1'b1) && VSS === 1'b0 ? 1'b0 : 1'bx;
 """),
     "sense": (
         {"BLB": "input", "SO": "output", "VDD": "inout", "VSS": "inout"},
