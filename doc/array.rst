@@ -206,12 +206,12 @@ Note that WE of a write rises while CS is high, so in a write 0 the column
 driver turns WA off and WAB on under an open word line. Both high join Q to QB
 in every cell of the column. The WAB path of the driver is one gate longer than
 its WA path. On the extracted sram_32x1, WA and WAB were both above 10 % of VDD
-for 157 to 200 ps in each write 0, and the lower of the two peaked at 0.29 V
-(sf_1v62_m40), 0.39 V (ss_1v62_85) and 0.53 V (ff_1v98_m40). Every cell kept
+for 135 to 245 ps in each write 0, and the lower of the two peaked at 0.35 V
+(sf_1v62_m40), 0.46 V (ss_1v62_85) and 0.59 V (ff_1v98_m40). Every cell kept
 its value, and QB of the idle stored 1s peaked lower in the write 0 cycles than
 in the write 1 cycles (0.19 V against 0.25 V at ff_1v98_m40). These figures
-come from a copy of benches/rewrite/column.sp that saves WA, WAB and QB, run
-at those three corners.
+come from a copy of benches/rewrite/column.sp with 5 ps steps that saves WA,
+WAB and QB, run at those three corners with the write-0 hold device on WAB.
 
 The drivers are held to two limits that timing.inc states once: ``twl``
 (0.3 ns), in which the word-line driver takes WL to 90 % of VDDB from the

@@ -336,7 +336,12 @@ overlap kick the floating bitline below ground, which a wider device would
 deepen. A pre-discharge device of 8.0 um holds the write 0, but its kick
 flips a stored 0 in reads at sf_1v98_85 (design review H1, and G6 for the
 same kick from CSB). WAB rises after PD has grounded the bitline and falls while PD still
-holds it, so the hold device adds no kick of its own.
+holds it, so the hold device adds no kick of its own. Its 6.0 um of gate load
+the column driver's WAB. On the extracted sram_32x1 at ss_1v62_m40, WAB falls
+to 10 % of VDD 0.54 ns after CS (0.51 ns without the hold device), inside
+``tdrive`` (0.65 ns), and rises to 90 % 1.26 ns after WE (1.17 ns), which the
+write times include (a copy of benches/rewrite/column.sp that measures those
+edges).
 
 To discharge a 32-row bitline of 30 fF from a read level of 1.6 V, 48 fC must
 be removed. The saturated current of the pre-discharge device, 584 uA, does

@@ -281,7 +281,7 @@ Checks
 
 tests/test_size.py runs ``orogate size`` at tt_1v80_85 on 32 rows and compares
 each kind of figure once with a second simulation or a hand calculation. The
-figures below are from ``pytest -s tests/test_size.py`` on the resized bitcell.
+figures below are from ``pytest -s tests/test_size.py`` with the write-0 hold device.
 The test's header is sized for its one point, so its droop differs from the
 Result table.
 
@@ -295,20 +295,20 @@ I_idl                           DC current of a 32-cell column in hold,  7.84 ag
                                 every cell in the worse state, over 32   7.84 pA
 I_idl at tt_1v98_m40            the same hold ten times longer (10000 s) 799.7 against
                                                                          790.4 nA
-I_act of each operation         a deck of its own in which VC is fed     read 109.50
-                                from a charged 10 pF capacitor through   against 109.35,
+I_act of each operation         a deck of its own in which VC is fed     read 111.20
+                                from a charged 10 pF capacitor through   against 111.08,
                                 a 1 ohm probe, the peak read across the  write 1 126.10
-                                probe; within it the probe's charge      against 125.82,
-                                against the capacitor's drop             write 0 99.91
-                                                                         against 99.69 uA
-droop of write 1                I_act of write 1 times the header's      53.3 against
+                                probe; within it the probe's charge      against 125.91,
+                                against the capacitor's drop             write 0 102.00
+                                                                         against 101.77 uA
+droop of write 1                I_act of write 1 times the header's      53.2 against
                                 linear resistance plus the whole rail    80.4 mV
-droop of each operation         the column again with the header         read 38.0
-                                replaced by its resistance at 80 mV      against 44.3,
-                                                                         write 1 53.3
+droop of each operation         the column again with the header         read 38.1
+                                replaced by its resistance at 80 mV      against 44.4,
+                                                                         write 1 53.2
                                                                          against 52.2,
-                                                                         write 0 68.0
-                                                                         against 70.2 mV
+                                                                         write 0 64.9
+                                                                         against 67.0 mV
 I_D                             the worked example of the source design  39.095 uA
 =============================== ======================================== ==============
 
