@@ -121,6 +121,13 @@ def test_cycle_catches_hold_and_access_on_wires(tmp_path):
     assert printed != CYCLE_READS
 
 
+@pytest.mark.parametrize("folder", [None, "views/sram_16x16"])
+def test_leaves_wired_as_a_column_keep_idle_rows(tmp_path, folder):
+    models = {cell: (ROOT / folder / f"{cell}.v").read_text() if folder else leaf(cell) for cell in LEAVES}
+    printed = simulate(tmp_path, "verilog_leaf_column.v", models, cycle_defines())
+    assert printed == ["read 3 1", "read 3 0", "read 0 0", "read 1 1", "read 2 0"]
+
+
 @pytest.mark.parametrize("cell", LEAVES)
 def test_leaf_ports_are_those_of_the_schematic(cell):
     text = leaf(cell)
