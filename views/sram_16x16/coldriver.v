@@ -8,8 +8,10 @@ module coldriver (
 
   wire powered = VDD === 1'b1 && VSS === 1'b0;
 
-  // one assignment for both, so that a change of DIN never shows WA and WAB high together
-  assign {WA, WAB} = powered ? {CS & (~WE | DIN), CS & WE & ~DIN} : 2'bxx;
+  // Each output rises only once the other is low, because a simulator can update the two ports
+  // in either order, and a bitcell that sees both high for zero time would join Q to QB.
+  assign WA = powered ? CS & (~WE | DIN) & ~WAB : 1'bx;
+  assign WAB = powered ? CS & WE & ~DIN & ~WA : 1'bx;
 
   // a floating SO reads x, not z, on DOUT
   assign DOUT = !powered ? 1'bx : CS === 1'b0 ? 1'bz : CS === 1'b1 && SO !== 1'bz ? SO : 1'bx;
