@@ -437,3 +437,8 @@ Findings
      - high
      - A 6.0 um write-0 hold device on WAB beside the pre-discharge device keeps BLB lower. Sample 68 writes in 1.80 ns.
      - rows write_time_mc_buffered and rewrite_wrong_mc_buffered (70 samples)
+   * - H2
+     - Leaf views wired as a column read x: as WE rose under CS in a write 0, coldriver.v updated WAB before WA, so every bitcell leaf saw both high.
+     - low
+     - Each of WA and WAB rises only once the other is low.
+     - tests/test_verilog.py (leaves wired as a column)
