@@ -265,16 +265,18 @@ and fs_1v62_85 (design review G2). A write therefore starts with WA high and
 WE low. In the pump bench the rise of WA lifts QB of row 30 to between -0.06
 and -0.13 V by the time WL rises (``qb_start_mv``), and the opening word line
 then joins QB to the grounded bitline through MN4 and MN5 before WE hands the
-column driver over to WAB. Once WA has fallen, QB of a stored 1 being written 0
-floats again, and the falls of WA and Q pull it back below ground (``qb_low_mv``
-from -286 to -245 mV over the 70 samples of the buffered bench at fs_1v62_85). MP1 then
-holds Q near 0.9 V against MN3 and MN5 until MP2 lifts QB, and the time that
-takes grows steeply with the level of BLB at the written row. WAB therefore
-also turns on the write-0 hold device beside the pre-discharge device, which
-keeps BLB lower under that current (column periphery page). A write 0 of a cell that stores 0 is therefore
+column driver over to WAB. A write 0 of a cell that stores 0 is therefore
 written towards 1 and back, fully at the fast corners (Q peaked at 1.69 V at
 sf_1v98_85 in the runs of design review G9), and the zeros bench times that
 write.
+
+Once WA has fallen, QB of a stored 1 being written 0 floats again, and the
+falls of WA and Q pull it back below ground (``qb_low_mv`` from -286 to
+-245 mV over the 70 samples of the buffered bench at fs_1v62_85). MP1 then
+holds Q near 0.9 V against MN3 and MN5 until MP2 lifts QB, and the time that
+takes grows steeply with the level of BLB at the written row. WAB therefore
+also turns on the write-0 hold device beside the pre-discharge device, which
+keeps BLB lower under that current (column periphery page).
 
 A read of a stored 0 is a weak write 1. The fall of CSB couples into BLB,
 whose track runs beside it across the header, and when PD fell with CSB that
