@@ -328,16 +328,18 @@ BLB at fs_1v62_85, and the stall lasts longer the higher BLB sits at the
 written row. The pre-discharge device alone leaves BLB at 38 mV at the device
 and 62 mV at row 31, where one of 70 mismatch samples of the buffered bench
 loses its write 0 (design review H1). The BLB wiring from row 31 to the cell
-adds about 24 mV of that, which no width removes.
+adds about 24 mV of that, which no width removes. With the hold device, BLB at
+row 31 peaks at 33 mV against 60 mV in the write 0 of that sample, which then
+completes in 1.80 ns (a copy of its deck that measures BLB at the row 31 end).
 
 The hold device is on only while WAB is high, so a read sees the pre-discharge
 device alone. As PD falls at the start of a read, its channel charge and gate
 overlap kick the floating bitline below ground, which a wider device would
 deepen. A pre-discharge device of 8.0 um holds the write 0, but its kick
 flips a stored 0 in reads at sf_1v98_85 (design review H1, and G6 for the
-same kick from CSB). WAB rises after PD has grounded the bitline and falls while PD still
-holds it, so the hold device adds no kick of its own. Its 6.0 um of gate load
-the column driver's WAB. On the extracted sram_32x1 at ss_1v62_m40, WAB falls
+same kick from CSB). WAB rises after PD has grounded the bitline and falls
+while PD still holds it, so the hold device adds no kick of its own. Its
+6.0 um of gate load the column driver's WAB. On the extracted sram_32x1 at ss_1v62_m40, WAB falls
 to 10 % of VDD 0.54 ns after CS (0.51 ns without the hold device), inside
 ``tdrive`` (0.65 ns), and rises to 90 % 1.26 ns after WE (1.17 ns), which the
 write times include (a copy of benches/rewrite/column.sp that measures those
