@@ -315,8 +315,9 @@ The figures are from ``signoff run signoff/sram.toml`` at the change that
 added the write-0 hold device (design review H1). On the array the write 0000
 takes at most 1.50 ns (ss_1v62_85). In the zeros bench the read of Q = 0 takes
 3.01 ns at ss_1v62_m40 and 2.33 ns at ss_1v62_85 from WL at half to DOUT at
-half, and the bitline is at -8 mV as WL crosses half at sf_1v98_85 (copies of
-the runs' decks that measure WL, DOUT, BLB and QB). A column run takes 15 to 35 s and an
+half, and BLB at its row 31 end (the probe blb0) is at -8 mV as WL crosses
+half at sf_1v98_85 (copies of the runs' decks that measure WL, DOUT, BLB and
+QB). A column run takes 15 to 35 s and an
 array run about 100 s, each on one core.
 
 The rows of the pump, buffered and zeros benches stand beside

@@ -187,7 +187,9 @@ and 0 in odd rows, on a track of 4.3 ohm a row. The extracted 16-row and
 with resistance, and ``signoff extract signoff/sram.toml sram_32x1``) hold
 6.5 fF on WA and 6.4 fF on WAB through the periphery and 0.32 fF a row beside
 WA beyond their bitcells, and 29 ohm of periphery track, and the bench adds
-these. WA and WAB are read at row 15, the far end.
+these. WAB also carries the extracted pre-discharge cell at the foot, whose
+write-0 hold device adds 6.0 um of gate (column periphery page). WA and WAB
+are read at row 15, the far end.
 
 Every input state
 ~~~~~~~~~~~~~~~~~
@@ -233,15 +235,16 @@ leaves 0.25 ns of margin to that edge.
 ============= ========== ========= ========== ========= ======== ========
 Corner        WA rise    WA fall   WAB rise   WAB fall  WA load  WAB load
 ============= ========== ========= ========== ========= ======== ========
-tt_1v80_27    399 ps     288 ps    359 ps     259 ps    42.56 fF 37.97 fF
-ss_1v62_m40   602 ps     437 ps    541 ps     393 ps    42.18 fF 37.73 fF
+tt_1v80_27    399 ps     288 ps    409 ps     282 ps    42.56 fF 47.83 fF
+ss_1v62_m40   602 ps     437 ps    619 ps     419 ps    42.18 fF 47.17 fF
 ============= ========== ========= ========== ========= ======== ========
 
 The times run from CS to the rail of the far row. Their 10 to 90 % edges at
-ss_1v62_m40 are 385 ps (WA rise), 173 ps (WA fall), 346 ps (WAB rise) and
-156 ps (WAB fall). The load is the charge that a copy of the column takes
+ss_1v62_m40 are 385 ps (WA rise), 173 ps (WA fall), 417 ps (WAB rise) and
+176 ps (WAB fall). The load is the charge that a copy of the column takes
 from an ideal step of the line, divided by VDD, which includes the gates of
-MN4 or MN3. Its wiring alone is 29.6 fF on WA and 31.8 fF on WAB.
+MN4 or MN3 and of the hold device. Its wiring alone, without the pre-discharge
+cell, is 29.6 fF on WA and 31.8 fF on WAB.
 
 Hand estimate
 ~~~~~~~~~~~~~
@@ -259,12 +262,12 @@ Corner      Edge     R finger  C         Estimate Measured  Ratio
 =========== ======== ========= ========= ======== ========= =====
 tt_1v80_27  WA rise  7640 ohm  44.82 fF  144.5 ps 149.3 ps  1.03
 tt_1v80_27  WA fall  2994 ohm  44.82 fF  60.7 ps  66.4 ps   1.09
-tt_1v80_27  WAB rise 7640 ohm  39.38 fF  127.0 ps 136.5 ps  1.07
-tt_1v80_27  WAB fall 2994 ohm  39.38 fF  53.4 ps  60.9 ps   1.14
+tt_1v80_27  WAB rise 7640 ohm  49.24 fF  158.8 ps 167.8 ps  1.06
+tt_1v80_27  WAB fall 2994 ohm  49.24 fF  66.7 ps  68.9 ps   1.03
 ss_1v62_m40 WA rise  12195 ohm 44.44 fF  224.7 ps 228.6 ps  1.02
-ss_1v62_m40 WA fall  3568 ohm  44.44 fF  70.5 ps  80.9 ps   1.15
-ss_1v62_m40 WAB rise 12195 ohm 39.14 fF  197.9 ps 208.2 ps  1.05
-ss_1v62_m40 WAB fall 3568 ohm  39.14 fF  62.1 ps  74.6 ps   1.20
+ss_1v62_m40 WA fall  3568 ohm  44.44 fF  70.5 ps  80.8 ps   1.15
+ss_1v62_m40 WAB rise 12195 ohm 48.58 fF  245.7 ps 257.2 ps  1.05
+ss_1v62_m40 WAB fall 3568 ohm  48.58 fF  77.0 ps  82.5 ps   1.07
 =========== ======== ========= ========= ======== ========= =====
 
 tests/test_coldriver.py holds every ratio between 0.75 and 1.35. The falls are
@@ -287,8 +290,8 @@ WA and WAB at the driver's output peaks in the write 0 to write 1 access.
 Corner      Lower of WA    MN4 threshold Least lead of a stored
             and WAB (peak)               value at the end
 =========== ============== ============= ========================
-tt_1v80_27  0.201 V        0.595 V       1.301 V
-ss_1v62_m40 0.422 V        0.701 V       1.212 V
+tt_1v80_27  0.195 V        0.595 V       1.301 V
+ss_1v62_m40 0.384 V        0.701 V       1.213 V
 =========== ============== ============= ========================
 
 The threshold is that of an nfet_01v8_lvt of MN4's size at the same corner,

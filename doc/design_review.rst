@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. One reader new to the design then examined the array step (the word-line and column drivers, the routing channel, the cycle's edges, the array compile and its models), ran compiles of 1 x 2 to 32 x 16 with words 1 to 16 through signoff's drc, lvs, pex and lef, the extracted column driver on 16 extracted bitcells and random runs of the array model, and added F1 to F6. It read the column driver while it was still changing and did not read the drivers' drawing scripts line by line. G1 was found by transistor-level runs of consecutive accesses of one cell on the extracted column and array. One reader new to the design then examined the repair of G1 with runs of copies of the column bench and added G2 to G5. It ran no Monte Carlo sample and seven of the twelve corners of the column bench only through the sign-off run. G2 was then repaired, and G6 found, by runs of the column with its inputs through kit buffers, under the kit's mismatch and storing 0. One reader new to the design then examined that repair with runs of copies of the rewrite benches, mismatch runs of the zeros sequence at ss_1v62_m40 (16 samples) and sf_1v62_m40 (40), ten pairs of write 0 and read at five corners and the array at two fast corners, and added G8 and G9. It ran neither pytest nor the pump and buffered benches. A second reader new to the design examined the slow fall of PD that replaced the late read select, with mismatch runs of the zeros sequence at three corners and copies with other PD and CSB edges and with kit buffers, and added G10. It ran neither pytest nor the size run. No limit was eased.
+R1 to R12 are taken from the design review that came with the plan, which states that it was made before any design work by readers given only the requirements and the plan, and that the plan was fixed accordingly. The project did not repeat that review. A second reading of the plan added the cases C1 to C5. C1 was checked by a simulation of one cell, and the others name parts that are not built yet. One reader new to the design then examined the changes made for C1 to C5 and the choice of the header pair, worked the cases in its report and added D1 to D9. D1 to D5 and D9 were simulated, at schematic level or on the drawn cells extracted with capacitance only and with ideal sources in place of the drivers that are not built yet, so their numbers are estimates. D6 to D8 were reasoned. A second reader new to the design examined the asymmetric latch that the sizing study then chose and added E1 to E3, from runs of one cell or a small column. Neither reader went through the whole design. P1 and P2 were found by the project's own runs. A review of the landed code and its tests then applied small edits to copies of the measurement code and fed it garbled and missing inputs. Its findings are V1 to V5, each repaired with the tests named, and the edits were applied again to copies after the repair. P3 was found by the second simulation that V3 added. The plan's review of the bitcell resize gave S1 to S5 and the findings of its third review T1 and T2, which the plan states were checked by schematic runs; they are listed with the fix that the resize made. U1 to U4 were found by the runs of the resize. W1 and W2 were found by the runs of the keeper and hold margin step, which replaced the PMOS keeper by an NMOS. One reader new to the design then examined that change, ran short simulations of its own at schematic level and on the extracted cells, and added X1 to X6. Y1 to Y3 were found by the runs of the column step, which drew the periphery at the bitcell pitch and tiled sram_32x1. One reader new to the design then examined that step, ran compiles of 1 to 32 rows, signoff's drc, lvs, pex and lef on them, a copy of the column with its VDDA strap cut, short ngspice runs and the unit tests, and added Z1 to Z9. It did not read the periphery drawing scripts line by line, and it ran no spec row. One reader new to the design then examined the array step (the word-line and column drivers, the routing channel, the cycle's edges, the array compile and its models), ran compiles of 1 x 2 to 32 x 16 with words 1 to 16 through signoff's drc, lvs, pex and lef, the extracted column driver on 16 extracted bitcells and random runs of the array model, and added F1 to F6. It read the column driver while it was still changing and did not read the drivers' drawing scripts line by line. G1 was found by transistor-level runs of consecutive accesses of one cell on the extracted column and array. One reader new to the design then examined the repair of G1 with runs of copies of the column bench and added G2 to G5. It ran no Monte Carlo sample and seven of the twelve corners of the column bench only through the sign-off run. G2 was then repaired, and G6 found, by runs of the column with its inputs through kit buffers, under the kit's mismatch and storing 0. One reader new to the design then examined that repair with runs of copies of the rewrite benches, mismatch runs of the zeros sequence at ss_1v62_m40 (16 samples) and sf_1v62_m40 (40), ten pairs of write 0 and read at five corners and the array at two fast corners, and added G8 and G9. It ran neither pytest nor the pump and buffered benches. A second reader new to the design examined the slow fall of PD that replaced the late read select, with mismatch runs of the zeros sequence at three corners and copies with other PD and CSB edges and with kit buffers, and added G10. It ran neither pytest nor the size run. H1 was found by a Monte Carlo run of the buffered bench over 200 samples, and H2 by a test of the leaf views wired as a column. One reader new to the design then examined the write-0 hold device that repaired H1, with the zeros benches at every corner and under mismatch at two corners, the buffered bench under mismatch at fs_1v62_m40 and at samples 71 to 200 at fs_1v62_85, probes of the column driver's edges and of WAB during reads, and the drawn shapes of the pre-discharge cell, and added H3 and H4. It ran neither pytest, signoff's lvs and pex, nor the size run. No limit was eased.
 
 Where a covering test or run is not built yet, the column names the step of the order of work that adds it, and the case stands on signoff/pending until then.
 
@@ -442,3 +442,13 @@ Findings
      - low
      - Each of WA and WAB rises only once the other is low.
      - tests/test_verilog.py (leaves wired as a column)
+   * - H3
+     - On the extracted sram_32x1 at ss_1v62_m40 the column driver takes WA to 90 % 852 ps after CS, past ``tdrive`` (0.65 ns), and WAB 919 ps (859 ps without the hold device). No value was lost.
+     - medium
+     - None in this change. The driver's limit was set on 16 rows, and more driver fingers would change a block outside the issue.
+     - listed; tests/test_coldriver.py holds 16 rows only
+   * - H4
+     - The column driver bench loaded WAB without the hold device's gates (9.4 fF), and the periphery page gave the pre-discharge cell's devices, ports and wiring from before it.
+     - low
+     - benches/coldriver/drive.sp puts the extracted pre-discharge cell on WAB, and the pages give the new figures.
+     - tests/test_coldriver.py

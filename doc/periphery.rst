@@ -419,5 +419,6 @@ schematic cells/CELL.spice. The layouts are built by
 includes signoff/sram.limits.toml and lists the two cells, run by
 ``signoff run CONFIG --only drc,lvs,pex``, passes drc with no violation in the
 kit's KLayout deck and in Magic's full rules, lvs (9 devices and 4 ports for
-the header at 8 fingers, 2 devices and 3 ports for the pre-discharge cell) and
-pex (12.28 and 1.73 fF of wiring).
+the header at 8 fingers, 8 devices and 4 ports for the pre-discharge cell) and
+pex (12.28 and 5.28 fF of wiring). The figures of the pre-discharge cell are
+from ``signoff run signoff/sram.toml`` with the write-0 hold device.

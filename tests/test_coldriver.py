@@ -188,10 +188,10 @@ def bench_deck(where, maxstep):
                 MN4_WIDTH=f"{bitcell['wn4']:g}", MN4_LENGTH=f"{bitcell['ln4']:g}", MAXSTEP=maxstep)
 
 
-def run_bench(where, folder, cell, bitcell):
+def run_bench(where, folder, cell, bitcell, predischarge):
     """Figures and levels of one corner. The time step of ngspice can collapse on a
     breakpoint of the sources, so a collapsed run is repeated once with another step."""
-    files = {"coldriver.spice": cell, "bitcell.spice": bitcell}
+    files = {"coldriver.spice": cell, "bitcell.spice": bitcell, "predischarge.spice": predischarge}
     for attempt, maxstep in enumerate(("25p", "17p")):
         path = Path(folder) / (where.name if attempt == 0 else f"{where.name}_retry")
         try:
@@ -209,21 +209,23 @@ def run_bench(where, folder, cell, bitcell):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """The coldriver extracted from its drawn layout, and the extracted bitcell."""
-    bitcell = size.ensure_extracted(("bitcell",))["bitcell"]
+    """The coldriver extracted from its drawn layout, and the extracted bitcell and
+    pre-discharge cell."""
+    leaves = size.ensure_extracted(("bitcell", "predischarge"))
     size.tool(["make", "-s", "build/gds/coldriver.gds"], ROOT, "make of coldriver")
     folder = tmp_path_factory.mktemp("extracted")
     size.tool(["signoff", "extract", str(CASES / "coldriver_extract.toml"), "coldriver", "--to", str(folder),
                "--out", str(folder / "logs")], ROOT, "signoff extract")
-    return (folder / "coldriver.spice").read_text(), bitcell
+    return (folder / "coldriver.spice").read_text(), leaves["bitcell"], leaves["predischarge"]
 
 
 @pytest.fixture(scope="module")
 def runs(extracted, tmp_path_factory):
-    cell, bitcell = extracted
+    cell, bitcell, predischarge = extracted
     folder = tmp_path_factory.mktemp("bench")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_bench, corner(name), folder, cell, bitcell) for name in (TYPICAL, SLOWEST)}
+        jobs = {name: pool.submit(run_bench, corner(name), folder, cell, bitcell, predischarge)
+                for name in (TYPICAL, SLOWEST)}
         return {name: job.result() for name, job in jobs.items()}
 
 

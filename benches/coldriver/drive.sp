@@ -2,13 +2,15 @@
 @LIB@
 .include coldriver.spice
 .include bitcell.spice
+.include predischarge.spice
 .temp @TEMP@
 .param vdd=@VDD@
 
 * WA and WAB of 16 rows: the extracted bitcells at hold levels, stored 1 in even rows and
 * stored 0 in odd rows, on metal 2 tracks of 4.3 ohm a row. The wiring that the extracted
 * 16-row and 32-row columns hold beyond their bitcells is 6.5 fF (WA) and 6.4 fF (WAB)
-* through the periphery and 0.32 fF a row beside WA. The periphery track is 29 ohm.
+* through the periphery and 0.32 fF a row beside WA. The periphery track is 29 ohm. The
+* extracted pre-discharge cell at the foot adds the gates of its write-0 hold device to WAB.
 .param rperiphery=29 rrow=4.3 cwa_periphery=6.5f cwab_periphery=6.4f cwa_row=0.32f
 .subckt column16 wa wab vdd
 rwa_periphery wa wa0 {rperiphery}
@@ -48,6 +50,7 @@ cwa_15 wa15 0 {cwa_row}
 rwab_periphery wab wab0 {rperiphery}
 cwab_foot wab 0 {cwab_periphery/2}
 cwab_top wab0 0 {cwab_periphery/2}
+xhold 0 wab 0 0 predischarge
 rwab_1 wab0 wab1 {rrow}
 rwab_2 wab1 wab2 {rrow}
 rwab_3 wab2 wab3 {rrow}
