@@ -77,14 +77,19 @@ rect m1 0 $pd_y0 $pitch $pd_y1
 poly_contact $gate_x $pd_y
 contact_stack $gate_x $pd_y m1
 
-# device fingers, sources on even rows
-set stack [mos_stack $x0 [expr {$pd_y1 + 0.105}] $predischarge_finger $predischarge_length $predischarge_fingers \
-    nfet ndiff ndc [expr {$x0 - $comb0}] 0.13]
-set rows [lindex $stack 0]
-set gates [lindex $stack 1]
-set top [lindex $stack 2]
-strap_fingers $rows $strap0 $strap1 $spine1 $blb_x
-rect poly $comb0 [expr {$pd_y - 0.165}] $comb1 [lindex $gates end 1]
+# A stack of fingers from y0, sources on even rows, with its gate comb down to the
+# contact at contact_y. Returns the contact rows and the top of the diffusion.
+proc finger_stack {y0 fingers contact_y} {
+    global x0 comb0 comb1 strap0 strap1 spine1 blb_x predischarge_finger predischarge_length
+    lassign [mos_stack $x0 $y0 $predischarge_finger $predischarge_length $fingers \
+        nfet ndiff ndc [expr {$x0 - $comb0}] 0.13] rows gates top
+    strap_fingers $rows $strap0 $strap1 $spine1 $blb_x
+    rect poly $comb0 [expr {$contact_y - 0.165}] $comb1 [lindex $gates end 1]
+    return [list $rows $top]
+}
+
+# pre-discharge fingers
+lassign [finger_stack [expr {$pd_y1 + 0.105}] $predischarge_fingers $pd_y] rows top
 
 # WAB stub above the pre-discharge fingers, clear of the VSS spine and the cell
 # edges, with the gate contact of the hold fingers under it and a via up to the
@@ -102,13 +107,7 @@ poly_contact $gate_x $hold_y
 contact_stack $gate_x $hold_y m1
 via1_at $hold_via $hold_y
 
-set stack [mos_stack $x0 [expr {$hold_y1 + 0.105}] $predischarge_finger $predischarge_length $hold_fingers \
-    nfet ndiff ndc [expr {$x0 - $comb0}] 0.13]
-set hold_rows [lindex $stack 0]
-set hold_gates [lindex $stack 1]
-set top [lindex $stack 2]
-strap_fingers $hold_rows $strap0 $strap1 $spine1 $blb_x
-rect poly $comb0 [expr {$hold_y - 0.165}] $comb1 [lindex $hold_gates end 1]
+lassign [finger_stack [expr {$hold_y1 + 0.105}] $hold_fingers $hold_y] hold_rows top
 
 # The PD rail cuts the bottom rail off from the sources on metal 1, so local
 # interconnect joins the tap to the first source row under the PD rail.

@@ -312,7 +312,10 @@ read_upsets_corners_zeros_buffered  0                        every corner
 =================================== ======================== =====================
 
 The figures are from ``signoff run signoff/sram.toml`` at the change that
-added the write-0 hold device (design review H1). On the array the write 0000
+added the write-0 hold device (design review H1). Over 200 samples of the
+buffered bench at fs_1v62_85 (``signoff sim signoff/sram.toml buffered
+--corner fs_1v62_85 --samples 200``) no write is lost and the slowest takes
+1.99 ns. On the array the write 0000
 takes at most 1.50 ns (ss_1v62_85). In the zeros bench the read of Q = 0 takes
 3.01 ns at ss_1v62_m40 and 2.33 ns at ss_1v62_85 from WL at half to DOUT at
 half, and BLB at its row 31 end (the probe blb0) is at -8 mV as WL crosses

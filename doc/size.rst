@@ -229,13 +229,14 @@ The run below is that of the drawn bitcell (MP1 1.26/0.4, MP2 1.26/0.25, MN3
 0.42/0.18, MN4 and MN5 0.84/0.2, MN6 0.42/0.15) and the header drawn at the
 bitcell pitch, with fingers of 1.5 um and the NMOS keeper (nfet_01v8 0.42/16).
 The droop column also holds the sense inverter's schematic on BLB and VDD, and
-the pre-discharge cell with its write-0 hold device. The run took 1252 seconds
-of wall time with ``--jobs 3``, beside other runs on the same machine, and
-ended with status 0.
+the pre-discharge cell with its write-0 hold device. The run took 409 seconds
+of wall time with ``--jobs 6``, beside other runs on the same machine, and
+ended with status 0. A run with ``--jobs 3`` before the drawing script of the
+pre-discharge cell was tidied gave the same figures.
 
 ::
 
-    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 3
+    orogate size --rows 32 --corners tt,ss,ff,sf,fs --vdd 1.62,1.8,1.98 --jobs 6
 
 ==================== ===========================================================
 Figure               Value

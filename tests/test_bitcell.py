@@ -173,23 +173,17 @@ def test_predischarge_sizes_are_those_of_the_cells_file(tmp_path, cells):
     assert predischarge_sizes(tmp_path, cells) == (device["width"], device["length"], device.get("fingers", 1))
 
 
-@pytest.mark.parametrize("fingers, message", [("0", "gives the pre-discharge device 0 fingers"),
-                                              ("1.5", "gives the pre-discharge device 1.5 fingers"),
-                                              ('"two"', "sets fingers in its \\[predischarge\\] table to a string"),
-                                              ("3", "finger = 0.666.* is off the 5 nm grid")])
-def test_predischarge_fingers_unusable_fail(tmp_path, fingers, message):
+@pytest.mark.parametrize("entries, message", [
+    ("fingers = 0", "gives the pre-discharge device 0 fingers"),
+    ("fingers = 1.5", "gives the pre-discharge device 1.5 fingers"),
+    ('fingers = "two"', "sets fingers in its \\[predischarge\\] table to a string"),
+    ("fingers = 3", "finger = 0.666.* is off the 5 nm grid"),
+    ("fingers = 2\nhold_width = 5.0\nhold_fingers = 6", "fingers of 0.833.* not 1.0 um"),
+    ("fingers = 2\nhold_width = 6.0\nhold_fingers = 0", "hold device 0 fingers"),
+    ("fingers = 2\nhold_width = 6.0", "hold_fingers")])
+def test_predischarge_fingers_unusable_fail(tmp_path, entries, message):
     path = tmp_path / "cells.toml"
-    path.write_text(f"[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = {fingers}\n")
-    with pytest.raises(RuntimeError, match=message):
-        predischarge_sizes(tmp_path, path)
-
-
-@pytest.mark.parametrize("hold, message", [("hold_width = 5.0\nhold_fingers = 6", "fingers of 0.833.* not 1.0 um"),
-                                           ("hold_width = 6.0\nhold_fingers = 0", "hold device 0 fingers"),
-                                           ("hold_width = 6.0", "hold_fingers")])
-def test_hold_fingers_unusable_fail(tmp_path, hold, message):
-    path = tmp_path / "cells.toml"
-    path.write_text(f"[predischarge]\nwidth = 2.0\nlength = 0.15\nfingers = 2\n{hold}\n")
+    path.write_text(f"[predischarge]\nwidth = 2.0\nlength = 0.15\n{entries}\n")
     with pytest.raises(RuntimeError, match=message):
         predischarge_sizes(tmp_path, path)
 

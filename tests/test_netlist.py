@@ -216,7 +216,7 @@ def test_predischarge_cell_holds_both_devices():
     assert all(line.endswith("w=1 l=0.15") for line in text.splitlines() if line.startswith("XMN"))
 
 
-@pytest.mark.parametrize("hold_width, hold_fingers", [(6.0, 5), (6.0, 0), (0.0, 6), (6.0, -1)])
+@pytest.mark.parametrize("hold_width, hold_fingers", [(6.0, 5), (6.0, 0), (3.0, 6), (6.0, -1)])
 def test_hold_device_of_other_fingers_fails(hold_width, hold_fingers):
     with pytest.raises(NetlistError):
         predischarge_schematic(2.0, 0.15, 2, hold_width, hold_fingers)

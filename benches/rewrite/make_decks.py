@@ -89,8 +89,9 @@ def checkerboard(row, column):
 
 def measures(operations, word, probe, vc, dout, start_state):
     """The control lines that count wrong values, time every write and find the lowest QB
-    before each write 0 and while its word line is open. word gives (row, column, bit) of each cell of the word accessed in a
-    row, probe the flat name of a cell's node and vc that of its column's rail."""
+    of each write 0 as its word line opens and while it is open. word gives (row, column,
+    bit) of each cell of the word accessed in a row, probe the flat name of a cell's node
+    and vc that of its column's rail."""
     lines = ["let half = supply / 2", "let wrong = 0", "let worst = 0", "let lowest = supply", "let least = supply"]
     stored = dict(start_state)
     for index, (kind, bits, accessed) in enumerate(operations):
