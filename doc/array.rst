@@ -300,15 +300,15 @@ rewrite_time_mc                     1.80 ns (1.48 to 1.80)   fs_1v62_85, sample 
 march_wrong                         0                        the four corners
                                                              at 1.62 V with
                                                              slow NMOS
-write_time_corners_pump             1.87 ns (1.37 to 1.87)   ss_1v62_85
-write_disturb_corners_pump          0                        the same four corners
-write_time_mc_pump                  1.87 ns (1.41 to 1.87)   fs_1v62_85, sample 13
-write_time_mc_buffered              1.99 ns (1.58 to 1.99)   fs_1v62_85, sample 70
+pump_write_time_corners             1.87 ns (1.37 to 1.87)   ss_1v62_85
+pump_write_disturb_corners          0                        the same four corners
+pump_write_time_mc                  1.87 ns (1.41 to 1.87)   fs_1v62_85, sample 13
+buffered_write_time_mc              1.99 ns (1.58 to 1.99)   fs_1v62_85, sample 70
 rewrite_wrong_mc_buffered           0 in 70 samples          fs_1v62_85
-read_upsets_corners_zeros           0                        every corner
-write_time_corners_zeros            2.05 ns (0.91 to 2.05)   ss_1v62_85
-read_upsets_mc_zeros                0 in 40 samples          ss_1v62_m40
-read_upsets_corners_zeros_buffered  0                        every corner
+zeros_read_upsets_corners           0                        every corner
+zeros_write_time_corners            2.05 ns (0.91 to 2.05)   ss_1v62_85
+zeros_read_upsets_mc                0 in 40 samples          ss_1v62_m40
+zeros_buffered_read_upsets_corners  0                        every corner
 =================================== ======================== =====================
 
 The figures are from ``signoff run signoff/sram.toml`` at the change that
@@ -325,4 +325,6 @@ array run about 100 s, each on one core.
 
 The rows of the pump, buffered and zeros benches stand beside
 write_time_corners, write_time_mc, write_disturb_corners, read_upsets_corners
-and read_upsets_mc, whose own benches are not written yet.
+and read_upsets_mc, whose own benches are not written yet. Their names begin
+with the bench, because the pending entries of those rows end in * and would
+otherwise hold a miss of the bench's row open instead of failing it.

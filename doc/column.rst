@@ -182,6 +182,6 @@ on this netlist decides the droop row (design review Y1).
 
 The BLB wiring of the column is 6.4 fF more than the sum of its leaves, mostly
 the track through the header beside CSB and VC. orogate size loads its access
-bench with 31 extracted bitcells and the pre-discharge cell, 39.5 fF of
+bench with 31 extracted bitcells and the pre-discharge cell, 40.7 fF of
 wiring, and sizes the header by the write 1 current, which flows into the
 pre-discharged bitline (design review Y2).

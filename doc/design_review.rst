@@ -391,7 +391,7 @@ Findings
      - After writes 1 of another row, QB of an idle stored 1 sat at -0.22 V, pumped through X by each clear, and its write 0 was lost at 1.62 V 85 C.
      - high
      - WE rises with WLIN_B, so WA grounds QB first.
-     - rows write_time_corners_pump, write_time_mc_pump and write_time_mc_buffered (benches/rewrite)
+     - rows pump_write_time_corners, pump_write_time_mc and buffered_write_time_mc (benches/rewrite)
    * - G3
      - The rewrite decks read the supply as ``vdd`` after the transient, where a node of that name shadows it, and past about 1000 time points the write time silently read 0 ns.
      - medium
@@ -411,7 +411,7 @@ Findings
      - A read of a stored 0 in a column storing 0 flipped it at sf_1v98_85. PD fell with CSB, whose kick then stayed on the floating bitline (-0.1 V).
      - high
      - PD of a read falls ``tdischarge`` (0.4 ns) after CSB.
-     - row read_upsets_corners_zeros (benches/rewrite/zeros.sp)
+     - row zeros_read_upsets_corners (benches/rewrite/zeros.sp)
    * - G7
      - As WA fell with WL high, the bitcell's Verilog model set Q from BLB, so written 1s and read bits flipped.
      - low
@@ -421,22 +421,22 @@ Findings
      - The first fix of G6 raised CS of a read with WLIN_B. A read of a stored 0 in a column storing 0 then flipped the cell or missed its sample in 2 of 40 mismatch samples at ss_1v62_m40, and took 3.9 ns there against 3.0 ns.
      - high
      - CS of a read rises at ``tsetup`` again, and PD falls after CSB instead (G6). CS 0.2 ns before WLIN_B gave the same misses, and 0.4 ns before it lost G6.
-     - row read_upsets_mc_zeros (benches/rewrite/zeros.sp)
+     - row zeros_read_upsets_mc (benches/rewrite/zeros.sp)
    * - G9
      - A write 0 of a cell that stores 0 now writes it towards 1 and back (Q up to 1.69 V at sf_1v98_85), which no bench timed, and the docs and the cycle's rules did not say so or hold the order of the new edges.
      - medium
      - The zeros bench starts with that write, the array page describes it, and a test holds WE of a write to WLIN_B and the fall of PD between CS and WLIN_B.
-     - row write_time_corners_zeros; tests/test_rewrite.py (order of the edges)
+     - row zeros_write_time_corners; tests/test_rewrite.py (order of the edges)
    * - G10
      - PD falling over 0.4 ns kept the G6 read only by holding the bitline past the kick of CSB. With CSB and PD through kit buffers from 50 ps edges the cell flipped again at sf_1v98_85.
      - high
      - PD falls ``tdischarge`` after CSB, with a 50 ps edge, and a bench runs the reads with every input buffered.
-     - rows read_upsets_corners_zeros_buffered; tests/test_rewrite.py (read hold)
+     - rows zeros_buffered_read_upsets_corners; tests/test_rewrite.py (read hold)
    * - H1
      - Under mismatch at fs_1v62_85 a write 0 of a stored 1 stalled with Q near 0.9 V and QB near -0.27 V until WAB fell, and was lost (sample 68).
      - high
      - A 6.0 um write-0 hold device on WAB beside the pre-discharge device keeps BLB lower. Sample 68 writes in 1.80 ns.
-     - rows write_time_mc_buffered and rewrite_wrong_mc_buffered (70 samples)
+     - rows buffered_write_time_mc and rewrite_wrong_mc_buffered (70 samples)
    * - H2
      - Leaf views wired as a column read x: as WE rose under CS in a write 0, coldriver.v updated WAB before WA, so every bitcell leaf saw both high.
      - low

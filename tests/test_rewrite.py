@@ -100,12 +100,14 @@ class Wave:
 
 
 def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=False, upset=False, lost=False,
-            laggard="q", held=False, qb_dips=(None, None)):
+            laggard="q", held=False, qb_dips=(None, None), late_dip=None):
     """Waveforms of write 1, read, write 0, write 1, write 0 and read of one cell: writes gives
     the time of each write from the half-way point of WL to both nodes within 10 % in ns (None:
     never), qb_starts the QB of each write 0 as WL rises, qb_dips a level that QB falls to
-    0.1 ns into each write 0 (None: none), and laggard the node that gets there last. DOUT gives the stored value at each read, the opposite in the first with wrong_read,
-    and upset flips the cell after the sample of the first read. With held, the cell stores 1
+    0.1 ns into each write 0 (None: none), late_dip one that it falls to 0.2 ns after WL
+    closes on the first write 0, and laggard the node that gets there last. DOUT gives the
+    stored value at each read, the opposite in the first with wrong_read, and upset flips the
+    cell after the sample of the first read. With held, the cell stores 1
     from the start, so the first write 1 changes nothing."""
     cycle, edge, lead = timing("tcycle"), timing("tedge"), timing("tlead")
     opened = {"write": timing("twrite"), "read": timing("tread")}
@@ -162,6 +164,12 @@ def standin(writes=(1.0, 1.5, 1.0, 1.0), qb_starts=(-0.05, -0.05), wrong_read=Fa
             else:
                 node.to(middle + span, 0.1 * VDD)
                 node.to(middle + span * 1.2, 0.0)
+        if late_dip is not None and not high:
+            closed = start + lead + opened[kind] + edge
+            qb.hold(closed + 0.2e-9)
+            qb.to(closed + 0.25e-9, late_dip)
+            qb.to(closed + 0.3e-9, VDD)
+            late_dip = None
     if lost:
         other.hold(4.5 * cycle)
         other.to(4.5 * cycle + 0.1e-9, 0.0)
@@ -216,6 +224,11 @@ def test_the_lowest_qb_while_written_0_is_reported(tmp_path, dips):
     figures = measure(tmp_path, standin(qb_dips=dips))
     assert figures["qb_low_mv"] == pytest.approx(-270, abs=0.5)
     assert figures["qb_start_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_a_dip_after_the_word_line_closes_is_not_counted(tmp_path):
+    figures = measure(tmp_path, standin(qb_dips=(-0.1, None), late_dip=-0.3))
+    assert figures["qb_low_mv"] == pytest.approx(-100, abs=0.5)
 
 
 def test_a_bit_that_already_holds_its_value_takes_no_time(tmp_path):
